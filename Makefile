@@ -1,0 +1,25 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layouts test unit signoff clean
+
+all: layouts
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	mkdir -p build && touch $@
+
+layouts: build/.installed
+	$(PYTHON) -m dinramp.build
+
+test: unit signoff
+
+unit: build/.installed
+	$(PYTHON) -m pytest -q
+
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+* {{ cell.name }}, written by dinramp.netlist
+.subckt {{ cell.name }} {{ ports | join(' ') }}
+{% for device in devices -%}
+X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.body }} {{ device.model }} W={{ device.width }} L={{ device.length }}
+{% endfor -%}
+.ends {{ cell.name }}
