@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts test unit signoff clean
+.PHONY: all layouts test unit geometry signoff clean
 
 all: layouts
 
@@ -13,10 +13,13 @@ build/.installed: pyproject.toml
 layouts: build/.installed
 	$(PYTHON) -m dinramp.build
 
-test: unit signoff
+test: unit geometry signoff
 
 unit: build/.installed
 	$(PYTHON) -m pytest -q
+
+geometry: layouts
+	$(PYTHON) -m dinramp.geometry build/gds/*.gds
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

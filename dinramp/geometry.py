@@ -1,0 +1,532 @@
+import argparse
+import gzip
+import math
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+LABELS = {
+    "li1": ((67, 5),),
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5),),
+    "met3": ((70, 5),),
+    "met4": ((71, 5),),
+}
+CONDUCTORS = ("sd", "tap", "poly", "li1", "met1", "met2", "met3", "met4")
+CUTS = (  # cut, conductors below, conductor above
+    ("licon", ("sd", "tap", "poly"), "li1"),
+    ("mcon", ("li1",), "met1"),
+    ("via", ("met1",), "met2"),
+    ("via2", ("met2",), "met3"),
+    ("via3", ("met3",), "met4"),
+)
+NEEDED = ("diff", "poly", "tap", "licon", "li1", "mcon", "met1")
+SIDES = ("left", "bottom", "right", "top")
+
+# LIMITS
+CENTROID_LIMIT_NM = 5.0
+CENTROID_SLACK_NM = 1e-6  # float rounding right at the limit
+RING_MARGIN_NM = 50  # li1 and met1 may overhang the tap ring by this much
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Net:
+    id: int
+    name: str
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    metal: str
+    x: int  # database units
+    y: int
+
+
+@dataclass
+class Finger:
+    gate: Net
+    sd: tuple[Net, Net]
+    area: float  # nm2
+    x: float  # gate centroid, nm
+    y: float
+
+    @property
+    def dummy(self) -> bool:
+        return self.gate == self.sd[0] == self.sd[1]
+
+    @property
+    def device(self) -> frozenset:
+        return frozenset(self.sd)
+
+
+@dataclass
+class Group:
+    nets: frozenset
+    fingers: int
+    area: float  # nm2
+    x: float  # area-weighted centroid, nm
+    y: float
+
+    @property
+    def label(self) -> str:
+        return "{" + ",".join(sorted(net.name for net in self.nets)) + "}"
+
+
+@dataclass
+class MatchedSet:
+    gate: Net
+    groups: list[Group]
+    offset: float = 0.0  # worst centroid distance between two groups, nm
+    dx: float = 0.0
+    dy: float = 0.0
+    pair: tuple[Group, Group] | None = None
+
+    @property
+    def matched(self) -> bool:
+        return len(self.groups) > 1
+
+    @property
+    def passed(self) -> bool:
+        return self.offset <= CENTROID_LIMIT_NM + CENTROID_SLACK_NM
+
+    def problem(self) -> str:
+        first, second = self.pair
+        return (
+            f"centroid offset {self.offset:.2f} nm (dx {self.dx:.2f}, dy {self.dy:.2f}) "
+            f"between {first.label} and {second.label} on gate {self.gate.name}, "
+            f"limit {CENTROID_LIMIT_NM:g} nm"
+        )
+
+
+@dataclass
+class GuardRing:
+    box: tuple[float, float, float, float]  # outer left, bottom, right, top, nm
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def where(self) -> str:
+        left, bottom, right, top = self.box
+        return f"({microns(left)}, {microns(bottom)})-({microns(right)}, {microns(top)}) um"
+
+
+@dataclass
+class Finding:
+    cell: str
+    problems: list[str] = field(default_factory=list)
+    fingers: list[Finger] = field(default_factory=list)
+    sets: list[MatchedSet] = field(default_factory=list)
+    rings: list[GuardRing] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems
+
+    def line(self) -> str:
+        if self.problems:
+            return f"FAIL {self.cell}: " + "; ".join(self.problems)
+        dummies = sum(finger.dummy for finger in self.fingers)
+        matched = [entry for entry in self.sets if entry.matched]
+        worst = max((entry.offset for entry in matched), default=0.0)
+        return (
+            f"PASS {self.cell}: {count(len(self.fingers), 'finger')}, {count(dummies, 'dummy', 'dummies')}, "
+            f"{count(len(matched), 'matched set')}, worst centroid offset {worst:.2f} nm, "
+            f"{count(len(self.rings), 'guard ring')}"
+        )
+
+
+def count(number: int, noun: str, plural: str | None = None) -> str:
+    return f"{number} {noun if number == 1 else plural or noun + 's'}"
+
+
+def microns(value: float) -> str:
+    return f"{round(value / 1000, 3) + 0.0:.3f}"
+
+
+def where(x: float, y: float) -> str:
+    return f"({microns(x)}, {microns(y)}) um"
+
+
+def span(box: db.Box, scale: float) -> str:
+    return f"({microns(box.left * scale)}, {microns(box.bottom * scale)})-({microns(box.right * scale)}, {microns(box.top * scale)}) um"
+
+
+# READING
+def load_top(path) -> tuple[db.Layout, db.Cell]:
+    path = Path(path)
+    if not path.exists():
+        raise CheckError("file not found")
+    if not path.is_file():
+        raise CheckError("not a file")
+
+    # Look for the GDS HEADER record before reading. KLayout guesses the format from the content and would
+    # take some text files for another stream format.
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(4)
+        if head[:2] == b"\x1f\x8b":
+            with gzip.open(path, "rb") as stream:
+                head = stream.read(4)
+    except (OSError, EOFError) as error:
+        raise CheckError(f"cannot read file: {error}") from None
+    if len(head) < 4 or head[2:4] != b"\x00\x02":
+        raise CheckError("not a GDS file (no HEADER record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).split(", in file:")[0].split(" in Layout.read")[0]
+        raise CheckError(f"cannot read GDS: {reason}") from None
+
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError("no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{len(tops)} top cells ({names}), expected one")
+    return layout, tops[0]
+
+
+def flat_region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def read_ports(layout: db.Layout, cell: db.Cell) -> list[Port]:
+    ports = []
+    for metal, pairs in LABELS.items():
+        for pair in pairs:
+            index = layout.find_layer(*pair)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                text = shape.text
+                ports.append(Port(text.string, metal, text.x, text.y))
+    return ports
+
+
+# CONNECTIVITY
+class Nets:
+    def __init__(self, layout: db.Layout, cell: db.Cell, regions: dict, ports: list[Port]):
+        self.extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+        self.layers = {}
+        for name in CONDUCTORS + tuple(cut for cut, _, _ in CUTS):
+            self.layers[name] = regions[name].dup()
+            self.extractor.register(self.layers[name], name)
+
+        # Wells stay out of the stack so that two taps sharing a well keep separate nets.
+        for name in CONDUCTORS:
+            self.extractor.connect(self.layers[name])
+        for cut, lowers, upper in CUTS:
+            self.extractor.connect(self.layers[cut])
+            for lower in lowers:
+                self.extractor.connect(self.layers[cut], self.layers[lower])
+            self.extractor.connect(self.layers[cut], self.layers[upper])
+
+        for metal in LABELS:
+            texts = db.Texts()
+            for port in ports:
+                if port.metal == metal:
+                    texts.insert(db.Text(port.name, port.x, port.y))
+            self.extractor.register(texts, f"{metal}_label")
+            self.extractor.connect(self.layers[metal], texts)
+
+        self.extractor.extract_netlist()
+
+    def probe(self, layer: str, point: db.Point) -> Net | None:
+        net = self.extractor.probe_net(self.layers[layer], point)
+        if net is None:
+            return None
+        return Net(net.cluster_id, net.expanded_name())
+
+
+def port_problems(nets: Nets, ports: list[Port], scale: float) -> list[str]:
+    problems = []
+    names_on_net = defaultdict(set)
+    nets_of_name = defaultdict(set)
+    for port in ports:
+        net = nets.probe(port.metal, db.Point(port.x, port.y))
+        if net is None:
+            problems.append(
+                f"label {port.name} at {where(port.x * scale, port.y * scale)} touches no {port.metal}"
+            )
+            continue
+        names_on_net[net.id].add(port.name)
+        nets_of_name[port.name].add(net.id)
+
+    for name, ids in sorted(nets_of_name.items()):
+        if len(ids) > 1:
+            problems.append(f"port {name} is split over {len(ids)} nets")
+    for names in names_on_net.values():
+        if len(names) > 1:
+            problems.append(f"ports {', '.join(sorted(names))} are shorted")
+    return problems
+
+
+# TRANSISTORS
+def centroid(polygon) -> tuple[float, float, float]:
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+    twice_area = moment_x = moment_y = 0
+    for points in contours:
+        for start, end in zip(points, points[1:] + points[:1]):
+            cross = start.x * end.y - end.x * start.y
+            twice_area += cross
+            moment_x += (start.x + end.x) * cross
+            moment_y += (start.y + end.y) * cross
+    return abs(twice_area) / 2, moment_x / (3 * twice_area), moment_y / (3 * twice_area)
+
+
+def inner_point(polygon) -> db.Point:
+    piece = db.Polygon(polygon.decompose_trapezoids()[0])
+    _, x, y = centroid(piece)
+    return db.Point(round(x), round(y))
+
+
+def find_fingers(nets: Nets, gates: db.Region, scale: float) -> tuple[list[Finger], list[str]]:
+    fingers, problems = [], []
+    for polygon in gates.each():
+        area, x, y = centroid(polygon)
+        spot = where(x * scale, y * scale)
+        gate = nets.probe("poly", inner_point(polygon))
+        if gate is None:
+            problems.append(f"gate at {spot} has no poly net")
+            continue
+
+        # Probe one database unit beyond the gate edges: left and right for vertical poly, below and above for horizontal.
+        box = polygon.bbox()
+        middle = box.center()
+        across = (
+            (db.Point(box.left - 1, middle.y), db.Point(box.right + 1, middle.y)),
+            (db.Point(middle.x, box.bottom - 1), db.Point(middle.x, box.top + 1)),
+        )
+        sides = None
+        for first, second in across:
+            found = (nets.probe("sd", first), nets.probe("sd", second))
+            if None not in found:
+                sides = found
+                break
+        if sides is None:
+            problems.append(f"gate at {spot} has no source/drain on two opposite sides")
+            continue
+
+        fingers.append(Finger(gate, sides, area * scale * scale, x * scale, y * scale))
+    return fingers, problems
+
+
+# MATCHED SETS
+def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
+    by_gate = defaultdict(list)
+    for finger in fingers:
+        if not finger.dummy:
+            by_gate[finger.gate].append(finger)
+
+    found = []
+    for gate, members in by_gate.items():
+        by_device = defaultdict(list)
+        for finger in members:
+            by_device[finger.device].append(finger)
+
+        groups = []
+        for device, parts in by_device.items():
+            area = sum(part.area for part in parts)
+            x = sum(part.area * part.x for part in parts) / area
+            y = sum(part.area * part.y for part in parts) / area
+            groups.append(Group(device, len(parts), area, x, y))
+        groups.sort(key=lambda group: group.label)
+
+        entry = MatchedSet(gate, groups)
+        for first, second in combinations(groups, 2):
+            dx, dy = second.x - first.x, second.y - first.y
+            distance = math.hypot(dx, dy)
+            if entry.pair is None or distance > entry.offset:
+                entry.offset, entry.dx, entry.dy, entry.pair = distance, dx, dy, (first, second)
+        found.append(entry)
+
+    found.sort(key=lambda entry: entry.gate.name)
+    return found
+
+
+# GUARD RINGS
+def hull_of(polygon) -> db.Region:
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def ring_sides(outer: db.Box, inner: db.Box) -> dict:
+    return {
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+
+
+def closed_over(layer: db.Region, band: db.Region, hole: db.Region) -> bool:
+    for polygon in (layer & band).each():
+        if polygon.holes() and (hole - hull_of(polygon)).is_empty():
+            return True
+    return False
+
+
+def check_ring(polygon, regions: dict, gates: db.Region, scale: float) -> tuple[GuardRing, db.Region, db.Region]:
+    outer = polygon.bbox()
+    ring = GuardRing(tuple(value * scale for value in (outer.left, outer.bottom, outer.right, outer.top)))
+    tap = db.Region(polygon)
+    hull = hull_of(polygon)
+    hole = hull - tap
+    band = tap.sized(round(RING_MARGIN_NM / scale))
+
+    for name in ("li1", "met1"):
+        if not closed_over(regions[name], band, hole):
+            ring.problems.append(f"guard ring not closed in {name} at {ring.where}")
+
+    for side, strip in ring_sides(outer, hole.bbox()).items():
+        strip = db.Region(strip)
+        for cut, over in (("licon", tap), ("mcon", band)):
+            if (regions[cut] & over & strip).is_empty():
+                ring.problems.append(f"guard ring at {ring.where} has no {cut} on its {side} side")
+
+    for gate in gates.overlapping(hull).not_inside(hole).each():
+        _, x, y = centroid(gate)
+        ring.problems.append(f"gate at {where(x * scale, y * scale)} is on guard ring {ring.where}, not in its hole")
+    return ring, hull, hole
+
+
+def check_rings(regions: dict, gates: db.Region, scale: float) -> tuple[list[GuardRing], list[str]]:
+    taps = list(regions["tap"].merged().each())
+    annuli = [polygon for polygon in taps if polygon.holes()]
+
+    # A tap polygon without a hole whose bounding box holds a gate is taken for a ring left open.
+    problems = []
+    for polygon in taps:
+        if not polygon.holes() and not gates.inside(db.Region(polygon.bbox())).is_empty():
+            problems.append(f"guard ring not closed in tap at {span(polygon.bbox(), scale)}")
+    if not annuli:
+        return [], ["no closed guard ring: " + ("; ".join(problems) or "no tap annulus")]
+
+    rings, hulls, holes = [], [], []
+    for polygon in annuli:
+        ring, hull, hole = check_ring(polygon, regions, gates, scale)
+        rings.append(ring)
+        hulls.append(hull)
+        holes.append(hole)
+    problems += [problem for ring in rings for problem in ring.problems]
+
+    outermost_hulls, outermost_holes = db.Region(), db.Region()
+    for index, hull in enumerate(hulls):
+        enclosed = any(
+            other != index and (hull - hulls[other]).is_empty() for other in range(len(hulls))
+        )
+        if not enclosed:
+            outermost_hulls += hull
+            outermost_holes += holes[index]
+
+    outside = gates.not_overlapping(outermost_hulls)
+    if not outside.is_empty():
+        spots = []
+        for gate in outside.each():
+            _, x, y = centroid(gate)
+            spots.append(where(x * scale, y * scale))
+        shown = ", ".join(sorted(spots)[:3]) + (", ..." if len(spots) > 3 else "")
+        problems.append(f"{count(len(spots), 'gate')} outside the guard ring: {shown}")
+    return rings, problems
+
+
+# CELL CHECK
+def check_cell(layout: db.Layout, cell: db.Cell) -> Finding:
+    finding = Finding(cell.name)
+    scale = layout.dbu * 1000  # nm per database unit
+
+    regions = {name: flat_region(layout, cell, name) for name in LAYERS}
+    for name in NEEDED:
+        if regions[name].is_empty():
+            layer, datatype = LAYERS[name]
+            finding.problems.append(f"no shapes on {name} {layer}/{datatype}")
+    if finding.problems:
+        return finding
+
+    ports = read_ports(layout, cell)
+    if not ports:
+        finding.problems.append("no labelled ports in the top cell")
+        return finding
+
+    regions["sd"] = regions["diff"] - regions["poly"]
+    nets = Nets(layout, cell, regions, ports)
+    finding.problems += port_problems(nets, ports, scale)
+
+    gates = (regions["poly"] & regions["diff"]).merged()
+    if gates.is_empty():
+        finding.problems.append("no transistor gates (poly AND diff is empty)")
+        return finding
+
+    finding.fingers, problems = find_fingers(nets, gates, scale)
+    finding.problems += problems
+
+    finding.sets = matched_sets(finding.fingers)
+    finding.problems += [entry.problem() for entry in finding.sets if not entry.passed]
+
+    finding.rings, problems = check_rings(regions, gates, scale)
+    finding.problems += problems
+    return finding
+
+
+def check_gds(path) -> list[Finding]:
+    try:
+        layout, top = load_top(path)
+        return [check_cell(layout, top)]
+    except CheckError as error:
+        return [Finding(str(path), [str(error)])]
+    except Exception as error:
+        return [Finding(str(path), [f"check crashed: {type(error).__name__}: {error}"])]
+
+
+# COMMAND LINE
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m dinramp.geometry",
+        description="Check matched sets and guard rings of SKY130 analog primitives in GDS.",
+    )
+    parser.add_argument("gds", nargs="+", type=Path, help="GDS files, top cell checked")
+    arguments = parser.parse_args(argv)
+
+    failed = False
+    for path in arguments.gds:
+        for finding in check_gds(path):
+            print(finding.line())
+            failed |= not finding.passed
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

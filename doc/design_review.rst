@@ -1,0 +1,248 @@
+Design review
+=============
+
+The dinramp column converts each channel with a ramp generator shared by 16
+columns, an auto-zeroed continuous-time comparator per column and a
+behavioural counter and latches, all built from the matched primitives of
+release 0.1. Before design work began, the plan was given to reviewers who had
+no part in it and who received only the requirements and the plan. They
+worked concrete cases through it at the worst corner (headroom, range,
+stability and start-up with real loads) and recomputed its budgets. Only
+faults that could be shown with a failing case were reported. The cases of the
+first review were checked against single-device ngspice runs of the kit at
+tt, ss and ff before the plan was fixed.
+
+Each case names the test or run that shows it, and many of those depend
+on blocks that are not built yet. Today the cascoded current mirror
+(with its mirror bench at tt, ss and ff), the guard rings and the geometry
+check are in place or being built. The sizing code, the ramp generator, the
+comparator and the column benches do not exist yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - Five trim bits of 2 % span only 1.62:1. The untrimmed slope spreads
+       from 0.61 to 1.60 of typical in simulation and from about 0.51 to
+       1.80 on silicon, so at ss a 1.05 V input is reached after the 25 us
+       frame or not at all.
+     - high
+     - Seven binary trim legs span 0.5 to 2.0 of the nominal slope and are
+       set by a two-frame calibration at power-up (the plan, section
+       Calibration at power-up). S2 and S3 below show limits of this fix.
+     - Sizing test of the trim range at ss and ff, and the conversion bench
+       at every corner with the calibrated trim. Neither is built yet.
+   * - R2
+     - The preamp noise was computed from the whole tail current, although
+       the expression takes the current of one input device, and the load
+       and auto-zero loop noise were left out. At ff the total comes to
+       358 uV to 421 uV against the 342 uV limit.
+     - high
+     - I_D is the current of one device, kappa comes from gm/I_D, and load
+       and loop noise are added. With Cs of 800 fF, k of 0.5 and degenerated
+       loads the budget totals 258 uV (the plan, section Noise budget).
+     - Sizing test against a first-principles noise derivation of the pair,
+       and the noise bench at every corner. Neither is built yet.
+   * - R3
+     - The frame added up to 23.00 us instead of 23.98 us, which left about
+       2 us of slack at ss. Quartering the comparator tail adds only 0.24 us
+       to 0.42 us of delay, so the planted tail fault would still meet the
+       conversion-time row.
+     - high
+     - The sizing code recomputes the timing and picks the lowest f_clk that
+       converts full scale within 25 us at ss. The sizing report puts the
+       slack at ss beside the delay the fault adds, and a fault that is not
+       caught goes on the pending list with its analysis (the plan, section
+       Timing).
+     - Sizing test of the frame sum, and the tail fault in ``signoff run``.
+       Neither is built yet.
+   * - R4
+     - The offset bench re-trimmed the mismatched ramp in every sample, so
+       the trim residual (about 3 LSB sigma at mid-scale) was counted as
+       column offset against the 1.0 LSB limit.
+     - high
+     - Offset is taken as the decision level, V(RAMP) at the output edge
+       minus VIN, less the typical delay times the slope. The trim residual
+       is common to a chip and stays out of the figure (the plan, section
+       Offset budget).
+     - Offset bench with 40 mismatch samples, and a test of the figure on a
+       case with a known shift. Neither is built yet.
+   * - R5
+     - When 15 quiet columns decide together, they kick the shared ramp by
+       about 1 LSB through the pair's Cgd, and the swept column shows a DNL
+       near +1 LSB. Grounded capacitors in the bench hide this. The first
+       port table also released RESET before the bottom plates moved onto
+       the ramp, which lifts the ramp start to about 0.31 V.
+     - high
+     - The linearity bench loads the ramp with 16 extracted columns, 15 of
+       which decide together. Kickback is budgeted at 0.02 LSB per column,
+       and RESET is held through the hand-over (the plan, sections Timing
+       and Comparator).
+     - Linearity bench, and a check of the phase order in the test of the
+       Verilog sequencer. Neither is built yet.
+   * - R6
+     - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
+       loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
+       1.0 V to 1.1 V of source-gate voltage there (1.09 V at W/L 4/1 and
+       0.2 uA in a single-device run). A self-biased pfet cascode mirror
+       needs 2.56 V, so mirror_p_copy_error fails at ss.
+     - high
+     - Every stack is checked at ss in the sizing code, and the comparator
+       gates follow a node-range rule. Stage 1 starts from a pfet pair with
+       degenerated nfet loads. Each pfet cascode takes a separate
+       low-voltage bias (the plan, sections Headroom and node range and
+       Ramp generator).
+     - The mirror bench at ss takes the cascode bias from the bench through
+       the separate VCAS port of the mirror, and this part runs now. The
+       sizing tests of each stack at ss and the node-range measure in the
+       conversion bench are not built yet.
+   * - R7
+     - The counter started at the ramp pedestal and ignored t_d. At
+       t_d = 0.3 us inputs above about 1.035 V clip and codes 0 to 14 are
+       never produced. The linearity bench cannot show this.
+     - high
+     - The power-up calibration sets a counter start offset that absorbs
+       the pedestal and t_d (the plan, section Calibration at power-up).
+     - Conversion bench, reading the latched codes at 0.05 V and 1.05 V at
+       every corner. Not built yet.
+   * - R8
+     - IBN came untrimmed from the reference, so the comparator draws
+       1.93 uA to 2.16 uA at ff against the 2.0 uA limit. At ss a
+       full-scale step between frames is still about 4 LSB from its final
+       value when auto-zero ends.
+     - medium
+     - IBN is a copy of the trimmed ramp current. Auto-zero is sized to
+       settle a full-scale step at ss, which gives 2.0 us (the plan,
+       sections Current budget and Timing).
+     - Comparator current bench at ff, and the two-frame step at ss in the
+       conversion bench. Neither is built yet.
+   * - R9
+     - Grouping gate area by gate net puts the input and output devices of
+       a mirror in one group, so a correct mirror fails on row pitch and a
+       wrong one passes. A MiM array has no gates to group.
+     - medium
+     - Each transistor is identified by its drain net and grouped with its
+       matched set. MiM units are grouped by top-plate net (the plan,
+       section Primitive library).
+     - Unit tests of the geometry check, with devices identified by drain
+       net, a shifted device in both orders and a missing layer. Grouping
+       by top-plate net will be tested with the unit-capacitor array, which
+       is not built yet.
+   * - R10
+     - With an nfet pair auto-zeroed near VDD less one pfet source-gate
+       voltage, the gate rises about 0.66 V above that level after the
+       decision and passes VDD at ff. This case turned up while the other
+       cases were checked against the kit.
+     - medium
+     - The node-range rule holds at every corner over the whole frame (the
+       plan, section Headroom and node range).
+     - Node-range measure in the conversion bench. Not built yet.
+   * - R11
+     - The benches of the first plan came to about 400 full-frame
+       transients, because every run searched for the trim.
+     - medium
+     - Calibration is modelled by one short ramp, a computed code and one
+       check run, and offset samples use a short frame. S2 below shows a
+       failure that this model hides.
+     - Measured CI time in each closing note. The column benches that take
+       most of that time are not built yet.
+
+Second review
+-------------
+
+A second review of the fixed plan found the four cases below by reading
+alone. Nothing has been simulated for them, because the ramp generator, the
+calibration sequencer and the conversion bench do not exist yet. The figures
+in each case were recomputed from the numbers in the plan and agree. Each
+rule will go into the description of the part it concerns, and each case is
+listed in ``signoff/pending`` under the adc_column rows until a run shows
+that the rule is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the ramp generator, calibration and conversion bench
+     - Status
+   * - S1
+     - The slope is trimmed only at power-up, but a beta-multiplier near
+       weak inversion gives a current that follows T/R, about +0.33 % per K
+       before the resistor adds its own drift. Calibrated at 27 C and
+       implanted at 37 C, a 1.05 V input reads about 991 instead of 1023.
+       Calibrated at 85 C and cooled to 27 C, the slope falls to 0.84 and
+       the conversion takes 27.7 us plus t_d, so no decision falls inside
+       the frame. Every bench trims afresh at its own temperature and
+       passes.
+     - high
+     - The reference must be temperature-compensated or the calibration
+       repeated during operation, with a stated drift allowance between
+       calibrations. The conversion bench adds a run with the trim frozen
+       from another temperature.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - S2
+     - On a slow die at 0.61 of nominal slope and mid trim (code 64, a gain
+       of 1.26) the ramp rises at 37 mV/us and ends at 0.86 V after the
+       22.96 us left in a 25 us frame. The 1.05 V calibration frame never
+       trips, so there is no second count and no trim. The crossing would
+       also need about 1400 counts, beyond a 10-bit counter. The benches
+       replace the sequence with a short ramp and a computed code, so they
+       pass at ss.
+     - high
+     - Calibration frames are made longer, with an 11-bit count, so that
+       they reach 1.05 V at half the nominal slope. Both frames are repeated
+       after trimming to set the start offset, and the real sequencer is run
+       once at ss.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - S3
+     - Seven binary legs over 0.5 to 2.0 step by 1.18 % of nominal. A die
+       at 1.60 needs a setting of 0.625, where half a step is 0.94 % of the
+       slope rather than 0.6 %. A slope 0.94 % slow needs about 1033 counts
+       for a 1.05 V input, and a 10-bit counter wraps to about 9. A fast
+       slope never reaches the top 10 codes. Even ±0.6 % is 6 counts. INL
+       and DNL use an endpoint fit on ramp levels and no row limits the
+       latched full-scale code, so no bench sees this.
+     - high
+     - Fine trim legs are added until the worst half-step is under 0.05 %.
+       The counter saturates instead of wrapping. The conversion bench fails
+       on a wrong latched code at 0.05 V or 1.05 V.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - S4
+     - Start-up of the beta-multiplier is checked only with VDD rising in
+       10 us. With 1 pF on the mirror gate line that edge injects about
+       160 nA, comparable with the reference current, and can start the loop
+       when the start-up branch is too weak or works only on an edge. An
+       implant supply that charges a reservoir capacitor may take 10 ms and
+       inject 0.16 nA. The reference can then stay at zero current, with no
+       ramp and no IBN for any column on the chip. Every row still passes,
+       because each bench starts from a working bias point.
+     - high
+     - Start-up is checked at every corner with a 10 ms supply rise and
+       from a forced zero-current state at steady VDD. The start-up branch
+       must work at DC.
+     - Not built yet. Listed in ``signoff/pending``.
+
+Risks without a failing case
+----------------------------
+
+Two risks were raised for which no failing case could be shown.
+
+- The cascode-L fault may raise INL by only 0.45 LSB if the ramp mirror
+  still keeps 0.3 V across its cascode at the top of the ramp. The planted
+  fault would then pass, and the miss will go on the pending list with its
+  analysis. The design is not weakened to catch it.
+- ngspice does not apply the temperature coefficient of res_xhigh_po, so
+  the simulated slope spread is narrower than on silicon. The trim range of
+  0.5 to 2.0 is set for the wider silicon spread. The same gap makes the
+  simulated drift in S1 smaller than the drift on silicon.

@@ -1,0 +1,322 @@
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+RING_LAYERS = ("tap", "licon", "li1", "mcon", "met1", "psdm")
+
+# DIMENSIONS, nm
+DBU = 0.001
+GATE_LENGTH = 150
+SD_LENGTH = 425
+DIFF_LENGTH = 2 * SD_LENGTH + GATE_LENGTH
+FINGER_PITCH = 1300
+WIDTH = 1000
+CUT = 170
+CUT_PITCH = 510
+SD_CONTACTS = (210, 790)  # contact centres from the finger's diff edge
+GATE_CONTACT = 500
+TRACK_WIDTH = 230
+TRACK_PITCH = 460
+RING_CLEARANCE = 600
+RING_WIDTH = 340
+
+MIRROR = {"A": ("IN", "VSS", "X1"), "B": ("IN", "VSS", "X2")}  # gate, source, drain
+DIODE = {"A": ("IN", "VSS", "IN"), "B": ("IN", "VSS", "X2")}
+CASCODE = {"A": ("CAS", "X1", "Y1"), "B": ("CAS", "X2", "Y2")}
+
+
+@dataclass(frozen=True)
+class FingerSpec:
+    device: str
+    gate: str
+    left: str
+    right: str
+    shift: int = 0  # nm along the row
+    lift: int = 0  # nm across the row
+    width: int = WIDTH
+
+
+# ROWS
+def row(pattern: str, devices=MIRROR, widths=None) -> list[FingerSpec]:
+    fingers = []
+    for index, device in enumerate(pattern):
+        gate, source, drain = devices[device]
+        left, right = (source, drain) if index % 2 == 0 else (drain, source)
+        width = widths[index] if widths else WIDTH
+        fingers.append(FingerSpec(device, gate, left, right, width=width))
+    return fingers
+
+
+def with_dummies(fingers: list[FingerSpec], net: str = "VSS") -> list[FingerSpec]:
+    dummy = FingerSpec("D", net, net, net)
+    return [dummy, *fingers, dummy]
+
+
+def shift_device(fingers: list[FingerSpec], device: str, shift: int) -> list[FingerSpec]:
+    return [replace(finger, shift=finger.shift + shift) if finger.device == device else finger for finger in fingers]
+
+
+def shift_finger(fingers: list[FingerSpec], index: int, shift: int = 0, lift: int = 0) -> list[FingerSpec]:
+    moved = list(fingers)
+    moved[index] = replace(moved[index], shift=moved[index].shift + shift, lift=moved[index].lift + lift)
+    return moved
+
+
+def finger_x(index: int, finger: FingerSpec) -> int:
+    return index * FINGER_PITCH + finger.shift
+
+
+# DRAWING
+def square(x: int, y: int, size: int = CUT) -> db.Box:
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def finger_cell(layout: db.Layout, layers: dict, width: int) -> db.Cell:
+    name = f"nfet_w{width}"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    cell = layout.create_cell(name)
+    half = width // 2
+    gate_left = SD_LENGTH
+    gate_right = SD_LENGTH + GATE_LENGTH
+    gate_y = half + 335
+
+    cell.shapes(layers["diff"]).insert(db.Box(0, -half, DIFF_LENGTH, half))
+    cell.shapes(layers["nsdm"]).insert(db.Box(-125, -half - 125, DIFF_LENGTH + 125, half + 125))
+    cell.shapes(layers["poly"]).insert(db.Box(gate_left, -half - 130, gate_right, half + 200))
+    cell.shapes(layers["poly"]).insert(db.Box(GATE_CONTACT - 135, half + 200, GATE_CONTACT + 135, half + 470))
+
+    # gate contact
+    cell.shapes(layers["licon"]).insert(square(GATE_CONTACT, gate_y))
+    cell.shapes(layers["li1"]).insert(square(GATE_CONTACT, gate_y, 250))
+    cell.shapes(layers["mcon"]).insert(square(GATE_CONTACT, gate_y))
+    cell.shapes(layers["met1"]).insert(square(GATE_CONTACT, gate_y, 250))
+
+    # source and drain contacts
+    for x in SD_CONTACTS:
+        cell.shapes(layers["licon"]).insert(square(x, 0))
+        cell.shapes(layers["li1"]).insert(db.Box(x - 125, -half + 40, x + 125, half - 40))
+        cell.shapes(layers["mcon"]).insert(square(x, 0))
+        cell.shapes(layers["met1"]).insert(square(x, 0, 250))
+    return cell
+
+
+def ring_sides(outer: db.Box, inner: db.Box) -> dict:
+    return {
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+
+
+def cut_centres(side: str, box: db.Box) -> list[tuple[int, int]]:
+    if side in ("left", "right"):
+        middle = box.center().x
+        return [(middle, y) for y in range(box.bottom + CUT_PITCH // 2, box.top - CUT // 2, CUT_PITCH)]
+    middle = box.center().y
+    return [(x, middle) for x in range(box.left + CUT_PITCH // 2, box.right - CUT // 2, CUT_PITCH)]
+
+
+def ring_cell(layout: db.Layout, layers: dict, name: str, inner: db.Box, open_side=None, open_layers=RING_LAYERS, bare=None) -> db.Cell:
+    cell = layout.create_cell(name)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    for side, box in ring_sides(outer, inner).items():
+        missing = set(open_layers) if side == open_side else set()
+        missing |= {cut for cut, bare_side in (bare or {}).items() if bare_side == side}
+        for name in ("tap", "li1", "met1"):
+            if name not in missing:
+                cell.shapes(layers[name]).insert(box)
+        if "psdm" not in missing:
+            cell.shapes(layers["psdm"]).insert(box.enlarged(125, 125))
+        for cut in ("licon", "mcon"):
+            if cut not in missing:
+                for x, y in cut_centres(side, box):
+                    cell.shapes(layers[cut]).insert(square(x, y))
+    return cell
+
+
+def draw_case(
+    path,
+    fingers: list[FingerSpec],
+    *,
+    top: str = "mirror",
+    ring: bool = True,
+    open_side: str | None = None,
+    open_layers=RING_LAYERS,
+    bare: dict | None = None,
+    outside: bool = False,
+    labels: bool = True,
+    stray_label: bool = False,
+    extra_labels=(),  # (name, track net, or None for a lone met2 pad)
+    drop=(),
+    spare_top: bool = False,
+    second_ring: bool = False,
+    second_open_side: str | None = None,
+    dbu: float = DBU,
+) -> Path:
+    layout = db.Layout()
+    layout.dbu = DBU
+    layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+    cell = layout.create_cell(top)
+
+    # fingers and their stubs
+    nets = []
+    for finger in fingers:
+        for net in (finger.gate, finger.left, finger.right):
+            if net not in nets:
+                nets.append(net)
+    track_base = max(finger.lift + finger.width // 2 for finger in fingers) + 1000
+    track_y = {net: track_base + index * TRACK_PITCH for index, net in enumerate(nets)}
+    reach = {net: [] for net in nets}
+
+    for index, finger in enumerate(fingers):
+        x = finger_x(index, finger)
+        device = finger_cell(layout, layers, finger.width)
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x, finger.lift)))
+        stubs = (
+            (x + SD_CONTACTS[0], finger.lift, finger.left),
+            (x + GATE_CONTACT, finger.lift + finger.width // 2 + 335, finger.gate),
+            (x + SD_CONTACTS[1], finger.lift, finger.right),
+        )
+        for stub_x, stub_y, net in stubs:
+            centre = track_y[net]
+            cell.shapes(layers["met1"]).insert(db.Box(stub_x - 85, stub_y - 85, stub_x + 85, centre + 115))
+            cell.shapes(layers["via"]).insert(square(stub_x, centre, 150))
+            reach[net].append(stub_x)
+
+    # tracks
+    for net in nets:
+        left, right = min(reach[net]) - 200, max(reach[net]) + 200
+        centre = track_y[net]
+        cell.shapes(layers["met2"]).insert(db.Box(left, centre - 115, right, centre + 115))
+        if labels:
+            cell.shapes(layers["met2_label"]).insert(db.Text(net, left + 100, centre))
+
+    # guard ring
+    inner = cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    if ring:
+        guard = ring_cell(layout, layers, "ptap_ring", inner, open_side, open_layers, bare)
+        cell.insert(db.CellInstArray(guard.cell_index(), db.Trans()))
+        if "VSS" in track_y:
+            tie_x = outer.left + RING_WIDTH // 2
+            centre = track_y["VSS"]
+            cell.shapes(layers["met2"]).insert(db.Box(tie_x - 115, centre - 115, min(reach["VSS"]), centre + 115))
+            cell.shapes(layers["via"]).insert(square(tie_x, centre, 150))
+
+    # extras
+    if outside:
+        device = finger_cell(layout, layers, WIDTH)
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(outer.right + 1000, 0)))
+    for name, net in extra_labels:
+        if net is None:
+            pad = square(outer.right + 1000, outer.top, 400)
+            cell.shapes(layers["met2"]).insert(pad)
+            cell.shapes(layers["met2_label"]).insert(db.Text(name, pad.center().x, pad.center().y))
+        else:
+            cell.shapes(layers["met2_label"]).insert(db.Text(name, max(reach[net]), track_y[net]))
+    if stray_label:
+        cell.shapes(layers["met2_label"]).insert(db.Text("STRAY", outer.left - 2000, 0))
+    if second_ring:
+        around = cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+        guard = ring_cell(layout, layers, "ptap_ring_outer", around, second_open_side)
+        cell.insert(db.CellInstArray(guard.cell_index(), db.Trans()))
+    if spare_top:
+        spare = layout.create_cell("spare")
+        spare.shapes(layers["met1"]).insert(db.Box(0, 0, 500, 500))
+    for name in drop:
+        layout.clear_layer(layers[name])
+    if dbu != DBU:
+        layout.transform(db.ICplxTrans(DBU / dbu))
+        layout.dbu = dbu
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def draw_empty(path) -> Path:
+    layout = db.Layout()
+    layout.dbu = DBU
+    path = Path(path)
+    layout.write(str(path))
+    return path
+
+
+def draw_garbled(path) -> Path:
+    path = Path(path)
+    path.write_text("this is not a GDS stream\n")
+    return path
+
+
+def draw_truncated(path) -> Path:
+    path = Path(path)
+    draw_case(path, row("ABBA"))
+    stream = path.read_bytes()
+    path.write_bytes(stream[: len(stream) // 2])
+    return path
+
+
+# CASES
+CASES = {
+    "mirror_abba": lambda path: draw_case(path, row("ABBA")),
+    "mirror_abba_dummies": lambda path: draw_case(path, with_dummies(row("ABBA"))),
+    "mirror_diode": lambda path: draw_case(path, row("ABBA", DIODE)),
+    "mirror_aabb": lambda path: draw_case(path, row("AABB")),
+    "mirror_abba_limit": lambda path: draw_case(path, shift_finger(row("ABBA"), 2, 10)),
+    "mirror_abba8_inside": lambda path: draw_case(path, shift_finger(row("ABBAABBA"), 5, 15)),
+    "mirror_abba8_past": lambda path: draw_case(path, shift_finger(row("ABBAABBA"), 5, 25)),
+    "cascode_abba": lambda path: draw_case(path, row("ABBA", CASCODE), top="cascode"),
+    "ratio_bab": lambda path: draw_case(path, row("BAB"), top="ratio"),
+    "ratio_bab_shifted": lambda path: draw_case(path, shift_finger(row("BAB"), 2, 20), top="ratio"),
+    "ring_open": lambda path: draw_case(path, row("ABBA"), open_side="top"),
+    "ring_open_li1": lambda path: draw_case(path, row("ABBA"), open_side="top", open_layers=("li1",)),
+    "ring_open_met1": lambda path: draw_case(path, row("ABBA"), open_side="right", open_layers=("met1",)),
+    "ring_bare_licon": lambda path: draw_case(path, row("ABBA"), bare={"licon": "left"}),
+    "ring_missing": lambda path: draw_case(path, row("ABBA"), ring=False),
+    "device_outside": lambda path: draw_case(path, row("ABBA"), outside=True),
+    "nested_rings": lambda path: draw_case(path, row("ABBA"), second_ring=True),
+    "nested_rings_between": lambda path: draw_case(path, row("ABBA"), outside=True, second_ring=True),
+    "nested_rings_open": lambda path: draw_case(path, row("ABBA"), second_ring=True, second_open_side="bottom"),
+    "no_poly": lambda path: draw_case(path, row("ABBA"), drop=("poly",)),
+    "no_diff": lambda path: draw_case(path, row("ABBA"), drop=("diff",)),
+    "no_labels": lambda path: draw_case(path, row("ABBA"), labels=False),
+    "stray_label": lambda path: draw_case(path, row("ABBA"), stray_label=True),
+    "ports_shorted": lambda path: draw_case(path, row("ABBA"), extra_labels=(("X9", "VSS"),)),
+    "port_split": lambda path: draw_case(path, row("ABBA"), extra_labels=(("VSS", None),)),
+    "two_tops": lambda path: draw_case(path, row("ABBA"), spare_top=True),
+    "no_top": draw_empty,
+    "garbled": draw_garbled,
+    "truncated": draw_truncated,
+}
+
+
+def make_cases(directory) -> dict[str, Path]:
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    return {name: draw(directory / f"{name}.gds") for name, draw in CASES.items()}
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent / "geometry"
+    for path in make_cases(target).values():
+        print(path)
