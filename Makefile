@@ -1,10 +1,11 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 
 .PHONY: all layouts test unit geometry signoff clean
 
-all: layouts
+all: layouts geometry
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -19,7 +20,8 @@ unit: build/.installed
 	$(PYTHON) -m pytest -q
 
 geometry: layouts
-	$(PYTHON) -m dinramp.geometry build/gds/*.gds
+	mkdir -p build/reports
+	$(PYTHON) -m dinramp.geometry build/gds/*.gds | tee build/reports/geometry.txt; exit $${PIPESTATUS[0]}
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

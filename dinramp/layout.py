@@ -130,6 +130,7 @@ class Unit:
     source: str
     gate: str
     dummy: bool = False
+    gate_stub: tuple = None   # x and bottom of the riser to the gate track
 
 
 @dataclass
@@ -244,7 +245,6 @@ def plan_cell(rows, footprints, rail, ports):
                     _via1(plan, middle, y)
                     row_vias[net].append(middle)
                 plan.paint("metal1", pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
-                row_vias[unit.gate].append(None)
                 unit_middle = (pads[0][0] + pads[-1][2]) // 2
                 unit.gate_stub = (unit_middle, min(p[1] for p in pads))
             x += drawn.box[2] - drawn.box[0] + UNIT_GAP
@@ -309,11 +309,13 @@ def _rows_for(cell):
         return [Row(units)], {"ptap": "VSS", "ntap": "VDD", "dnw": "VPW"}[cell.ring]
     rail = cell.rail
     order = centroid_order(cell.multiplier, cell.multiplier * cell.ratio)
-    dummy = Unit(spec, rail, rail, rail, dummy=True)
     bottom = [Unit(spec, "SREF", rail, "IN") if kind == "A" else Unit(spec, "SOUT", rail, "IN") for kind in order]
     top = [Unit(spec, "IN", "SREF", "VCAS") if kind == "A" else Unit(spec, "OUT", "SOUT", "VCAS") for kind in order]
-    pad = lambda units: [Unit(spec, rail, rail, rail, dummy=True)] + units + [Unit(spec, rail, rail, rail, dummy=True)]
-    return [Row(pad(bottom)), Row(pad(top))], rail
+
+    def with_dummies(units):
+        return [Unit(spec, rail, rail, rail, dummy=True), *units, Unit(spec, rail, rail, rail, dummy=True)]
+
+    return [Row(with_dummies(bottom)), Row(with_dummies(top))], rail
 
 
 def _label_on(ring_outer, name, use):

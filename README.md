@@ -55,4 +55,8 @@ device are refused before Magic runs.
 
 `python -m dinramp.geometry build/gds/*.gds` reads each layout with KLayout. It requires matched devices, which it
 groups by gate net and by their source and drain nets, to share one centroid within 5 nm, and every guard ring to
-be closed in tap, li1 and met1. It runs in `make test` and as the ring fault of `signoff/primitives.toml`.
+be closed in tap, li1 and met1. It runs in `make` and `make test`, writes `build/reports/geometry.txt`, and is the command of the ring fault in
+`signoff/primitives.toml`.
+
+`benches/crossings.sh` runs the mirror bench at the corner crossings outside CI. `doc/primitives.md` holds the
+mirror and ring notes with their figures, and `doc/design_review.rst` the review record.
