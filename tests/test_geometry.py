@@ -182,53 +182,39 @@ def test_closed_rings_pass(drawn, name, rings):
     assert all(not ring.problems for ring in finding.rings)
 
 
-@pytest.mark.parametrize(
-    "name, reason",
-    [
-        ("ring_open", "no closed guard ring: guard ring not closed in tap"),
-        ("nested_rings_open", "guard ring not closed in tap"),
-        ("ring_open_li1", "guard ring not closed in li1"),
-        ("ring_open_met1", "guard ring not closed in met1"),
-        ("ring_bare_licon", "has no licon on its left side"),
-        ("ring_missing", "no shapes on tap 65/44"),
-        ("device_outside", "1 gate outside the guard ring: (7.465, 0.000) um"),
-    ],
-)
-def test_ring_faults_fail(drawn, name, reason):
-    finding = check(drawn[name])
-    assert not finding.passed
-    assert reason in finding.line()
+RING_FAULTS = [
+    ("ring_open", "no closed guard ring: guard ring not closed in tap"),
+    ("nested_rings_open", "guard ring not closed in tap"),
+    ("ring_open_li1", "guard ring not closed in li1"),
+    ("ring_open_met1", "guard ring not closed in met1"),
+    ("ring_bare_licon", "has no licon on its left side"),
+    ("ring_missing", "no shapes on tap 65/44"),
+    ("device_outside", "1 gate outside the guard ring: (7.465, 0.000) um"),
+]
 
 
 # PORTS
-@pytest.mark.parametrize(
-    "name, reason",
-    [
-        ("ports_shorted", "ports VSS, X9 are shorted"),
-        ("port_split", "port VSS is split over 2 nets"),
-    ],
-)
-def test_port_faults_fail(drawn, name, reason):
-    finding = check(drawn[name])
-    assert not finding.passed
-    assert reason in finding.line()
+PORT_FAULTS = [
+    ("ports_shorted", "ports VSS, X9 are shorted"),
+    ("port_split", "port VSS is split over 2 nets"),
+]
 
 
 # UNCHECKABLE INPUT
-@pytest.mark.parametrize(
-    "name, reason",
-    [
-        ("garbled", "not a GDS file (no HEADER record)"),
-        ("truncated", "cannot read GDS: Unexpected end-of-file"),
-        ("no_top", "no top cell"),
-        ("two_tops", "2 top cells (mirror, spare), expected one"),
-        ("no_poly", "no shapes on poly 66/20"),
-        ("no_diff", "no shapes on diff 65/20"),
-        ("no_labels", "no labelled ports in the top cell"),
-        ("stray_label", "label STRAY at (-3.065, 0.000) um touches no met2"),
-    ],
-)
-def test_bad_input_fails(drawn, name, reason):
+BAD_INPUT = [
+    ("garbled", "not a GDS file (no HEADER record)"),
+    ("truncated", "cannot read GDS: Unexpected end-of-file"),
+    ("no_top", "no top cell"),
+    ("two_tops", "2 top cells (mirror, spare), expected one"),
+    ("no_poly", "no shapes on poly 66/20"),
+    ("no_diff", "no shapes on diff 65/20"),
+    ("no_labels", "no labelled ports in the top cell"),
+    ("stray_label", "label STRAY at (-3.065, 0.000) um touches no met2"),
+]
+
+
+@pytest.mark.parametrize("name, reason", RING_FAULTS + PORT_FAULTS + BAD_INPUT)
+def test_drawn_faults_fail(drawn, name, reason):
     finding = check(drawn[name])
     assert not finding.passed
     assert reason in finding.line()
