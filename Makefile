@@ -13,6 +13,7 @@ build/.installed: pyproject.toml
 
 layouts: build/.installed
 	$(PYTHON) -m dinramp.build
+	$(PYTHON) -m dinramp.build --cells tests/cases/regression_cells.toml
 
 test: unit geometry signoff
 

@@ -19,11 +19,16 @@ def main(argv=None):
             unknown = set(arguments.only) - {cell.name for cell in cells}
             if unknown:
                 raise kit.KitError(f"not in {arguments.cells}: {', '.join(sorted(unknown))}")
-            cells = [cell for cell in cells if cell.name in arguments.only]
+            wanted = set(arguments.only)
+            for cell in cells:
+                if cell.name in wanted and cell.kind == "abutment":
+                    wanted |= set(cell.cells)
+            cells = [cell for cell in cells if cell.name in wanted]
         build = Path(arguments.build)
         gds = layout.write(cells, build)
+        library = {cell.name: cell for cell in primitives.load(arguments.cells)}
         for cell in cells:
-            netlist.write(cell, build / "spice")
+            netlist.write(cell, build / "spice", library)
     except (kit.KitError, LayoutError) as error:
         print(f"dinramp.build: {error}", file=sys.stderr)
         return 1

@@ -1,41 +1,65 @@
 import math
 
-GRID_UM = 0.005
 NAME = "sky130"
+GRID_UM = 0.005           # manufacturing grid
 
-# Smallest drawn sizes of the 1.8 V devices in sky130_fd_pr
+# Magic's sky130 generator rounds W and L up to 10 nm, so 0.585 um is drawn as 0.59 um.
+DRAWN_GRID_UM = 0.01
+
+# Smallest drawn sizes of the 1.8 V devices in sky130_fd_pr, and the largest the library draws
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 0.42, "min_l": 0.15, "polarity": "n"},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 0.42, "min_l": 0.15, "polarity": "p"},
 }
+MAX_W_UM = 10.0
+MAX_L_UM = 10.0
+MAX_FINGERS = 8
+MAX_UNITS = 64            # units of one matched set, multiplier included
 
 
 class KitError(ValueError):
     pass
 
 
-def device(name):
+def device(name, cell=None):
     if name not in DEVICES:
-        raise KitError(f"unknown device '{name}': {NAME} offers {', '.join(sorted(DEVICES))}")
+        where = f"{cell}: " if cell else ""
+        raise KitError(f"{where}unknown device '{name}': {NAME} offers {', '.join(sorted(DEVICES))}")
     return DEVICES[name]
 
 
-def on_grid(value):
-    steps = value / GRID_UM
+def on_grid(value, grid=GRID_UM):
+    steps = value / grid
     return math.isclose(steps, round(steps), abs_tol=1e-6)
 
 
-def check_size(name, width, length):
-    rules = device(name)
-    for label, value, least in (("W", width, rules["min_w"]), ("L", length, rules["min_l"])):
+def _nearest(value, grid):
+    below = math.floor(value / grid + 1e-6) * grid
+    return f"{below:.3f}".rstrip("0").rstrip("."), f"{below + grid:.3f}".rstrip("0").rstrip(".")
+
+
+def check_size(cell, name, width, length):
+    rules = device(name, cell)
+    for label, value, least, most in (("W", width, rules["min_w"], MAX_W_UM),
+                                      ("L", length, rules["min_l"], MAX_L_UM)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise KitError(f"{name}: {label} = {value!r} is not a number")
+            raise KitError(f"{cell}: {name} {label} = {value!r} is not a number")
         if value < least - 1e-9:
-            raise KitError(f"{name}: {label} = {value} um is below the kit minimum of {least} um")
+            raise KitError(f"{cell}: {name} {label} = {value} um is below the kit minimum of {least} um")
+        if value > most + 1e-9:
+            raise KitError(f"{cell}: {name} {label} = {value} um is above the library's largest, {most} um")
         if not on_grid(value):
-            raise KitError(f"{name}: {label} = {value} um is off the {GRID_UM * 1000:.0f} nm grid")
+            low, high = _nearest(value, GRID_UM)
+            raise KitError(f"{cell}: {name} {label} = {value} um is off the {GRID_UM * 1000:.0f} nm grid "
+                           f"(nearest {low} or {high} um)")
+        if not on_grid(value, DRAWN_GRID_UM):
+            low, high = _nearest(value, DRAWN_GRID_UM)
+            raise KitError(f"{cell}: {name} {label} = {value} um cannot be drawn exactly, because Magic's "
+                           f"generator draws on {DRAWN_GRID_UM * 1000:.0f} nm (nearest {low} or {high} um)")
 
 
-def check_count(label, value):
+def check_count(label, value, most=None):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise KitError(f"{label} = {value!r} must be a whole number of at least 1")
+    if most is not None and value > most:
+        raise KitError(f"{label} = {value} is above the library's largest, {most}")

@@ -9,7 +9,6 @@ from pathlib import Path
 import jinja2
 
 from dinramp import kit
-from dinramp.primitives import Mirror, Ring, centroid_order
 
 TEMPLATES = Path(__file__).parent / "templates" / "magic"
 UM = 200  # internal units per micron at magscale 1 2
@@ -29,13 +28,28 @@ SPINE_GAP = 160
 UNIT_GAP = 140
 TRACK_TO_DEVICE = 140
 DEVICE_TO_TRACK = 140
-ROW_GAP = 100
+STRAP_GAP = 2 * 60 + 100  # tap strap between rows, 0.3 um clear each side
 CLEAR = 140               # content to ring
-WIRE = 46                 # met1 width of dummy ties
+STRAP = 80                # met2 strap from a ring to the box edge
 NWELL_OVER_TAP = 40
+
+# ABUTMENT
+# Boxes sit on the sky130 unithd site so that columns can later share rows with standard cells.
+GRID_X = 92               # 0.46 um
+GRID_Y = 544              # 2.72 um
+
+# Every layer keeps half of the kit's spacing to a neighbour inside the box: n-well 1.27 um
+# (nwell.2a), so a pfet cell's n-well stays 0.635 um in. A deep n-well keeps 4.5 um from a
+# neighbour's n-well (nwell.7), so it stays 3.865 um in.
+NWELL_HALO = 127
+HALO = NWELL_OVER_TAP + NWELL_HALO
+DNW_HALO = 773
+
+# DEEP N-WELL (internal units)
 DNW_TAP_TO_NWELL = 160
-DNW_NWELL_HOLE = 300      # deep n-well reaches past the n-well hole edge
-DNW_NWELL_OVER = 100      # n-well reaches past the deep n-well edge
+DNW_NWELL_INSIDE = 300    # n-well reaches past the deep n-well edge, inward (1.03 um rule on the ring)
+DNW_NWELL_OVER = 100      # n-well reaches past the deep n-well edge, outward (0.4 um rule)
+SUB_TAP_TO_NWELL = 60     # substrate ring to the n-well ring (0.13 um rule)
 
 
 class LayoutError(RuntimeError):
@@ -61,6 +75,11 @@ class DeviceSpec:
         return (f"w {self.width:g} l {self.length:g} nf {self.fingers} m 1 guard 0 topc 1 botc 0 "
                 "full_metal 1 viasrc 100 viadrn 100 viagate 100")
 
+    def complement(self):
+        other = {"sky130_fd_pr__nfet_01v8": "sky130_fd_pr__pfet_01v8",
+                 "sky130_fd_pr__pfet_01v8": "sky130_fd_pr__nfet_01v8"}[self.model]
+        return DeviceSpec(other, self.width, self.length, self.fingers)
+
 
 @dataclass
 class Footprint:
@@ -71,19 +90,27 @@ class Footprint:
 
 
 def read_mag(path):
+    """Rectangles by layer, in internal units at magscale 1 2 whatever the file's own scale."""
+    numerator, denominator = 1, 1
     layers, current = {}, None
     for line in Path(path).read_text().splitlines():
+        if line.startswith("magscale "):
+            numerator, denominator = (int(value) for value in line.split()[1:3])
+            continue
         header = re.match(r"<< (\S+) >>", line)
         if header:
             current = header.group(1)
             continue
         if line.startswith("rect ") and current:
-            x1, y1, x2, y2 = (int(value) for value in line.split()[1:5])
-            layers.setdefault(current, []).append((x1, y1, x2, y2))
+            values = [int(value) for value in line.split()[1:5]]
+            scaled = [value * 2 * numerator for value in values]
+            if any(value % denominator for value in scaled):
+                raise LayoutError(f"{path}: {line} is off the 5 nm grid")
+            layers.setdefault(current, []).append(tuple(value // denominator for value in scaled))
     return layers
 
 
-def _bound(rects):
+def bound(rects):
     return (min(r[0] for r in rects), min(r[1] for r in rects),
             max(r[2] for r in rects), max(r[3] for r in rects))
 
@@ -101,7 +128,7 @@ def _components(rects):
             merged += group
             groups.remove(group)
         groups.append(merged)
-    return [_bound(group) for group in groups]
+    return [bound(group) for group in groups]
 
 
 def footprint(mag_path):
@@ -109,7 +136,7 @@ def footprint(mag_path):
     diffusion_layers = [name for name in ("ndiff", "pdiff", "nmos", "pmos") if name in layers]
     if not diffusion_layers or "metal1" not in layers:
         raise LayoutError(f"{mag_path}: generated device has no diffusion or met1")
-    diffusion = _bound([rect for name in diffusion_layers for rect in layers[name]])
+    diffusion = bound([rect for name in diffusion_layers for rect in layers[name]])
     drawn = [rect for name, rects in layers.items()
              if name not in ("checkpaint", "nwell", "properties", "labels") for rect in rects]
     columns, pads = [], []
@@ -118,7 +145,13 @@ def footprint(mag_path):
         (columns if centre <= diffusion[3] else pads).append(rect)
     if len(pads) < 1 or len(columns) < 2:
         raise LayoutError(f"{mag_path}: expected gate pads above source and drain columns")
-    return Footprint(_bound(drawn), diffusion, columns, pads)
+    return Footprint(bound(drawn), diffusion, columns, pads)
+
+
+def slot(footprints, spec):
+    """Width and height kept for one unit, the same for an nfet and a pfet of one size."""
+    boxes = [footprints[spec].box, footprints[spec.complement()].box]
+    return (max(box[2] - box[0] for box in boxes), max(box[3] - box[1] for box in boxes))
 
 
 # CELL PLAN
@@ -129,13 +162,6 @@ class Unit:
     drain: str
     source: str
     gate: str
-    dummy: bool = False
-    gate_stub: tuple = None   # x and bottom of the riser to the gate track
-
-
-@dataclass
-class Row:
-    units: list
 
 
 @dataclass
@@ -145,14 +171,34 @@ class Plan:
     wells: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    risers: dict = field(default_factory=dict)   # port net -> (x1, x2, top) of its met3 riser
+    box: tuple = None
+    children: list = field(default_factory=list)
 
     def paint(self, layer, x1, y1, x2, y2):
         self.wires.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
+    def port(self, name, layer, rect, use="signal"):
+        self.ports.append({"name": name, "layer": layer, "use": use, "rect": tuple(rect)})
 
-def _grow(box, amount):
+
+def grow(box, amount):
     return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
+
+def via1(plan, x, y):
+    plan.paint("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+
+
+def via2(plan, x, y):
+    plan.paint("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+
+
+def unique(items):
+    return list(dict.fromkeys(items))
+
+
+# GUARD RINGS
 
 def ring_segments(outer):
     x1, y1, x2, y2 = outer
@@ -168,195 +214,177 @@ def ring_segments(outer):
             for side, (band, cut) in bands.items()]
 
 
-def guard_ring(outer, tap):
+def guard_ring(outer, tap, gaps=()):
+    """Closed ring of tap, li1 and met1; a strap across each gap between rows keeps every
+    diffusion within the kit's 15 um of a tap (LU.2, LU.3)."""
     kinds = {"ptap": ("psubdiff", "psubdiffcont"), "ntap": ("nsubdiff", "nsubdiffcont")}
     fill, contact = kinds[tap]
-    return {"tap": fill, "contact": contact, "outer": outer, "segments": ring_segments(outer)}
+    segments = ring_segments(outer)
+    x1, _, x2, _ = outer
+    half = CUT // 2
+    for low, high in gaps:
+        middle = (low + high) // 2
+        band = (x1, middle - BAND // 2, x2, middle + BAND // 2)
+        cut = (x1 + BAND + CUT_INSET, middle - half, x2 - BAND - CUT_INSET, middle + half)
+        segments.append({"side": "strap", "band": band, "cut": cut})
+    return {"tap": fill, "contact": contact, "outer": outer, "segments": segments}
 
 
-def _via1(plan, x, y):
-    plan.paint("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+def ring_port(plan, outer, name, x, use):
+    """A met2 strap from the ring's north band to the box edge, where the port is labelled."""
+    top = outer[3]
+    plan.paint("metal2", x - STRAP // 2, top - BAND // 2 - VIA1 // 2 - 10, x + STRAP // 2, top)
+    via1(plan, x, top - BAND // 2)
+    plan.risers[name] = ("metal2", x - STRAP // 2, x + STRAP // 2, top)
+    plan.ports.append({"name": name, "layer": "metal2", "use": use, "rect": None})
 
 
-def _via2(plan, x, y):
-    plan.paint("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+# DEVICE ROWS
+# Sources and drains drop on met1 to met2 tracks below their row, gates rise to met2
+# tracks above it. Each signal net meets its met3 riser in a spine west of the units,
+# and rail tracks run east to the ring. Dummies are routed as units on the rail.
+
+def _place_row(plan, units, slots, footprints, left, bottom, sd_y, row_vias):
+    pad_top = bottom
+    stubs = []
+    x = left
+    for unit in units:
+        drawn = footprints[unit.spec]
+        width, _ = slots[unit.spec]
+        origin_x = x + (width - (drawn.box[2] - drawn.box[0])) // 2 - drawn.box[0]
+        origin_y = bottom - drawn.box[1]
+        plan.instances.append({"key": unit.spec.key, "x": origin_x, "y": origin_y})
+        columns = [(c[0] + origin_x, c[1] + origin_y, c[2] + origin_x, c[3] + origin_y) for c in drawn.columns]
+        pads = [(p[0] + origin_x, p[1] + origin_y, p[2] + origin_x, p[3] + origin_y) for p in drawn.pads]
+        pad_top = max(pad_top, max(p[3] for p in pads))
+        for index, column in enumerate(columns):
+            net = unit.drain if index % 2 == 0 else unit.source
+            middle = (column[0] + column[2]) // 2
+            y = sd_y[net]
+            plan.paint("metal1", middle - VIA1 // 2, y - VIA1 // 2 - 10, middle + VIA1 // 2, column[1] + 10)
+            via1(plan, middle, y)
+            row_vias[net].append(middle)
+        plan.paint("metal1", pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
+        stubs.append(((pads[0][0] + pads[-1][2]) // 2, min(p[1] for p in pads)))
+        x += width + UNIT_GAP
+    return stubs, pad_top, x - UNIT_GAP
 
 
-def _unique(items):
-    return list(dict.fromkeys(items))
+def route_rows(plan, rows, footprints, rail, left):
+    """Place rows of units from y = 0 upward; returns the content box, the tracks and the
+    gaps between rows, where tap straps go.
 
-
-def plan_cell(rows, footprints, rail, ports):
-    plan = Plan()
-    spine_nets = []
-    for row in rows:
-        for unit in row.units:
-            if not unit.dummy:
-                spine_nets += [net for net in (unit.drain, unit.source, unit.gate) if net != rail]
-    spine_nets = _unique(spine_nets)
-    spine_x = {net: index * SPINE_PITCH for index, net in enumerate(spine_nets)}
-    units_left = len(spine_nets) * SPINE_PITCH - (SPINE_PITCH - SPINE) + SPINE_GAP
-
-    tracks = {}           # net -> list of (y, via x list)
-    rail_tracks = []
-    dummy_ties = []       # (side, y1, y2, inner x)
-    content_right = units_left
+    Every row gets the same number of tracks, so rows sit at one pitch and a
+    point-symmetric arrangement keeps its centroid."""
+    slots = {spec: slot(footprints, spec) for spec in unique(u.spec for row in rows for u in row)}
+    sd_count = max(len(unique(net for unit in units for net in (unit.source, unit.drain))) for units in rows)
+    gate_count = max(len(unique(unit.gate for unit in units)) for units in rows)
+    tracks = {}           # net -> [(y, via x list)]
+    rail_tracks = []      # (y, leftmost via x)
+    gaps = []
     cursor = 0
-    for row in rows:
-        active = [unit for unit in row.units if not unit.dummy]
-        sd_nets = _unique(net for unit in active for net in (unit.source, unit.drain))
-        gate_nets = _unique(unit.gate for unit in active)
+    right = left
+    for number, units in enumerate(rows):
+        if number:
+            gaps.append((cursor, cursor + STRAP_GAP))
+            cursor += STRAP_GAP
+        sd_nets = unique(net for unit in units for net in (unit.source, unit.drain))
+        gate_nets = unique(unit.gate for unit in units)
         sd_y = {net: cursor + index * TRACK_PITCH + TRACK // 2 for index, net in enumerate(sd_nets)}
-        cursor += len(sd_nets) * TRACK_PITCH - (TRACK_PITCH - TRACK) + TRACK_TO_DEVICE
+        cursor += sd_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + TRACK_TO_DEVICE
 
-        row_bottom = cursor
-        height = max(footprints[unit.spec].box[3] - footprints[unit.spec].box[1] for unit in row.units)
-        x = units_left
-        row_vias = {net: [] for net in sd_nets + gate_nets}
-        pad_top = row_bottom
-        for position, unit in enumerate(row.units):
-            drawn = footprints[unit.spec]
-            origin_x = x - drawn.box[0]
-            origin_y = row_bottom - drawn.box[1]
-            plan.instances.append({"key": unit.spec.key, "x": origin_x, "y": origin_y})
-            columns = [(c[0] + origin_x, c[1] + origin_y, c[2] + origin_x, c[3] + origin_y) for c in drawn.columns]
-            pads = [(p[0] + origin_x, p[1] + origin_y, p[2] + origin_x, p[3] + origin_y) for p in drawn.pads]
-            pad_top = max(pad_top, max(p[3] for p in pads))
-            if unit.dummy:
-                side = "west" if position == 0 else "east"
-                low = min(c[1] for c in columns)
-                for column in columns:
-                    middle = (column[0] + column[2]) // 2
-                    plan.paint("metal1", middle - WIRE // 2, low - 80, middle + WIRE // 2, column[1] + 5)
-                inner = max(c[2] for c in columns) if side == "west" else min(c[0] for c in columns)
-                outer = min(c[0] for c in columns) if side == "west" else max(c[2] for c in columns)
-                dummy_ties.append((side, low - 80, low - 80 + WIRE, inner, outer))
-                pad_low = min(p[1] for p in pads)
-                pad_high = max(p[3] for p in pads)
-                inner = max(p[2] for p in pads) if side == "west" else min(p[0] for p in pads)
-                outer = min(p[0] for p in pads) if side == "west" else max(p[2] for p in pads)
-                dummy_ties.append((side, pad_low, pad_high, inner, outer))
-            else:
-                for index, column in enumerate(columns):
-                    net = unit.drain if index % 2 == 0 else unit.source
-                    middle = (column[0] + column[2]) // 2
-                    y = sd_y[net]
-                    plan.paint("metal1", middle - VIA1 // 2, y - VIA1 // 2 - 10, middle + VIA1 // 2, column[1] + 10)
-                    _via1(plan, middle, y)
-                    row_vias[net].append(middle)
-                plan.paint("metal1", pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
-                unit_middle = (pads[0][0] + pads[-1][2]) // 2
-                unit.gate_stub = (unit_middle, min(p[1] for p in pads))
-            x += drawn.box[2] - drawn.box[0] + UNIT_GAP
-        content_right = max(content_right, x - UNIT_GAP)
+        row_vias = {net: [] for net in sd_nets}
+        height = max(slots[unit.spec][1] for unit in units)
+        stubs, pad_top, row_right = _place_row(plan, units, slots, footprints, left, cursor, sd_y, row_vias)
+        right = max(right, row_right)
+        if pad_top > cursor + height:
+            raise LayoutError(f"gate pads of {units[0].spec.key} reach above the unit's slot")
 
-        cursor = max(row_bottom + height, pad_top) + DEVICE_TO_TRACK
+        cursor += height + DEVICE_TO_TRACK
         gate_y = {net: cursor + index * TRACK_PITCH + TRACK // 2 for index, net in enumerate(gate_nets)}
-        for unit in active:
-            middle, bottom = unit.gate_stub
+        for unit, (middle, bottom) in zip(units, stubs):
             y = gate_y[unit.gate]
             plan.paint("metal1", middle - VIA1 // 2, bottom, middle + VIA1 // 2, y + VIA1 // 2 + 10)
-            _via1(plan, middle, y)
-        row_vias.update({net: [unit.gate_stub[0] for unit in active if unit.gate == net] for net in gate_nets})
-        cursor += len(gate_nets) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+            via1(plan, middle, y)
+        for net in gate_nets:
+            row_vias[net] = row_vias.get(net, []) + [m for unit, (m, _) in zip(units, stubs) if unit.gate == net]
+        cursor += gate_count * TRACK_PITCH - (TRACK_PITCH - TRACK)
 
         for net, y in list(sd_y.items()) + list(gate_y.items()):
-            xs = row_vias[net]
             if net == rail:
-                rail_tracks.append((y, min(xs)))
+                rail_tracks.append((y, min(row_vias[net])))
             else:
-                tracks.setdefault(net, []).append((y, xs))
-        cursor += ROW_GAP
-    content_top = cursor - ROW_GAP
+                tracks.setdefault(net, []).append((y, row_vias[net]))
+    return (left, 0, right, cursor), tracks, rail_tracks, gaps
 
-    # Ring around the content
-    outer = (-CLEAR - BAND, -CLEAR - BAND, content_right + CLEAR + BAND, content_top + CLEAR + BAND)
-    west_middle = outer[0] + BAND // 2
+
+def spine_width(nets):
+    return len(nets) * SPINE_PITCH - (SPINE_PITCH - SPINE) + SPINE_GAP if nets else 0
+
+
+def draw_spines(plan, nets, tracks, rail_tracks, outer, ports):
+    """met3 risers west of the units, one per net, and rail tracks to the east ring."""
     east_middle = outer[2] - BAND // 2
-
-    # Tracks and risers
-    for net, entries in tracks.items():
-        column = spine_x[net]
+    for index, net in enumerate(nets):
+        column = index * SPINE_PITCH
         riser_middle = column + SPINE // 2
+        entries = tracks[net]
         for y, xs in entries:
             plan.paint("metal2", column, y - TRACK // 2, max(xs) + VIA1, y + TRACK // 2)
-            _via2(plan, riser_middle, y)
+            via2(plan, riser_middle, y)
         low = min(y for y, _ in entries)
         high = max(y for y, _ in entries)
-        top = high + TRACK if net in ports else high + VIA2 // 2 + 20
+        top = high + VIA2 // 2 + 20
         bottom = min(low - VIA2 // 2 - 20, top - RISER_MIN)
         plan.paint("metal3", column, bottom, column + SPINE, top)
         if net in ports:
-            plan.ports.append({"name": net, "layer": "metal3", "use": "signal",
-                               "rect": (column, top - SPINE, column + SPINE, top)})
+            plan.risers[net] = ("metal3", column, column + SPINE, top)
+            plan.ports.append({"name": net, "layer": "metal3", "use": "signal", "rect": None})
     for y, first in rail_tracks:
         plan.paint("metal2", first - VIA1, y - TRACK // 2, east_middle + VIA1, y + TRACK // 2)
-        _via1(plan, east_middle, y)
-
-    # Dummy ties to the ring
-    for side, y1, y2, inner, outer_edge in dummy_ties:
-        if side == "west":
-            plan.paint("metal1", west_middle, y1, inner, y2)
-        else:
-            plan.paint("metal1", inner, y1, east_middle, y2)
-    return plan, outer
+        via1(plan, east_middle, y)
 
 
-def _rows_for(cell):
-    spec = DeviceSpec(kit.device(cell.device)["model"], cell.width, cell.length, cell.fingers)
-    if isinstance(cell, Ring):
-        units = [Unit(spec, "D", "S", "G") for _ in range(cell.multiplier)]
-        return [Row(units)], {"ptap": "VSS", "ntap": "VDD", "dnw": "VPW"}[cell.ring]
-    rail = cell.rail
-    order = centroid_order(cell.multiplier, cell.multiplier * cell.ratio)
-    bottom = [Unit(spec, "SREF", rail, "IN") if kind == "A" else Unit(spec, "SOUT", rail, "IN") for kind in order]
-    top = [Unit(spec, "IN", "SREF", "VCAS") if kind == "A" else Unit(spec, "OUT", "SOUT", "VCAS") for kind in order]
+# ABUTMENT BOX
 
-    def with_dummies(units):
-        return [Unit(spec, rail, rail, rail, dummy=True), *units, Unit(spec, rail, rail, rail, dummy=True)]
-
-    return [Row(with_dummies(bottom)), Row(with_dummies(top))], rail
+def _snap_up(value, grid):
+    return -(-value // grid) * grid
 
 
-def _label_on(ring_outer, name, use):
-    x1, y1, x2, y2 = ring_outer
-    middle = (x1 + x2) // 2
-    return {"name": name, "layer": "metal1", "use": use,
-            "rect": (middle - BAND // 2, y2 - BAND, middle + BAND // 2, y2)}
+def finish(plan, drawn, halo):
+    """Grow the drawing by the halo onto the site grid, take ports to the top edge and
+    move the origin to the box's lower-left corner."""
+    x1, y1, x2, y2 = grow(drawn, halo)
+    width = _snap_up(x2 - x1, GRID_X)
+    height = _snap_up(y2 - y1, GRID_Y)
+    x1 -= (width - (x2 - x1)) // 2
+    y1 -= (height - (y2 - y1)) // 2
+    top = y1 + height
 
-
-def plan_for(cell, footprints):
-    rows, rail = _rows_for(cell)
-    plan, outer = plan_cell(rows, footprints, rail, cell.ports)
-    if isinstance(cell, Mirror):
-        tap = "ptap" if cell.polarity == "n" else "ntap"
-        plan.rings.append(guard_ring(outer, tap))
-        plan.ports.append(_label_on(outer, rail, "ground" if rail == "VSS" else "power"))
-        if tap == "ntap":
-            plan.wells.append(("nwell", _grow(outer, NWELL_OVER_TAP)))
-        return plan
-    if cell.ring in ("ptap", "ntap"):
-        plan.rings.append(guard_ring(outer, cell.ring))
-        plan.ports.append(_label_on(outer, rail, "ground" if rail == "VSS" else "power"))
-        if cell.ring == "ntap":
-            plan.wells.append(("nwell", _grow(outer, NWELL_OVER_TAP)))
-        return plan
-
-    # Isolated p-well: ptap ring inside an n-well ring over deep n-well
-    plan.rings.append(guard_ring(outer, "ptap"))
-    plan.ports.append(_label_on(outer, "VPW", "ground"))
-    hole = _grow(outer, DNW_TAP_TO_NWELL)
-    deep = _grow(hole, DNW_NWELL_HOLE)
-    well_outer = _grow(deep, DNW_NWELL_OVER)
-    tap_outer = _grow(hole, (DNW_NWELL_HOLE + DNW_NWELL_OVER + BAND) // 2)
-    plan.wells.append(("dnwell", deep))
-    x1, y1, x2, y2 = well_outer
-    hx1, hy1, hx2, hy2 = hole
-    for rect in ((x1, y1, x2, hy1), (x1, hy2, x2, y2), (x1, hy1, hx1, hy2), (hx2, hy1, x2, hy2)):
-        plan.wells.append(("nwell", rect))
-    plan.rings.append(guard_ring(tap_outer, "ntap"))
-    plan.ports.append(_label_on(tap_outer, "VNW", "power"))
+    for port in plan.ports:
+        if port["rect"] is not None:
+            continue
+        layer, left, right, start = plan.risers[port["name"]]
+        plan.paint(layer, left, start - 1, right, top)
+        port["rect"] = (left, top - (right - left), right, top)
+    shift(plan, -x1, -y1)
+    plan.box = (0, 0, width, height)
     return plan
+
+
+def shift(plan, dx, dy):
+    move = lambda rect: (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)  # noqa: E731
+    plan.wires = [(layer, move(rect)) for layer, rect in plan.wires]
+    plan.wells = [(layer, move(rect)) for layer, rect in plan.wells]
+    for place in plan.instances + plan.children:
+        place["x"] += dx
+        place["y"] += dy
+    for ring in plan.rings:
+        ring["outer"] = move(ring["outer"])
+        ring["segments"] = [dict(segment, band=move(segment["band"]), cut=move(segment["cut"]))
+                            for segment in ring["segments"]]
+    for port in plan.ports:
+        port["rect"] = move(port["rect"])
 
 
 # MAGIC
@@ -366,7 +394,7 @@ def _environment():
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
-def _template(name):
+def template(name):
     try:
         return _environment().get_template(name)
     except jinja2.TemplateNotFound as error:
@@ -398,7 +426,7 @@ def run_magic(script, folder, timeout=600):
 def probe(specs, folder):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "probe.tcl"
-    script.write_text(_template("probe.tcl.j2").render(devices=specs))
+    script.write_text(template("probe.tcl.j2").render(devices=specs))
     log = run_magic(script, folder)
     names = dict(re.findall(r"^PROBE (\S+) (\S+)$", log, flags=re.M))
     footprints = {}
@@ -409,30 +437,30 @@ def probe(specs, folder):
     return footprints
 
 
-def specs_of(cell):
-    rows, _ = _rows_for(cell)
-    return _unique(unit.spec for row in rows for unit in row.units)
-
-
 def write(cells, build):
+    from dinramp import planners
+
     build = Path(build)
     for cell in cells:
         cell.validate()
-    _template("cell.tcl.j2")
-    _template("ring.tcl.j2")
-    _template("probe.tcl.j2")
+    for name in ("cell.tcl.j2", "ring.tcl.j2", "probe.tcl.j2"):
+        template(name)
 
-    specs = _unique(spec for cell in cells for spec in specs_of(cell))
+    ordered = planners.build_order(cells)
+    specs = unique(spec for cell in ordered for base in planners.specs_of(cell)
+                   for spec in (base, base.complement()))
     build.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix="layout-", dir=build))
     try:
         footprints = probe(specs, scratch)
-        written = []
-        for cell in cells:
-            plan = plan_for(cell, footprints)
-            text = _template("cell.tcl.j2").render(
-                cell=cell.name, devices=specs_of(cell), instances=plan.instances, wells=plan.wells,
-                rings=plan.rings, wires=plan.wires, ports=plan.ports, gds=f"{cell.name}.gds")
+        plans, written = {}, []
+        for cell in ordered:
+            plan = planners.plan(cell, footprints, plans)
+            plans[cell.name] = plan
+            text = template("cell.tcl.j2").render(
+                cell=cell.name, devices=planners.specs_of(cell), instances=plan.instances,
+                children=plan.children, wells=plan.wells, rings=plan.rings, wires=plan.wires,
+                ports=plan.ports, box=plan.box, gds=f"{cell.name}.gds")
             script = scratch / f"{cell.name}.tcl"
             script.write_text(text)
             run_magic(script, scratch)
@@ -450,4 +478,4 @@ def write(cells, build):
             shutil.move(str(mag), build / "mag" / mag.name)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
-    return [build / "gds" / f"{name}.gds" for name in written]
+    return [build / "gds" / f"{cell.name}.gds" for cell in cells]

@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 
 from dinramp import kit
-from dinramp.primitives import Mirror, Ring
+from dinramp.primitives import Abutment, Mirror, Ring
 
 TEMPLATES = Path(__file__).parent / "templates" / "spice"
 
@@ -21,8 +21,15 @@ class Transistor:
     length: str
 
 
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    cell: str
+
+
 def _fingers(prefix, count, drain, gate, source, body, cell):
-    model = kit.device(cell.device)["model"]
+    model = kit.device(cell.device, cell.name)["model"]
     width, length = f"{cell.width:g}", f"{cell.length:g}"
     return [Transistor(f"{prefix}{index}", drain, gate, source, body, model, width, length)
             for index in range(1, count + 1)]
@@ -30,41 +37,59 @@ def _fingers(prefix, count, drain, gate, source, body, cell):
 
 def mirror_devices(cell):
     rail = cell.rail
-    per_unit = cell.fingers
-    reference = cell.multiplier * per_unit
-    output = cell.multiplier * cell.ratio * per_unit
     devices = []
-    devices += _fingers("MREF", reference, "SREF", "IN", rail, rail, cell)
-    devices += _fingers("MOUT", output, "SOUT", "IN", rail, rail, cell)
-    devices += _fingers("CREF", reference, "IN", "VCAS", "SREF", rail, cell)
-    devices += _fingers("COUT", output, "OUT", "VCAS", "SOUT", rail, cell)
+    for name, units in cell.counts().items():
+        fingers = units * cell.fingers
+        if name == "REF":
+            devices += _fingers("MREF", fingers, "SREF", "IN", rail, rail, cell)
+            devices += _fingers("CREF", fingers, "IN", "VCAS", "SREF", rail, cell)
+        else:
+            devices += _fingers(f"M{name}_", fingers, f"S{name}", "IN", rail, rail, cell)
+            devices += _fingers(f"C{name}_", fingers, name, "VCAS", f"S{name}", rail, cell)
 
-    # Dummies: one unit at each end of both rows
-    devices += _fingers("DUM", 4 * per_unit, rail, rail, rail, rail, cell)
+    # Dummies: row ends and fillers, in both tiers
+    arrangement = cell.arrangement()
+    devices += _fingers("DUM", 2 * arrangement.dummies() * arrangement.fingers, rail, rail, rail, rail, cell)
     return devices
 
 
 def ring_devices(cell):
-    body = {"ptap": "VSS", "ntap": "VDD", "dnw": "VPW"}[cell.ring]
-    return _fingers("M", cell.multiplier * cell.fingers, "D", "G", "S", body, cell)
+    return _fingers("M", cell.multiplier * cell.fingers, "D", "G", "S", cell.body, cell)
 
 
-def write(cell, folder):
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(cell, library):
+    """Subcircuit text of a cell; an assembly carries its children's subcircuits before its own."""
     cell.validate()
-    if isinstance(cell, Mirror):
-        devices = mirror_devices(cell)
-    elif isinstance(cell, Ring):
-        devices = ring_devices(cell)
-    else:
-        raise kit.KitError(f"no netlist writer for {type(cell).__name__}")
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
-        template = environment.get_template("cell.spice.j2")
+        template = _environment().get_template("cell.spice.j2")
     except jinja2.TemplateNotFound as error:
         raise kit.KitError(f"netlist template missing: {error}") from error
-    text = template.render(cell=cell, ports=cell.ports, devices=devices)
+    if isinstance(cell, Mirror):
+        return template.render(cell=cell, ports=cell.ports, devices=mirror_devices(cell), instances=[])
+    if isinstance(cell, Ring):
+        return template.render(cell=cell, ports=cell.ports, devices=ring_devices(cell), instances=[])
+    if isinstance(cell, Abutment):
+        children, instances, ports = [], [], []
+        for position, name in enumerate(cell.cells):
+            if name not in library:
+                raise kit.KitError(f"{cell.name}: {name} is not in the cell list")
+            child = library[name]
+            children.append(render(child, library))
+            nets = [cell.net(position, port) for port in child.ports]
+            ports += nets
+            instances.append(Instance(f"X{position}", nets, child.name))
+        own = template.render(cell=cell, ports=list(dict.fromkeys(ports)), devices=[], instances=instances)
+        return "".join(children) + own
+    raise kit.KitError(f"no netlist writer for {type(cell).__name__}")
 
+
+def write(cell, folder, library=None):
+    text = render(cell, library or {})
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{cell.name}.spice"

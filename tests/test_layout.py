@@ -1,18 +1,25 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from dinramp import layout, primitives
+from dinramp import geometry, layout, netlist, primitives
 
+ROOT = Path(__file__).resolve().parents[1]
 LABELS = {(67, 5), (68, 5), (69, 5), (70, 5)}
-GATE = ((66, 20), (65, 20))
+PORT_METALS = {(69, 20), (70, 20)}
+POLY, DIFF, NWELL, DNWELL, TAP, BOUNDARY = (66, 20), (65, 20), (64, 20), (64, 18), (65, 44), (235, 4)
+LIBRARY = ("mirror_n_s", "mirror_p_s", "mirror_multi_n_m", "mirror_multi_p_m", "ring_dnw_s")
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    cells = [cell for cell in primitives.load("cells/primitives.toml")
-             if cell.name in ("mirror_n_s", "mirror_p_s", "ring_dnw_s")]
+    cells = [cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in LIBRARY]
+    cells += primitives.load(ROOT / "tests" / "cases" / "regression_cells.toml")
     paths = layout.write(cells, build)
+    for cell in cells:
+        netlist.write(cell, build / "spice")
     return {path.stem: path for path in paths}, {cell.name: cell for cell in cells}
 
 
@@ -22,21 +29,29 @@ def read(path):
     return result
 
 
-def port_labels(gds):
+def region(gds, pair):
+    index = gds.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(gds.top_cell().begin_shapes_rec(index))
+
+
+def labels(gds):
+    found = {}
     top = gds.top_cell()
-    names = set()
     for index in gds.layer_indexes():
         info = gds.get_info(index)
         if (info.layer, info.datatype) in LABELS:
-            names |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    return names
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                found[shape.text_string] = (info.layer, shape.text.x, shape.text.y)
+    return found
 
 
-def finger_count(gds):
-    poly = db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*GATE[0])))
-    diffusion = db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*GATE[1])))
-    return (poly & diffusion).merged().count()
+def gates(gds):
+    return list((region(gds, POLY) & region(gds, DIFF)).merged().each())
 
+
+# CELLS AND PORTS
 
 def test_top_cell_takes_the_plain_name(drawn):
     paths, _ = drawn
@@ -47,20 +62,114 @@ def test_top_cell_takes_the_plain_name(drawn):
 def test_every_port_is_labelled_in_the_top_cell(drawn):
     paths, cells = drawn
     for name, path in paths.items():
-        assert port_labels(read(path)) == set(cells[name].ports)
+        assert set(labels(read(path))) == set(cells[name].ports), name
 
 
 def test_mirror_draws_each_unit_and_dummy(drawn):
     paths, cells = drawn
-    cell = cells["mirror_n_s"]
-    units = 2 * (cell.multiplier + cell.multiplier * cell.ratio + 2)
-    assert finger_count(read(paths["mirror_n_s"])) == units * cell.fingers
+    for name in ("mirror_n_s", "mirror_multi_n_m", "regress_mirror_scale"):
+        arrangement = cells[name].arrangement()
+        units = 2 * len(arrangement.rows) * (arrangement.columns + 2)
+        assert len(gates(read(paths[name]))) == units * arrangement.fingers, name
 
 
-def test_deep_nwell_cell_has_deep_nwell(drawn):
+# DRAWN SIZES
+# Generator devices have vertical poly, so a gate's x extent is L and its y extent is W.
+
+@pytest.mark.parametrize("name", ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_scale",
+                                  "regress_ring_short", "mirror_n_s", "mirror_multi_p_m"])
+def test_drawn_width_and_length_equal_the_schematic(drawn, name):
+    paths, cells = drawn
+    gds = read(paths[name])
+    sizes = {(round(gate.bbox().width() * gds.dbu, 3), round(gate.bbox().height() * gds.dbu, 3))
+             for gate in gates(gds)}
+    assert sizes == {(cells[name].length, cells[name].width)}
+
+
+@pytest.mark.parametrize("name", ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_scale",
+                                  "regress_ring_short"])
+def test_regression_sizes_pass_the_geometry_check(drawn, name):
+    paths, _ = drawn
+    [finding] = geometry.check_gds(paths[name])
+    assert finding.passed, finding.line()
+
+
+def test_mag_without_scale_line_is_read_at_lambda(tmp_path):
+    plain = tmp_path / "plain.mag"
+    plain.write_text("magic\ntech sky130A\n<< metal1 >>\nrect -10 0 30 59\n<< end >>\n")
+    scaled = tmp_path / "scaled.mag"
+    scaled.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect -20 0 60 118\n<< end >>\n")
+    assert layout.read_mag(plain) == layout.read_mag(scaled) == {"metal1": [(-20, 0, 60, 118)]}
+
+
+def test_mag_off_the_grid_fails(tmp_path):
+    odd = tmp_path / "odd.mag"
+    odd.write_text("magic\ntech sky130A\nmagscale 1 4\n<< metal1 >>\nrect 0 0 3 4\n<< end >>\n")
+    with pytest.raises(layout.LayoutError, match="off the 5 nm grid"):
+        layout.read_mag(odd)
+
+
+# ABUTMENT BOX
+
+def test_box_starts_at_the_origin_on_the_site_grid(drawn):
+    paths, _ = drawn
+    for name, path in paths.items():
+        gds = read(path)
+        box = region(gds, BOUNDARY).bbox()
+        assert (box.left, box.bottom) == (0, 0), name
+        assert box.width() % 460 == 0 and box.height() % 2720 == 0, name
+        drawn_shapes = db.Region()
+        for index in gds.layer_indexes():
+            if gds.get_info(index).datatype in (20, 44, 18):
+                drawn_shapes += db.Region(gds.top_cell().begin_shapes_rec(index))
+        assert drawn_shapes.bbox().inside(box) or drawn_shapes.bbox() == box, name
+
+
+def test_n_and_p_cells_of_one_size_share_the_box(drawn):
+    paths, _ = drawn
+    for first, second in (("mirror_n_s", "mirror_p_s"), ("mirror_multi_n_m", "mirror_multi_p_m")):
+        assert region(read(paths[first]), BOUNDARY).bbox() == region(read(paths[second]), BOUNDARY).bbox()
+
+
+def test_ports_reach_the_top_edge_on_met2_or_met3(drawn):
+    paths, _ = drawn
+    for name, path in paths.items():
+        gds = read(path)
+        top = region(gds, BOUNDARY).bbox().top
+        for port, (layer, x, y) in labels(gds).items():
+            assert layer in (69, 70), (name, port)
+            metal = region(gds, (layer, 20))
+            assert any(shape.bbox().top == top and shape.bbox().contains(db.Point(x, y))
+                       for shape in metal.merged().each()), (name, port)
+
+
+def test_wells_keep_half_the_spacing_inside_the_box(drawn):
+    paths, _ = drawn
+    for name, path in paths.items():
+        gds = read(path)
+        box = region(gds, BOUNDARY).bbox()
+        nwell, deep = region(gds, NWELL), region(gds, DNWELL)
+        if not nwell.is_empty():
+            assert nwell.bbox().enlarged(635, 635).inside(box) or nwell.bbox().enlarged(635, 635) == box, name
+        if not deep.is_empty():
+            assert deep.bbox().enlarged(3865, 3865).inside(box) or deep.bbox().enlarged(3865, 3865) == box, name
+
+
+# ISOLATED P-WELL
+
+def test_deep_nwell_cell_has_a_substrate_ring_outside_the_deep_nwell(drawn):
     paths, _ = drawn
     gds = read(paths["ring_dnw_s"])
-    assert not db.Region(gds.top_cell().begin_shapes_rec(gds.layer(64, 18))).is_empty()
+    deep = region(gds, DNWELL)
+    assert not deep.is_empty()
+    found = labels(gds)
+    vpw, sub = found["VPW"], found["SUB"]
+    taps = region(gds, TAP).merged()
+    rings = sorted(taps.each(), key=lambda polygon: polygon.bbox().area())
+    assert len(rings) == 3
+    assert rings[0].bbox().inside(deep.bbox())
+    assert not rings[2].bbox().inside(deep.bbox()) and deep.bbox().inside(rings[2].bbox())
+    assert vpw != sub
 
 
 def test_tcl_script_is_kept(drawn):
@@ -68,3 +177,4 @@ def test_tcl_script_is_kept(drawn):
     script = paths["mirror_n_s"].parent.parent / "tcl" / "mirror_n_s.tcl"
     text = script.read_text()
     assert "magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8" in text
+    assert "property FIXED_BBOX" in text

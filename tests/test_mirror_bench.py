@@ -144,7 +144,7 @@ def test_nominal_mirrors_meet_the_limit(cells, tmp_path):
 # KNOWN RATIOS
 # Every nfet finger of one side 2 % wider: the output gains 1.02 or 1/1.02 over the input.
 
-@pytest.mark.parametrize("prefix,gain", [("MOUT", 1.02), ("MREF", 1 / 1.02)], ids=["output", "reference"])
+@pytest.mark.parametrize("prefix,gain", [("MOUT1_", 1.02), ("MREF", 1 / 1.02)], ids=["output", "reference"])
 def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(cells, finger_width, tmp_path, prefix, gain):
     widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], prefix, 1.02 * finger_width))
     figures = run_bench(tmp_path, widened)
@@ -158,7 +158,7 @@ def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(cells, finger_w
                    "(2 % wider output fingers at W=2.5 um give 1.06 %, and W=5 um carries 1.27 times "
                    "the current of W=2.5 um at tt), so ratios are drawn as repeated units")
 def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width, tmp_path):
-    widened = dict(cells, mirror_p_m=widen(cells["mirror_p_m"], "MOUT", 1.02 * finger_width))
+    widened = dict(cells, mirror_p_m=widen(cells["mirror_p_m"], "MOUT1_", 1.02 * finger_width))
     figures = run_bench(tmp_path, widened)
     assert figures["p_copy_error_pct"] == pytest.approx(2.0, abs=TOLERANCE_PCT)
 
@@ -167,7 +167,7 @@ def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width,
 # width law of the model.
 
 def test_fifth_output_finger_copies_five_quarters(cells, tmp_path):
-    grown = {name: add_finger(text, "MOUT") for name, text in cells.items()}
+    grown = {name: add_finger(text, "MOUT1_") for name, text in cells.items()}
     figures = run_bench(tmp_path, grown)
     assert figures["n_copy_error_signed_pct"] == pytest.approx(25.0, rel=0.02)
     assert figures["p_copy_error_pct"] == pytest.approx(25.0, rel=0.02)
@@ -177,7 +177,7 @@ def test_fifth_output_finger_copies_five_quarters(cells, tmp_path):
 
 @pytest.mark.parametrize("gain,outside", [(1.012, True), (1.008, False)], ids=["1.2pct", "0.8pct"])
 def test_output_error_near_limit_lands_on_its_side(cells, finger_width, tmp_path, gain, outside):
-    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MOUT", gain * finger_width))
+    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MOUT1_", gain * finger_width))
     figures = run_bench(tmp_path, widened)
     assert (figures["n_copy_error_pct"] > 1.0) is outside
 

@@ -1,12 +1,12 @@
 import pytest
 
 from dinramp import kit, layout, netlist, primitives
-from dinramp.primitives import Mirror, Ring, centroid_order
+from dinramp.primitives import DUMMY, Mirror, Ring, common_centroid
 
 
 def mirror(**changes):
     values = dict(name="mirror_test", device="nfet_01v8", width=2.0, length=2.0,
-                  fingers=2, multiplier=2, ratio=1)
+                  fingers=2, multiplier=2, reference=1, outputs=(1,))
     values.update(changes)
     return Mirror(**values)
 
@@ -27,22 +27,53 @@ def test_length_just_below_minimum_is_refused():
         mirror(length=0.145).validate()
 
 
-def test_size_off_grid_is_refused():
-    with pytest.raises(kit.KitError, match="off the 5 nm grid"):
+def test_size_off_grid_is_refused_with_the_cell_and_nearest_sizes():
+    with pytest.raises(kit.KitError, match=r"mirror_test: .* off the 5 nm grid \(nearest 1 or 1.005 um\)"):
         mirror(width=1.002).validate()
 
 
-def test_unknown_device_is_refused():
-    with pytest.raises(kit.KitError, match="unknown device 'nokit'"):
+# Magic's generator draws W and L on 10 nm, so an odd number of 5 nm steps is drawn 5 nm large
+@pytest.mark.parametrize("width,length,label,nearest", [
+    (0.585, 1.0, "W = 0.585", "0.58 or 0.59"),
+    (3.925, 1.0, "W = 3.925", "3.92 or 3.93"),
+    (0.425, 0.155, "W = 0.425", "0.42 or 0.43"),
+    (1.0, 0.155, "L = 0.155", "0.15 or 0.16"),
+    (5.065, 2.5, "W = 5.065", "5.06 or 5.07"),
+])
+def test_size_the_generator_cannot_draw_is_refused(width, length, label, nearest):
+    with pytest.raises(kit.KitError, match=rf"mirror_test: nfet_01v8 {label} um cannot be drawn exactly.*"
+                                           rf"nearest {nearest} um"):
+        mirror(width=width, length=length).validate()
+
+
+def test_ring_size_the_generator_cannot_draw_is_refused():
+    with pytest.raises(kit.KitError, match=r"ring_ntap_odd: pfet_01v8 L = 0.155 um cannot be drawn exactly"):
+        Ring("ring_ntap_odd", "ntap", "pfet_01v8", 1.0, 0.155, 1).validate()
+
+
+def test_largest_size_is_accepted_and_one_step_more_refused():
+    mirror(width=kit.MAX_W_UM, length=kit.MAX_L_UM).validate()
+    with pytest.raises(kit.KitError, match="above the library's largest"):
+        mirror(width=kit.MAX_W_UM + 0.01).validate()
+
+
+def test_unknown_device_is_refused_with_the_cell():
+    with pytest.raises(kit.KitError, match="mirror_test: unknown device 'nokit'"):
         mirror(device="nokit").validate()
 
 
-@pytest.mark.parametrize("field", ["fingers", "multiplier", "ratio"])
+@pytest.mark.parametrize("field", ["fingers", "multiplier", "reference"])
 def test_counts_must_be_whole_and_positive(field):
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match=f"mirror_test: {field}"):
         mirror(**{field: 0}).validate()
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match=f"mirror_test: {field}"):
         mirror(**{field: 1.5}).validate()
+
+
+@pytest.mark.parametrize("outputs", [(), (0,), (1, 2.5), tuple([1] * 17)])
+def test_bad_output_list_is_refused(outputs):
+    with pytest.raises(kit.KitError, match="mirror_test: "):
+        mirror(outputs=outputs).validate()
 
 
 def test_ring_refuses_wrong_device():
@@ -52,23 +83,67 @@ def test_ring_refuses_wrong_device():
 
 # COMMON CENTROID
 
-@pytest.mark.parametrize("count_a,count_b", [(2, 2), (1, 2), (2, 1), (2, 4), (4, 4), (3, 2), (2, 6)])
-def test_order_is_a_palindrome_with_the_counts(count_a, count_b):
-    order = centroid_order(count_a, count_b)
-    assert order == order[::-1]
-    assert order.count("A") == count_a and order.count("B") == count_b
+def centroids(arrangement):
+    found = {}
+    for y, row in enumerate(arrangement.rows):
+        for x, name in enumerate(row):
+            if name is not DUMMY:
+                found.setdefault(name, []).append((x, y))
+    return {name: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+            for name, spots in found.items()}
 
 
-def test_two_odd_counts_are_refused():
-    with pytest.raises(kit.KitError, match="one count must be even"):
-        centroid_order(1, 3)
+@pytest.mark.parametrize("counts,fingers", [
+    ({"REF": 2, "OUT1": 2}, 1),
+    ({"REF": 1, "OUT1": 2}, 1),
+    ({"REF": 2, "OUT1": 4}, 2),
+    ({"REF": 4, "OUT1": 4, "OUT2": 2, "OUT3": 1}, 2),
+    ({"REF": 4, "OUT1": 1, "OUT2": 2, "OUT3": 4, "OUT4": 8}, 1),
+    ({"REF": 3, "OUT1": 3}, 2),
+    ({"REF": 3, "OUT1": 3, "OUT2": 1}, 4),
+])
+def test_every_set_shares_the_grid_centre(counts, fingers):
+    arrangement = common_centroid("mirror_test", counts, fingers)
+    scale = 2 if arrangement.split else 1
+    rows, columns = len(arrangement.rows), arrangement.columns
+    found = centroids(arrangement)
+    for name, count in counts.items():
+        assert sum(row.count(name) for row in arrangement.rows) == scale * count
+        assert found[name] == ((columns - 1) / 2, (rows - 1) / 2)
+
+
+def test_bias_set_by_hand():
+    # Reference 4 and outputs 4, 2, 1: eleven units, one odd count, so three rows of five with
+    # the lone OUT3 unit in the centre and two fillers at opposite row ends.
+    arrangement = common_centroid("mirror_test", {"REF": 4, "OUT1": 4, "OUT2": 2, "OUT3": 1}, 2)
+    assert (len(arrangement.rows), arrangement.columns) == (3, 5)
+    assert arrangement.rows[1][2] == "OUT3"
+    assert arrangement.dummies() == 4 + 2 * 3
+
+
+def test_two_odd_counts_are_drawn_as_half_units():
+    arrangement = common_centroid("mirror_test", {"REF": 3, "OUT1": 3}, 2)
+    assert arrangement.split and arrangement.fingers == 1
+
+
+def test_two_odd_counts_with_one_finger_are_refused_with_the_cell():
+    with pytest.raises(kit.KitError, match="mirror_test: REF, OUT1 have odd unit counts"):
+        mirror(multiplier=3, fingers=1).validate()
 
 
 # CELL LIST
 
-def test_cell_list_loads_fifteen_cells():
+def test_cell_list_loads_every_cell():
     cells = primitives.load("cells/primitives.toml")
-    assert len(cells) == 15
+    assert len(cells) == 22
+    assert {cell.kind for cell in cells} == {"mirror", "ring", "abutment"}
+
+
+def test_abutment_of_an_unknown_cell_is_refused(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[[abutment]]\nname = "abutment_x"\ncells = ["mirror_x", "ring_x"]\n')
+    with pytest.raises(kit.KitError, match="abutment_x places mirror_x, ring_x"):
+        primitives.load(path)
 
 
 def test_missing_cell_list_fails(tmp_path):
@@ -86,17 +161,29 @@ def test_garbled_cell_list_fails(tmp_path):
 # NETLIST
 
 def test_multiplier_is_written_as_repeated_instances(tmp_path):
-    text = netlist.write(mirror(multiplier=2, ratio=2, fingers=2), tmp_path).read_text()
+    text = netlist.write(mirror(multiplier=2, outputs=(2,), fingers=2), tmp_path).read_text()
     assert " m=" not in text.lower()
     assert text.count(" SREF IN VSS VSS ") == 4
-    assert text.count(" SOUT IN VSS VSS ") == 8
-    assert text.count(" OUT VCAS SOUT VSS ") == 8
+    assert text.count(" SOUT1 IN VSS VSS ") == 8
+    assert text.count(" OUT1 VCAS SOUT1 VSS ") == 8
+
+
+def test_outputs_are_scaled_by_their_unit_counts(tmp_path):
+    text = netlist.write(mirror(multiplier=1, reference=4, outputs=(4, 2, 1), fingers=2), tmp_path).read_text()
+    assert ".subckt mirror_test IN OUT1 OUT2 OUT3 VCAS VSS" in text
+    assert [text.count(f" S{net} IN VSS VSS ") for net in ("REF", "OUT1", "OUT2", "OUT3")] == [8, 8, 4, 2]
 
 
 def test_pfet_mirror_returns_to_vdd(tmp_path):
     text = netlist.write(mirror(device="pfet_01v8"), tmp_path).read_text()
-    assert ".subckt mirror_test IN OUT VCAS VDD" in text
+    assert ".subckt mirror_test IN OUT1 VCAS VDD" in text
     assert "sky130_fd_pr__pfet_01v8" in text
+
+
+def test_isolated_ring_has_a_substrate_port(tmp_path):
+    text = netlist.write(Ring("ring_dnw_test", "dnw", "nfet_01v8", 1.0, 1.0, 1), tmp_path).read_text()
+    assert ".subckt ring_dnw_test D G S VPW VNW SUB" in text
+    assert " D G S VPW " in text
 
 
 # BAD INPUT BEFORE MAGIC

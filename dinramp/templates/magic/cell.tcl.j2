@@ -17,6 +17,10 @@ snap internal
 box values {{ place.x }} {{ place.y }} {{ place.x }} {{ place.y }}
 getcell ${{ place.key }} child 0 0
 {% endfor %}
+{% for place in children %}
+box values {{ place.x }} {{ place.y }} {{ place.x }} {{ place.y }}
+getcell {{ place.name }} child 0 0
+{% endfor %}
 
 # WELLS
 {% for layer, rect in wells %}
@@ -43,6 +47,9 @@ port {{ port.name }} make {{ loop.index }}
 port {{ port.name }} class inout
 port {{ port.name }} use {{ port.use }}
 {% endfor %}
+
+# ABUTMENT BOX
+property FIXED_BBOX "{{ box | join(' ') }}"
 
 select top cell
 writeall force

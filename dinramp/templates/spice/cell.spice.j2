@@ -3,4 +3,7 @@
 {% for device in devices -%}
 X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.body }} {{ device.model }} W={{ device.width }} L={{ device.length }}
 {% endfor -%}
+{% for instance in instances -%}
+{{ instance.name }} {{ instance.nets | join(' ') }} {{ instance.cell }}
+{% endfor -%}
 .ends {{ cell.name }}

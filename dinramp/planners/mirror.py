@@ -1,0 +1,54 @@
+from dinramp import kit, layout
+from dinramp.layout import HALO, NWELL_OVER_TAP, BAND, CLEAR, DeviceSpec, Plan, Unit
+
+SOURCES = {"REF": "SREF"}
+
+
+def _spec(cell):
+    model = kit.device(cell.device, cell.name)["model"]
+    return DeviceSpec(model, cell.width, cell.length, cell.arrangement().fingers)
+
+
+def specs(cell):
+    return [_spec(cell)]
+
+
+def _tiers(cell):
+    """Bottom devices under their cascodes, both tiers in the same common-centroid order."""
+    spec = _spec(cell)
+    rail = cell.rail
+    drains = {"REF": "IN", **{name: name for name in cell.output_ports}}
+    bottom, cascode = [], []
+    for row in cell.arrangement().rows:
+        low, high = [Unit(spec, rail, rail, rail)], [Unit(spec, rail, rail, rail)]
+        for name in row:
+            if name is None:
+                low.append(Unit(spec, rail, rail, rail))
+                high.append(Unit(spec, rail, rail, rail))
+                continue
+            middle = SOURCES.get(name, f"S{name}")
+            low.append(Unit(spec, middle, rail, "IN"))
+            high.append(Unit(spec, drains[name], middle, "VCAS"))
+        low.append(Unit(spec, rail, rail, rail))
+        high.append(Unit(spec, rail, rail, rail))
+        bottom.append(low)
+        cascode.append(high)
+    return bottom + cascode
+
+
+def plan(cell, footprints, plans):
+    rows = _tiers(cell)
+    rail = cell.rail
+    plan = Plan()
+    nets = layout.unique(net for row in rows for unit in row
+                         for net in (unit.drain, unit.source, unit.gate) if net != rail)
+    content, tracks, rail_tracks, gaps = layout.route_rows(plan, rows, footprints, rail, layout.spine_width(nets))
+    outer = layout.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
+    layout.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
+
+    tap = "ptap" if cell.polarity == "n" else "ntap"
+    plan.rings.append(layout.guard_ring(outer, tap, gaps))
+    layout.ring_port(plan, outer, rail, outer[2] - 4 * BAND, "ground" if rail == "VSS" else "power")
+    if tap == "ntap":
+        plan.wells.append(("nwell", layout.grow(outer, NWELL_OVER_TAP)))
+    return layout.finish(plan, outer, HALO)
