@@ -22,7 +22,7 @@ unit: build/.installed
 
 geometry: layouts
 	mkdir -p build/reports
-	$(PYTHON) -m dinramp.geometry build/gds/*.gds | tee build/reports/geometry.txt; exit $${PIPESTATUS[0]}
+	$(PYTHON) -m dinramp.geometry --schematics build/spice build/gds/*.gds | tee build/reports/geometry.txt; exit $${PIPESTATUS[0]}
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

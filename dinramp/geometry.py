@@ -51,6 +51,8 @@ SIDES = ("left", "bottom", "right", "top")
 CENTROID_LIMIT_NM = 5.0
 CENTROID_SLACK_NM = 1e-6  # float rounding right at the limit
 RING_MARGIN_NM = 50  # li1 and met1 may overhang the tap ring by this much
+NWELL_OVER_DNWELL_OUTSIDE_NM = 400  # nwell.5a, 7
+NWELL_OVER_DNWELL_INSIDE_NM = 1030  # nwell.5a, 7
 
 
 class CheckError(Exception):
@@ -95,10 +97,7 @@ class Group:
     area: float  # nm2
     x: float  # area-weighted centroid, nm
     y: float
-
-    @property
-    def label(self) -> str:
-        return "{" + ",".join(sorted(net.name for net in self.nets)) + "}"
+    label: str = ""
 
 
 @dataclass
@@ -131,6 +130,10 @@ class MatchedSet:
 class GuardRing:
     box: tuple[float, float, float, float]  # outer left, bottom, right, top, nm
     problems: list[str] = field(default_factory=list)
+    tap: str = ""  # ptap or ntap
+    annulus: db.Region = field(default=None, repr=False)
+    hull: db.Region = field(default=None, repr=False)
+    hole: db.Region = field(default=None, repr=False)
 
     @property
     def where(self) -> str:
@@ -145,6 +148,7 @@ class Finding:
     fingers: list[Finger] = field(default_factory=list)
     sets: list[MatchedSet] = field(default_factory=list)
     rings: list[GuardRing] = field(default_factory=list)
+    wells: int = 0  # isolated p-wells
 
     @property
     def passed(self) -> bool:
@@ -156,10 +160,11 @@ class Finding:
         dummies = sum(finger.dummy for finger in self.fingers)
         matched = [entry for entry in self.sets if entry.matched]
         worst = max((entry.offset for entry in matched), default=0.0)
+        wells = f", {count(self.wells, 'isolated p-well')}" if self.wells else ""
         return (
             f"PASS {self.cell}: {count(len(self.fingers), 'finger')}, {count(dummies, 'dummy', 'dummies')}, "
             f"{count(len(matched), 'matched set')}, worst centroid offset {worst:.2f} nm, "
-            f"{count(len(self.rings), 'guard ring')}"
+            f"{count(len(self.rings), 'guard ring')}{wells}"
         )
 
 
@@ -234,6 +239,48 @@ def read_ports(layout: db.Layout, cell: db.Cell) -> list[Port]:
                 text = shape.text
                 ports.append(Port(text.string, metal, text.x, text.y))
     return ports
+
+
+def schematic_ports(directory, name: str) -> list[str]:
+    path = Path(directory) / f"{name}.spice"
+    if not path.is_file():
+        raise CheckError(f"schematic {path} not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read schematic {path}: {error}") from None
+
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+
+    headers = []
+    for card in cards:
+        words = card.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            headers.append(words[2:])
+    if not headers:
+        raise CheckError(f"schematic {path} has no .subckt {name} line")
+    if len(headers) > 1:
+        raise CheckError(f"schematic {path} has {len(headers)} .subckt {name} lines")
+
+    ports = headers[0]
+    if not ports:
+        raise CheckError(f"schematic {path}: .subckt {name} lists no ports")
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise CheckError(f"schematic {path}: .subckt {name} repeats port {', '.join(repeated)}")
+    return ports
+
+
+def schematic_problems(ports: list[Port], expected: list[str]) -> list[str]:
+    labelled = {port.name for port in ports}
+    problems = [f"port {name} of the schematic has no label" for name in expected if name not in labelled]
+    problems += [f"label {name} is not a port of the schematic" for name in sorted(labelled - set(expected))]
+    return problems
 
 
 # CONNECTIVITY
@@ -346,11 +393,33 @@ def find_fingers(nets: Nets, gates: db.Region, scale: float) -> tuple[list[Finge
 
 
 # MATCHED SETS
+def labelled(net: Net) -> bool:
+    return not net.name.startswith("$")
+
+
+def group_label(nets: frozenset, neighbours: dict) -> str:
+    names = []
+    for net in nets:
+        beside = sorted(neighbours[net] - {other.name for other in nets})
+        names.append(net.name if labelled(net) or not beside else f"{net.name}({','.join(beside)})")
+    return "{" + ",".join(sorted(names)) + "}"
+
+
 def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
     by_gate = defaultdict(list)
     for finger in fingers:
         if not finger.dummy:
             by_gate[finger.gate].append(finger)
+
+    # Show an unlabelled net with the labelled nets one channel away, because the drains of a mirror's bottom
+    # devices are internal and would otherwise read as bare cluster numbers.
+    neighbours = defaultdict(set)
+    for finger in fingers:
+        if finger.dummy:
+            continue
+        for net, other in (finger.sd, finger.sd[::-1]):
+            if not labelled(net) and labelled(other):
+                neighbours[net].add(other.name)
 
     found = []
     for gate, members in by_gate.items():
@@ -363,7 +432,7 @@ def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
             area = sum(part.area for part in parts)
             x = sum(part.area * part.x for part in parts) / area
             y = sum(part.area * part.y for part in parts) / area
-            groups.append(Group(device, len(parts), area, x, y))
+            groups.append(Group(device, len(parts), area, x, y, group_label(device, neighbours)))
         groups.sort(key=lambda group: group.label)
 
         entry = MatchedSet(gate, groups)
@@ -399,6 +468,13 @@ def closed_over(layer: db.Region, band: db.Region, hole: db.Region) -> bool:
     return False
 
 
+def tap_kind(tap: db.Region, regions: dict) -> str:
+    for kind, implant, other in (("ptap", "psdm", "nsdm"), ("ntap", "nsdm", "psdm")):
+        if (tap - regions[implant]).is_empty() and (tap & regions[other]).is_empty():
+            return kind
+    return ""
+
+
 def check_ring(polygon, regions: dict, gates: db.Region, scale: float) -> tuple[GuardRing, db.Region, db.Region]:
     outer = polygon.bbox()
     ring = GuardRing(tuple(value * scale for value in (outer.left, outer.bottom, outer.right, outer.top)))
@@ -406,6 +482,11 @@ def check_ring(polygon, regions: dict, gates: db.Region, scale: float) -> tuple[
     hull = hull_of(polygon)
     hole = hull - tap
     band = tap.sized(round(RING_MARGIN_NM / scale))
+
+    # Tap type by implant, so an ntap ring that has lost its n-well is still an ntap ring.
+    ring.tap, ring.annulus, ring.hull, ring.hole = tap_kind(tap, regions), tap, hull, hole
+    if not ring.tap:
+        ring.problems.append(f"guard ring at {ring.where} is not wholly under one of psdm or nsdm")
 
     for name in ("li1", "met1"):
         if not closed_over(regions[name], band, hole):
@@ -463,8 +544,53 @@ def check_rings(regions: dict, gates: db.Region, scale: float) -> tuple[list[Gua
     return rings, problems
 
 
+# ISOLATED P-WELLS
+def check_wells(regions: dict, rings: list[GuardRing], scale: float) -> tuple[int, list[str]]:
+    deep = regions["dnwell"].merged()
+    nwell = regions["nwell"].merged()
+    ptaps = [ring for ring in rings if ring.tap == "ptap"]
+    ntaps = [ring for ring in rings if ring.tap == "ntap"]
+    problems = []
+
+    # isolated p-well pattern
+    wells = 0
+    for ring in ptaps:
+        around = [other for other in ntaps if (ring.hull - other.hole).is_empty()]
+        if not around:
+            continue
+        wells += 1
+        if not (ring.hull - deep).is_empty():
+            problems.append(
+                f"no deep n-well encloses ptap ring {ring.where} in the hole of ntap ring {around[0].where}"
+            )
+
+    # ptap rings across the edge
+    for ring in ptaps:
+        if not (ring.annulus & deep).is_empty() and not (ring.annulus - deep).is_empty():
+            problems.append(f"ptap ring {ring.where} straddles the deep n-well edge")
+
+    # deep n-well contents
+    for polygon in deep.each():
+        region = db.Region(polygon)
+        if not any((ring.hull - region).is_empty() for ring in ptaps):
+            problems.append(f"deep n-well at {span(polygon.bbox(), scale)} holds no ptap ring")
+
+    # n-well over the deep n-well edge
+    outside = round(NWELL_OVER_DNWELL_OUTSIDE_NM / scale)
+    inside = round(NWELL_OVER_DNWELL_INSIDE_NM / scale)
+    for side, band, limit in (
+        ("outside", deep.sized(outside) - deep, NWELL_OVER_DNWELL_OUTSIDE_NM),
+        ("inside", deep - deep.sized(-inside), NWELL_OVER_DNWELL_INSIDE_NM),
+    ):
+        missing = band - nwell
+        if not missing.is_empty():
+            spot = span(missing.bbox(), scale)
+            problems.append(f"n-well overlap of deep n-well under {limit / 1000:g} um {side} at {spot} (nwell.5a, 7)")
+    return wells, problems
+
+
 # CELL CHECK
-def check_cell(layout: db.Layout, cell: db.Cell) -> Finding:
+def check_cell(layout: db.Layout, cell: db.Cell, expected: list[str] | None = None) -> Finding:
     finding = Finding(cell.name)
     scale = layout.dbu * 1000  # nm per database unit
 
@@ -477,6 +603,8 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Finding:
         return finding
 
     ports = read_ports(layout, cell)
+    if expected is not None:
+        finding.problems += schematic_problems(ports, expected)
     if not ports:
         finding.problems.append("no labelled ports in the top cell")
         return finding
@@ -498,17 +626,31 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Finding:
 
     finding.rings, problems = check_rings(regions, gates, scale)
     finding.problems += problems
+
+    finding.wells, problems = check_wells(regions, finding.rings, scale)
+    finding.problems += problems
     return finding
 
 
-def check_gds(path) -> list[Finding]:
+def check_gds(path, schematics=None) -> list[Finding]:
+    expected, problems = None, []
+    if schematics is not None:
+        try:
+            expected = schematic_ports(schematics, Path(path).stem)
+        except CheckError as error:
+            problems.append(str(error))
+        except Exception as error:
+            problems.append(f"schematic check crashed: {type(error).__name__}: {error}")
+
     try:
         layout, top = load_top(path)
-        return [check_cell(layout, top)]
+        finding = check_cell(layout, top, expected)
     except CheckError as error:
-        return [Finding(str(path), [str(error)])]
+        finding = Finding(str(path), [str(error)])
     except Exception as error:
-        return [Finding(str(path), [f"check crashed: {type(error).__name__}: {error}"])]
+        finding = Finding(str(path), [f"check crashed: {type(error).__name__}: {error}"])
+    finding.problems[:0] = problems
+    return [finding]
 
 
 # COMMAND LINE
@@ -518,11 +660,17 @@ def main(argv=None) -> int:
         description="Check matched sets and guard rings of SKY130 analog primitives in GDS.",
     )
     parser.add_argument("gds", nargs="+", type=Path, help="GDS files, top cell checked")
+    parser.add_argument(
+        "--schematics",
+        type=Path,
+        metavar="DIR",
+        help="compare the labels of NAME.gds with the ports of .subckt NAME in DIR/NAME.spice",
+    )
     arguments = parser.parse_args(argv)
 
     failed = False
     for path in arguments.gds:
-        for finding in check_gds(path):
+        for finding in check_gds(path, arguments.schematics):
             print(finding.line())
             failed |= not finding.passed
     return 1 if failed else 0

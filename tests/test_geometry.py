@@ -23,6 +23,7 @@ def load_generator():
 
 
 cases = load_generator()
+SCHEMATICS = REPO / "tests" / "cases" / "geometry"
 
 
 @pytest.fixture(scope="session")
@@ -30,8 +31,8 @@ def drawn(tmp_path_factory):
     return cases.make_cases(tmp_path_factory.mktemp("geometry"))
 
 
-def check(path) -> geometry.Finding:
-    findings = geometry.check_gds(path)
+def check(path, schematics=None) -> geometry.Finding:
+    findings = geometry.check_gds(path, schematics)
     assert len(findings) == 1
     return findings[0]
 
@@ -173,6 +174,210 @@ def test_offset_in_nm_for_other_database_units(tmp_path, dbu):
     assert reported_offset(finding) == pytest.approx(6.25, abs=0.01)
 
 
+# MULTI-OUTPUT MIRRORS
+def set_on(finding: geometry.Finding, gate: str) -> geometry.MatchedSet:
+    [entry] = [entry for entry in finding.sets if entry.gate.name == gate]
+    return entry
+
+
+def leg(group: geometry.Group) -> str:
+    [name] = set(re.findall(r"[A-Z]\w*", group.label)) - {"VSS"}
+    return name
+
+
+def test_internal_nets_are_shown_by_their_neighbours(drawn):
+    finding = check(drawn["mirror3"])
+    labels = [group.label for group in set_on(finding, "IN").groups]
+    assert sorted(re.sub(r"\$\d+", "$", label) for label in labels) == [
+        "{$(IN),VSS}", "{$(OUT1),VSS}", "{$(OUT2),VSS}", "{$(OUT3),VSS}"
+    ]
+    labels = [group.label for group in set_on(finding, "VCAS").groups]
+    assert sorted(re.sub(r"\$\d+", "$", label) for label in labels) == [
+        "{$(VSS),IN}", "{$(VSS),OUT1}", "{$(VSS),OUT2}", "{$(VSS),OUT3}"
+    ]
+
+
+def test_three_outputs_share_one_centroid(drawn):
+    finding = check(drawn["mirror3"], SCHEMATICS)
+    assert finding.passed, finding.line()
+    assert reported_offset(finding) == 0.0
+
+    # Row positions 1 to 11 hold R12R131R21R after the dummy at 0, the cascodes 12 to 22. Each group's mean
+    # position is 6 (R at 1, 4, 8, 11; output 1 at 2, 5, 7, 10; output 2 at 3, 9; output 3 at 6), and 17 for the
+    # cascodes. A gate centre is 1300 nm per position plus 425 + 150 / 2 = 500 nm.
+    bottom = set_on(finding, "IN")
+    assert {leg(group): group.fingers for group in bottom.groups} == {"IN": 4, "OUT1": 4, "OUT2": 2, "OUT3": 1}
+    assert {leg(group): group.area for group in bottom.groups} == {
+        "IN": 4 * 150 * 1000, "OUT1": 4 * 150 * 1000, "OUT2": 2 * 150 * 1000, "OUT3": 1 * 150 * 1000
+    }
+    assert all(group.x == pytest.approx(6 * 1300 + 500) for group in bottom.groups)
+    assert all(group.y == pytest.approx(0.0) for group in bottom.groups)
+
+    cascode = set_on(finding, "VCAS")
+    assert {leg(group): group.fingers for group in cascode.groups} == {"IN": 4, "OUT1": 4, "OUT2": 2, "OUT3": 1}
+    assert all(group.x == pytest.approx(17 * 1300 + 500) for group in cascode.groups)
+
+
+def test_three_output_offset_matches_hand_calculation(tmp_path):
+    fingers = cases.three_outputs()
+    assert (fingers[11].device, fingers[9].device, fingers[6].device) == ("R", "2", "3")
+    fingers = cases.shift_finger(fingers, 11, shift=36)
+    fingers = cases.shift_finger(fingers, 9, shift=10)
+    fingers = cases.shift_finger(fingers, 6, shift=-2)
+    finding = check(cases.draw_case(tmp_path / "mirror3.gds", fingers, top="mirror3", ports=cases.THREE_OUTPUT_PORTS))
+
+    # One of four reference units moved by 36 nm moves the reference by 36 / 4 = 9 nm, one of two units of output 2
+    # moved by 10 nm moves it by 5 nm, and the single unit of output 3 moves it by -2 nm. With output 1 at 0, the
+    # pairs are 9, 4, 11, 5, 2 and 7 nm apart, so the worst is output 3 to the reference, 9 - (-2) = 11 nm.
+    assert not finding.passed
+    assert reported_offset(finding) == pytest.approx(11.0, abs=0.01)
+    bottom = set_on(finding, "IN")
+    centre = 6 * 1300 + 500
+    moved = {leg(group): group.x - centre for group in bottom.groups}
+    assert moved == pytest.approx({"IN": 9.0, "OUT1": 0.0, "OUT2": 5.0, "OUT3": -2.0}, abs=0.01)
+
+    low, high = bottom.pair
+    assert {leg(low), leg(high)} == {"IN", "OUT3"}
+    assert bottom.dx == pytest.approx(moved[leg(high)] - moved[leg(low)], abs=0.01)
+    assert abs(bottom.dx) == pytest.approx(11.0, abs=0.01)
+    assert f"between {low.label} and {high.label} on gate IN" in finding.line()
+    assert set_on(finding, "VCAS").offset == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "axis, first, second, offset, named, passed",
+    [
+        ("x", 8, 0, 8.0, {"OUT1"}, False),
+        ("x", -8, 0, 8.0, {"OUT1"}, False),
+        ("x", 0, 8, 8.0, {"OUT2"}, False),
+        ("x", 0, -8, 8.0, {"OUT2"}, False),
+        ("x", 12, 4, 12.0, {"OUT1"}, False),
+        ("x", 4, 12, 12.0, {"OUT2"}, False),
+        ("x", -12, -4, 12.0, {"OUT1"}, False),
+        ("x", -4, -12, 12.0, {"OUT2"}, False),
+        ("x", 12, -4, 16.0, {"OUT1", "OUT2"}, False),
+        ("x", -4, 12, 16.0, {"OUT1", "OUT2"}, False),
+        ("y", 12, 4, 12.0, {"OUT1"}, False),
+        ("y", 4, 12, 12.0, {"OUT2"}, False),
+        ("y", -12, 4, 16.0, {"OUT1", "OUT2"}, False),
+        ("y", 4, -12, 16.0, {"OUT1", "OUT2"}, False),
+        ("x", 6, 1, 6.0, {"OUT1"}, False),
+        ("x", 1, 6, 6.0, {"OUT2"}, False),
+        ("x", 5, 1, 5.0, {"OUT1"}, True),
+        ("x", 1, 5, 5.0, {"OUT2"}, True),
+    ],
+)
+def test_output_shifts(tmp_path, axis, first, second, offset, named, passed):
+    fingers = cases.three_outputs()
+    for device, move in (("1", first), ("2", second)):
+        fingers = cases.shift_device(fingers, device, move if axis == "x" else 0, move if axis == "y" else 0)
+    finding = check(cases.draw_case(tmp_path / "mirror3.gds", fingers, top="mirror3", ports=cases.THREE_OUTPUT_PORTS))
+
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    bottom = set_on(finding, "IN")
+    low, high = bottom.pair
+    assert named <= {leg(low), leg(high)}
+    assert math.hypot(high.x - low.x, high.y - low.y) == pytest.approx(offset, abs=0.01)
+    if not passed:
+        assert f"between {low.label} and {high.label} on gate IN" in finding.line()
+
+
+# SCHEMATIC PORTS
+def draw_mirror3(path, ports=cases.THREE_OUTPUT_PORTS):
+    return cases.draw_case(path, cases.three_outputs(), top="mirror3", ports=ports)
+
+
+@pytest.mark.parametrize("name", ["mirror3", "ring_dnw"])
+def test_labels_match_schematic(drawn, name):
+    finding = check(drawn[name], SCHEMATICS)
+    assert finding.passed, finding.line()
+
+
+def test_missing_output_label_fails(tmp_path):
+    path = draw_mirror3(tmp_path / "mirror3.gds", [port for port in cases.THREE_OUTPUT_PORTS if port != "OUT2"])
+    finding = check(path, SCHEMATICS)
+    assert not finding.passed
+    assert finding.problems == ["port OUT2 of the schematic has no label"]
+    assert check(path).passed
+
+
+def test_label_that_is_no_port_fails(tmp_path):
+    finding = check(draw_mirror3(tmp_path / "mirror3.gds", ports=None), SCHEMATICS)
+    assert not finding.passed
+    assert "label SREF is not a port of the schematic" in finding.line()
+    assert "label SOUT3 is not a port of the schematic" in finding.line()
+
+
+SCHEMATIC_FAULTS = [
+    ("mirror3_absent", f"schematic {SCHEMATICS / 'mirror3_absent.spice'} not found"),
+    ("mirror3_renamed", f"schematic {SCHEMATICS / 'mirror3_renamed.spice'} has no .subckt mirror3_renamed line"),
+    ("mirror3_garbled", f"cannot read schematic {SCHEMATICS / 'mirror3_garbled.spice'}: 'utf-8' codec can't decode"),
+    ("mirror3_noports", ".subckt mirror3_noports lists no ports"),
+    ("mirror3_repeated", ".subckt mirror3_repeated repeats port OUT2"),
+    ("mirror3_twice", "has 2 .subckt mirror3_twice lines"),
+]
+
+
+@pytest.mark.parametrize("stem, reason", SCHEMATIC_FAULTS)
+def test_bad_schematic_fails(tmp_path, stem, reason):
+    finding = check(draw_mirror3(tmp_path / f"{stem}.gds"), SCHEMATICS)
+    assert not finding.passed
+    assert reason in finding.line()
+
+
+def test_schematic_fault_kept_when_gds_is_missing(tmp_path):
+    finding = check(tmp_path / "mirror3_absent.gds", SCHEMATICS)
+    assert finding.problems == [f"schematic {SCHEMATICS / 'mirror3_absent.spice'} not found", "file not found"]
+
+
+# ISOLATED P-WELLS
+def draw_isolated(path, **options):
+    return cases.draw_isolated(path, cases.Isolation(**options))
+
+
+def test_isolated_pwell_passes(drawn):
+    finding = check(drawn["ring_dnw"])
+    assert finding.passed, finding.line()
+    assert finding.line().endswith("3 guard rings, 1 isolated p-well")
+    assert sorted(ring.tap for ring in finding.rings) == ["ntap", "ptap", "ptap"]
+
+
+@pytest.mark.parametrize(
+    "inside, outside, passed",
+    [
+        (1500, 395, False),
+        (1500, 400, True),
+        (1500, 405, True),
+        (1025, 500, False),
+        (1030, 500, True),
+        (1035, 500, True),
+    ],
+)
+def test_nwell_over_dnwell_edge(tmp_path, inside, outside, passed):
+    finding = check(draw_isolated(tmp_path / "ring_dnw.gds", inside=inside, outside=outside))
+    assert finding.passed is passed, finding.line()
+    if not passed:
+        side = "0.4 um outside" if outside < 400 else "1.03 um inside"
+        assert len(finding.problems) == 1
+        assert f"n-well overlap of deep n-well under {side} at " in finding.line()
+        assert finding.line().endswith("(nwell.5a, 7)")
+
+
+def test_short_overlap_is_located(tmp_path):
+    finding = check(draw_isolated(tmp_path / "ring_dnw.gds", inside=1025))
+    [ring] = [ring for ring in finding.rings if ring.tap == "ntap"]
+    left, bottom, right, top = ring.box
+
+    # The n-well hole lies 600 + 340 nm inside the ntap ring's outer edge. With the deep n-well edge 1025 nm outside
+    # the hole, the band that n-well must cover reaches 1030 - 1025 = 5 nm into the hole, so the uncovered strip is a
+    # 5 nm frame whose bounding box is the hole.
+    inset = cases.NTAP_INSET + cases.RING_WIDTH
+    hole = (left + inset, bottom + inset, right - inset, top - inset)
+    spot = "({}, {})-({}, {}) um".format(*(geometry.microns(value) for value in hole))
+    assert finding.problems == [f"n-well overlap of deep n-well under 1.03 um inside at {spot} (nwell.5a, 7)"]
+
+
 # GUARD RINGS
 @pytest.mark.parametrize("name, rings", [("mirror_abba", 1), ("nested_rings", 2), ("nested_rings_between", 2)])
 def test_closed_rings_pass(drawn, name, rings):
@@ -190,6 +395,14 @@ RING_FAULTS = [
     ("ring_bare_licon", "has no licon on its left side"),
     ("ring_missing", "no shapes on tap 65/44"),
     ("device_outside", "1 gate outside the guard ring: (7.465, 0.000) um"),
+]
+
+
+DNW_FAULTS = [
+    ("ring_dnw_no_dnwell", "no deep n-well encloses ptap ring (-1.065, -1.570)-(2.065, 3.475) um in the hole of ntap"),
+    ("ring_dnw_straddle", "ptap ring (-1.065, -1.570)-(2.065, 3.475) um straddles the deep n-well edge"),
+    ("ring_dnw_no_pwell_ring", "deep n-well at (-3.365, -3.870)-(4.365, 5.775) um holds no ptap ring"),
+    ("ring_dnw_no_implant", "guard ring at (-2.805, -3.310)-(3.805, 5.215) um is not wholly under one of psdm or nsdm"),
 ]
 
 
@@ -213,7 +426,7 @@ BAD_INPUT = [
 ]
 
 
-@pytest.mark.parametrize("name, reason", RING_FAULTS + PORT_FAULTS + BAD_INPUT)
+@pytest.mark.parametrize("name, reason", RING_FAULTS + DNW_FAULTS + PORT_FAULTS + BAD_INPUT)
 def test_drawn_faults_fail(drawn, name, reason):
     finding = check(drawn[name])
     assert not finding.passed
@@ -254,6 +467,17 @@ def test_cli_fails_alone(drawn, name):
     result = run_cli(drawn[name])
     assert result.returncode != 0
     assert result.stdout.startswith("FAIL ")
+
+
+def test_cli_checks_schematics(drawn, tmp_path):
+    missing = draw_mirror3(tmp_path / "mirror3.gds", [port for port in cases.THREE_OUTPUT_PORTS if port != "OUT2"])
+    result = run_cli("--schematics", SCHEMATICS, drawn["ring_dnw"], missing)
+    assert result.returncode != 0
+    first, second = result.stdout.splitlines()
+    assert first.startswith("PASS ring_dnw: ")
+    assert first.endswith(", 3 guard rings, 1 isolated p-well")
+    assert second == "FAIL mirror3: port OUT2 of the schematic has no label"
+    assert run_cli(missing).returncode == 0
 
 
 def test_cli_fails_on_missing_file(tmp_path):

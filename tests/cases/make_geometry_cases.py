@@ -6,6 +6,8 @@ import klayout.db as db
 
 # LAYERS
 LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -13,6 +15,7 @@ LAYERS = {
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
+    "met1_label": (68, 5),
     "via": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
@@ -36,10 +39,28 @@ TRACK_WIDTH = 230
 TRACK_PITCH = 460
 RING_CLEARANCE = 600
 RING_WIDTH = 340
+NWELL_HOLE = 800  # p-well ring to n-well hole
+NTAP_INSET = 600  # n-well hole to ntap ring
+SUBSTRATE_CLEARANCE = 1000  # n-well to substrate ring
 
 MIRROR = {"A": ("IN", "VSS", "X1"), "B": ("IN", "VSS", "X2")}  # gate, source, drain
 DIODE = {"A": ("IN", "VSS", "IN"), "B": ("IN", "VSS", "X2")}
 CASCODE = {"A": ("CAS", "X1", "Y1"), "B": ("CAS", "X2", "Y2")}
+NFET = {"A": ("G", "S", "D")}
+
+# Reference R of 4 units and outputs 1, 2, 3 of 4, 2 and 1 units, with their cascodes r, a, b, c
+MULTI_OUTPUT = {
+    "R": ("IN", "VSS", "SREF"),
+    "1": ("IN", "VSS", "SOUT1"),
+    "2": ("IN", "VSS", "SOUT2"),
+    "3": ("IN", "VSS", "SOUT3"),
+    "r": ("VCAS", "SREF", "IN"),
+    "a": ("VCAS", "SOUT1", "OUT1"),
+    "b": ("VCAS", "SOUT2", "OUT2"),
+    "c": ("VCAS", "SOUT3", "OUT3"),
+}
+THREE_OUTPUTS = "R12R131R21R"
+THREE_OUTPUT_PORTS = ("IN", "OUT1", "OUT2", "OUT3", "VCAS", "VSS")
 
 
 @dataclass(frozen=True)
@@ -51,6 +72,15 @@ class FingerSpec:
     shift: int = 0  # nm along the row
     lift: int = 0  # nm across the row
     width: int = WIDTH
+
+
+@dataclass(frozen=True)
+class Isolation:
+    inside: int = 1500  # n-well over deep n-well, nm
+    outside: int = 500
+    deep: bool = True
+    straddle: bool = False  # deep n-well edge through the middle of the p-well ring
+    ntap_implant: str | None = "nsdm"
 
 
 # ROWS
@@ -69,8 +99,16 @@ def with_dummies(fingers: list[FingerSpec], net: str = "VSS") -> list[FingerSpec
     return [dummy, *fingers, dummy]
 
 
-def shift_device(fingers: list[FingerSpec], device: str, shift: int) -> list[FingerSpec]:
-    return [replace(finger, shift=finger.shift + shift) if finger.device == device else finger for finger in fingers]
+def shift_device(fingers: list[FingerSpec], device: str, shift: int, lift: int = 0) -> list[FingerSpec]:
+    return [
+        replace(finger, shift=finger.shift + shift, lift=finger.lift + lift) if finger.device == device else finger
+        for finger in fingers
+    ]
+
+
+def three_outputs() -> list[FingerSpec]:
+    cascodes = THREE_OUTPUTS.translate(str.maketrans("R123", "rabc"))
+    return with_dummies(row(THREE_OUTPUTS + cascodes, MULTI_OUTPUT))
 
 
 def shift_finger(fingers: list[FingerSpec], index: int, shift: int = 0, lift: int = 0) -> list[FingerSpec]:
@@ -135,7 +173,16 @@ def cut_centres(side: str, box: db.Box) -> list[tuple[int, int]]:
     return [(x, middle) for x in range(box.left + CUT_PITCH // 2, box.right - CUT // 2, CUT_PITCH)]
 
 
-def ring_cell(layout: db.Layout, layers: dict, name: str, inner: db.Box, open_side=None, open_layers=RING_LAYERS, bare=None) -> db.Cell:
+def ring_cell(
+    layout: db.Layout,
+    layers: dict,
+    name: str,
+    inner: db.Box,
+    open_side=None,
+    open_layers=RING_LAYERS,
+    bare=None,
+    implant="psdm",
+) -> db.Cell:
     cell = layout.create_cell(name)
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     for side, box in ring_sides(outer, inner).items():
@@ -144,13 +191,47 @@ def ring_cell(layout: db.Layout, layers: dict, name: str, inner: db.Box, open_si
         for name in ("tap", "li1", "met1"):
             if name not in missing:
                 cell.shapes(layers[name]).insert(box)
-        if "psdm" not in missing:
-            cell.shapes(layers["psdm"]).insert(box.enlarged(125, 125))
+        if implant and "psdm" not in missing:
+            cell.shapes(layers[implant]).insert(box.enlarged(125, 125))
         for cut in ("licon", "mcon"):
             if cut not in missing:
                 for x, y in cut_centres(side, box):
                     cell.shapes(layers[cut]).insert(square(x, y))
     return cell
+
+
+def ring_label(cell: db.Cell, layers: dict, inner: db.Box, name: str):
+    cell.shapes(layers["met1_label"]).insert(db.Text(name, inner.center().x, inner.top + RING_WIDTH // 2))
+
+
+def draw_isolation(layout: db.Layout, cell: db.Cell, layers: dict, inner: db.Box, isolation: Isolation, label):
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    hole = outer.enlarged(NWELL_HOLE, NWELL_HOLE)
+    deep = hole.enlarged(isolation.inside, isolation.inside)
+    well = deep.enlarged(isolation.outside, isolation.outside)
+
+    # n-well ring over the deep n-well edge
+    for box in (
+        db.Box(well.left, well.bottom, hole.left, well.top),
+        db.Box(hole.right, well.bottom, well.right, well.top),
+        db.Box(hole.left, well.bottom, hole.right, hole.bottom),
+        db.Box(hole.left, hole.top, hole.right, well.top),
+    ):
+        cell.shapes(layers["nwell"]).insert(box)
+    if isolation.straddle:
+        deep = inner.enlarged(RING_WIDTH // 2, RING_WIDTH // 2)
+    if isolation.deep:
+        cell.shapes(layers["dnwell"]).insert(deep)
+
+    ntap_inner = hole.enlarged(NTAP_INSET, NTAP_INSET)
+    ntap = ring_cell(layout, layers, "ntap_ring", ntap_inner, implant=isolation.ntap_implant)
+    cell.insert(db.CellInstArray(ntap.cell_index(), db.Trans()))
+    label(ntap_inner, "VNW")
+
+    substrate_inner = well.enlarged(SUBSTRATE_CLEARANCE, SUBSTRATE_CLEARANCE)
+    substrate = ring_cell(layout, layers, "substrate_ring", substrate_inner)
+    cell.insert(db.CellInstArray(substrate.cell_index(), db.Trans()))
+    label(substrate_inner, "SUB")
 
 
 def draw_case(
@@ -164,6 +245,8 @@ def draw_case(
     bare: dict | None = None,
     outside: bool = False,
     labels: bool = True,
+    ports=None,  # nets to label, all when None
+    isolation: Isolation | None = None,
     stray_label: bool = False,
     extra_labels=(),  # (name, track net, or None for a lone met2 pad)
     drop=(),
@@ -207,8 +290,12 @@ def draw_case(
         left, right = min(reach[net]) - 200, max(reach[net]) + 200
         centre = track_y[net]
         cell.shapes(layers["met2"]).insert(db.Box(left, centre - 115, right, centre + 115))
-        if labels:
+        if labels and (ports is None or net in ports):
             cell.shapes(layers["met2_label"]).insert(db.Text(net, left + 100, centre))
+
+    def label(ring_inner: db.Box, name: str):
+        if labels and (ports is None or name in ports):
+            ring_label(cell, layers, ring_inner, name)
 
     # guard ring
     inner = cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
@@ -221,6 +308,10 @@ def draw_case(
             centre = track_y["VSS"]
             cell.shapes(layers["met2"]).insert(db.Box(tie_x - 115, centre - 115, min(reach["VSS"]), centre + 115))
             cell.shapes(layers["via"]).insert(square(tie_x, centre, 150))
+        if isolation:
+            label(inner, "VPW")
+    if isolation:
+        draw_isolation(layout, cell, layers, inner, isolation, label)
 
     # extras
     if outside:
@@ -252,6 +343,10 @@ def draw_case(
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path
+
+
+def draw_isolated(path, isolation: Isolation = Isolation(), **options) -> Path:
+    return draw_case(path, row("A", NFET), top="ring_dnw", isolation=isolation, **options)
 
 
 def draw_empty(path) -> Path:
@@ -304,6 +399,12 @@ CASES = {
     "ports_shorted": lambda path: draw_case(path, row("ABBA"), extra_labels=(("X9", "VSS"),)),
     "port_split": lambda path: draw_case(path, row("ABBA"), extra_labels=(("VSS", None),)),
     "two_tops": lambda path: draw_case(path, row("ABBA"), spare_top=True),
+    "mirror3": lambda path: draw_case(path, three_outputs(), top="mirror3", ports=THREE_OUTPUT_PORTS),
+    "ring_dnw": lambda path: draw_isolated(path),
+    "ring_dnw_no_dnwell": lambda path: draw_isolated(path, Isolation(deep=False)),
+    "ring_dnw_straddle": lambda path: draw_isolated(path, Isolation(straddle=True)),
+    "ring_dnw_no_pwell_ring": lambda path: draw_isolated(path, ring=False),
+    "ring_dnw_no_implant": lambda path: draw_isolated(path, Isolation(ntap_implant=None)),
     "no_top": draw_empty,
     "garbled": draw_garbled,
     "truncated": draw_truncated,
