@@ -13,10 +13,10 @@ first review were checked against single-device ngspice runs of the kit at
 tt, ss and ff before the plan was fixed.
 
 Each case names the test or run that shows it, and many of those depend
-on blocks that are not built yet. Today the cascoded current mirror
-(with its mirror bench at tt, ss and ff), the guard rings and the geometry
-check are in place or being built. The sizing code, the ramp generator, the
-comparator and the column benches do not exist yet.
+on blocks that are not built yet. Today the cascoded current mirror (single
+and multi-output, with its mirror bench at tt, ss and ff), the guard rings,
+the abutment cell and the geometry check are in place. The sizing code, the
+ramp generator, the comparator and the column benches do not exist yet.
 
 First review
 ------------
@@ -133,10 +133,11 @@ First review
      - Each transistor is identified by its drain net and grouped with its
        matched set. MiM units are grouped by top-plate net (the plan,
        section Primitive library).
-     - Unit tests of the geometry check, with devices identified by drain
-       net, a shifted device in both orders and a missing layer. Grouping
-       by top-plate net will be tested with the unit-capacitor array, which
-       is not built yet.
+     - Unit tests of the geometry check (``tests/test_geometry.py``), with
+       devices identified by their source and drain nets, a shifted device
+       in both orders, a three-output mirror with a hand-calculated centroid
+       and a missing layer. Grouping by top-plate net will be tested with
+       the unit-capacitor array, which is not built yet.
    * - R10
      - With an nfet pair auto-zeroed near VDD less one pfet source-gate
        voltage, the gate rises about 0.66 V above that level after the
@@ -232,6 +233,158 @@ that the rule is met.
        from a forced zero-current state at steady VDD. The start-up branch
        must work at DC.
      - Not built yet. Listed in ``signoff/pending``.
+
+Third review: calibration worked through
+----------------------------------------
+
+One reader worked the changed calibration through with the plan's own
+numbers and found four more cases by hand. None has been simulated, because
+the calibration sequencer and the conversion bench are not built yet. Each is
+listed in ``signoff/pending`` under the adc_column rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - T1
+     - A 10-bit counter that stops at 1023 cannot read the target span of
+       1024. On a die at 0.61 the second power-up pair reads 957 and sets a
+       slope that needs 25.37 us for full scale. Counted from the start
+       offset, the span never exceeds 1023, so tracking slows the ramp until
+       inputs above 0.55 V clip.
+     - high
+     - The reference column has its own 11-bit count from RESET falling,
+       and a missing VREFH decision reads as the frame-end count.
+     - Behavioural sequencer tests of a slow die at 0.61 and 0.51 and of
+       temperature steps. Not built yet.
+   * - T2
+     - With a dead zone of exactly one count, a true offset of 66.5 counts
+       toggles every column's start offset about 625 times a second, which
+       adds up to 0.5 LSB rms inside the LFP band.
+     - medium
+     - The offset moves only when the averaged error exceeds 0.75 count.
+     - Behavioural test with the true offset at a half count. Not built
+       yet.
+   * - T3
+     - The latched codes at 0.05 V and 1.05 V clip at 0 and 1023, so a trim
+       2 % fast with a start 2 clocks late passes both, while 0.55 V reads
+       520. The endpoint-fit INL removes the error.
+     - medium
+     - Latched codes at 52.4 mV (2) and 1.0476 V (1021), each within one
+       code.
+     - Conversion bench at every corner. Not built yet.
+   * - T4
+     - The d_cosim run of the real sequencer loads RAMP with one column, so
+       the slope is 3.7 times nominal and the trim needed at ss is below
+       the range. The run fails because of the bench.
+     - medium
+     - That run loads RAMP with the other 16 columns' extracted input
+       networks.
+     - The d_cosim run at ss, outside CI. Not run yet.
+
+Review of the release 0.1 cells
+-------------------------------
+
+A review of the landed mirrors and rings drew sizes that the three listed
+sizes do not cover and tried to assemble blocks from the cells. Each case was
+repaired at its cause and is kept as a test or a sign-off item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A mirror at nfet_01v8 W 5.065, L 2.5, 3 fingers failed DRC, LVS
+       and the geometry check, because Magic saved the generated device
+       without a magscale line and the footprint reader took it at half
+       size. A ptap ring cell at W 0.425, L 1 failed the same way.
+     - high
+     - Footprints are read at each file's own scale. W 5.065 and 0.425 are
+       now refused (C2), and the nearest drawable sizes W 5.07 and 0.43,
+       whose devices Magic also saves without a magscale line, are built.
+     - ``regress_mirror_scale`` and ``regress_ring_scale`` in
+       ``tests/cases/regression_cells.toml``, through the geometry check in
+       ``tests/test_layout.py`` and through drc, lvs and pex in
+       ``signoff run signoff/primitives.toml``; a .mag read with and
+       without the scale line in ``tests/test_layout.py``
+   * - C2
+     - Every W or L of an odd number of 5 nm steps is drawn 5 nm large by
+       the generator. A pfet ring cell at W 1, L 0.155 read L 0.16 in LVS,
+       and a mirror at W 0.425, L 0.155 read W 0.86 against 0.85.
+     - high
+     - Such sizes are refused before Magic runs, with the cell's name and
+       the nearest drawable sizes.
+     - Refusal cases in ``tests/test_primitives.py``; ``regress_ring_short``
+       and ``regress_mirror_narrow`` (L 0.16, W 0.43) built, with every gate
+       measured against the schematic's W and L in ``tests/test_layout.py``
+       and signed off
+   * - C3
+     - With the deep n-well left out, every check still passed and the
+       extracted VPW was the substrate.
+     - high
+     - The ring_dnw cells gain a substrate ring outside the deep n-well and
+       a SUB port, so LVS tells VPW from the substrate. The geometry check
+       requires a deep n-well under a ptap ring that sits inside an ntap
+       ring, and n-well over its edge.
+     - Fault ``deep_nwell_removed`` (fails lvs) in
+       ``signoff/primitives.toml``; deep n-well cases in
+       ``tests/test_geometry.py``
+   * - C4
+     - The off-grid, unknown-device and odd-count refusals did not name the
+       cell, and the README did not list the odd-count refusal.
+     - low
+     - Every refusal names the cell; the README lists every refused input.
+     - Message cases in ``tests/test_primitives.py``
+   * - C5
+     - The mirror bench ran at 1 uA with the output at mid-supply, but the
+       column runs its mirrors at 0.2 uA to 0.8 uA with outputs that move
+       over the ramp's range.
+     - medium
+     - The bench runs at 0.4 uA with the nfet output swept from 0.3 V to
+       1.15 V and the pfet output from 0 V to 1.15 V, and takes the worst
+       point. The pfet mismatch is a stretch row of our own, and the nfet
+       mismatch is compared with a Pelgrom hand value.
+     - Mirror bench in ``signoff run signoff/primitives.toml``;
+       ``tests/test_mirror_bench.py``
+   * - C6
+     - The notes described A B B A at 1:1 where B A A B was drawn, and
+       B A B at 1:2 where B A B B A B was drawn.
+     - low
+     - The notes describe the point-symmetric array as drawn, and each
+       results table names the commit of its run.
+     - ``doc/primitives.md``
+   * - C7
+     - The mirror had one output and a whole ratio of at least 1, so the
+       comparator's three bias currents and the ramp's 13 trim legs would
+       each need a cell of their own with its own reference and ring,
+       matched neither with each other nor with one reference.
+     - high
+     - The mirror takes a reference and a list of outputs in units, all in
+       one point-symmetric array.
+     - ``mirror_multi_*`` cells signed off; arrangement cases in
+       ``tests/test_primitives.py``; the multi-output bench
+   * - C8
+     - No cell could be placed by abutment. The origin was not the box
+       corner, the n and p cells of one size differed in height, the pfet
+       n-well reached 0.2 um past its ring, and the ports were met3
+       squares inside the ring.
+     - high
+     - Every cell has its origin at the lower-left of an abutment box on
+       the unithd site, n and p cells of one size share the box, every
+       layer keeps half of the kit's spacing inside it, and every port
+       reaches the top edge on met2 or met3.
+     - Box, port and well tests in ``tests/test_layout.py``; ``abutment_m``
+       through drc, lvs and pex
 
 Risks without a failing case
 ----------------------------

@@ -31,32 +31,67 @@ Python needs numpy, scipy, spicelib, jinja2, klayout and pytest, all taken from 
 ## Primitives
 
 The cells and their sizes are listed in `cells/primitives.toml`. Every cell is signed off at three sizes
-(`_s`, `_m`, `_l`) by `signoff/primitives.toml`.
+(`_s`, `_m`, `_l`) by `signoff/primitives.toml`, together with the sizes of the release 0.1 cell review in
+`tests/cases/regression_cells.toml`.
 
 | cell | devices | ports |
 |---|---|---|
-| `mirror_n_*` | nfet_01v8 cascoded mirror in a ptap ring | IN, OUT, VCAS, VSS |
-| `mirror_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT, VCAS, VDD |
+| `mirror_n_*`, `mirror_multi_n_*` | nfet_01v8 cascoded mirror in a ptap ring | IN, OUT1 to OUTn, VCAS, VSS |
+| `mirror_p_*`, `mirror_multi_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT1 to OUTn, VCAS, VDD |
 | `ring_ptap_*` | ptap ring around one nfet_01v8 | D, G, S, VSS |
 | `ring_ntap_*` | ntap ring in n-well around one pfet_01v8 | D, G, S, VDD |
-| `ring_dnw_*` | ntap ring over deep n-well, with a ptap ring for the isolated p-well, around one nfet_01v8 | D, G, S, VPW, VNW |
+| `ring_dnw_*` | isolated p-well: ptap ring (VPW) inside an ntap ring over the deep n-well edge (VNW), with a substrate ring outside (SUB), around one nfet_01v8 | D, G, S, VPW, VNW, SUB |
+| `abutment_m` | `mirror_n_m`, `mirror_p_m` and `ring_dnw_m` placed side by side by their boxes | each child's ports, with both substrate taps on VSS |
 
-The mirror is a low-voltage cascode. The reference device's gate is tied to IN above its cascode, and the cascode
-gates take VCAS from outside, because a self-biased pfet cascode does not fit in 1.62 V at ss. Each row holds the
-reference and output units in a mirror-symmetric order (A B B A, or B A B for a 1:2 ratio), so both centroids sit
-at the row centre, and a dummy unit tied to the rail closes each end. A ring cell holds one transistor so that LVS
-has a device to match and the body tie through the ring is part of what is checked.
+A mirror record takes these parameters.
+
+| key | meaning |
+|---|---|
+| device | nfet_01v8 or pfet_01v8 |
+| width, length | W and L of one finger in um |
+| fingers | fingers of one unit |
+| multiplier | multiplies every unit count |
+| reference | units of the reference (default 1) |
+| outputs | units of each output, OUT1 first (default [1]) |
+
+An output of k units carries k/reference of the input current, so a fraction is drawn by giving the reference
+more units (reference 4 with outputs 4, 2 and 1 copies 1, 1/2 and 1/4). All units of the reference and the outputs
+sit in one point-symmetric array, so every matched set has its centroid at the array centre. Point symmetry allows
+one odd unit count, which takes the centre unit. Where two or more counts are odd, each unit is drawn as two
+half units of half the fingers. The number of rows is chosen to keep the array near square, every row has a dummy
+at each end, and the cascodes sit in a second tier of rows in the same order. A tap strap crosses the ring between
+rows, so that every diffusion stays within 15 um of a tap.
+
+Every cell has its origin at the lower-left corner of its abutment box (Magic's FIXED_BBOX, layer 235/4 in the
+GDS), whose sides are multiples of the unithd site (0.46 um by 2.72 um). Every layer keeps half of the kit's spacing
+to a neighbouring cell inside the box, so an n-well stays 0.635 um and a deep n-well 3.865 um from the edge. An
+nfet and a pfet cell of the same parameters have the same box, because each unit keeps the slot of the larger of
+the two devices. Every port is a met2 or met3 shape that ends on the top edge of the box.
 
 Layouts are drawn by `python -m dinramp.build`. Each cell leaves its Tcl script in `build/tcl/`, its GDS in
-`build/gds/` and its netlist in `build/spice/`. Sizes below the kit minimum, off the 5 nm grid or of an unknown
-device are refused before Magic runs.
+`build/gds/` and its netlist in `build/spice/`. Each primitive has its own planner module in `dinramp/planners/`.
+These inputs are refused before Magic runs, with the cell's name in the message:
+
+- a W or L below the kit minimum (0.42 um and 0.15 um) or above 10 um
+- a W or L off the 5 nm grid, or an odd number of 5 nm steps, which Magic's generator would draw 5 nm large
+  (the message gives the nearest sizes that can be drawn)
+- an unknown device, or a ring with the wrong device for its tap
+- more than 8 fingers, more than 16 outputs, or more than 64 units in one matched set
+- two or more odd unit counts with an odd number of fingers, which no point-symmetric array can centre
 
 ## Checks of our own
 
-`python -m dinramp.geometry build/gds/*.gds` reads each layout with KLayout. It requires matched devices, which it
-groups by gate net and by their source and drain nets, to share one centroid within 5 nm, and every guard ring to
-be closed in tap, li1 and met1. It runs in `make` and `make test`, writes `build/reports/geometry.txt`, and is the command of the ring fault in
-`signoff/primitives.toml`.
+`python -m dinramp.geometry --schematics build/spice build/gds/*.gds` reads each layout with KLayout. It requires
+matched devices, which it groups by gate net and by their source and drain nets, to share one centroid within
+5 nm, and every guard ring to be closed in tap, li1 and met1. Every port of the cell's schematic must be labelled
+in the top cell. Where a ptap ring lies inside an ntap ring, a deep n-well must enclose it, and the n-well must
+cover the deep n-well's edge from 0.4 um outside to 1.03 um inside. The check runs in `make` and `make test`,
+writes `build/reports/geometry.txt`, and is the command of the ring fault in `signoff/primitives.toml`.
+
+| fault | patch | must fail |
+|---|---|---|
+| ring_segment_removed | the guard-ring writer leaves out the east side | the geometry check |
+| deep_nwell_removed | the isolated p-well cell is drawn without deep n-well | lvs (VPW joins SUB) |
 
 `benches/crossings.sh` runs the mirror bench at the corner crossings outside CI. `doc/primitives.md` holds the
 mirror and ring notes with their figures, and `doc/design_review.rst` the review record.
