@@ -148,6 +148,11 @@ def footprint(mag_path):
     return Footprint(bound(drawn), diffusion, columns, pads)
 
 
+def device_spec(cell, fingers=None):
+    model = kit.device(cell.device, cell.name)["model"]
+    return DeviceSpec(model, cell.width, cell.length, fingers or cell.fingers)
+
+
 def slot(footprints, spec):
     """Width and height kept for one unit, the same for an nfet and a pfet of one size."""
     boxes = [footprints[spec].box, footprints[spec.complement()].box]
@@ -237,6 +242,39 @@ def ring_port(plan, outer, name, x, use):
     via1(plan, x, top - BAND // 2)
     plan.risers[name] = ("metal2", x - STRAP // 2, x + STRAP // 2, top)
     plan.ports.append({"name": name, "layer": "metal2", "use": use, "rect": None})
+
+
+def enclose(plan, outer, tap, rail, gaps=()):
+    """Guard ring of one tap type around the content, the rail on it, and the box."""
+    plan.rings.append(guard_ring(outer, tap, gaps))
+    ring_port(plan, outer, rail, outer[2] - 4 * BAND, "ground" if tap == "ptap" else "power")
+    if tap == "ntap":
+        plan.wells.append(("nwell", grow(outer, NWELL_OVER_TAP)))
+    return finish(plan, outer, HALO)
+
+
+def isolate(plan, outer, gaps=()):
+    """Isolated p-well: ptap ring (VPW) inside an n-well ring (VNW) over the deep n-well
+    edge, and a substrate ring (SUB) outside, so that LVS tells VPW from the substrate."""
+    plan.rings.append(guard_ring(outer, "ptap", gaps))
+    hole = grow(outer, DNW_TAP_TO_NWELL)
+    deep = grow(hole, DNW_NWELL_INSIDE)
+    well_outer = grow(deep, DNW_NWELL_OVER)
+    tap_outer = grow(hole, (DNW_NWELL_INSIDE + DNW_NWELL_OVER + BAND) // 2)
+    plan.wells.append(("dnwell", deep))
+    x1, y1, x2, y2 = well_outer
+    hx1, hy1, hx2, hy2 = hole
+    for rect in ((x1, y1, x2, hy1), (x1, hy2, x2, y2), (x1, hy1, hx1, hy2), (hx2, hy1, x2, hy2)):
+        plan.wells.append(("nwell", rect))
+    plan.rings.append(guard_ring(tap_outer, "ntap"))
+    substrate = grow(well_outer, SUB_TAP_TO_NWELL + BAND)
+    plan.rings.append(guard_ring(substrate, "ptap"))
+
+    east = outer[2]
+    ring_port(plan, outer, "VPW", east - 4 * BAND, "ground")
+    ring_port(plan, tap_outer, "VNW", east - 6 * BAND, "power")
+    ring_port(plan, substrate, "SUB", east - 8 * BAND, "ground")
+    return finish(plan, bound([grow(deep, DNW_HALO - HALO), substrate]), HALO)
 
 
 # DEVICE ROWS

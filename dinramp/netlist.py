@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 
 from dinramp import kit
-from dinramp.primitives import Abutment, Mirror, Ring
+from dinramp.primitives import Abutment, Mirror, Pair, Ring
 
 TEMPLATES = Path(__file__).parent / "templates" / "spice"
 
@@ -53,6 +53,16 @@ def mirror_devices(cell):
     return devices
 
 
+def pair_devices(cell):
+    body = cell.body
+    rows = cell.rows()
+    sides = {side: sum(row.count(side) for row in rows) * cell.fingers for side in "AB"}
+    devices = _fingers("MP", sides["A"], "DP", "INP", "S", body, cell)
+    devices += _fingers("MN", sides["B"], "DN", "INN", "S", body, cell)
+    devices += _fingers("DUM", 2 * len(rows) * cell.fingers, body, body, body, body, cell)
+    return devices
+
+
 def ring_devices(cell):
     return _fingers("M", cell.multiplier * cell.fingers, "D", "G", "S", cell.body, cell)
 
@@ -71,6 +81,8 @@ def render(cell, library):
         raise kit.KitError(f"netlist template missing: {error}") from error
     if isinstance(cell, Mirror):
         return template.render(cell=cell, ports=cell.ports, devices=mirror_devices(cell), instances=[])
+    if isinstance(cell, Pair):
+        return template.render(cell=cell, ports=cell.ports, devices=pair_devices(cell), instances=[])
     if isinstance(cell, Ring):
         return template.render(cell=cell, ports=cell.ports, devices=ring_devices(cell), instances=[])
     if isinstance(cell, Abutment):

@@ -149,6 +149,57 @@ class Mirror:
         return ["IN", *self.output_ports, "VCAS", self.rail]
 
 
+# DIFFERENTIAL PAIR
+
+def cross_coupled(units):
+    """Two rows, the second the first with A and B swapped (ABBA over BAAB), so both sides
+    have half their units in each row and one centroid whatever the order within a row."""
+    pattern = "ABBA" * (units // 2) + "AB" * (units % 2)
+    swap = {"A": "B", "B": "A"}
+    return (tuple(pattern), tuple(swap[side] for side in pattern))
+
+
+@dataclass(frozen=True)
+class Pair:
+    name: str
+    device: str
+    width: float
+    length: float
+    fingers: int
+    multiplier: int = 1
+    ring: str = ""
+
+    kind = "pair"
+
+    def validate(self):
+        kit.check_size(self.name, self.device, self.width, self.length)
+        kit.check_count(f"{self.name}: fingers", self.fingers, kit.MAX_FINGERS)
+        kit.check_count(f"{self.name}: multiplier", self.multiplier, kit.MAX_UNITS // 2)
+        wanted = {"": None, "dnw": "nfet_01v8"}
+        if self.ring not in wanted:
+            raise kit.KitError(f"{self.name}: unknown ring option '{self.ring}', expected dnw or none")
+        if wanted[self.ring] and self.device != wanted[self.ring]:
+            raise kit.KitError(f"{self.name}: a deep n-well pair holds a {wanted[self.ring]}, not a {self.device}")
+
+    def rows(self):
+        return cross_coupled(self.multiplier)
+
+    @property
+    def polarity(self):
+        return kit.device(self.device, self.name)["polarity"]
+
+    @property
+    def body(self):
+        if self.ring == "dnw":
+            return "VPW"
+        return "VSS" if self.polarity == "n" else "VDD"
+
+    @property
+    def ports(self):
+        ports = ["INP", "INN", "DP", "DN", "S", self.body]
+        return ports + ["VNW", "SUB"] if self.ring == "dnw" else ports
+
+
 # GUARD RING
 
 @dataclass(frozen=True)
@@ -215,7 +266,7 @@ class Abutment:
 
 # CELL LIST
 
-KINDS = {"mirror": Mirror, "ring": Ring, "abutment": Abutment}
+KINDS = {"mirror": Mirror, "pair": Pair, "ring": Ring, "abutment": Abutment}
 
 
 def load(path):

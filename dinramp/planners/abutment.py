@@ -1,4 +1,3 @@
-from dinramp import layout
 from dinramp.layout import Plan
 
 

@@ -1,12 +1,11 @@
-from dinramp import kit, layout
-from dinramp.layout import HALO, NWELL_OVER_TAP, BAND, CLEAR, DeviceSpec, Plan, Unit
+from dinramp import layout
+from dinramp.layout import BAND, CLEAR, Plan, Unit
 
 SOURCES = {"REF": "SREF"}
 
 
 def _spec(cell):
-    model = kit.device(cell.device, cell.name)["model"]
-    return DeviceSpec(model, cell.width, cell.length, cell.arrangement().fingers)
+    return layout.device_spec(cell, cell.arrangement().fingers)
 
 
 def specs(cell):
@@ -46,9 +45,4 @@ def plan(cell, footprints, plans):
     outer = layout.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
     layout.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
 
-    tap = "ptap" if cell.polarity == "n" else "ntap"
-    plan.rings.append(layout.guard_ring(outer, tap, gaps))
-    layout.ring_port(plan, outer, rail, outer[2] - 4 * BAND, "ground" if rail == "VSS" else "power")
-    if tap == "ntap":
-        plan.wells.append(("nwell", layout.grow(outer, NWELL_OVER_TAP)))
-    return layout.finish(plan, outer, HALO)
+    return layout.enclose(plan, outer, "ptap" if cell.polarity == "n" else "ntap", rail, gaps)
