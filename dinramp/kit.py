@@ -6,6 +6,10 @@ GRID_UM = 0.005           # manufacturing grid
 # Magic's sky130 generator rounds W and L up to 10 nm, so 0.585 um is drawn as 0.59 um.
 DRAWN_GRID_UM = 0.01
 
+# Below this L Magic's generator puts the gate contacts of a multi-finger device on
+# alternate sides, where they land on our source and drain drops.
+INTERLEAVED_BELOW_L_UM = 0.26
+
 # Smallest drawn sizes of the 1.8 V devices in sky130_fd_pr, and the largest the library draws
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 0.42, "min_l": 0.15, "polarity": "n"},

@@ -75,6 +75,13 @@ class DeviceSpec:
         return (f"w {self.width:g} l {self.length:g} nf {self.fingers} m 1 guard 0 topc 1 botc 0 "
                 "full_metal 1 viasrc 100 viadrn 100 viagate 100")
 
+    def drawn(self):
+        """Generator device and how many of it make this unit: units whose gate contacts the
+        generator would interleave are drawn as one-finger devices side by side."""
+        if self.fingers > 1 and self.length < kit.INTERLEAVED_BELOW_L_UM - 1e-9:
+            return DeviceSpec(self.model, self.width, self.length, 1), self.fingers
+        return self, 1
+
     def complement(self):
         other = {"sky130_fd_pr__nfet_01v8": "sky130_fd_pr__pfet_01v8",
                  "sky130_fd_pr__pfet_01v8": "sky130_fd_pr__nfet_01v8"}[self.model]
@@ -314,6 +321,8 @@ def route_rows(plan, rows, footprints, rail, left):
 
     Every row gets the same number of tracks, so rows sit at one pitch and a
     point-symmetric arrangement keeps its centroid."""
+    rows = [[Unit(unit.spec.drawn()[0], unit.drain, unit.source, unit.gate)
+             for unit in units for _ in range(unit.spec.drawn()[1])] for units in rows]
     slots = {spec: slot(footprints, spec) for spec in unique(u.spec for row in rows for u in row)}
     sd_count = max(len(unique(net for unit in units for net in (unit.source, unit.drain))) for units in rows)
     gate_count = max(len(unique(unit.gate for unit in units)) for units in rows)
@@ -485,8 +494,8 @@ def write(cells, build):
         template(name)
 
     ordered = planners.build_order(cells)
-    specs = unique(spec for cell in ordered for base in planners.specs_of(cell)
-                   for spec in (base, base.complement()))
+    drawn = unique(base.drawn()[0] for cell in ordered for base in planners.specs_of(cell))
+    specs = unique(spec for base in drawn for spec in (base, base.complement()))
     build.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix="layout-", dir=build))
     try:
@@ -496,7 +505,8 @@ def write(cells, build):
             plan = planners.plan(cell, footprints, plans)
             plans[cell.name] = plan
             text = template("cell.tcl.j2").render(
-                cell=cell.name, devices=planners.specs_of(cell), instances=plan.instances,
+                cell=cell.name, devices=unique(spec.drawn()[0] for spec in planners.specs_of(cell)),
+                instances=plan.instances,
                 children=plan.children, wells=plan.wells, rings=plan.rings, wires=plan.wires,
                 ports=plan.ports, box=plan.box, gds=f"{cell.name}.gds")
             script = scratch / f"{cell.name}.tcl"

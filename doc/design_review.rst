@@ -386,6 +386,20 @@ repaired at its cause and is kept as a test or a sign-off item.
      - Box, port and well tests in ``tests/test_layout.py``; ``abutment_m``
        through drc, lvs and pex
 
+   * - C9
+     - A random-size review (seed 20261222, 36 records) found every mirror
+       and ring with two or more fingers below L 0.26 um drawn with its
+       ports shorted. The generator then puts gate contacts on alternate
+       sides, and the bottom ones landed on the source and drain drops.
+       DRC passed, and the geometry check, LVS and extraction failed.
+     - high
+     - Such a unit is drawn as one-finger devices side by side, which keeps
+       W, L and the array's symmetry.
+     - ``regress_ring_interleaved``, ``regress_mirror_interleaved`` and the
+       failing random record ``regress_mirror_random`` in
+       ``tests/cases/regression_cells.toml``, through the geometry check,
+       the drawn-size test and sign-off
+
 Risks without a failing case
 ----------------------------
 

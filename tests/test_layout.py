@@ -67,7 +67,7 @@ def test_every_port_is_labelled_in_the_top_cell(drawn):
 
 def test_mirror_draws_each_unit_and_dummy(drawn):
     paths, cells = drawn
-    for name in ("mirror_n_s", "mirror_multi_n_m", "regress_mirror_scale"):
+    for name in ("mirror_n_s", "mirror_multi_n_m", "regress_mirror_scale", "regress_mirror_interleaved"):
         arrangement = cells[name].arrangement()
         units = 2 * len(arrangement.rows) * (arrangement.columns + 2)
         assert len(gates(read(paths[name]))) == units * arrangement.fingers, name
@@ -76,8 +76,11 @@ def test_mirror_draws_each_unit_and_dummy(drawn):
 # DRAWN SIZES
 # Generator devices have vertical poly, so a gate's x extent is L and its y extent is W.
 
-@pytest.mark.parametrize("name", ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_scale",
-                                  "regress_ring_short", "mirror_n_s", "mirror_multi_p_m"])
+REGRESSION = ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_scale", "regress_ring_short",
+              "regress_ring_interleaved", "regress_mirror_interleaved", "regress_mirror_random"]
+
+
+@pytest.mark.parametrize("name", REGRESSION + ["mirror_n_s", "mirror_multi_p_m"])
 def test_drawn_width_and_length_equal_the_schematic(drawn, name):
     paths, cells = drawn
     gds = read(paths[name])
@@ -86,12 +89,18 @@ def test_drawn_width_and_length_equal_the_schematic(drawn, name):
     assert sizes == {(cells[name].length, cells[name].width)}
 
 
-@pytest.mark.parametrize("name", ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_scale",
-                                  "regress_ring_short"])
+@pytest.mark.parametrize("name", REGRESSION)
 def test_regression_sizes_pass_the_geometry_check(drawn, name):
     paths, _ = drawn
     [finding] = geometry.check_gds(paths[name])
     assert finding.passed, finding.line()
+
+
+def test_short_multi_finger_unit_is_drawn_as_single_fingers():
+    spec = layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 3)
+    assert spec.drawn() == (layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 1), 3)
+    longer = layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.26, 3)
+    assert longer.drawn() == (longer, 1)
 
 
 def test_mag_without_scale_line_is_read_at_lambda(tmp_path):

@@ -36,3 +36,32 @@ device = "pfet_01v8"
 width = 1.0
 length = 0.16
 fingers = 1
+
+# Random-size review, seed 20261222. With two or more fingers below L 0.26 um the generator
+# interleaves its gate contacts, which shorted every port.
+[[ring]]
+name = "regress_ring_interleaved"
+ring = "ptap"
+device = "nfet_01v8"
+width = 0.42
+length = 0.15
+fingers = 2
+
+[[mirror]]
+name = "regress_mirror_interleaved"
+device = "nfet_01v8"
+width = 0.42
+length = 0.15
+fingers = 2
+multiplier = 2
+outputs = [1]
+
+[[mirror]]
+name = "regress_mirror_random"
+device = "nfet_01v8"
+width = 10.0
+length = 0.15
+fingers = 3
+multiplier = 8
+reference = 5
+outputs = [2, 3, 2]
