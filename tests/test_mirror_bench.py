@@ -1,45 +1,51 @@
 import math
 import os
 import re
-import subprocess
+import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from benchrun import BenchFailed, model_cards, read_figures, simulate
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
 CASES = ROOT / "tests" / "cases" / "mirror"
-FIGURES = ("n_copy_error_pct", "p_copy_error_pct", "n_copy_error_signed_pct")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|could not|unable to open|"
-                    r"too (few|many) parameters|unknown subckt|no such|timestep too small", re.I | re.M)
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURES = ("n_copy_error_pct", "p_copy_error_pct", "n_copy_error_signed_pct", "p_copy_error_signed_pct")
 
-# The mirror's own systematic error at tt is about 0.04 %, well inside this; a
-# factor of 2 or a swapped sign lands at least 0.98 % from the hand value.
+VDD = 1.8
+INPUT_CURRENT = 0.4e-6
+SWEEPS = {"n": (0.3, 1.15), "p": (0.0, 1.15)}
+MIDDLE = {polarity: sum(ends) / 2 for polarity, ends in SWEEPS.items()}
+
+# The mirror's own systematic error at tt is at most 0.09 % over the sweeps. A
+# factor of 2, a swapped sign or the wrong end of a sweep lands at least 0.5 %
+# from every hand value below.
 TOLERANCE_PCT = 0.2
 
-
-class BenchFailed(Exception):
-    pass
+SEEDS = range(1, 41)
 
 
 # NETLISTS
 
+def mirror_cells():
+    wanted = ("mirror_n_m", "mirror_p_m")
+    found = {cell.name: cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in wanted}
+    assert sorted(found) == sorted(wanted)
+    return found
+
+
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    wanted = ("mirror_n_m", "mirror_p_m")
-    found = [cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in wanted]
-    assert sorted(cell.name for cell in found) == sorted(wanted)
-    return {cell.name: netlist.write(cell, folder).read_text() for cell in found}
+    return {name: netlist.write(cell, folder).read_text() for name, cell in mirror_cells().items()}
 
 
 @pytest.fixture(scope="module")
 def finger_width():
-    widths = {cell.width for cell in primitives.load(ROOT / "cells" / "primitives.toml")
-              if cell.name in ("mirror_n_m", "mirror_p_m")}
+    widths = {cell.width for cell in mirror_cells().values()}
     assert len(widths) == 1
     return widths.pop()
 
@@ -57,109 +63,126 @@ def add_finger(text, prefix):
     return text.replace(last[-1], f"{last[-1]}\n{last[-1].replace(f'X{prefix}4 ', f'X{prefix}5 ', 1)}")
 
 
-# MODELS
+# LEAKAGE STIMULI
+# A resistor from the output to a rail adds a current that moves linearly over the
+# sweep, so the worst point sits at the end that the rail picks.
 
-def model_cards(section):
-    """The cards of a section of the combined library, with its includes as whole paths."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    return list(_section_cards(library, section))
+def leak(polarity, rail, percent, at):
+    """Bench resistor that shifts the signed error by percent at output voltage at."""
+    across = abs({"0": 0.0, "vdd": VDD}[rail] - at)
+    resistance = across / (percent / 100 * INPUT_CURRENT)
+    return f"Rleak_{polarity} {polarity}_output {rail} {resistance:.6g}", resistance
 
 
-def _section_cards(library, section):
-    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if body is None:
-        raise BenchFailed(f"{library} has no section {section}")
-    for line in body[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section_cards(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {library.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
+def leak_error(polarity, rail, resistance, at):
+    sign = 1 if (polarity, rail) in (("n", "0"), ("p", "vdd")) else -1
+    return sign * 100 * abs({"0": 0.0, "vdd": VDD}[rail] - at) / (resistance * INPUT_CURRENT)
 
 
 # BENCH RUN
 
-def run_bench(folder, netlists):
-    """Run benches/mirror.sp at tt on the given cell texts; a cell given as None is left out."""
+def run_bench(folder, netlists, stimuli=(), probes=None, section="tt", seed=None, parameters=None):
+    """Run benches/mirror.sp at 27 C on the given cell texts; a cell given as None is left out."""
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in netlists.items():
         if text is not None:
             (folder / f"{name}.spice").write_text(text)
+    probes = probes or {}
+    parameters = parameters or {}
 
     # Swap the deck's .lib for the section's own includes, as sign-off does:
     # ngspice reads a .lib section about ten times slower.
     lines, pointed = [], set()
     for line in DECK.read_text().split("\n"):
         include = re.fullmatch(r"\.include\s+\S*/(mirror_[np]_m)\.spice\s*", line)
+        parameter = re.fullmatch(r"\.param\s+(\w+)=\S+\s*", line)
         if re.match(r"\.lib\s", line):
-            lines += [*model_cards("tt"), ".temp 27"]
+            lines += [*model_cards(section), ".temp 27"]
+            if seed is not None:
+                lines.append(f".option seed={seed}")
         elif include:
             lines.append(f".include {folder / include[1]}.spice")
             pointed.add(include[1])
+        elif parameter and parameter[1] in parameters:
+            lines.append(f".param {parameter[1]}={parameters[parameter[1]]}")
+        elif line.strip() == ".control":
+            lines += [*stimuli, line]
+        elif line.strip() == "op":
+            lines.append(line)
+            lines += [f"let {name} = {expression}" for name, expression in probes.items()]
+            lines += [f"print {name}" for name in probes]
         else:
             lines.append(line)
     assert pointed == set(netlists), f"the deck includes {sorted(pointed)}, not {sorted(netlists)}"
-    deck = folder / "mirror.sp"
-    deck.write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    log = simulate(folder, "mirror.sp", "\n".join(lines))
+    if log.count("Doing analysis at TEMP = 27") != 3:
+        raise BenchFailed("expected an operating point and two sweeps at 27 C in the log")
+    return read_figures(log, (*FIGURES, *probes))
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise BenchFailed(f"ngspice failed (exit {done.returncode}), see {folder / 'run.log'}")
-    if "Doing analysis at TEMP = 27" not in log:
-        raise BenchFailed("no operating point at 27 C in the log")
 
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
-        figures.setdefault(name, []).append(value)
-    result = {}
-    for name in FIGURES:
-        values = figures.get(name, [])
-        if len(values) != 1:
-            raise BenchFailed(f"{name} printed {len(values)} times")
-        try:
-            result[name] = float(values[0])
-        except ValueError:
-            raise BenchFailed(f"{name} = {values[0]} is not a number") from None
-        if not math.isfinite(result[name]):
-            raise BenchFailed(f"{name} = {values[0]}")
-    return result
+# DECK STIMULUS
+
+def test_deck_sweeps_the_ramp_range_at_the_bench_current():
+    text = DECK.read_text()
+    assert re.search(r"^\.param input_current=0\.4u\s*$", text, re.M)
+    for polarity, (low, high) in SWEEPS.items():
+        sweep = re.findall(rf"^dc voutput_{polarity} (\S+) (\S+) (\S+)\s*$", text, re.M)
+        assert len(sweep) == 1
+        start, stop, step = map(float, sweep[0])
+        assert (start, stop) == (low, high)
+        source = re.findall(rf"^Voutput_{polarity} {polarity}_output 0 (\S+)\s*$", text, re.M)
+        assert len(source) == 1 and float(source[0]) == pytest.approx(MIDDLE[polarity])
+
+        # The signed point must be a sweep point, so the worst figure bounds it
+        steps = (MIDDLE[polarity] - start) / step
+        assert steps == pytest.approx(round(steps), abs=1e-9)
 
 
 # NOMINAL CELLS
 
 def test_nominal_mirrors_meet_the_limit(cells, tmp_path):
     figures = run_bench(tmp_path, cells)
-    assert figures["n_copy_error_pct"] < 1.0
-    assert figures["p_copy_error_pct"] < 1.0
-    assert figures["n_copy_error_pct"] == pytest.approx(abs(figures["n_copy_error_signed_pct"]), abs=1e-9)
+    for polarity in SWEEPS:
+        worst = figures[f"{polarity}_copy_error_pct"]
+        signed = figures[f"{polarity}_copy_error_signed_pct"]
+        assert worst < 1.0
+        assert worst >= abs(signed) - 1e-9
 
 
 # KNOWN RATIOS
-# Every nfet finger of one side 2 % wider: the output gains 1.02 or 1/1.02 over the input.
+# Every nfet finger of one side 2 % wider: the output gains 1.02 or 1/1.02 over the
+# input, at mid-sweep and, within the cell's own error, at the worst end.
 
-@pytest.mark.parametrize("prefix,gain", [("MOUT1_", 1.02), ("MREF", 1 / 1.02)], ids=["output", "reference"])
+WIDENED = [("MOUT1_", 1.02), ("MREF", 1 / 1.02)]
+
+
+@pytest.mark.parametrize("prefix,gain", WIDENED, ids=["output", "reference"])
 def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(cells, finger_width, tmp_path, prefix, gain):
     widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], prefix, 1.02 * finger_width))
     figures = run_bench(tmp_path, widened)
-    expected = 100 * (gain - 1)
-    assert figures["n_copy_error_signed_pct"] == pytest.approx(expected, abs=TOLERANCE_PCT)
-    assert figures["n_copy_error_pct"] == pytest.approx(abs(expected), abs=TOLERANCE_PCT)
+    assert figures["n_copy_error_signed_pct"] == pytest.approx(100 * (gain - 1), abs=TOLERANCE_PCT)
     assert figures["p_copy_error_pct"] < 0.1
 
 
+@pytest.mark.parametrize("prefix,gain", [
+    pytest.param(*WIDENED[0], id="output", marks=pytest.mark.xfail(
+        strict=True, reason="at 0.4 uA the nfet_01v8 current rises about 2.1 % for 2 % more W, and "
+        "the high end of the sweep adds the cell's own 0.09 %, so the worst point reads 2.21 %")),
+    pytest.param(*WIDENED[1], id="reference"),
+])
+def test_widened_nfet_side_moves_the_worst_figure_by_hand_value(cells, finger_width, tmp_path, prefix, gain):
+    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], prefix, 1.02 * finger_width))
+    figures = run_bench(tmp_path, widened)
+    assert figures["n_copy_error_pct"] == pytest.approx(abs(100 * (gain - 1)), abs=TOLERANCE_PCT)
+
+
 @pytest.mark.xfail(strict=True, reason="the kit's pfet_01v8 current is far from proportional to W "
-                   "(2 % wider output fingers at W=2.5 um give 1.06 %, and W=5 um carries 1.27 times "
-                   "the current of W=2.5 um at tt), so ratios are drawn as repeated units")
+                   "(2 % wider output fingers at W=2.5 um give 0.93 % at 0.4 uA and tt), so ratios "
+                   "are drawn as repeated units")
 def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width, tmp_path):
     widened = dict(cells, mirror_p_m=widen(cells["mirror_p_m"], "MOUT1_", 1.02 * finger_width))
     figures = run_bench(tmp_path, widened)
+    assert figures["p_copy_error_signed_pct"] == pytest.approx(2.0, abs=TOLERANCE_PCT)
     assert figures["p_copy_error_pct"] == pytest.approx(2.0, abs=TOLERANCE_PCT)
 
 
@@ -169,28 +192,137 @@ def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width,
 def test_fifth_output_finger_copies_five_quarters(cells, tmp_path):
     grown = {name: add_finger(text, "MOUT1_") for name, text in cells.items()}
     figures = run_bench(tmp_path, grown)
-    assert figures["n_copy_error_signed_pct"] == pytest.approx(25.0, rel=0.02)
-    assert figures["p_copy_error_pct"] == pytest.approx(25.0, rel=0.02)
+    for polarity in SWEEPS:
+        assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(25.0, rel=0.02)
+        assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(25.0, rel=0.02)
+
+
+# WORST POINT OF THE SWEEP
+
+@pytest.mark.parametrize("polarity,rail,worst_at", [
+    ("n", "0", 1.15), ("n", "vdd", 0.3), ("p", "0", 1.15), ("p", "vdd", 0.0),
+], ids=["n_high_end", "n_low_end", "p_high_end", "p_low_end"])
+def test_worst_point_is_the_larger_end(cells, tmp_path, polarity, rail, worst_at):
+    stimulus, resistance = leak(polarity, rail, 1.5, worst_at)
+    other_end = next(end for end in SWEEPS[polarity] if end != worst_at)
+    assert abs(leak_error(polarity, rail, resistance, other_end)) < 1.5 - 4 * TOLERANCE_PCT
+
+    figures = run_bench(tmp_path, cells, stimuli=[stimulus])
+    middle = leak_error(polarity, rail, resistance, MIDDLE[polarity])
+    assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(1.5, abs=TOLERANCE_PCT)
+    assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(middle, abs=TOLERANCE_PCT)
+    other = "p" if polarity == "n" else "n"
+    assert figures[f"{other}_copy_error_pct"] < 0.1
 
 
 # LIMIT EDGES
 
-@pytest.mark.parametrize("gain,outside", [(1.012, True), (1.008, False)], ids=["1.2pct", "0.8pct"])
-def test_output_error_near_limit_lands_on_its_side(cells, finger_width, tmp_path, gain, outside):
+@pytest.mark.parametrize("gain,outside", [(1.010, True), (1.008, False)], ids=["past", "inside"])
+def test_nfet_error_near_limit_lands_on_its_side(cells, finger_width, tmp_path, gain, outside):
     widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MOUT1_", gain * finger_width))
     figures = run_bench(tmp_path, widened)
     assert (figures["n_copy_error_pct"] > 1.0) is outside
 
 
-# BROKEN NETLISTS
+@pytest.mark.parametrize("percent,outside", [(1.1, True), (0.9, False)], ids=["past", "inside"])
+def test_pfet_error_near_limit_lands_on_its_side(cells, tmp_path, percent, outside):
+    stimulus, _ = leak("p", "vdd", percent, 0.0)
+    figures = run_bench(tmp_path, cells, stimuli=[stimulus])
+    assert (figures["p_copy_error_pct"] > 1.0) is outside
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
-def test_broken_netlist_fails_the_run(cells, tmp_path, damage):
-    text = cells["mirror_n_m"]
+
+# BROKEN INPUTS
+
+@pytest.mark.parametrize("cell,damage", [
+    ("mirror_n_m", "missing"), ("mirror_n_m", "truncated"), ("mirror_n_m", "garbled"),
+    ("mirror_p_m", "missing"), ("mirror_p_m", "truncated"),
+])
+def test_broken_netlist_fails_the_run(cells, tmp_path, cell, damage):
+    text = cells[cell]
     broken = {
         "missing": None,
         "truncated": text[: len(text) // 2],
         "garbled": (CASES / "mirror_n_m_garbled.spice").read_text(),
     }[damage]
     with pytest.raises(BenchFailed):
-        run_bench(tmp_path, dict(cells, mirror_n_m=broken))
+        run_bench(tmp_path, dict(cells, **{cell: broken}))
+
+
+def test_zero_input_current_fails_the_run(cells, tmp_path):
+    with pytest.raises(BenchFailed):
+        run_bench(tmp_path, cells, parameters={"input_current": "0"})
+
+
+@pytest.mark.parametrize("log", [
+    "n_copy_error_pct = 0.1\np_copy_error_pct = 0.1\nn_copy_error_signed_pct = 0.1\n",
+    "n_copy_error_pct = 0.1\np_copy_error_pct = 0.1\nn_copy_error_signed_pct = 0.1\np_copy_error_signed_pct = 0.1.2\n",
+    "n_copy_error_pct = nan\np_copy_error_pct = 0.1\nn_copy_error_signed_pct = 0.1\np_copy_error_signed_pct = 0.1\n",
+], ids=["missing", "garbled", "nan"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(BenchFailed):
+        read_figures(log, FIGURES)
+
+
+# PELGROM HAND VALUE
+# The kit draws one Gaussian threshold shift per device instance, A/sqrt(W*L) with W
+# and L in um, and scales it for the nfet by the geometry factor in its delvto line.
+
+def finger_sigma_vth(device, width, length):
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    constants = (folder / "models_global.spice").read_text()
+    found = re.findall(rf"^\+\s*sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*(\S+)", constants, re.M)
+    if len(found) != 1:
+        raise BenchFailed(f"no mismatch constant for {device} in models_global.spice")
+    constant = float(found[0])
+
+    models = (folder / "models_fet.spice").read_text()
+    block = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s+d g s b\b(.*?)^\.ends", models, re.S | re.M)
+    if block is None:
+        raise BenchFailed(f"no subcircuit {device} in models_fet.spice")
+    term = (f"sw_mm_vth0_sky130_fd_pr__{device}*mismatch_factor*MC_MM_SWITCH"
+            f"*AGAUSS(0,1.0,1)/sqrt(l*w*mult)")
+    delvto = re.findall(r"^\+\s*delvto\s*=\s*\{(.*)\}\s*$", block[1], re.M)
+    if len(delvto) != 1:
+        raise BenchFailed(f"{device}: expected one delvto line")
+    if delvto[0].endswith(f"+{term}"):
+        scale = 1.0
+    elif delvto[0].startswith("swx_vth*") and re.search(rf"^\+\s*swx_vth\s*=.*\+{re.escape(term)}\+", block[1], re.M):
+        factors = delvto[0][len("swx_vth*"):]
+        if not re.fullmatch(r"[0-9.*/+()wl]+", factors):
+            raise BenchFailed(f"{device}: unexpected delvto scaling {factors}")
+        scale = eval(factors, {"__builtins__": {}}, {"w": width, "l": length})
+    else:
+        raise BenchFailed(f"{device}: mismatch term not found where expected in delvto")
+    return constant * scale / math.sqrt(width * length)
+
+
+def gm_over_id(polarity):
+    device = f"@m.xmirror_{polarity}.xmref1.msky130_fd_pr__{polarity}fet_01v8"
+    return f"{device}[gm] / abs({device}[id])"
+
+
+@pytest.fixture(scope="module")
+def monte_carlo(cells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("monte_carlo")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        samples = list(pool.map(lambda seed: run_bench(folder / f"seed_{seed}", cells, section="tt_mm", seed=seed),
+                                SEEDS))
+    nominal = run_bench(folder / "nominal", cells, probes={f"gm_id_{p}": gm_over_id(p) for p in SWEEPS})
+    return nominal, samples
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_mismatch_sigma_agrees_with_pelgrom_hand_value(monte_carlo, polarity):
+    nominal, samples = monte_carlo
+    cell = mirror_cells()[f"mirror_{polarity}_m"]
+    counts = cell.counts()
+    reference = cell.fingers * counts["REF"]
+    output = cell.fingers * counts["OUT1"]
+    sigma_vth = finger_sigma_vth(f"{polarity}fet_01v8", cell.width, cell.length)
+    hand = 100 * nominal[f"gm_id_{polarity}"] * sigma_vth * math.sqrt(1 / reference + 1 / output)
+
+    # Forty fixed seeds read a sigma to about 11 %, so the band is three of those and a
+    # factor of 2 still falls outside. Twenty seeds failed the pfet case at 0.67 once the
+    # netlist's device order changed, an estimate spread rather than a model fault.
+    simulated = statistics.stdev(sample[f"{polarity}_copy_error_signed_pct"] for sample in samples)
+    assert 1 / 1.35 < simulated / hand < 1.35, f"simulated {simulated:.3f} %, hand {hand:.3f} %"

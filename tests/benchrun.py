@@ -1,0 +1,70 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|could not|unable to open|"
+                    r"too (few|many) parameters|unknown subckt|no such|timestep too small", re.I | re.M)
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class BenchFailed(Exception):
+    pass
+
+
+# MODELS
+
+def model_cards(section):
+    """The cards of a section of the combined library, with its includes as whole paths."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return list(_section_cards(library, section))
+
+
+def _section_cards(library, section):
+    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if body is None:
+        raise BenchFailed(f"{library} has no section {section}")
+    for line in body[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section_cards(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+# RUN
+
+def simulate(folder, name, text):
+    """Run one deck with one ngspice thread; any error, or a crash, fails the run."""
+    deck = folder / name
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise BenchFailed(f"ngspice failed (exit {done.returncode}), see {folder / 'run.log'}")
+    return log
+
+
+def read_figures(log, names):
+    printed = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
+        printed.setdefault(name, []).append(value)
+    result = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise BenchFailed(f"{name} printed {len(values)} times")
+        try:
+            result[name] = float(values[0])
+        except ValueError:
+            raise BenchFailed(f"{name} = {values[0]} is not a number") from None
+        if not math.isfinite(result[name]):
+            raise BenchFailed(f"{name} = {values[0]}")
+    return result

@@ -2,30 +2,47 @@
 
 ## Cascoded current mirror
 
-The mirror is a low-voltage cascode with a separate cascode bias. The reference device MREF and the output device
-MOUT share their gate with IN, which sits above the reference cascode CREF, so both bottom devices run at the same
-drain voltage (VCAS less one cascode gate-source voltage). A self-biased pfet cascode needs about 2.56 V at ss,
--40 C, so every cascode gate is taken out on the VCAS port and biased by the block that uses the mirror.
+The mirror is a low-voltage cascode with a separate cascode bias. The reference devices MREF and every output's
+bottom devices share their gate with IN, which sits above the reference cascode CREF, so all bottom devices run at
+the same drain voltage (VCAS less one cascode gate-source voltage). A self-biased pfet cascode needs about 2.56 V at
+ss, -40 C, so every cascode gate is taken out on the VCAS port and biased by the block that uses the mirror.
 
 | port | nfet mirror | pfet mirror |
 |---|---|---|
-| IN | reference current in, gate of MREF and MOUT | reference current out |
-| OUT | output | output |
+| IN | reference current in, gate of every bottom device | reference current out |
+| OUT1 to OUTn | outputs, each k/reference of the input for k units | outputs |
 | VCAS | cascode gate bias | cascode gate bias |
-| VSS or VDD | sources, dummies and ptap ring | sources, dummies, n-well and ntap ring |
+| VSS or VDD | sources, dummies, ptap ring and straps | sources, dummies, n-well, ntap ring and straps |
 
-The layout has two rows, bottom devices below and cascodes above. Each row holds the reference units (A) and the
-output units (B) in a mirror-symmetric order, A B B A at 1:1 and B A B B A B at 1:2, with a dummy unit at each end
-tied to the rail through the ring. Each unit is one generator device of `fingers` fingers, and the multiplier and
-the ratio are repeated units, never a wider device. This matters for the pfet, because the kit's pfet_01v8 current
-is far from proportional to W. Output fingers drawn 2 % wider raise the pfet mirror's output by only 1.06 % at tt
-(`tests/test_mirror_bench.py`). Both model files are also binned at W = 1, 2, 3 and 5 um and at L = 1, 2, 4 and
-8 um (read from the kit's nfet_01v8 and pfet_01v8 model cards), so the mirror sizes are kept inside one bin
-(W = 1.5, 2.5 and 4 um, L = 1.5 and 3 um).
+One comparator bias set is `mirror_multi_n_m`: reference 4 units with outputs of 4, 2 and 1 units copy 1, 1/2 and
+1/4 of the reference. A ratio is always drawn as repeated units, never as a wider device, because the kit's pfet_01v8
+current is far from proportional to W. Both model files are binned at W = 1, 2, 3 and 5 um and at L = 1, 2, 4 and
+8 um, so the listed sizes stay inside one bin.
 
-Sources and drains drop on met1 to met2 tracks below their row, gates rise to met2 tracks above it, and every
-signal net meets its met3 riser in a spine on the west side. Port labels sit on the risers, and the rail label on
-the north side of the ring.
+### Array
+
+The units of the reference and of every output sit in one point-symmetric grid. A unit at row r and column c has
+its twin at row R-1-r and column C-1-c, so every matched set has its centroid at the grid centre whatever its count.
+One odd count can take the centre unit. Where two or more counts are odd, each unit is drawn as two half units with
+half the fingers, and where the fingers are odd too the record is refused. Within the first half of the grid the
+sets are interleaved by error diffusion, so that each is spread along the rows, and fillers go to the row ends.
+
+| cell | counts | grid (rows by columns, bottom tier) |
+|---|---|---|
+| mirror_n_m | reference 2, output 2 | 1 by 4: R O O R |
+| mirror_n_l | reference 2, output 4 | 2 by 3: O R O over O R O |
+| mirror_multi_n_m | reference 4, outputs 4, 2, 1 | 3 by 5, OUT3 in the centre, two fillers |
+| mirror_multi_n_l | reference 3, outputs 3, 1 | 3 by 6 of half units |
+
+The number of rows keeps the array near square. Every row has a dummy unit at each end, and the cascodes sit in a
+second tier of rows in the same order above the bottom devices. Every row of a cell gets the same number of tracks,
+so rows sit at one pitch, which point symmetry needs. Sources and drains drop on met1 to met2 tracks below their
+row, gates rise to met2 tracks above it, each signal net meets its met3 riser west of the units, and rail tracks
+run east to the ring. Dummies are routed like units on the rail. A tap strap crosses the ring between rows, because
+the kit wants every diffusion within 15 um of a tap (LU.2, LU.3).
+
+Below L 0.26 um Magic's generator puts the gate contacts of a multi-finger device on alternate sides, so such a
+unit is drawn as one-finger devices side by side.
 
 ## Guard rings
 
@@ -36,53 +53,27 @@ corners. Three kinds are drawn.
 |---|---|---|
 | ptap | p+ tap to VSS | substrate |
 | ntap | n+ tap to VDD | n-well over the whole ring |
-| dnw | n+ tap to VNW on an n-well ring over the deep n-well edge, with a ptap ring to VPW inside | isolated p-well |
+| dnw | ptap ring to VPW inside an n+ tap ring to VNW on the n-well over the deep n-well edge, and a ptap ring to SUB on the substrate outside | isolated p-well |
 
-The ring cells hold one transistor each, so that LVS has a device to match and the body tie through the ring is
-part of what is checked.
+The n-well of the dnw cell covers the deep n-well edge from 0.5 um outside to 1.5 um inside, against the kit's 0.4 um
+and 1.03 um. The substrate ring gives LVS a separate SUB net, so a missing deep n-well joins VPW to SUB and fails
+(fault deep_nwell_removed). The ring cells hold one transistor each, so that LVS has a device to match and the body
+tie through the ring is part of what is checked.
 
-## Results
+## Abutment
 
-From `signoff run signoff/primitives.toml` on this tree, on the extracted netlists (2026-12-22).
+Every cell has its origin at the lower-left corner of its abutment box, written as Magic's FIXED_BBOX and as layer
+235/4 in the GDS. Box sides are multiples of the unithd site, 0.46 um by 2.72 um, so that a column can later share
+rows with standard cells. Each layer keeps half of the kit's spacing to a neighbour inside the box.
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| mirror_n_copy_error (%) | 0.021 | 0.013 | 0.030 | 1.0 |
-| mirror_p_copy_error (%) | 0.0016 | 0.0037 | 0.00026 | 1.0 |
-| mirror_n_mismatch, sigma of 40 samples (%, stretch) | 2.01 | | | 1.0 |
-
-Every mirror and ring cell passes the KLayout deck and Magic's full DRC, LVS and extraction at all three sizes.
-
-The mismatch row is stretch and is missed. At 1 uA the bottom devices of mirror_n_m run in moderate inversion with
-30 um² of gate on each side. Pelgrom scaling says that about four times that area is needed for 1 %. The row gates
-nothing, and signoff refuses a pending row for a row that cannot fail, so the miss is recorded here.
-
-## Corner crossings
-
-`benches/crossings.sh` runs the mirror bench on the schematic netlists outside CI, at the crossings that the
-operating range allows, and prints the saturation margin (|Vds| - |Vdsat|) of each device. The run on 2026-12-22
-gave the following.
-
-| process, supply, temperature | n copy error (%) | p copy error (%) | least margin |
-|---|---|---|---|
-| ff, 1.62 V, 85 C | 0.020 | 0.0018 | 0.11 V (pfet MREF) |
-| ff, 1.62 V, -40 C | 0.018 | 0.0050 | 0.080 V (pfet MREF) |
-| ss, 1.98 V, -40 C | 0.026 | 0.0018 | 0.098 V (pfet MREF) |
-| ss, 1.62 V, 85 C | 0.016 | 0.0013 | 0.15 V (pfet MREF) |
-| sf, 1.80 V, 27 C | 0.024 | 0.0017 | 0.12 V (pfet MREF) |
-| fs, 1.80 V, 27 C | 0.019 | 0.0013 | 0.10 V (pfet MREF) |
-| sf, 1.62 V, -40 C | 0.019 | 0.0042 | 0.095 V (pfet MREF) |
-| fs, 1.62 V, -40 C | 0.012 | 0.0044 | 0.082 V (pfet MREF) |
-
-No crossing breaks the mirror, so none is added as a row. The pfet bottom devices have the least margin, set by
-the bench's cascode bias. The mirror has no resistor or capacitor, so the passive corners do not apply.
-
-## Checks of our own
-
-| check | what it compares | hand value or second method |
+| layer | inside the box edge | rule halved |
 |---|---|---|
-| `dinramp.geometry` | centroid offset of matched groups, ring closure | offset of a drawn case computed by hand in `tests/test_geometry.py` |
-| mirror bench | copy error | nfet output or reference fingers 2 % wider give +2.0 % and -1.96 % in `tests/test_mirror_bench.py`; a fifth output finger gives 25 % in both mirrors |
+| n-well | 0.635 um | n-well spacing 1.27 um (nwell.2a) |
+| deep n-well | 3.865 um | deep n-well to n-well 4.5 um (nwell.7), less a neighbour's 0.635 um |
+| taps and diffusion | 0.835 um | |
 
-The pfet case with 2 % wider fingers gives 1.06 %, not 2 %, for the width law above. It stays in the tests as a
-listed miss and in `signoff/pending`.
+An nfet and a pfet cell of the same parameters have the same box, because each unit keeps the slot of the larger
+of the two generator devices and every ring takes the n-well's margin. Every port is a met2 or met3 shape that ends
+on the top edge of the box, with the rail on a met2 strap from its ring. `abutment_m` places mirror_n_m, mirror_p_m
+and ring_dnw_m side by side by their boxes and is signed off as one cell. Its two substrate taps (the nfet mirror's
+ring and the dnw cell's SUB ring) are one net through the substrate, so its schematic joins them on VSS.
