@@ -13,8 +13,9 @@ for polarity in n p; do
     for device in mref1 mout1_1 cref1 cout1_1; do
         instance="@m.xmirror_$polarity.x$device.msky130_fd_pr__${polarity}fet_01v8"
         saves+=" $instance[vds] $instance[vdsat]"
+        label=${device%_1}
         printf 'let margin_%s_%s = vecmin(abs(%s[vds]) - abs(%s[vdsat]))\nprint margin_%s_%s\n' \
-            "$polarity" "$device" "$instance" "$instance" "$polarity" "$device" >> "$work/margins_$polarity"
+            "$polarity" "$label" "$instance" "$instance" "$polarity" "$label" >> "$work/margins_$polarity"
     done
 done
 echo "$saves" > "$work/saves"

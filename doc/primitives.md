@@ -77,3 +77,87 @@ of the two generator devices and every ring takes the n-well's margin. Every por
 on the top edge of the box, with the rail on a met2 strap from its ring. `abutment_m` places mirror_n_m, mirror_p_m
 and ring_dnw_m side by side by their boxes and is signed off as one cell. Its two substrate taps (the nfet mirror's
 ring and the dnw cell's SUB ring) are one net through the substrate, so its schematic joins them on VSS.
+
+## Mirror bench
+
+`benches/mirror.sp` runs mirror_n_m and mirror_p_m at 0.4 uA, inside the 0.2 uA to 0.8 uA that the column's mirrors
+carry. The nfet output is swept from 0.3 V to 1.15 V and the pfet output from 0 V to 1.15 V, the ramp's range, in
+25 mV steps, and each copy error is the largest |Iout/(k Iin) - 1| of its sweep. The signed figures
+(n_copy_error_signed_pct, p_copy_error_signed_pct) are read at mid-sweep (0.725 V and 0.575 V), because the worst
+point changes end with the sign of the mismatch and would add the cell's own slope to the sigma. The locked rows
+still describe the output as at mid-supply, and we keep their names and limits.
+
+The cascode bias is a bench stimulus made of kit devices. Four diode-connected copies of one cascode carry the input
+current over a long triode device whose gate is on VCAS, so their source stands in for SREF. The triode device is
+W 0.42 um by L 2.5 um for the nfet and L 5 um for the pfet, which holds the nfet SREF between 0.11 V and 0.18 V and
+gives the pfet bottom devices 0.19 V to 0.29 V over every corner and crossing below. The nfet is the tight one,
+because its bottom devices and cascodes must both saturate at an output of 0.3 V.
+
+`benches/mirror_multi.sp` runs mirror_multi_n_m the same way with 0.4 uA into the reference and all three outputs
+swept together from 0.3 V to 1.15 V. Eight replica fingers carry the bias current, the density of the eight CREF
+fingers.
+
+## Results
+
+From `signoff run signoff/primitives.toml` at commit c79930f, on the extracted netlists. Every mirror, ring,
+abutment and regression cell passes the KLayout deck and Magic's full DRC, LVS and extraction, and both faults are
+caught. The pair and capacitor-array cells are not built yet.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| mirror_n_copy_error (%) | 0.086 | 0.081 | 0.096 | 1.0 |
+| mirror_p_copy_error (%) | 0.0036 | 0.0053 | 0.0048 | 1.0 |
+| mirror_multi_out1_copy_error (%, own) | 0.077 | 0.077 | 0.082 | 1.0 |
+| mirror_multi_out2_copy_error (%, own) | 0.077 | 0.077 | 0.082 | 1.0 |
+| mirror_multi_out3_copy_error (%, own) | 0.077 | 0.077 | 0.082 | 1.0 |
+| mirror_n_mismatch, sigma of 40 samples (%, stretch) | 2.44 | | | 1.0 |
+| mirror_p_mismatch, sigma of 40 samples (%, stretch, own) | 2.30 | | | 1.0 |
+
+The three outputs of mirror_multi_n_m show the same error, because every unit is the same device at the same
+drain voltage and the nominal runs have no mismatch.
+
+Both mismatch figures miss 1 %. The kit draws one threshold shift per device, 3.356 mV um/sqrt(WL) for the nfet
+(times a geometry factor of 1.084 at W 2.5 um, L 3 um) and 5.856 mV um/sqrt(WL) for the pfet, and no beta mismatch.
+With four fingers a side and gm/Id of 22.7 /V (nfet) and 16.5 /V (pfet) at 0.4 uA and tt, this gives 2.13 % and
+2.49 % by hand. `tests/test_mirror_bench.py` runs 40 seeds of its own and reads 1.93 % and 1.98 %, and holds them to
+the hand values within a factor of 1.35. Reaching 1 % at the same gm/Id needs about 4.5 times the gate area of the
+nfet mirror and 6 times that of the pfet. The rows are stretch and gate nothing, and signoff refuses a pending row
+for a row that cannot fail, so the misses are recorded here.
+
+## Corner crossings
+
+`benches/crossings.sh` runs the mirror bench on the schematic netlists outside CI, at the signed-off corners and at
+the crossings that the operating range allows. It prints both copy errors and, for each mirror, the least
+saturation margin (|Vds| - |Vdsat|) of MREF, the first OUT1 bottom device, CREF and the first OUT1 cascode over the
+sweep. The run at commit c79930f gave the following.
+
+| process, supply, temperature | n copy error (%) | p copy error (%) | least nfet margin | least pfet margin |
+|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.086 | 0.0036 | 0.091 V (bottom) | 0.165 V (bottom) |
+| ss, 1.62 V, -40 C | 0.081 | 0.0053 | 0.093 V (bottom) | 0.143 V (bottom) |
+| ff, 1.98 V, 85 C | 0.096 | 0.0048 | 0.088 V (bottom) | 0.178 V (bottom) |
+| ff, 1.62 V, 85 C | 0.096 | 0.0047 | 0.088 V (bottom) | 0.127 V (cascode) |
+| ff, 1.62 V, -40 C | 0.12 | 0.0061 | 0.072 V (bottom) | 0.124 V (bottom) |
+| ss, 1.98 V, -40 C | 0.081 | 0.0041 | 0.093 V (bottom) | 0.143 V (bottom) |
+| ss, 1.62 V, 85 C | 0.068 | 0.0047 | 0.066 V (cascode) | 0.096 V (cascode) |
+| sf, 1.80 V, 27 C | 0.105 | 0.0032 | 0.080 V (bottom) | 0.172 V (bottom) |
+| fs, 1.80 V, 27 C | 0.071 | 0.0040 | 0.094 V (cascode) | 0.159 V (bottom) |
+| sf, 1.62 V, -40 C | 0.123 | 0.0056 | 0.071 V (bottom) | 0.139 V (bottom) |
+| fs, 1.62 V, -40 C | 0.079 | 0.0057 | 0.093 V (bottom) | 0.128 V (bottom) |
+
+No crossing breaks the mirror, so none is added as a row. The least margin is 66 mV, on the nfet output cascode at
+ss, 85 C and an output of 0.3 V. Margins are BSIM's vdsat of one finger. The mirror has no resistor or capacitor,
+so the passive corners do not apply.
+
+## Checks of our own
+
+| check | what it compares | hand value or second method |
+|---|---|---|
+| `dinramp.geometry` | centroid offset of matched groups, ring closure, schematic ports, isolated p-well | offsets of drawn cases computed by hand in `tests/test_geometry.py`, a three-output mirror among them |
+| mirror bench | worst copy error over the sweep, signed error at mid-sweep | nfet output or reference fingers 2 % wider give +2.0 % and -1.96 % (signed); a fifth output finger gives 25 %; a leak resistor to either rail moves the worst point to the end it picks; 40-seed sigma against the Pelgrom hand value |
+| multi-output bench | worst copy error of each output | one OUT3 finger removed gives 50 %, a fifth OUT2 finger 25 %, OUT1 fingers 1.2 % and 0.8 % wider land on either side of 1 % |
+
+Two cases stay in the tests as listed misses in `signoff/pending`. Output fingers of the pfet mirror drawn 2 % wider
+raise its output by only 0.93 % at 0.4 uA and tt, because the kit's pfet_01v8 current is far from proportional to
+W. The nfet case at 2 % reads 2.21 % at the worst point of the sweep, against 2.0 % within 0.2 % by hand, because at
+0.4 uA the nfet current grows about 2.1 % for 2 % more W and the high end adds the cell's own 0.09 %.
