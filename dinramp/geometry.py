@@ -102,12 +102,13 @@ class Group:
 
 @dataclass
 class MatchedSet:
-    gate: Net
+    gate: Net | None  # None for a differential pair
     groups: list[Group]
     offset: float = 0.0  # worst centroid distance between two groups, nm
     dx: float = 0.0
     dy: float = 0.0
     pair: tuple[Group, Group] | None = None
+    source: Net | None = None  # shared source of a differential pair
 
     @property
     def matched(self) -> bool:
@@ -119,9 +120,10 @@ class MatchedSet:
 
     def problem(self) -> str:
         first, second = self.pair
+        anchor = f"of the pair on source {self.source.name}" if self.source else f"on gate {self.gate.name}"
         return (
             f"centroid offset {self.offset:.2f} nm (dx {self.dx:.2f}, dy {self.dy:.2f}) "
-            f"between {first.label} and {second.label} on gate {self.gate.name}, "
+            f"between {first.label} and {second.label} {anchor}, "
             f"limit {CENTROID_LIMIT_NM:g} nm"
         )
 
@@ -147,6 +149,7 @@ class Finding:
     problems: list[str] = field(default_factory=list)
     fingers: list[Finger] = field(default_factory=list)
     sets: list[MatchedSet] = field(default_factory=list)
+    pairs: list[MatchedSet] = field(default_factory=list)
     rings: list[GuardRing] = field(default_factory=list)
     wells: int = 0  # isolated p-wells
 
@@ -159,12 +162,12 @@ class Finding:
             return f"FAIL {self.cell}: " + "; ".join(self.problems)
         dummies = sum(finger.dummy for finger in self.fingers)
         matched = [entry for entry in self.sets if entry.matched]
-        worst = max((entry.offset for entry in matched), default=0.0)
+        worst = max((entry.offset for entry in matched + self.pairs), default=0.0)
         wells = f", {count(self.wells, 'isolated p-well')}" if self.wells else ""
         return (
             f"PASS {self.cell}: {count(len(self.fingers), 'finger')}, {count(dummies, 'dummy', 'dummies')}, "
-            f"{count(len(matched), 'matched set')}, worst centroid offset {worst:.2f} nm, "
-            f"{count(len(self.rings), 'guard ring')}{wells}"
+            f"{count(len(matched), 'matched set')}, {count(len(self.pairs), 'matched pair')}, "
+            f"worst centroid offset {worst:.2f} nm, {count(len(self.rings), 'guard ring')}{wells}"
         )
 
 
@@ -397,20 +400,16 @@ def labelled(net: Net) -> bool:
     return not net.name.startswith("$")
 
 
+def shown(net: Net, neighbours: dict, besides=frozenset()) -> str:
+    beside = sorted(neighbours[net] - {other.name for other in besides})
+    return net.name if labelled(net) or not beside else f"{net.name}({','.join(beside)})"
+
+
 def group_label(nets: frozenset, neighbours: dict) -> str:
-    names = []
-    for net in nets:
-        beside = sorted(neighbours[net] - {other.name for other in nets})
-        names.append(net.name if labelled(net) or not beside else f"{net.name}({','.join(beside)})")
-    return "{" + ",".join(sorted(names)) + "}"
+    return "{" + ",".join(sorted(shown(net, neighbours, nets) for net in nets)) + "}"
 
 
-def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
-    by_gate = defaultdict(list)
-    for finger in fingers:
-        if not finger.dummy:
-            by_gate[finger.gate].append(finger)
-
+def find_neighbours(fingers: list[Finger]) -> dict:
     # Show an unlabelled net with the labelled nets one channel away, because the drains of a mirror's bottom
     # devices are internal and would otherwise read as bare cluster numbers.
     neighbours = defaultdict(set)
@@ -420,30 +419,80 @@ def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
         for net, other in (finger.sd, finger.sd[::-1]):
             if not labelled(net) and labelled(other):
                 neighbours[net].add(other.name)
+    return neighbours
+
+
+def make_group(key, parts: list[Finger], label: str) -> Group:
+    area = sum(part.area for part in parts)
+    x = sum(part.area * part.x for part in parts) / area
+    y = sum(part.area * part.y for part in parts) / area
+    return Group(key, len(parts), area, x, y, label)
+
+
+def measure(entry: MatchedSet) -> MatchedSet:
+    entry.groups.sort(key=lambda group: group.label)
+    for first, second in combinations(entry.groups, 2):
+        dx, dy = second.x - first.x, second.y - first.y
+        distance = math.hypot(dx, dy)
+        if entry.pair is None or distance > entry.offset:
+            entry.offset, entry.dx, entry.dy, entry.pair = distance, dx, dy, (first, second)
+    return entry
+
+
+def matched_sets(fingers: list[Finger]) -> list[MatchedSet]:
+    by_gate = defaultdict(list)
+    for finger in fingers:
+        if not finger.dummy:
+            by_gate[finger.gate].append(finger)
+    neighbours = find_neighbours(fingers)
 
     found = []
     for gate, members in by_gate.items():
         by_device = defaultdict(list)
         for finger in members:
             by_device[finger.device].append(finger)
-
-        groups = []
-        for device, parts in by_device.items():
-            area = sum(part.area for part in parts)
-            x = sum(part.area * part.x for part in parts) / area
-            y = sum(part.area * part.y for part in parts) / area
-            groups.append(Group(device, len(parts), area, x, y, group_label(device, neighbours)))
-        groups.sort(key=lambda group: group.label)
-
-        entry = MatchedSet(gate, groups)
-        for first, second in combinations(groups, 2):
-            dx, dy = second.x - first.x, second.y - first.y
-            distance = math.hypot(dx, dy)
-            if entry.pair is None or distance > entry.offset:
-                entry.offset, entry.dx, entry.dy, entry.pair = distance, dx, dy, (first, second)
-        found.append(entry)
+        groups = [make_group(device, parts, group_label(device, neighbours)) for device, parts in by_device.items()]
+        found.append(measure(MatchedSet(gate, groups)))
 
     found.sort(key=lambda entry: entry.gate.name)
+    return found
+
+
+# DIFFERENTIAL PAIRS
+def tapped_nets(nets: Nets, taps: db.Region) -> set[int]:
+    tapped = set()
+    for polygon in taps.merged().each():
+        net = nets.probe("tap", inner_point(polygon))
+        if net is not None:
+            tapped.add(net.id)
+    return tapped
+
+
+def matched_pairs(fingers: list[Finger], tapped: set[int]) -> list[MatchedSet]:
+    # Leave out every device with a tapped terminal. Devices on a tapped rail share it without being matched,
+    # and a device from the shared net to a rail is a tail or the lower device of a cascode.
+    by_source = defaultdict(list)
+    for finger in fingers:
+        if finger.dummy or any(net.id in tapped for net in finger.sd):
+            continue
+        for source, drain in dict.fromkeys((finger.sd, finger.sd[::-1])):
+            by_source[source].append((finger, drain))
+    neighbours = find_neighbours(fingers)
+
+    found = []
+    for source, members in by_source.items():
+        if len({finger.gate for finger, _ in members}) < 2:
+            continue
+        by_side = defaultdict(list)
+        for finger, drain in members:
+            by_side[finger.gate, drain].append(finger)
+        groups = []
+        for (gate, drain), parts in by_side.items():
+            label = f"gate {shown(gate, neighbours)} drain {shown(drain, neighbours, {source})}"
+            groups.append(make_group(frozenset((source, drain)), parts, label))
+        found.append(measure(MatchedSet(None, groups, source=source)))
+
+    found.sort(key=lambda entry: entry.source.name)
     return found
 
 
@@ -622,7 +671,8 @@ def check_cell(layout: db.Layout, cell: db.Cell, expected: list[str] | None = No
     finding.problems += problems
 
     finding.sets = matched_sets(finding.fingers)
-    finding.problems += [entry.problem() for entry in finding.sets if not entry.passed]
+    finding.pairs = matched_pairs(finding.fingers, tapped_nets(nets, regions["tap"]))
+    finding.problems += [entry.problem() for entry in finding.sets + finding.pairs if not entry.passed]
 
     finding.rings, problems = check_rings(regions, gates, scale)
     finding.problems += problems

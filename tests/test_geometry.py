@@ -283,6 +283,200 @@ def test_output_shifts(tmp_path, axis, first, second, offset, named, passed):
         assert f"between {low.label} and {high.label} on gate IN" in finding.line()
 
 
+# DIFFERENTIAL PAIRS
+PAIR_SIDES = "between gate INN drain DN and gate INP drain DP of the pair on source S, limit 5 nm"
+
+
+def side(entry: geometry.MatchedSet, gate: str) -> geometry.Group:
+    [group] = [group for group in entry.groups if group.label.startswith(f"gate {gate} ")]
+    return group
+
+
+def draw_pair(path, fingers, ports=cases.PAIR_PORTS):
+    return cases.draw_case(path, fingers, top="pair", ports=ports)
+
+
+def test_pair_passes(drawn):
+    finding = check(drawn["pair"], SCHEMATICS)
+    assert finding.passed, finding.line()
+    assert ", 0 matched sets, 1 matched pair, worst centroid offset 0.00 nm, 1 guard ring" in finding.line()
+    assert reported_offset(finding) == 0.0
+
+    # With a dummy at column 0 of each row, A sits at columns 1 and 4 of the lower row and 2 and 3 of the upper,
+    # B at 2, 3 and 1, 4. Both sides average column 2.5, x = 2.5 * 1300 + 500 = 3750 nm, and have two fingers in
+    # each row, y = 8000 / 2 = 4000 nm.
+    fingers = cases.pair_rows()
+    centres = zip(fingers, cases.gate_centres(fingers))
+    assert sorted(centre for finger, centre in centres if finger.device == "A") == [
+        (1800.0, 0), (3100.0, cases.UPPER_ROW), (4400.0, cases.UPPER_ROW), (5700.0, 0)
+    ]
+    [entry] = finding.pairs
+    assert entry.source.name == "S"
+    assert [group.label for group in entry.groups] == ["gate INN drain DN", "gate INP drain DP"]
+    assert [group.fingers for group in entry.groups] == [4, 4]
+    assert all(group.x == pytest.approx(3750.0) for group in entry.groups)
+    assert all(group.y == pytest.approx(cases.UPPER_ROW / 2) for group in entry.groups)
+    assert entry.offset == 0.0
+
+
+@pytest.mark.parametrize(
+    "axis, shift_a, shift_b, offset, passed",
+    [
+        ("x", 12, 4, 8.0, False),
+        ("x", 4, 12, 8.0, False),
+        ("x", -6, 4, 10.0, False),
+        ("x", 4, -6, 10.0, False),
+        ("x", 10, 4, 6.0, False),
+        ("x", 4, 10, 6.0, False),
+        ("x", 9, 4, 5.0, True),
+        ("x", 4, 9, 5.0, True),
+        ("y", 7, 1, 6.0, False),
+        ("y", 1, 7, 6.0, False),
+        ("y", 6, 1, 5.0, True),
+        ("y", 1, 6, 5.0, True),
+    ],
+)
+def test_pair_side_shifts(tmp_path, axis, shift_a, shift_b, offset, passed):
+    fingers = cases.pair_rows()
+    for device, move in (("A", shift_a), ("B", shift_b)):
+        fingers = cases.shift_device(fingers, device, move if axis == "x" else 0, move if axis == "y" else 0)
+    finding = check(draw_pair(tmp_path / "pair.gds", fingers))
+
+    # Every finger of a side moves with it, so each centroid moves by its side's shift and the offset is
+    # the difference, |12 - 4| = 8 nm or |-6 - 4| = 10 nm.
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    [entry] = finding.pairs
+    along = "x" if axis == "x" else "y"
+    moved = getattr(side(entry, "INP"), along) - getattr(side(entry, "INN"), along)
+    assert moved == pytest.approx(shift_a - shift_b, abs=0.01)
+    if not passed:
+        assert PAIR_SIDES in finding.line()
+
+
+@pytest.mark.parametrize(
+    "index, shift, lift, offset, passed",
+    [
+        (4, 19, 0, 4.75, True),
+        (4, 20, 0, 5.0, True),
+        (4, 21, 0, 5.25, False),
+        (4, -21, 0, 5.25, False),
+        (7, 0, 19, 4.75, True),
+        (7, 0, 21, 5.25, False),
+        (7, 0, -21, 5.25, False),
+    ],
+)
+def test_pair_finger_around_limit(tmp_path, index, shift, lift, offset, passed):
+    fingers = cases.pair_rows()
+    assert (fingers[4].device, fingers[4].row, fingers[7].device, fingers[7].row) == ("A", 0, "B", 1)
+    finding = check(draw_pair(tmp_path / "pair.gds", cases.shift_finger(fingers, index, shift, lift)))
+
+    # One finger of the four on its side moves that side by a quarter of its shift, 21 / 4 = 5.25 nm.
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    if not passed:
+        assert PAIR_SIDES in finding.line()
+
+
+def test_pair_missing_finger_fails(tmp_path):
+    fingers = cases.remove_finger(cases.pair_rows(), 4)
+    finding = check(draw_pair(tmp_path / "pair.gds", fingers))
+
+    # A keeps column 1 of the lower row and 2, 3 of the upper, mean 2, while B keeps 2, 3 and 1, 4, mean 2.5, so
+    # B lies 0.5 * 1300 = 650 nm right of A. A has one finger of three in the lower row, y = 2 / 3 * 8000, and B
+    # two of four, y = 8000 / 2, so B lies 8000 / 6 = 1333.3 nm below A.
+    dx, dy = 0.5 * cases.FINGER_PITCH, -cases.UPPER_ROW / 6
+    assert not finding.passed
+    assert reported_offset(finding) == pytest.approx(math.hypot(dx, dy), abs=0.01)
+    assert PAIR_SIDES in finding.line()
+    [entry] = finding.pairs
+    assert {group.label: group.fingers for group in entry.groups} == {"gate INN drain DN": 4, "gate INP drain DP": 3}
+    assert side(entry, "INN").x - side(entry, "INP").x == pytest.approx(dx, abs=0.01)
+    assert side(entry, "INN").y - side(entry, "INP").y == pytest.approx(dy, abs=0.01)
+
+
+def test_split_pair_fails(drawn):
+    finding = check(drawn["pair_split"])
+
+    # AABB over AABB puts A at mean column 1.5 and B at 3.5, two pitches apart.
+    assert not finding.passed
+    assert reported_offset(finding) == pytest.approx(2 * cases.FINGER_PITCH)
+    assert PAIR_SIDES in finding.line()
+
+
+def test_pair_on_a_tapped_rail_is_no_pair(drawn):
+    finding = check(drawn["pair_on_rail"])
+    assert finding.passed, finding.line()
+    assert ", 0 matched sets, 0 matched pairs, " in finding.line()
+    assert finding.pairs == []
+    assert {finger.gate.name for finger in finding.fingers if not finger.dummy} == {"INP", "INN"}
+    assert {net.name for finger in finding.fingers for net in finger.sd} == {"VSS", "DP", "DN"}
+
+
+def test_tail_stays_out_of_the_pair(drawn):
+    finding = check(drawn["pair_with_tail"])
+    assert finding.passed, finding.line()
+    assert ", 1 matched pair, " in finding.line()
+    [entry] = finding.pairs
+    assert [group.label for group in entry.groups] == ["gate INN drain DN", "gate INP drain DP"]
+    assert sum(finger.gate.name == "VB" for finger in finding.fingers) == 2
+
+
+@pytest.mark.parametrize("name", ["mirror_abba", "mirror_diode", "cascode_abba", "ratio_bab", "mirror3"])
+def test_mirrors_form_no_pairs(drawn, name):
+    finding = check(drawn[name])
+    assert finding.passed, finding.line()
+    assert finding.pairs == []
+    assert ", 0 matched pairs, " in finding.line()
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="a cascode over the pair makes each drain node look like a shared source, because the layout "
+    "does not tell source from drain",
+)
+def test_cascoded_pair_passes(tmp_path):
+    fingers = cases.pair_rows("ABBACEEC", "BAABECCE", cases.PAIR_WITH_CASCODES)
+    finding = check(cases.draw_case(tmp_path / "cascoded.gds", fingers, top="cascoded"))
+    assert finding.passed, finding.line()
+
+
+@pytest.mark.parametrize("set_offset, pair_offset", [(3.0, 4.0), (4.0, 3.0)])
+def test_worst_offset_covers_sets_and_pairs(set_offset, pair_offset):
+    group = geometry.Group(frozenset(), 1, 1.0, 0.0, 0.0)
+    mirror = geometry.MatchedSet(geometry.Net(1, "IN"), [group, group], offset=set_offset)
+    pair = geometry.MatchedSet(None, [group, group], offset=pair_offset, source=geometry.Net(2, "S"))
+    finding = geometry.Finding("cell", sets=[mirror], pairs=[pair])
+    assert ", 1 matched set, 1 matched pair, worst centroid offset 4.00 nm, " in finding.line()
+
+
+def draw_truncated_pair(path):
+    draw_pair(path, cases.pair_rows())
+    stream = path.read_bytes()
+    path.write_bytes(stream[: len(stream) // 2])
+    return path
+
+
+PAIR_FAULTS = [
+    ("truncated", draw_truncated_pair, "cannot read GDS: Unexpected end-of-file"),
+    ("absent", lambda path: path, "file not found"),
+    ("unlabelled", lambda path: draw_pair(path, cases.pair_rows(), ports=cases.PAIR_PORTS[:4] + ("VSS",)),
+     "port S of the schematic has no label"),
+]
+
+
+@pytest.mark.parametrize("fault, draw, reason", PAIR_FAULTS)
+def test_bad_pair_input_fails(tmp_path, fault, draw, reason):
+    finding = check(draw(tmp_path / "pair.gds"), SCHEMATICS)
+    assert not finding.passed
+    assert reason in finding.line()
+
+
+def test_pair_without_schematic_fails(tmp_path):
+    finding = check(draw_pair(tmp_path / "pair_absent.gds", cases.pair_rows()), SCHEMATICS)
+    assert finding.line() == f"FAIL pair: schematic {SCHEMATICS / 'pair_absent.spice'} not found"
+
+
 # SCHEMATIC PORTS
 def draw_mirror3(path, ports=cases.THREE_OUTPUT_PORTS):
     return cases.draw_case(path, cases.three_outputs(), top="mirror3", ports=ports)
@@ -478,6 +672,15 @@ def test_cli_checks_schematics(drawn, tmp_path):
     assert first.endswith(", 3 guard rings, 1 isolated p-well")
     assert second == "FAIL mirror3: port OUT2 of the schematic has no label"
     assert run_cli(missing).returncode == 0
+
+
+def test_cli_checks_pairs(drawn):
+    result = run_cli("--schematics", SCHEMATICS, drawn["pair"], drawn["pair_split"])
+    assert result.returncode != 0
+    first, second = result.stdout.splitlines()
+    assert first.startswith("PASS pair: 12 fingers, 4 dummies, 0 matched sets, 1 matched pair, ")
+    assert second.startswith("FAIL pair_split: schematic ")
+    assert PAIR_SIDES in second
 
 
 def test_cli_fails_on_missing_file(tmp_path):

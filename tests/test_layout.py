@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LABELS = {(67, 5), (68, 5), (69, 5), (70, 5)}
 PORT_METALS = {(69, 20), (70, 20)}
 POLY, DIFF, NWELL, DNWELL, TAP, BOUNDARY = (66, 20), (65, 20), (64, 20), (64, 18), (65, 44), (235, 4)
-LIBRARY = ("mirror_n_s", "mirror_p_s", "mirror_multi_n_m", "mirror_multi_p_m", "ring_dnw_s")
+LIBRARY = ("mirror_n_s", "mirror_p_s", "mirror_multi_n_m", "mirror_multi_p_m", "ring_dnw_s",
+           "pair_n_m", "pair_p_m", "pair_n_l")
 
 
 @pytest.fixture(scope="module")
@@ -80,7 +81,7 @@ REGRESSION = ["regress_mirror_scale", "regress_mirror_narrow", "regress_ring_sca
               "regress_ring_interleaved", "regress_mirror_interleaved", "regress_mirror_random"]
 
 
-@pytest.mark.parametrize("name", REGRESSION + ["mirror_n_s", "mirror_multi_p_m"])
+@pytest.mark.parametrize("name", REGRESSION + ["mirror_n_s", "mirror_multi_p_m", "pair_n_m", "pair_n_l"])
 def test_drawn_width_and_length_equal_the_schematic(drawn, name):
     paths, cells = drawn
     gds = read(paths[name])
@@ -136,7 +137,8 @@ def test_box_starts_at_the_origin_on_the_site_grid(drawn):
 
 def test_n_and_p_cells_of_one_size_share_the_box(drawn):
     paths, _ = drawn
-    for first, second in (("mirror_n_s", "mirror_p_s"), ("mirror_multi_n_m", "mirror_multi_p_m")):
+    for first, second in (("mirror_n_s", "mirror_p_s"), ("mirror_multi_n_m", "mirror_multi_p_m"),
+                          ("pair_n_m", "pair_p_m")):
         assert region(read(paths[first]), BOUNDARY).bbox() == region(read(paths[second]), BOUNDARY).bbox()
 
 
@@ -179,6 +181,12 @@ def test_deep_nwell_cell_has_a_substrate_ring_outside_the_deep_nwell(drawn):
     assert rings[0].bbox().inside(deep.bbox())
     assert not rings[2].bbox().inside(deep.bbox()) and deep.bbox().inside(rings[2].bbox())
     assert vpw != sub
+
+
+def test_pair_draws_both_rows_with_end_dummies(drawn):
+    paths, cells = drawn
+    cell = cells["pair_n_m"]
+    assert len(gates(read(paths["pair_n_m"]))) == 2 * (2 * cell.multiplier + 2) * cell.fingers
 
 
 def test_tcl_script_is_kept(drawn):

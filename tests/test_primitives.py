@@ -1,7 +1,7 @@
 import pytest
 
 from dinramp import kit, layout, netlist, primitives
-from dinramp.primitives import DUMMY, Mirror, Ring, common_centroid
+from dinramp.primitives import DUMMY, Mirror, Pair, Ring, common_centroid, cross_coupled
 
 
 def mirror(**changes):
@@ -131,12 +131,52 @@ def test_two_odd_counts_with_one_finger_are_refused_with_the_cell():
         mirror(multiplier=3, fingers=1).validate()
 
 
+# DIFFERENTIAL PAIR
+
+@pytest.mark.parametrize("units", [1, 2, 3, 4])
+def test_cross_coupled_rows_share_one_centroid(units):
+    rows = cross_coupled(units)
+    assert len(rows) == 2 and len(rows[0]) == len(rows[1]) == 2 * units
+    for side in "AB":
+        spots = [(x, y) for y, row in enumerate(rows) for x, name in enumerate(row) if name == side]
+        assert len(spots) == 2 * units
+        assert sum(x for x, _ in spots) / len(spots) == (2 * units - 1) / 2
+        assert sum(y for _, y in spots) / len(spots) == 0.5
+
+
+def test_multiplier_two_is_abba_over_baab():
+    assert ["".join(row) for row in cross_coupled(2)] == ["ABBA", "BAAB"]
+
+
+def test_pair_netlist_by_hand(tmp_path):
+    cell = Pair("pair_test", "pfet_01v8", 4.0, 1.5, 2, multiplier=2)
+    text = netlist.write(cell, tmp_path).read_text()
+    assert ".subckt pair_test INP INN DP DN S VDD" in text
+    assert text.count(" DP INP S VDD ") == 8 and text.count(" DN INN S VDD ") == 8
+    assert text.count(" VDD VDD VDD VDD ") == 2 * 2 * 2
+
+
+def test_isolated_pair_takes_the_well_ports(tmp_path):
+    text = netlist.write(Pair("pair_test", "nfet_01v8", 4.0, 1.5, 2, ring="dnw"), tmp_path).read_text()
+    assert ".subckt pair_test INP INN DP DN S VPW VNW SUB" in text
+    assert " DP INP S VPW " in text
+
+
+@pytest.mark.parametrize("device,ring,message", [
+    ("pfet_01v8", "dnw", "a deep n-well pair holds a nfet_01v8"),
+    ("nfet_01v8", "ntap", "unknown ring option 'ntap'"),
+])
+def test_pair_ring_option_is_checked(device, ring, message):
+    with pytest.raises(kit.KitError, match=f"pair_test: {message}"):
+        Pair("pair_test", device, 4.0, 1.5, 2, ring=ring).validate()
+
+
 # CELL LIST
 
 def test_cell_list_loads_every_cell():
     cells = primitives.load("cells/primitives.toml")
-    assert len(cells) == 22
-    assert {cell.kind for cell in cells} == {"mirror", "ring", "abutment"}
+    assert len(cells) == 28
+    assert {cell.kind for cell in cells} == {"mirror", "pair", "ring", "abutment"}
 
 
 def test_abutment_of_an_unknown_cell_is_refused(tmp_path):

@@ -19,6 +19,8 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -42,11 +44,17 @@ RING_WIDTH = 340
 NWELL_HOLE = 800  # p-well ring to n-well hole
 NTAP_INSET = 600  # n-well hole to ntap ring
 SUBSTRATE_CLEARANCE = 1000  # n-well to substrate ring
+UPPER_ROW = 8000  # centre of the second row, above the tracks
 
 MIRROR = {"A": ("IN", "VSS", "X1"), "B": ("IN", "VSS", "X2")}  # gate, source, drain
 DIODE = {"A": ("IN", "VSS", "IN"), "B": ("IN", "VSS", "X2")}
 CASCODE = {"A": ("CAS", "X1", "Y1"), "B": ("CAS", "X2", "Y2")}
 NFET = {"A": ("G", "S", "D")}
+PAIR = {"A": ("INP", "S", "DP"), "B": ("INN", "S", "DN")}
+PAIR_ON_RAIL = {"A": ("INP", "VSS", "DP"), "B": ("INN", "VSS", "DN")}
+PAIR_WITH_TAIL = {**PAIR, "T": ("VB", "VSS", "S")}
+PAIR_WITH_CASCODES = {**PAIR, "C": ("VC", "DP", "OUTP"), "E": ("VC", "DN", "OUTN")}
+PAIR_PORTS = ("INP", "INN", "DP", "DN", "S", "VSS")
 
 # Reference R of 4 units and outputs 1, 2, 3 of 4, 2 and 1 units, with their cascodes r, a, b, c
 MULTI_OUTPUT = {
@@ -72,6 +80,7 @@ class FingerSpec:
     shift: int = 0  # nm along the row
     lift: int = 0  # nm across the row
     width: int = WIDTH
+    row: int = 0  # 0 below the tracks, 1 above them and mirrored
 
 
 @dataclass(frozen=True)
@@ -95,8 +104,19 @@ def row(pattern: str, devices=MIRROR, widths=None) -> list[FingerSpec]:
 
 
 def with_dummies(fingers: list[FingerSpec], net: str = "VSS") -> list[FingerSpec]:
-    dummy = FingerSpec("D", net, net, net)
+    dummy = FingerSpec("D", net, net, net, row=fingers[0].row)
     return [dummy, *fingers, dummy]
+
+
+def pair_rows(lower: str = "ABBA", upper: str = "BAAB", devices=PAIR) -> list[FingerSpec]:
+    fingers = []
+    for number, pattern in enumerate((lower, upper)):
+        fingers += with_dummies([replace(finger, row=number) for finger in row(pattern, devices)])
+    return fingers
+
+
+def remove_finger(fingers: list[FingerSpec], index: int) -> list[FingerSpec]:
+    return fingers[:index] + fingers[index + 1 :]
 
 
 def shift_device(fingers: list[FingerSpec], device: str, shift: int, lift: int = 0) -> list[FingerSpec]:
@@ -119,6 +139,23 @@ def shift_finger(fingers: list[FingerSpec], index: int, shift: int = 0, lift: in
 
 def finger_x(index: int, finger: FingerSpec) -> int:
     return index * FINGER_PITCH + finger.shift
+
+
+def columns(fingers: list[FingerSpec]) -> list[int]:
+    placed = {}
+    found = []
+    for finger in fingers:
+        found.append(placed.get(finger.row, 0))
+        placed[finger.row] = found[-1] + 1
+    return found
+
+
+def gate_centres(fingers: list[FingerSpec]) -> list[tuple[float, float]]:
+    centres = []
+    for column, finger in zip(columns(fingers), fingers):
+        base = UPPER_ROW if finger.row else 0
+        centres.append((finger_x(column, finger) + SD_LENGTH + GATE_LENGTH / 2, base + finger.lift))
+    return centres
 
 
 # DRAWING
@@ -266,24 +303,43 @@ def draw_case(
         for net in (finger.gate, finger.left, finger.right):
             if net not in nets:
                 nets.append(net)
-    track_base = max(finger.lift + finger.width // 2 for finger in fingers) + 1000
+    lower = [finger for finger in fingers if finger.row == 0]
+    track_base = max(finger.lift + finger.width // 2 for finger in lower) + 1000
     track_y = {net: track_base + index * TRACK_PITCH for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
 
-    for index, finger in enumerate(fingers):
-        x = finger_x(index, finger)
+    for column, finger in zip(columns(fingers), fingers):
+        x = finger_x(column, finger)
         device = finger_cell(layout, layers, finger.width)
-        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x, finger.lift)))
+        if finger.row:
+            y = UPPER_ROW + finger.lift
+            gate_y = y - finger.width // 2 - 335
+            if gate_y - 400 < track_y[nets[-1]] + 115:
+                raise ValueError("second row overlaps the tracks")
+            cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Trans.M0, x, y)))
+        else:
+            y = finger.lift
+            gate_y = y + finger.width // 2 + 335
+            cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x, y)))
         stubs = (
-            (x + SD_CONTACTS[0], finger.lift, finger.left),
-            (x + GATE_CONTACT, finger.lift + finger.width // 2 + 335, finger.gate),
-            (x + SD_CONTACTS[1], finger.lift, finger.right),
+            (x + SD_CONTACTS[0], y, finger.left),
+            (x + GATE_CONTACT, gate_y, finger.gate),
+            (x + SD_CONTACTS[1], y, finger.right),
         )
         for stub_x, stub_y, net in stubs:
             centre = track_y[net]
-            cell.shapes(layers["met1"]).insert(db.Box(stub_x - 85, stub_y - 85, stub_x + 85, centre + 115))
-            cell.shapes(layers["via"]).insert(square(stub_x, centre, 150))
             reach[net].append(stub_x)
+            if finger.row == 0:
+                cell.shapes(layers["met1"]).insert(db.Box(stub_x - 85, stub_y - 85, stub_x + 85, centre + 115))
+                cell.shapes(layers["via"]).insert(square(stub_x, centre, 150))
+                continue
+
+            # The second row comes down to the tracks on met3, clear of the met1 stubs of the first row below it.
+            cell.shapes(layers["via"]).insert(square(stub_x, stub_y, 150))
+            cell.shapes(layers["met2"]).insert(square(stub_x, stub_y, 250))
+            cell.shapes(layers["via2"]).insert(square(stub_x, stub_y, 150))
+            cell.shapes(layers["met3"]).insert(db.Box(stub_x - 85, centre - 115, stub_x + 85, stub_y + 85))
+            cell.shapes(layers["via2"]).insert(square(stub_x, centre, 150))
 
     # tracks
     for net in nets:
@@ -400,6 +456,10 @@ CASES = {
     "port_split": lambda path: draw_case(path, row("ABBA"), extra_labels=(("VSS", None),)),
     "two_tops": lambda path: draw_case(path, row("ABBA"), spare_top=True),
     "mirror3": lambda path: draw_case(path, three_outputs(), top="mirror3", ports=THREE_OUTPUT_PORTS),
+    "pair": lambda path: draw_case(path, pair_rows(), top="pair", ports=PAIR_PORTS),
+    "pair_on_rail": lambda path: draw_case(path, pair_rows("AABB", "AABB", PAIR_ON_RAIL), top="pair_on_rail"),
+    "pair_split": lambda path: draw_case(path, pair_rows("AABB", "AABB"), top="pair_split"),
+    "pair_with_tail": lambda path: draw_case(path, pair_rows("ABBATT", "BAAB", PAIR_WITH_TAIL), top="pair_with_tail"),
     "ring_dnw": lambda path: draw_isolated(path),
     "ring_dnw_no_dnwell": lambda path: draw_isolated(path, Isolation(deep=False)),
     "ring_dnw_straddle": lambda path: draw_isolated(path, Isolation(straddle=True)),

@@ -38,6 +38,7 @@ The cells and their sizes are listed in `cells/primitives.toml`. Every cell is s
 |---|---|---|
 | `mirror_n_*`, `mirror_multi_n_*` | nfet_01v8 cascoded mirror in a ptap ring | IN, OUT1 to OUTn, VCAS, VSS |
 | `mirror_p_*`, `mirror_multi_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT1 to OUTn, VCAS, VDD |
+| `pair_n_*`, `pair_p_*` | ABBA-over-BAAB differential pair in a ptap ring, or an ntap ring in n-well; `pair_n_l` in an isolated p-well | INP, INN, DP, DN, S, and VSS, VDD or VPW, VNW, SUB |
 | `ring_ptap_*` | ptap ring around one nfet_01v8 | D, G, S, VSS |
 | `ring_ntap_*` | ntap ring in n-well around one pfet_01v8 | D, G, S, VDD |
 | `ring_dnw_*` | isolated p-well: ptap ring (VPW) inside an ntap ring over the deep n-well edge (VNW), with a substrate ring outside (SUB), around one nfet_01v8 | D, G, S, VPW, VNW, SUB |
@@ -68,6 +69,12 @@ to a neighbouring cell inside the box, so an n-well stays 0.635 um and a deep n-
 nfet and a pfet cell of the same parameters have the same box, because each unit keeps the slot of the larger of
 the two devices. Every port is a met2 or met3 shape that ends on the top edge of the box.
 
+A pair record takes device, width, length, fingers, multiplier and an optional `ring = "dnw"` for an nfet pair in
+an isolated p-well. Side A (gate INP, drain DP) and side B (gate INN, drain DN) share the source S. The first row is
+A B B A repeated `multiplier / 2` times (A B where the multiplier is odd), and the second row is the first with A
+and B swapped, so each side has half its units in each row and one centroid. Multiplier 2 gives ABBA over BAAB, and
+every row has a dummy tied to the body at each end.
+
 Layouts are drawn by `python -m dinramp.build`. Each cell leaves its Tcl script in `build/tcl/`, its GDS in
 `build/gds/` and its netlist in `build/spice/`. Each primitive has its own planner module in `dinramp/planners/`.
 These inputs are refused before Magic runs, with the cell's name in the message:
@@ -83,7 +90,9 @@ These inputs are refused before Magic runs, with the cell's name in the message:
 
 `python -m dinramp.geometry --schematics build/spice build/gds/*.gds` reads each layout with KLayout. It requires
 matched devices, which it groups by gate net and by their source and drain nets, to share one centroid within
-5 nm, and every guard ring to be closed in tap, li1 and met1. Every port of the cell's schematic must be labelled
+5 nm, and every guard ring to be closed in tap, li1 and met1. Devices that share a source net with two or more
+gate nets form a pair, whose sides must share one centroid within 5 nm too. Devices with a source or drain on a
+tapped net (a rail) are left out of pairs, because a rail joins devices that are not matched. Every port of the cell's schematic must be labelled
 in the top cell. Where a ptap ring lies inside an ntap ring, a deep n-well must enclose it, and the n-well must
 cover the deep n-well's edge from 0.4 um outside to 1.03 um inside. The check runs in `make` and `make test`,
 writes `build/reports/geometry.txt`, and is the command of the ring fault in `signoff/primitives.toml`.

@@ -44,6 +44,23 @@ the kit wants every diffusion within 15 um of a tap (LU.2, LU.3).
 Below L 0.26 um Magic's generator puts the gate contacts of a multi-finger device on alternate sides, so such a
 unit is drawn as one-finger devices side by side.
 
+## Differential pair
+
+The pair is a plain common-source pair with its sources on S, for the comparator's first stage. Side A has gate INP
+and drain DP, side B gate INN and drain DN. The two rows are cross-coupled: the second row is the first with A and
+B swapped, so each side has half its units in each row, and its centroid lies at the array centre whatever the
+order within a row. The first row is A B B A repeated, with A B added for an odd multiplier, so multiplier 2 gives
+ABBA over BAAB. Each row has a dummy at each end tied to the body, and the rows are routed and strapped as in the
+mirror. The nfet pair can sit in the isolated p-well (`ring = "dnw"`), where its body is VPW.
+
+| port | function |
+|---|---|
+| INP, INN | gates of sides A and B |
+| DP, DN | drains of sides A and B |
+| S | shared source, to the tail |
+| VSS, VDD or VPW | body and ring (nfet, pfet, isolated nfet) |
+| VNW, SUB | n-well ring and substrate ring of the isolated pair |
+
 ## Guard rings
 
 A ring is tap, li1 and met1, each 0.5 um wide, with licon and mcon strips along every side and none in the
