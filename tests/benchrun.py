@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|could not|unable to open|"
-                    r"too (few|many) parameters|unknown subckt|no such|timestep too small", re.I | re.M)
+                    r"too (few|many) parameters|unknown subckt|no such|timestep too small|out of interval",
+                    re.I | re.M)
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -37,14 +38,14 @@ def _section_cards(library, section):
 
 # RUN
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, timeout=60):
     """Run one deck with one ngspice thread; any error, or a crash, fails the run."""
     deck = folder / name
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):
@@ -54,7 +55,7 @@ def simulate(folder, name, text):
 
 def read_figures(log, names):
     printed = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", log, re.M):
         printed.setdefault(name, []).append(value)
     result = {}
     for name in names:

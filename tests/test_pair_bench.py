@@ -1,0 +1,250 @@
+import math
+import os
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from benchrun import BenchFailed, model_cards, read_figures, simulate
+from dinramp import netlist, primitives
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "pair.sp"
+CASES = ROOT / "tests" / "cases" / "pair"
+FIGURES = {"pair_n_m": "n_offset_mv", "pair_p_m": "p_offset_mv"}
+CELLS = tuple(FIGURES)
+
+# The sweep step is 20 uV and the crossing is interpolated on a nearly straight
+# current difference, so a known offset off the sweep grid reads within a microvolt.
+TOLERANCE_MV = 0.001
+
+
+# NETLISTS
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    found = [cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in CELLS]
+    assert sorted(cell.name for cell in found) == sorted(CELLS)
+    return {cell.name: netlist.write(cell, folder).read_text() for cell in found}
+
+
+@pytest.fixture(scope="module")
+def records():
+    return {cell.name: cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in CELLS}
+
+
+def side_lines(text, gate):
+    lines = [line for line in text.split("\n") if line.startswith("X") and line.split()[2] == gate]
+    assert len(lines) == 8, f"expected eight fingers on {gate}, found {len(lines)}"
+    return lines
+
+
+def shift_gate(text, gate, millivolts):
+    """Put a source in series with every finger on one gate port, positive at the port."""
+    for line in side_lines(text, gate):
+        words = line.split()
+        words[2] = f"{gate}_SHIFTED"
+        text = text.replace(line, " ".join(words))
+    source = f"Vtest_shift {gate} {gate}_SHIFTED {millivolts}m"
+    return re.sub(r"^\.ends", f"{source}\n.ends", text, count=1, flags=re.M)
+
+
+def widen(text, gate, width):
+    for line in side_lines(text, gate):
+        text = text.replace(line, re.sub(r"W=\S+", f"W={width:g}", line))
+    return text
+
+
+# MODELS
+
+def kit_folder():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+# BENCH RUN
+
+def bench_text(folder, netlists, section, seed):
+    """The deck with the section's own includes in place of its .lib, as sign-off runs it."""
+    lines, pointed = [], set()
+    for line in DECK.read_text().split("\n"):
+        include = re.fullmatch(r"\.include\s+\S*/(pair_[np]_m)\.spice\s*", line)
+        if re.match(r"\.lib\s", line):
+            lines += [*model_cards(section), ".temp 27"]
+            if seed is not None:
+                lines.append(f".option seed={seed}")
+        elif include:
+            lines.append(f".include {folder / include[1]}.spice")
+            pointed.add(include[1])
+        else:
+            lines.append(line)
+    assert pointed == set(netlists), f"the deck includes {sorted(pointed)}, not {sorted(netlists)}"
+    return "\n".join(lines)
+
+
+def run_deck(folder, text, netlists):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cell_text in netlists.items():
+        if cell_text is not None:
+            (folder / f"{name}.spice").write_text(cell_text)
+    log = simulate(folder, "pair.sp", text, timeout=300)
+    if "Doing analysis at TEMP = 27" not in log:
+        raise BenchFailed("no analysis at 27 C in the log")
+    return log
+
+
+def run_bench(folder, netlists):
+    """Run benches/pair.sp at tt on the given cell texts; a cell given as None is left out."""
+    log = run_deck(folder, bench_text(folder, netlists, "tt", None), netlists)
+    return read_figures(log, FIGURES.values())
+
+
+# NOMINAL CELLS
+
+def test_nominal_pairs_read_no_offset(cells, tmp_path):
+    figures = run_bench(tmp_path, cells)
+    assert abs(figures["n_offset_mv"]) < 0.001
+    assert abs(figures["p_offset_mv"]) < 0.001
+
+
+# KNOWN OFFSETS
+# A source of v positive at the port leaves that side's gates v low, so the pair
+# balances at INP - INN = v on the INP side and -v on the INN side.
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("gate,millivolts,expected", [("INP", 1.51, 1.51), ("INN", 1.51, -1.51),
+                                                      ("INP", -0.73, -0.73), ("INN", -0.73, 0.73)])
+def test_series_source_reads_its_value(cells, tmp_path, cell, gate, millivolts, expected):
+    shifted = dict(cells, **{cell: shift_gate(cells[cell], gate, millivolts)})
+    figures = run_bench(tmp_path, shifted)
+    other = next(name for name in CELLS if name != cell)
+    assert figures[FIGURES[cell]] == pytest.approx(expected, abs=TOLERANCE_MV)
+    assert abs(figures[FIGURES[other]]) < 0.001
+
+
+# LIMIT EDGES
+# The sigma is judged by sign-off, so these only show that the figure resolves the
+# 2.0 mV limit on the right side.
+
+@pytest.mark.parametrize("millivolts,outside", [(2.01, True), (1.99, False)], ids=["2.01mV", "1.99mV"])
+def test_offset_near_limit_lands_on_its_side(cells, tmp_path, millivolts, outside):
+    shifted = dict(cells, pair_n_m=shift_gate(cells["pair_n_m"], "INP", millivolts))
+    figures = run_bench(tmp_path, shifted)
+    assert (figures["n_offset_mv"] > 2.0) is outside
+
+
+# WIDENED SIDES
+# Wider fingers carry more current at equal gates, so the pair balances with that
+# side's gate lower for the nfet and higher for the pfet.
+
+@pytest.mark.parametrize("cell,gate,sign", [("pair_n_m", "INP", -1), ("pair_n_m", "INN", 1),
+                                            ("pair_p_m", "INP", 1), ("pair_p_m", "INN", -1)])
+def test_widened_side_moves_the_offset_its_way(cells, records, tmp_path, cell, gate, sign):
+    widened = dict(cells, **{cell: widen(cells[cell], gate, 1.02 * records[cell].width)})
+    figures = run_bench(tmp_path, widened)
+    assert 0.2 < sign * figures[FIGURES[cell]] < 2.0
+
+
+# BROKEN NETLISTS
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled", "side_cut"])
+def test_broken_netlist_fails_the_run(cells, tmp_path, damage):
+    text = cells["pair_n_m"]
+    broken = {
+        "missing": None,
+        "truncated": text[: len(text) // 2],
+        "garbled": (CASES / "pair_n_m_garbled.spice").read_text(),
+        "side_cut": (CASES / "pair_n_m_side_cut.spice").read_text(),
+    }[damage]
+    with pytest.raises(BenchFailed):
+        run_bench(tmp_path, dict(cells, pair_n_m=broken))
+
+
+# PELGROM ESTIMATE
+# Each finger of nfet_01v8 and pfet_01v8 draws its own threshold shift, sw_mm_vth0
+# times a unit gaussian over sqrt(W L), and the nfet scales it by a small geometry
+# factor. A side of n fingers averages n draws, and the offset is the difference of
+# two sides, so sigma = sqrt(2 / n) times the sigma of one finger.
+
+def kit_finger_sigma(device, width, length):
+    """Sigma in volts of one finger's threshold shift, evaluated from the kit's own expressions."""
+    constants = (kit_folder() / "continuous" / "models_global.spice").read_text()
+    models = (kit_folder() / "continuous" / "models_fet.spice").read_text()
+    model = f"sky130_fd_pr__{device}"
+    found = re.search(rf"^\+ sw_mm_vth0_{model} = (\S+)", constants, re.M)
+    block = re.search(rf"^\.subckt\s+{model}\s+d g s b\b(.*?)^\.ends", models, re.S | re.M)
+    if found is None or block is None:
+        raise LookupError(f"no mismatch parameter or subcircuit for {model} in {kit_folder()}")
+    expressions = dict(re.findall(r"^\+\s*(swx_vth|delvto)\s*=\s*\{(.+)\}\s*$", block[1], re.M))
+    if "delvto" not in expressions:
+        raise LookupError(f"no delvto expression in {model}")
+
+    class Names(dict):
+        def __missing__(self, key):
+            if key.startswith("sw_") and not key.startswith("sw_mm_"):
+                return 0.0
+            raise KeyError(key)
+
+    def shift(draw):
+        names = Names(l=length, w=width, mult=1, mismatch_factor=1, MC_MM_SWITCH=1, sqrt=math.sqrt,
+                      AGAUSS=lambda mean, deviation, sigmas: mean + draw * deviation / sigmas)
+        names[f"sw_mm_vth0_{model}"] = float(found[1])
+        if "swx_vth" in expressions:
+            names["swx_vth"] = eval(expressions["swx_vth"], {"__builtins__": {}}, names)
+        return eval(expressions["delvto"], {"__builtins__": {}}, names)
+
+    return shift(1.0) - shift(0.0)
+
+
+def pelgrom_offset_mv(record, cell_text):
+    fingers = len(side_lines(cell_text, "INP"))
+    return 1000 * math.sqrt(2 / fingers) * kit_finger_sigma(record.device, record.width, record.length)
+
+
+# The nfet finger is 3.356 mV um / sqrt(4 um x 1.5 um) = 1.370 mV times its geometry
+# factor 1.0707, so 1.467 mV. The pfet finger is 5.856 mV um / sqrt(6 um2) = 2.391 mV
+# with no factor. Eight fingers a side give sqrt(2 / 8) of that.
+
+def test_pelgrom_arithmetic_from_the_kit(cells, records):
+    assert pelgrom_offset_mv(records["pair_n_m"], cells["pair_n_m"]) == pytest.approx(0.7335, rel=0.002)
+    assert pelgrom_offset_mv(records["pair_p_m"], cells["pair_p_m"]) == pytest.approx(1.1954, rel=0.002)
+
+
+def replicated_bench(folder, netlists, copies, seed):
+    """The deck at tt with mismatch on, with its two pairs repeated so one run holds every sample."""
+    head, tail = bench_text(folder, netlists, "tt_mm", seed).split("\n.control", 1)
+    pair_line = re.compile(r"^(Itail_[np]|Xpair_[np]|Vdrain_[np][np])\s")
+    private = re.compile(r"\b(Itail_[np]|Xpair_[np]|Vdrain_[np][np]|[np]_source|[np]_dp|[np]_dn)\b")
+    lines = [line for line in head.split("\n") if not pair_line.match(line)]
+    pairs = [line for line in head.split("\n") if pair_line.match(line)]
+    assert len(pairs) == 8, f"expected eight pair lines in the deck, found {len(pairs)}"
+    for copy in range(copies):
+        lines += [private.sub(rf"\g<1>_{copy}", line) for line in pairs]
+
+    # Step 0.5 mV across the deck's range to keep 80 pairs under 20 s. The crossings
+    # move by less than 1 nV from the deck's own step.
+    sweep = re.search(r"^dc Vdifferential (\S+) (\S+) \S+$", tail, re.M)
+    assert sweep is not None, "the deck has no dc sweep of Vdifferential"
+    lines += [".control", f"dc Vdifferential {sweep[1]} {sweep[2]} 0.5"]
+    for copy in range(copies):
+        for kind in "np":
+            lines.append(f"let {kind}_difference_{copy} = i(vdrain_{kind}p_{copy}) - i(vdrain_{kind}n_{copy})")
+            lines.append(f"meas dc {kind}_offset_mv_{copy} when {kind}_difference_{copy}=0")
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+# Forty samples leave the sigma about 11 % uncertain, so the band of 0.7 to 1.3 is
+# wide enough to hold and still catches a factor of sqrt(2).
+
+def test_mismatch_sigma_agrees_with_pelgrom(cells, records, tmp_path):
+    copies = 40
+    text = replicated_bench(tmp_path, cells, copies, seed=1)
+    log = run_deck(tmp_path, text, cells)
+    for kind in "np":
+        names = [f"{kind}_offset_mv_{copy}" for copy in range(copies)]
+        offsets = list(read_figures(log, names).values())
+        assert min(offsets) < 0 < max(offsets)
+        estimate = pelgrom_offset_mv(records[f"pair_{kind}_m"], cells[f"pair_{kind}_m"])
+        assert 0.7 < statistics.stdev(offsets) / estimate < 1.3
