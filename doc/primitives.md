@@ -61,6 +61,19 @@ mirror. The nfet pair can sit in the isolated p-well (`ring = "dnw"`), where its
 | VSS, VDD or VPW | body and ring (nfet, pfet, isolated nfet) |
 | VNW, SUB | n-well ring and substrate ring of the isolated pair |
 
+### Pair bench
+
+`benches/pair.sp` runs pair_n_m and pair_p_m with a 0.8 uA tail, 0.4 uA a side as in the comparator's first stage.
+Gates and drains sit at one level, as they do in auto-zero (VDD - 1.25 V for the pfet pair, VDD - 0.6 V for the
+nfet pair), which leaves the pfet tail about 0.15 V at ss. The differential input is swept in 20 uV steps from
+-20 mV to 20 mV, and the offset is where the drain currents cross, V(INP) - V(INN), signed. A fine sweep is exact in
+DC and has no loop whose gain could bias it. An offset past 20 mV fails the measure and so the run.
+
+The kit draws one threshold shift per finger, 3.356 mV um/sqrt(WL) for the nfet times a geometry factor of 1.071 at
+W 4 um, L 1.5 um, and 5.856 mV um/sqrt(WL) for the pfet. With eight fingers a side the offset sigma is
+sqrt(2/8) times that of one finger, 0.734 mV (nfet) and 1.195 mV (pfet). A 40-copy Monte Carlo in
+`tests/test_pair_bench.py` reads 0.805 mV and 1.403 mV and holds them within 0.7 to 1.3 of those values.
+
 ## Guard rings
 
 A ring is tap, li1 and met1, each 0.5 um wide, with licon and mcon strips along every side and none in the
@@ -140,6 +153,15 @@ With four fingers a side and gm/Id of 22.7 /V (nfet) and 16.5 /V (pfet) at 0.4 u
 the hand values within a factor of 1.35. Reaching 1 % at the same gm/Id needs about 4.5 times the gate area of the
 nfet mirror and 6 times that of the pfet. The rows are stretch and gate nothing, and signoff refuses a pending row
 for a row that cannot fail, so the misses are recorded here.
+
+From the same sign-off run at commit e7bdf44, the pair rows.
+
+| row | tt, sigma of 40 samples | limit |
+|---|---|---|
+| pair_offset, nfet (mV, stretch) | 0.770 | 2.0 |
+| pair_p_offset, pfet (mV, stretch, own) | 1.175 | 2.0 |
+
+Every pair cell passes DRC, LVS and extraction at that commit too.
 
 ## Corner crossings
 
