@@ -21,6 +21,11 @@ MAX_FINGERS = 8
 MAX_UNITS = 64            # units of one matched set, multiplier included
 
 
+# cap_mim_m3_1 unit sides accepted by Magic's generator, in um
+MIM_MIN_UM = 2.0
+MIM_MAX_UM = 30.0
+
+
 class KitError(ValueError):
     pass
 
@@ -67,3 +72,15 @@ def check_count(label, value, most=None):
         raise KitError(f"{label} = {value!r} must be a whole number of at least 1")
     if most is not None and value > most:
         raise KitError(f"{label} = {value} is above the library's largest, {most}")
+
+
+def check_mim(cell, width, length):
+    for label, value in (("W", width), ("L", length)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise KitError(f"{cell}: cap_mim_m3_1 {label} = {value!r} is not a number")
+        if not MIM_MIN_UM - 1e-9 <= value <= MIM_MAX_UM + 1e-9:
+            raise KitError(f"{cell}: cap_mim_m3_1 {label} = {value} um is outside {MIM_MIN_UM} to {MIM_MAX_UM} um")
+        if not on_grid(value, DRAWN_GRID_UM):
+            low, high = _nearest(value, DRAWN_GRID_UM)
+            raise KitError(f"{cell}: cap_mim_m3_1 {label} = {value} um cannot be drawn exactly "
+                           f"(nearest {low} or {high} um)")

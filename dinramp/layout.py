@@ -88,6 +88,57 @@ class DeviceSpec:
         return DeviceSpec(other, self.width, self.length, self.fingers)
 
 
+@dataclass(frozen=True)
+class MimSpec:
+    """One cap_mim_m3_1 unit from Magic's generator."""
+    width: float
+    length: float
+    model: str = "sky130_fd_pr__cap_mim_m3_1"
+
+    @property
+    def key(self):
+        return re.sub(r"[^A-Za-z0-9_]", "p", f"cap_mim_m3_1_w{self.width:g}_l{self.length:g}")
+
+    @property
+    def parameters(self):
+        return f"w {self.width:g} l {self.length:g} nx 1 ny 1"
+
+    def drawn(self):
+        return self, 1
+
+    def complement(self):
+        return self
+
+    @staticmethod
+    def read(mag_path):
+        return mim_footprint(mag_path)
+
+
+@dataclass
+class MimFootprint:
+    box: tuple            # every drawn layer
+    bottom: tuple         # met3 plate
+    capacitor: tuple      # capm
+    sheet: tuple          # met4 over the top-plate contact
+    strip: tuple          # met4 over the bottom-plate contact
+
+
+def mim_footprint(mag_path):
+    layers = read_mag(mag_path)
+    for name in ("metal3", "mimcap", "metal4"):
+        if name not in layers:
+            raise LayoutError(f"{mag_path}: generated capacitor has no {name}")
+    capacitor = bound(layers["mimcap"])
+    pieces = _components(layers["metal4"])
+    centre = ((capacitor[0] + capacitor[2]) // 2, (capacitor[1] + capacitor[3]) // 2)
+    sheets = [piece for piece in pieces if _touch(piece, centre + centre)]
+    strips = [piece for piece in pieces if piece not in sheets]
+    if len(sheets) != 1 or len(strips) != 1:
+        raise LayoutError(f"{mag_path}: expected one met4 top sheet and one bottom strip, found {len(pieces)} pieces")
+    drawn = [rect for name, rects in layers.items() if name not in ("properties", "labels") for rect in rects]
+    return MimFootprint(bound(drawn), bound(layers["metal3"]), capacitor, sheets[0], strips[0])
+
+
 @dataclass
 class Footprint:
     box: tuple            # devices and wiring, wells left out
@@ -480,7 +531,8 @@ def probe(specs, folder):
     for spec in specs:
         if spec.key not in names:
             raise LayoutError(f"magic did not generate {spec.key}:\n{log[-2000:]}")
-        footprints[spec] = footprint(folder / f"{names[spec.key]}.mag")
+        reader = getattr(spec, "read", footprint)
+        footprints[spec] = reader(folder / f"{names[spec.key]}.mag")
     return footprints
 
 

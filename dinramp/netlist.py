@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 
 from dinramp import kit
-from dinramp.primitives import Abutment, Mirror, Pair, Ring
+from dinramp.primitives import Abutment, CapArray, Mirror, Pair, Ring
 
 TEMPLATES = Path(__file__).parent / "templates" / "spice"
 
@@ -16,6 +16,16 @@ class Transistor:
     gate: str
     source: str
     body: str
+    model: str
+    width: str
+    length: str
+
+
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
     model: str
     width: str
     length: str
@@ -63,6 +73,19 @@ def pair_devices(cell):
     return devices
 
 
+def capacitors(cell):
+    """Top plate first, as the kit's subcircuit takes it."""
+    model = "sky130_fd_pr__cap_mim_m3_1"
+    width, length = f"{cell.width:g}", f"{cell.length:g}"
+    units = []
+    for group, count in cell.counts().items():
+        units += [Capacitor(f"C{group}_{index}", group, "BOT", model, width, length)
+                  for index in range(1, count + 1)]
+    dummies = 2 * (cell.rows + cell.columns) + 4
+    units += [Capacitor(f"CDUM{index}", "VSS", "VSS", model, width, length) for index in range(1, dummies + 1)]
+    return units
+
+
 def ring_devices(cell):
     return _fingers("M", cell.multiplier * cell.fingers, "D", "G", "S", cell.body, cell)
 
@@ -80,11 +103,13 @@ def render(cell, library):
     except jinja2.TemplateNotFound as error:
         raise kit.KitError(f"netlist template missing: {error}") from error
     if isinstance(cell, Mirror):
-        return template.render(cell=cell, ports=cell.ports, devices=mirror_devices(cell), instances=[])
+        return template.render(cell=cell, ports=cell.ports, devices=mirror_devices(cell), capacitors=[], instances=[])
+    if isinstance(cell, CapArray):
+        return template.render(cell=cell, ports=cell.ports, devices=[], capacitors=capacitors(cell), instances=[])
     if isinstance(cell, Pair):
-        return template.render(cell=cell, ports=cell.ports, devices=pair_devices(cell), instances=[])
+        return template.render(cell=cell, ports=cell.ports, devices=pair_devices(cell), capacitors=[], instances=[])
     if isinstance(cell, Ring):
-        return template.render(cell=cell, ports=cell.ports, devices=ring_devices(cell), instances=[])
+        return template.render(cell=cell, ports=cell.ports, devices=ring_devices(cell), capacitors=[], instances=[])
     if isinstance(cell, Abutment):
         children, instances, ports = [], [], []
         for position, name in enumerate(cell.cells):
@@ -95,7 +120,7 @@ def render(cell, library):
             nets = [cell.net(position, port) for port in child.ports]
             ports += nets
             instances.append(Instance(f"X{position}", nets, child.name))
-        own = template.render(cell=cell, ports=list(dict.fromkeys(ports)), devices=[], instances=instances)
+        own = template.render(cell=cell, ports=list(dict.fromkeys(ports)), devices=[], capacitors=[], instances=instances)
         return "".join(children) + own
     raise kit.KitError(f"no netlist writer for {type(cell).__name__}")
 

@@ -73,13 +73,21 @@ def common_centroid(cell, counts, fingers):
         fingers //= 2
         odd = []
 
-    total = sum(counts.values())
-    rows, columns = _choose_rows(total, bool(odd))
+    rows, columns = _choose_rows(sum(counts.values()), bool(odd))
+    grid = point_symmetric(cell, rows, columns, counts)
+    return Arrangement(grid, fingers, split)
+
+
+def point_symmetric(cell, rows, columns, counts):
+    """Fill a rows by columns grid so that every cell's twin through the centre holds the
+    same set; fillers (DUMMY) go to the row ends."""
     cells = rows * columns
+    odd = [name for name, number in counts.items() if number % 2]
+    if sum(counts.values()) > cells or len(odd) > cells % 2:
+        raise kit.KitError(f"{cell}: {dict(counts)} has no point-symmetric place in {rows} by {columns} units")
     half = cells // 2
     halves = {name: number // 2 for name, number in counts.items()}
-    fill = half - sum(halves.values())
-    sequence = [DUMMY] * fill + _spread(halves)
+    sequence = [DUMMY] * (half - sum(halves.values())) + _spread(halves)
 
     grid = [[DUMMY] * columns for _ in range(rows)]
     for index, name in enumerate(sequence):
@@ -88,7 +96,7 @@ def common_centroid(cell, counts, fingers):
         grid[rows - 1 - row][columns - 1 - column] = name
     if cells % 2:
         grid[rows // 2][columns // 2] = odd[0] if odd else DUMMY
-    return Arrangement(tuple(tuple(row) for row in grid), fingers, split)
+    return tuple(tuple(row) for row in grid)
 
 
 # MIRROR
@@ -200,6 +208,54 @@ class Pair:
         return ports + ["VNW", "SUB"] if self.ring == "dnw" else ports
 
 
+# MIM UNIT ARRAY
+
+@dataclass(frozen=True)
+class CapArray:
+    """cap_mim_m3_1 units on one grid with a ring of dummy units on VSS. A split array has
+    two groups on TOPA and TOPB in common centroid, and every array shares one BOT."""
+    name: str
+    width: float
+    length: float
+    rows: int
+    columns: int
+    split: bool = False
+    device: str = "cap_mim_m3_1"
+
+    kind = "caparray"
+
+    def validate(self):
+        kit.check_mim(self.name, self.width, self.length)
+        kit.check_count(f"{self.name}: rows", self.rows, 16)
+        kit.check_count(f"{self.name}: columns", self.columns, 16)
+        if self.device != "cap_mim_m3_1":
+            raise kit.KitError(f"{self.name}: unknown capacitor '{self.device}', the library draws cap_mim_m3_1")
+        self.grid()
+
+    def groups(self):
+        return ("TOPA", "TOPB") if self.split else ("TOP",)
+
+    def grid(self):
+        """Inner grid of group names; a split array is point-symmetric, so both centroids
+        sit at the array centre."""
+        if not self.split:
+            return tuple(("TOP",) * self.columns for _ in range(self.rows))
+        units = self.rows * self.columns
+        if units % 4:
+            raise kit.KitError(f"{self.name}: a split array of {self.rows} by {self.columns} units has no "
+                               "point-symmetric split; give it a multiple of 4 units")
+        grid = point_symmetric(self.name, self.rows, self.columns, {"TOPA": units // 2, "TOPB": units // 2})
+        return grid
+
+    def counts(self):
+        grid = self.grid()
+        return {group: sum(row.count(group) for row in grid) for group in self.groups()}
+
+    @property
+    def ports(self):
+        return [*self.groups(), "BOT", "VSS"]
+
+
 # GUARD RING
 
 @dataclass(frozen=True)
@@ -266,7 +322,7 @@ class Abutment:
 
 # CELL LIST
 
-KINDS = {"mirror": Mirror, "pair": Pair, "ring": Ring, "abutment": Abutment}
+KINDS = {"mirror": Mirror, "pair": Pair, "caparray": CapArray, "ring": Ring, "abutment": Abutment}
 
 
 def load(path):

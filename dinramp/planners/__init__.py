@@ -1,7 +1,7 @@
 from dinramp import kit
-from dinramp.planners import abutment, mirror, pair, ring
+from dinramp.planners import abutment, caparray, mirror, pair, ring
 
-PLANNERS = {"mirror": mirror, "pair": pair, "ring": ring, "abutment": abutment}
+PLANNERS = {"mirror": mirror, "pair": pair, "caparray": caparray, "ring": ring, "abutment": abutment}
 
 
 def _module(cell):
