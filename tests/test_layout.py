@@ -6,7 +6,7 @@ import pytest
 from dinramp import geometry, layout, netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
-LABELS = {(67, 5), (68, 5), (69, 5), (70, 5)}
+LABELS = {(67, 5), (68, 5), (69, 5), (70, 5), (72, 5)}
 PORT_METALS = {(69, 20), (70, 20)}
 POLY, DIFF, NWELL, DNWELL, TAP, BOUNDARY = (66, 20), (65, 20), (64, 20), (64, 18), (65, 44), (235, 4)
 LIBRARY = ("mirror_n_s", "mirror_p_s", "mirror_multi_n_m", "mirror_multi_p_m", "ring_dnw_s",
@@ -18,6 +18,7 @@ def drawn(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     cells = [cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in LIBRARY]
     cells += primitives.load(ROOT / "tests" / "cases" / "regression_cells.toml")
+    cells += [primitives.CapArray("caparray_test", 5.0, 5.0, 2, 4, split=True)]
     paths = layout.write(cells, build)
     for cell in cells:
         netlist.write(cell, build / "spice")
@@ -31,10 +32,17 @@ def read(path):
 
 
 def region(gds, pair):
+    """Shapes of one layer, copied out so that they outlive the layout they came from."""
     index = gds.find_layer(*pair)
+    found = db.Region()
     if index is None:
-        return db.Region()
-    return db.Region(gds.top_cell().begin_shapes_rec(index))
+        return found
+    shapes = gds.top_cell().begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_polygon() or shapes.shape().is_box() or shapes.shape().is_path():
+            found.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shapes.next()
+    return found
 
 
 def labels(gds):
@@ -139,16 +147,18 @@ def test_n_and_p_cells_of_one_size_share_the_box(drawn):
     paths, _ = drawn
     for first, second in (("mirror_n_s", "mirror_p_s"), ("mirror_multi_n_m", "mirror_multi_p_m"),
                           ("pair_n_m", "pair_p_m")):
-        assert region(read(paths[first]), BOUNDARY).bbox() == region(read(paths[second]), BOUNDARY).bbox()
+        boxes = [region(read(paths[name]), BOUNDARY).bbox() for name in (first, second)]
+        assert boxes[0] == boxes[1] and not boxes[0].empty()
 
 
 def test_ports_reach_the_top_edge_on_met2_or_met3(drawn):
-    paths, _ = drawn
+    paths, cells = drawn
     for name, path in paths.items():
         gds = read(path)
         top = region(gds, BOUNDARY).bbox().top
         for port, (layer, x, y) in labels(gds).items():
-            assert layer in (69, 70), (name, port)
+            top_plate = cells[name].kind == "caparray" and port.startswith("TOP")
+            assert layer == (72 if top_plate else 69) or (layer == 70 and not top_plate), (name, port)
             metal = region(gds, (layer, 20))
             assert any(shape.bbox().top == top and shape.bbox().contains(db.Point(x, y))
                        for shape in metal.merged().each()), (name, port)
@@ -187,6 +197,13 @@ def test_pair_draws_both_rows_with_end_dummies(drawn):
     paths, cells = drawn
     cell = cells["pair_n_m"]
     assert len(gates(read(paths["pair_n_m"]))) == 2 * (2 * cell.multiplier + 2) * cell.fingers
+
+
+def test_array_draws_every_unit_and_its_dummy_ring(drawn):
+    paths, cells = drawn
+    cell = cells["caparray_test"]
+    capacitors = region(read(paths["caparray_test"]), (89, 44)).merged()
+    assert capacitors.count() == (cell.rows + 2) * (cell.columns + 2)
 
 
 def test_tcl_script_is_kept(drawn):

@@ -1,7 +1,7 @@
 import pytest
 
 from dinramp import kit, layout, netlist, primitives
-from dinramp.primitives import DUMMY, Mirror, Pair, Ring, common_centroid, cross_coupled
+from dinramp.primitives import DUMMY, CapArray, Mirror, Pair, Ring, common_centroid, cross_coupled
 
 
 def mirror(**changes):
@@ -169,6 +169,39 @@ def test_isolated_pair_takes_the_well_ports(tmp_path):
 def test_pair_ring_option_is_checked(device, ring, message):
     with pytest.raises(kit.KitError, match=f"pair_test: {message}"):
         Pair("pair_test", device, 4.0, 1.5, 2, ring=ring).validate()
+
+
+# MIM UNIT ARRAY
+
+@pytest.mark.parametrize("rows,columns", [(2, 2), (2, 4), (4, 4), (3, 4), (2, 6)])
+def test_split_array_halves_share_the_centre(rows, columns):
+    cell = CapArray("caparray_test", 9.8, 9.8, rows, columns, split=True)
+    cell.validate()
+    found = centroids(type("Grid", (), {"rows": cell.grid()})())
+    assert cell.counts() == {"TOPA": rows * columns // 2, "TOPB": rows * columns // 2}
+    assert found["TOPA"] == found["TOPB"] == ((columns - 1) / 2, (rows - 1) / 2)
+
+
+@pytest.mark.parametrize("rows,columns", [(2, 3), (1, 2), (3, 3)])
+def test_split_array_without_a_point_symmetric_split_is_refused(rows, columns):
+    with pytest.raises(kit.KitError, match="caparray_test: a split array of"):
+        CapArray("caparray_test", 9.8, 9.8, rows, columns, split=True).validate()
+
+
+@pytest.mark.parametrize("width,message", [(1.99, "is outside 2.0 to 30.0"), (30.01, "is outside 2.0 to 30.0"),
+                                           (9.805, "cannot be drawn exactly")])
+def test_mim_unit_size_is_checked(width, message):
+    with pytest.raises(kit.KitError, match=f"caparray_test: cap_mim_m3_1 W = {width} um {message}"):
+        CapArray("caparray_test", width, 9.8, 2, 2).validate()
+
+
+def test_array_netlist_puts_the_top_plate_first(tmp_path):
+    text = netlist.write(CapArray("caparray_test", 9.8, 9.8, 2, 4, split=True), tmp_path).read_text()
+    assert ".subckt caparray_test TOPA TOPB BOT VSS" in text
+    assert text.count(" TOPA BOT sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8") == 4
+    assert text.count(" TOPB BOT sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8") == 4
+    assert text.count(" VSS VSS sky130_fd_pr__cap_mim_m3_1 ") == 2 * 2 + 2 * 4 + 4
+    assert " m=" not in text.lower()
 
 
 # CELL LIST
