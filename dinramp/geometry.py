@@ -26,6 +26,9 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -35,16 +38,20 @@ LABELS = {
     "met2": ((69, 5),),
     "met3": ((70, 5),),
     "met4": ((71, 5),),
+    "met5": ((72, 5),),
 }
-CONDUCTORS = ("sd", "tap", "poly", "li1", "met1", "met2", "met3", "met4")
+CONDUCTORS = ("sd", "tap", "poly", "li1", "met1", "met2", "met3", "capm", "met4", "met5")
 CUTS = (  # cut, conductors below, conductor above
     ("licon", ("sd", "tap", "poly"), "li1"),
     ("mcon", ("li1",), "met1"),
     ("via", ("met1",), "met2"),
     ("via2", ("met2",), "met3"),
     ("via3", ("met3",), "met4"),
+    ("mimcc", ("capm",), "met4"),
+    ("via4", ("met4",), "met5"),
 )
 NEEDED = ("diff", "poly", "tap", "licon", "li1", "mcon", "met1")
+MIM_NEEDED = ("capm", "met3", "via3", "met4")
 SIDES = ("left", "bottom", "right", "top")
 
 # LIMITS
@@ -53,6 +60,7 @@ CENTROID_SLACK_NM = 1e-6  # float rounding right at the limit
 RING_MARGIN_NM = 50  # li1 and met1 may overhang the tap ring by this much
 NWELL_OVER_DNWELL_OUTSIDE_NM = 400  # nwell.5a, 7
 NWELL_OVER_DNWELL_INSIDE_NM = 1030  # nwell.5a, 7
+GRID_TOLERANCE = 0.25  # of the pitch, a MiM unit centre from its grid line
 
 
 class CheckError(Exception):
@@ -91,6 +99,21 @@ class Finger:
 
 
 @dataclass
+class Unit:
+    top: Net
+    bottom: Net
+    area: float  # nm2
+    x: float  # capm centroid, nm
+    y: float
+    column: int = 0
+    row: int = 0
+
+    @property
+    def dummy(self) -> bool:
+        return self.top == self.bottom
+
+
+@dataclass
 class Group:
     nets: frozenset
     fingers: int
@@ -120,7 +143,12 @@ class MatchedSet:
 
     def problem(self) -> str:
         first, second = self.pair
-        anchor = f"of the pair on source {self.source.name}" if self.source else f"on gate {self.gate.name}"
+        if self.source:
+            anchor = f"of the pair on source {self.source.name}"
+        elif self.gate:
+            anchor = f"on gate {self.gate.name}"
+        else:
+            anchor = "of the MiM array"
         return (
             f"centroid offset {self.offset:.2f} nm (dx {self.dx:.2f}, dy {self.dy:.2f}) "
             f"between {first.label} and {second.label} {anchor}, "
@@ -152,6 +180,8 @@ class Finding:
     pairs: list[MatchedSet] = field(default_factory=list)
     rings: list[GuardRing] = field(default_factory=list)
     wells: int = 0  # isolated p-wells
+    units: list[Unit] = field(default_factory=list)
+    grid: tuple[int, int] = (0, 0)  # columns, rows of MiM unit positions
 
     @property
     def passed(self) -> bool:
@@ -160,6 +190,8 @@ class Finding:
     def line(self) -> str:
         if self.problems:
             return f"FAIL {self.cell}: " + "; ".join(self.problems)
+        if self.units:
+            return self.array_line()
         dummies = sum(finger.dummy for finger in self.fingers)
         matched = [entry for entry in self.sets if entry.matched]
         worst = max((entry.offset for entry in matched + self.pairs), default=0.0)
@@ -168,6 +200,17 @@ class Finding:
             f"PASS {self.cell}: {count(len(self.fingers), 'finger')}, {count(dummies, 'dummy', 'dummies')}, "
             f"{count(len(matched), 'matched set')}, {count(len(self.pairs), 'matched pair')}, "
             f"worst centroid offset {worst:.2f} nm, {count(len(self.rings), 'guard ring')}{wells}"
+        )
+
+    def array_line(self) -> str:
+        dummies = sum(unit.dummy for unit in self.units)
+        groups = sum(len(entry.groups) for entry in self.sets)
+        worst = max((entry.offset for entry in self.sets), default=0.0)
+        columns, rows = self.grid
+        return (
+            f"PASS {self.cell}: {count(len(self.units), 'MiM unit')} on a {columns} by {rows} grid, "
+            f"{count(dummies, 'dummy', 'dummies')}, {count(groups, 'top-plate group')}, "
+            f"worst centroid offset {worst:.2f} nm"
         )
 
 
@@ -638,12 +681,183 @@ def check_wells(regions: dict, rings: list[GuardRing], scale: float) -> tuple[in
     return wells, problems
 
 
+# MIM ARRAYS
+@dataclass
+class Axis:
+    origin: float  # centre of the first line, nm
+    pitch: float
+    lines: int  # grid positions from the first line to the last
+    index: dict  # unit centre to grid position
+
+
+def listed(spots: list[str]) -> str:
+    return ", ".join(spots[:3]) + (", ..." if len(spots) > 3 else "")
+
+
+def find_units(nets: Nets, capacitors: db.Region, scale: float) -> tuple[list[Unit], list[str]]:
+    units, bare = [], []
+    for polygon in capacitors.each():
+        area, x, y = centroid(polygon)
+        point = inner_point(polygon)
+        bottom = nets.probe("met3", point)
+        if bottom is None:
+            bare.append((y * scale, x * scale))
+            continue
+        units.append(Unit(nets.probe("capm", point), bottom, area * scale * scale, x * scale, y * scale))
+    units.sort(key=lambda unit: (unit.y, unit.x))
+
+    problems = []
+    if bare:
+        spots = [where(x, y) for y, x in sorted(bare)]
+        problems.append(f"{count(len(spots), 'MiM unit')} without a met3 bottom plate at {listed(spots)}")
+    return units, problems
+
+
+def plate_problems(units: list[Unit]) -> list[str]:
+    problems = []
+    floating = [where(unit.x, unit.y) for unit in units if not (labelled(unit.top) and labelled(unit.bottom))]
+    if floating:
+        problems.append(f"{count(len(floating), 'MiM unit')} with a plate on no port at {listed(floating)}")
+
+    dummy_nets = sorted({unit.top.name for unit in units if unit.dummy})
+    if len(dummy_nets) > 1:
+        problems.append(f"dummies on {len(dummy_nets)} nets ({', '.join(dummy_nets)}), expected one")
+    if all(unit.dummy for unit in units):
+        problems.append("no MiM unit besides the dummies")
+    return problems
+
+
+def grid_axis(centres: list[float], size: float, axis: str, lines: str) -> tuple[Axis, list[str]]:
+    # Centres less than half a unit apart share a grid line. The pitch is the smallest step between lines, and
+    # every line must lie within a quarter pitch of a whole number of pitches from the first.
+    found = []
+    for value in sorted(centres):
+        if not found or value - found[-1][-1] > size / 2:
+            found.append([])
+        found[-1].append(value)
+    means = [sum(line) / len(line) for line in found]
+    pitch = min((second - first for first, second in zip(means, means[1:])), default=0.0)
+
+    index, off = {}, []
+    for line, mean in zip(found, means):
+        place = round((mean - means[0]) / pitch) if pitch else 0
+        if abs(mean - means[0] - place * pitch) > GRID_TOLERANCE * pitch + CENTROID_SLACK_NM:
+            off.append(microns(mean))
+        index.update((value, place) for value in line)
+
+    problems = []
+    if off:
+        problems.append(
+            f"MiM unit {lines} at {axis} = {', '.join(off)} um lie off the {microns(pitch)} um pitch "
+            f"from the first at {microns(means[0])} um"
+        )
+    return Axis(means[0], pitch, max(index.values()) + 1, index), problems
+
+
+def check_dummies(units: list[Unit], width: float, height: float) -> tuple[tuple[int, int], list[str]]:
+    columns, problems = grid_axis([unit.x for unit in units], width, "x", "columns")
+    rows, more = grid_axis([unit.y for unit in units], height, "y", "rows")
+    problems += more
+    grid = (columns.lines, rows.lines)
+    if problems:
+        return grid, problems
+
+    held = set()
+    for unit in units:
+        unit.column, unit.row = columns.index[unit.x], rows.index[unit.y]
+        held.add((unit.column, unit.row))
+
+    def outer(column: int, row: int) -> bool:
+        return column in (0, columns.lines - 1) or row in (0, rows.lines - 1)
+
+    # empty positions
+    holes, gaps = [], []
+    for column in range(columns.lines):
+        for row in range(rows.lines):
+            if (column, row) not in held:
+                spot = where(columns.origin + column * columns.pitch, rows.origin + row * rows.pitch)
+                (holes if outer(column, row) else gaps).append(spot)
+    if holes:
+        problems.append(f"{count(len(holes), 'hole')} in the dummy ring at {listed(holes)}")
+    if gaps:
+        problems.append(f"{count(len(gaps), 'hole')} inside the dummy ring at {listed(gaps)}")
+
+    # units in the wrong place
+    live = [where(unit.x, unit.y) for unit in units if outer(unit.column, unit.row) and not unit.dummy]
+    if live:
+        problems.append(f"{count(len(live), 'non-dummy unit')} on the dummy ring at {listed(live)}")
+    inside = [where(unit.x, unit.y) for unit in units if not outer(unit.column, unit.row) and unit.dummy]
+    if inside:
+        problems.append(f"{count(len(inside), 'dummy', 'dummies')} inside the dummy ring at {listed(inside)}")
+    return grid, problems
+
+
+def array_set(units: list[Unit]) -> MatchedSet:
+    by_top = defaultdict(list)
+    for unit in units:
+        if not unit.dummy:
+            by_top[unit.top].append(unit)
+    groups = [make_group(frozenset((top,)), parts, top.name) for top, parts in by_top.items()]
+    return measure(MatchedSet(None, groups))
+
+
+def check_array(finding: Finding, layout: db.Layout, cell: db.Cell, regions: dict, expected, scale: float) -> Finding:
+    for name in MIM_NEEDED:
+        if regions[name].is_empty():
+            layer, datatype = LAYERS[name]
+            finding.problems.append(f"no shapes on {name} {layer}/{datatype}")
+    if finding.problems:
+        return finding
+
+    nets = connect(finding, layout, cell, regions, expected, scale)
+    if nets is None:
+        return finding
+
+    capacitors = regions["capm"].merged()
+    finding.units, problems = find_units(nets, capacitors, scale)
+    finding.problems += problems
+    if not finding.units:
+        return finding
+    finding.problems += plate_problems(finding.units)
+
+    width = min(polygon.bbox().width() for polygon in capacitors.each()) * scale
+    height = min(polygon.bbox().height() for polygon in capacitors.each()) * scale
+    finding.grid, problems = check_dummies(finding.units, width, height)
+    finding.problems += problems
+
+    finding.sets = [array_set(finding.units)]
+    finding.problems += [entry.problem() for entry in finding.sets if not entry.passed]
+    return finding
+
+
 # CELL CHECK
+def connect(finding: Finding, layout: db.Layout, cell: db.Cell, regions: dict, expected, scale: float) -> Nets | None:
+    ports = read_ports(layout, cell)
+    if expected is not None:
+        finding.problems += schematic_problems(ports, expected)
+    if not ports:
+        finding.problems.append("no labelled ports in the top cell")
+        return None
+
+    # Magic writes the MiM top-plate contact as via3 over capm. Split via3 there, so that the contact joins capm
+    # to met4 and leaves the met3 bottom plate under it alone.
+    regions["sd"] = regions["diff"] - regions["poly"]
+    regions["mimcc"] = regions["via3"] & regions["capm"]
+    regions["via3"] = regions["via3"] - regions["capm"]
+    nets = Nets(layout, cell, regions, ports)
+    finding.problems += port_problems(nets, ports, scale)
+    return nets
+
+
 def check_cell(layout: db.Layout, cell: db.Cell, expected: list[str] | None = None) -> Finding:
     finding = Finding(cell.name)
     scale = layout.dbu * 1000  # nm per database unit
 
     regions = {name: flat_region(layout, cell, name) for name in LAYERS}
+    gates = (regions["poly"] & regions["diff"]).merged()
+    if gates.is_empty() and not regions["capm"].is_empty():
+        return check_array(finding, layout, cell, regions, expected, scale)
+
     for name in NEEDED:
         if regions[name].is_empty():
             layer, datatype = LAYERS[name]
@@ -651,18 +865,10 @@ def check_cell(layout: db.Layout, cell: db.Cell, expected: list[str] | None = No
     if finding.problems:
         return finding
 
-    ports = read_ports(layout, cell)
-    if expected is not None:
-        finding.problems += schematic_problems(ports, expected)
-    if not ports:
-        finding.problems.append("no labelled ports in the top cell")
+    nets = connect(finding, layout, cell, regions, expected, scale)
+    if nets is None:
         return finding
 
-    regions["sd"] = regions["diff"] - regions["poly"]
-    nets = Nets(layout, cell, regions, ports)
-    finding.problems += port_problems(nets, ports, scale)
-
-    gates = (regions["poly"] & regions["diff"]).merged()
     if gates.is_empty():
         finding.problems.append("no transistor gates (poly AND diff is empty)")
         return finding
@@ -707,7 +913,7 @@ def check_gds(path, schematics=None) -> list[Finding]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m dinramp.geometry",
-        description="Check matched sets and guard rings of SKY130 analog primitives in GDS.",
+        description="Check matched sets, guard rings and MiM dummy rings of SKY130 analog primitives in GDS.",
     )
     parser.add_argument("gds", nargs="+", type=Path, help="GDS files, top cell checked")
     parser.add_argument(

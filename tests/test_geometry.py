@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -633,6 +634,353 @@ def test_missing_file_fails(tmp_path):
     assert finding.line() == f"FAIL {tmp_path / 'absent.gds'}: file not found"
 
 
+# MIM ARRAYS
+ARRAY_SIDES = "between TOPA and TOPB of the MiM array, limit 5 nm"
+UNIT_AREA = cases.CAP_SIZE * cases.CAP_SIZE
+
+
+def draw_units(path, units, **options):
+    return cases.draw_array(path, units, **options)
+
+
+def top_group(finding: geometry.Finding, name: str) -> geometry.Group:
+    [entry] = finding.sets
+    [group] = [group for group in entry.groups if group.label == name]
+    return group
+
+
+def in_group(*groups):
+    return lambda position, unit: unit.group in groups
+
+
+def test_split_array_passes(drawn):
+    finding = check(drawn["mimarray"], SCHEMATICS)
+    assert finding.passed, finding.line()
+    assert finding.line() == (
+        "PASS mimarray: 24 MiM units on a 6 by 4 grid, 16 dummies, 2 top-plate groups, worst centroid offset 0.00 nm"
+    )
+
+    # Rows 1 and 2 hold ABAB and BABA between the ring columns 0 and 5. A sits at columns 1, 3, 2, 4 and B at
+    # 2, 4, 1, 3, so both average column 2.5, x = 2.5 * 8000 = 20000 nm, and both have two units in each row,
+    # y = 1.5 * 7000 = 10500 nm.
+    for name in ("TOPA", "TOPB"):
+        group = top_group(finding, name)
+        assert (group.fingers, group.area) == (4, 4 * UNIT_AREA)
+        assert (group.x, group.y) == (20000.0, 10500.0)
+    assert {unit.top.name for unit in finding.units if unit.dummy} == {"VSS"}
+    assert {unit.bottom.name for unit in finding.units if not unit.dummy} == {"BOT"}
+    assert {(unit.column, unit.row) for unit in finding.units if unit.dummy} == {
+        position for position, unit in cases.unit_grid().items() if unit.group == "D"
+    }
+
+
+def test_plain_array_passes(drawn):
+    finding = check(drawn["mimarray_plain"], SCHEMATICS)
+    assert finding.passed, finding.line()
+    assert finding.line() == (
+        "PASS mimarray_plain: 20 MiM units on a 5 by 4 grid, 14 dummies, 1 top-plate group, "
+        "worst centroid offset 0.00 nm"
+    )
+    assert top_group(finding, "TOP").fingers == 6
+
+
+@pytest.mark.parametrize(
+    "first, second, dx, dy",
+    [
+        ((1, 1), (2, 1), -4000.0, 0.0),
+        ((1, 2), (2, 2), 4000.0, 0.0),
+        ((1, 1), (1, 2), 0.0, -3500.0),
+        ((2, 1), (2, 2), 0.0, 3500.0),
+    ],
+)
+def test_swapped_units_fail(tmp_path, first, second, dx, dy):
+    finding = check(draw_units(tmp_path / "mimarray.gds", cases.swap_units(cases.unit_grid(), first, second)))
+
+    # Exchanging A at column 1 and B at column 2 of row 1 puts A at columns 2, 3, 2, 4, mean 2.75, and B at
+    # 1, 4, 1, 3, mean 2.25, so B lies 0.5 * 8000 = 4000 nm left of A. The same exchange in row 2 gives A columns
+    # 1, 3, 1, 4 and B 2, 4, 2, 3, so B lies 4000 nm right of A.
+    # Exchanging A and B within column 1 or column 2 moves one unit of each group by a row, so the groups'
+    # mean rows become 1.75 and 1.25, 0.5 * 7000 = 3500 nm apart.
+    assert not finding.passed
+    assert reported_offset(finding) == pytest.approx(math.hypot(dx, dy), abs=0.01)
+    assert f"(dx {dx:.2f}, dy {dy:.2f}) {ARRAY_SIDES}" in finding.line()
+    [entry] = finding.sets
+    assert (entry.dx, entry.dy) == pytest.approx((dx, dy), abs=0.01)
+    assert top_group(finding, "TOPA").x - 20000 == pytest.approx(-dx / 2, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "axis, shift_a, shift_b, offset, passed",
+    [
+        ("x", 12, 4, 8.0, False),
+        ("x", 4, 12, 8.0, False),
+        ("x", -6, 4, 10.0, False),
+        ("x", 4, -6, 10.0, False),
+        ("x", 10, 4, 6.0, False),
+        ("x", 4, 10, 6.0, False),
+        ("x", 9, 4, 5.0, True),
+        ("x", 4, 9, 5.0, True),
+        ("y", 7, 1, 6.0, False),
+        ("y", 1, 7, 6.0, False),
+        ("y", 6, 1, 5.0, True),
+        ("y", 1, 6, 5.0, True),
+    ],
+)
+def test_array_group_shifts(tmp_path, axis, shift_a, shift_b, offset, passed):
+    units = cases.unit_grid()
+    for group, move in (("A", shift_a), ("B", shift_b)):
+        units = cases.shift_units(units, in_group(group), move if axis == "x" else 0, move if axis == "y" else 0)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+
+    # Every unit of a group moves with it, so each centroid moves by its group's shift.
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    moved = getattr(top_group(finding, "TOPA"), axis) - getattr(top_group(finding, "TOPB"), axis)
+    assert moved == pytest.approx(shift_a - shift_b, abs=0.01)
+    if not passed:
+        assert ARRAY_SIDES in finding.line()
+
+
+@pytest.mark.parametrize(
+    "position, shift, lift, offset, passed",
+    [
+        ((1, 1), 19, 0, 4.75, True),
+        ((1, 1), 20, 0, 5.0, True),
+        ((1, 1), 21, 0, 5.25, False),
+        ((1, 1), -21, 0, 5.25, False),
+        ((2, 2), 0, 19, 4.75, True),
+        ((2, 2), 0, 21, 5.25, False),
+        ((2, 2), 0, -21, 5.25, False),
+    ],
+)
+def test_array_unit_around_limit(tmp_path, position, shift, lift, offset, passed):
+    units = cases.unit_grid()
+    assert units[position].group == "A"
+    finding = check(draw_units(tmp_path / "mimarray.gds", cases.change_unit(units, position, shift=shift, lift=lift)))
+
+    # One unit of the four of A moves A by a quarter of its shift, 21 / 4 = 5.25 nm.
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    if not passed:
+        assert ARRAY_SIDES in finding.line()
+
+
+def test_array_offset_matches_hand_calculation(tmp_path):
+    units = cases.change_unit(cases.unit_grid(), (1, 1), size=4400)
+    units = cases.change_unit(units, (3, 2), lift=30)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+
+    # A holds the 4.4 um unit at column 1 of row 1 and 4 um units at (3, 1), (2, 2) and (4, 2). B keeps its
+    # four 4 um units, one of them 30 nm up at (3, 2).
+    large, small = 4400 * 4400, UNIT_AREA
+    a_x = (large * 8000 + small * (24000 + 16000 + 32000)) / (large + 3 * small)
+    a_y = (large * 7000 + small * (7000 + 14000 + 14000)) / (large + 3 * small)
+    b_x = (16000 + 32000 + 8000 + 24000) / 4
+    b_y = (7000 + 7000 + 14000 + 14030) / 4
+    assert (round(a_x, 2), round(a_y, 2), b_x, b_y) == (19401.43, 10325.42, 20000.0, 10507.5)
+
+    assert not finding.passed
+    assert reported_offset(finding) == pytest.approx(math.hypot(b_x - a_x, b_y - a_y), abs=0.01)
+    assert top_group(finding, "TOPA").area == large + 3 * small
+    [entry] = finding.sets
+    assert (entry.dx, entry.dy) == pytest.approx((b_x - a_x, b_y - a_y), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "axis, shift_b, shift_c, offset, named, passed",
+    [
+        ("x", 12, 4, 12.0, {"TOPA", "TOPB"}, False),
+        ("x", 4, 12, 12.0, {"TOPA", "TOPC"}, False),
+        ("x", 12, -4, 16.0, {"TOPB", "TOPC"}, False),
+        ("x", -4, 12, 16.0, {"TOPB", "TOPC"}, False),
+        ("y", 12, 4, 12.0, {"TOPA", "TOPB"}, False),
+        ("y", 4, 12, 12.0, {"TOPA", "TOPC"}, False),
+        ("x", 6, 1, 6.0, {"TOPA", "TOPB"}, False),
+        ("x", 1, 6, 6.0, {"TOPA", "TOPC"}, False),
+        ("x", 5, 1, 5.0, {"TOPA", "TOPB"}, True),
+        ("x", 1, 5, 5.0, {"TOPA", "TOPC"}, True),
+    ],
+)
+def test_three_groups_report_the_worst(tmp_path, axis, shift_b, shift_c, offset, named, passed):
+    units = cases.unit_grid(cases.THREE_TOP_ROWS)
+    for group, move in (("B", shift_b), ("C", shift_c)):
+        units = cases.shift_units(units, in_group(group), move if axis == "x" else 0, move if axis == "y" else 0)
+    finding = check(draw_units(tmp_path / "mimarray3.gds", units, top="mimarray3", names=cases.THREE_TOPS))
+
+    # ABCCBA in both rows puts each group at mean column 3.5 and row 1.5. With A left in place the groups lie
+    # B, C and B - C apart, and the worst of the three is reported.
+    assert finding.passed is passed, finding.line()
+    assert reported_offset(finding) == pytest.approx(offset, abs=0.01)
+    [entry] = finding.sets
+    first, second = entry.pair
+    assert {first.label, second.label} == named
+    assert len(entry.groups) == 3
+    if passed:
+        assert ", 3 top-plate groups, worst centroid offset 5.00 nm" in finding.line()
+    else:
+        assert f"between {first.label} and {second.label} of the MiM array" in finding.line()
+
+
+@pytest.mark.parametrize("position", [(3, 0), (0, 0), (5, 3), (0, 2), (5, 1)])
+def test_missing_dummy_fails(tmp_path, position):
+    units = cases.remove_units(cases.unit_grid(), lambda place, _: place == position)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+    x, y = cases.unit_centre(position)
+    assert finding.problems == [f"1 hole in the dummy ring at {geometry.where(x, y)}"]
+
+
+def test_missing_dummy_case_fails(drawn):
+    finding = check(drawn["mimarray_hole"])
+    assert finding.line() == "FAIL mimarray: 1 hole in the dummy ring at (24.000, 0.000) um"
+
+
+def test_ring_row_left_out_fails(tmp_path):
+    units = cases.remove_units(cases.unit_grid(), lambda place, _: place[1] == 0)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+
+    # Without row 0, row 1 becomes the bottom of the grid and its four inner units sit on the ring.
+    assert not finding.passed
+    assert "4 non-dummy units on the dummy ring at (8.000, 7.000) um, (16.000, 7.000) um, " in finding.line()
+    assert finding.grid == (6, 3)
+
+
+def test_dummy_inside_ring_fails(drawn):
+    finding = check(drawn["mimarray_inner_dummy"])
+
+    # The dummy at column 2 of row 1 ties its top plate to BOT. B keeps (4, 1), (1, 2) and (3, 2), so it sits at
+    # column 8 / 3 and row 5 / 3, 1333.33 nm right of A and 1166.67 nm above it.
+    assert finding.problems == [
+        "dummies on 2 nets (BOT, VSS), expected one",
+        "1 dummy inside the dummy ring at (16.000, 7.000) um",
+        f"centroid offset {math.hypot(8000 / 6, 7000 / 6):.2f} nm (dx 1333.33, dy 1166.67) {ARRAY_SIDES}",
+    ]
+
+
+def test_hole_inside_ring_fails(tmp_path):
+    units = cases.remove_units(cases.unit_grid(), lambda place, _: place == (2, 1))
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+    assert not finding.passed
+    assert "1 hole inside the dummy ring at (16.000, 7.000) um" in finding.line()
+
+
+@pytest.mark.parametrize(
+    "column, shift, passed",
+    [(5, 2000, True), (5, 2001, False), (0, -2000, True), (0, -2001, False)],
+)
+def test_column_off_the_pitch(tmp_path, column, shift, passed):
+    units = cases.shift_units(cases.unit_grid(), lambda place, _: place[0] == column, shift=shift)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+
+    # A ring column moved out by more than a quarter of the 8 um pitch leaves the grid. Moving the last column
+    # leaves it alone off the pitch, while moving the first shifts the origin, so every other column is off.
+    assert finding.passed is passed, finding.line()
+    if not passed:
+        assert "lie off the 8.000 um pitch from the first at " in finding.line()
+        assert "MiM unit columns at x = " in finding.line()
+
+
+@pytest.mark.parametrize(
+    "number, lift, passed",
+    [(3, 1750, True), (3, 1751, False), (0, -1750, True), (0, -1751, False)],
+)
+def test_row_off_the_pitch(tmp_path, number, lift, passed):
+    units = cases.shift_units(cases.unit_grid(), lambda place, _: place[1] == number, lift=lift)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+    assert finding.passed is passed, finding.line()
+    if not passed:
+        assert "MiM unit rows at y = " in finding.line()
+        assert "lie off the 7.000 um pitch" in finding.line()
+
+
+def test_last_column_off_the_pitch_is_named(tmp_path):
+    units = cases.shift_units(cases.unit_grid(), lambda place, _: place[0] == 5, shift=2001)
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+    assert finding.problems == [
+        "MiM unit columns at x = 42.001 um lie off the 8.000 um pitch from the first at 0.000 um"
+    ]
+
+
+ARRAY_FAULTS = [
+    ("mimarray_no_plate", "1 MiM unit without a met3 bottom plate at (16.000, 7.000) um"),
+    ("mimarray_no_met4", "no shapes on met4 71/20"),
+    ("mimarray_no_capm", "no shapes on diff 65/20"),
+    ("mimarray_no_via4", "8 MiM units with a plate on no port at (8.000, 7.000) um, "),
+    ("mimarray_no_labels", "no labelled ports in the top cell"),
+]
+
+
+@pytest.mark.parametrize("name, reason", ARRAY_FAULTS)
+def test_bad_array_fails(drawn, name, reason):
+    finding = check(drawn[name])
+    assert not finding.passed
+    assert reason in finding.line()
+
+
+def test_units_off_every_plate_fail(tmp_path):
+    units = {position: replace(unit, shift=100000, plate=False) for position, unit in cases.unit_grid().items()}
+    finding = check(draw_units(tmp_path / "mimarray.gds", units))
+    assert finding.problems == [
+        "24 MiM units without a met3 bottom plate at (100.000, 0.000) um, (108.000, 0.000) um, (116.000, 0.000) um, ..."
+    ]
+    assert finding.units == []
+
+
+def test_array_of_dummies_fails(tmp_path):
+    finding = check(draw_units(tmp_path / "mimarray.gds", cases.unit_grid(("DDD", "DDD", "DDD")), names=cases.PLAIN))
+    assert not finding.passed
+    assert "no MiM unit besides the dummies" in finding.line()
+    assert finding.sets[0].groups == []
+
+
+def test_cell_with_gates_is_checked_for_transistors(tmp_path):
+    path = cases.draw_case(tmp_path / "mirror.gds", cases.row("ABBA"))
+    layout = geometry.db.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(*cases.LAYERS["capm"])).insert(geometry.db.Box(0, -20000, 4000, -16000))
+    layout.write(str(path))
+
+    finding = check(path)
+    assert finding.passed, finding.line()
+    assert finding.line().startswith("PASS mirror: 4 fingers, ")
+    assert finding.units == []
+
+
+def test_array_without_capm_is_no_array(drawn):
+    finding = check(drawn["mimarray_no_capm"])
+    assert finding.units == []
+    assert "no shapes on poly 66/20" in finding.line()
+
+
+def draw_truncated_array(path):
+    draw_units(path, cases.unit_grid())
+    stream = path.read_bytes()
+    path.write_bytes(stream[: len(stream) // 2])
+    return path
+
+
+def draw_garbled_array(path):
+    path.write_bytes(b"\x00\x06\x00\x02" + b"\xff" * 64)
+    return path
+
+
+ARRAY_INPUT_FAULTS = [
+    ("truncated", draw_truncated_array, "cannot read GDS: "),
+    ("garbled", draw_garbled_array, "cannot read GDS: "),
+    ("absent", lambda path: path, "file not found"),
+    ("unlabelled", lambda path: draw_units(path, cases.unit_grid(), ports=("TOPA", "BOT", "VSS")),
+     "port TOPB of the schematic has no label"),
+    ("relabelled", lambda path: draw_units(path, cases.unit_grid(), names={"A": "TOPA", "B": "TOPC"}),
+     "label TOPC is not a port of the schematic"),
+]
+
+
+@pytest.mark.parametrize("fault, draw, reason", ARRAY_INPUT_FAULTS)
+def test_bad_array_input_fails(tmp_path, fault, draw, reason):
+    finding = check(draw(tmp_path / "mimarray.gds"), SCHEMATICS)
+    assert not finding.passed
+    assert reason in finding.line()
+
+
 # COMMAND LINE
 def run_cli(*paths):
     command = [sys.executable, "-m", "dinramp.geometry", *map(str, paths)]
@@ -681,6 +1029,17 @@ def test_cli_checks_pairs(drawn):
     assert first.startswith("PASS pair: 12 fingers, 4 dummies, 0 matched sets, 1 matched pair, ")
     assert second.startswith("FAIL pair_split: schematic ")
     assert PAIR_SIDES in second
+
+
+def test_cli_checks_arrays(drawn, tmp_path):
+    units = cases.remove_units(cases.unit_grid(), lambda position, _: position == (3, 0))
+    hole = draw_units(tmp_path / "mimarray.gds", units)
+    result = run_cli("--schematics", SCHEMATICS, drawn["mimarray"], drawn["mimarray_plain"], hole)
+    assert result.returncode != 0
+    split, plain, hole = result.stdout.splitlines()
+    assert split.startswith("PASS mimarray: 24 MiM units on a 6 by 4 grid, 16 dummies, 2 top-plate groups, ")
+    assert plain.startswith("PASS mimarray_plain: ")
+    assert hole == "FAIL mimarray: 1 hole in the dummy ring at (24.000, 0.000) um"
 
 
 def test_cli_fails_on_missing_file(tmp_path):

@@ -208,8 +208,8 @@ def test_array_netlist_puts_the_top_plate_first(tmp_path):
 
 def test_cell_list_loads_every_cell():
     cells = primitives.load("cells/primitives.toml")
-    assert len(cells) == 28
-    assert {cell.kind for cell in cells} == {"mirror", "pair", "ring", "abutment"}
+    assert len(cells) == 31
+    assert {cell.kind for cell in cells} == {"mirror", "pair", "caparray", "ring", "abutment"}
 
 
 def test_abutment_of_an_unknown_cell_is_refused(tmp_path):

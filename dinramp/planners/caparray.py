@@ -109,6 +109,9 @@ def plan(cell, footprints, plans):
                 y = high - CLEAR - TRACK // 2
                 plan.paint("metal4", middle - TRACK // 2, y - TRACK // 2, middle + TRACK // 2, sheet[1] + 1)
             tracks.setdefault(name, set()).add(y)
+    # Both spines start at the lowest track of either group, so that the halves carry the
+    # same length of met5.
+    bottom = min(min(levels) for levels in tracks.values()) - PAD // 2 - MET5_OVER_VIA4
     for name, levels in tracks.items():
         spine = spines[name]
         centre = spine + SPINE // 2
@@ -119,7 +122,6 @@ def plan(cell, footprints, plans):
                 plan.paint("metal4", inner_left, y - TRACK // 2, centre, y + TRACK // 2)
             plan.paint("metal4", centre - PAD // 2, y - PAD // 2, centre + PAD // 2, y + PAD // 2)
             plan.paint("via4", centre - VIA4 // 2, y - VIA4 // 2, centre + VIA4 // 2, y + VIA4 // 2)
-        bottom = min(levels) - PAD // 2 - MET5_OVER_VIA4
         plan.paint("metal5", spine, bottom, spine + SPINE, bottom + SPINE)
         plan.risers[name] = ("metal5", spine, spine + SPINE, bottom + 1)
         plan.ports.append({"name": name, "layer": "metal5", "use": "signal", "rect": None})

@@ -21,6 +21,14 @@ LAYERS = {
     "met2_label": (69, 5),
     "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -70,6 +78,27 @@ MULTI_OUTPUT = {
 THREE_OUTPUTS = "R12R131R21R"
 THREE_OUTPUT_PORTS = ("IN", "OUT1", "OUT2", "OUT3", "VCAS", "VSS")
 
+# MIM ARRAYS, nm
+CAP_SIZE = 4000
+CAP_PITCH_X = 8000
+CAP_PITCH_Y = 7000
+PLATE_MARGIN = 200  # met3 plate past capm
+PLATE_REACH = 1200  # met3 plate east of capm, under the contact of a dummy
+SHEET_INSET = 200  # met4 sheet inside capm
+TOP_CONTACT = 1000  # via3 over capm
+BOTTOM_CONTACT = 400  # via3 beside capm
+BOTTOM_CONTACT_X = 600  # from the capm edge
+BAR = 1000  # met3 bars along the plate edges
+LINE = 600  # met5 top-plate lines
+LINE_OFFSETS = (-1200, 1200, 0)  # from the column centre, by top-plate net
+LINE_END = 500  # past the last via4
+SPLIT = {"A": "TOPA", "B": "TOPB"}
+PLAIN = {"A": "TOP"}
+THREE_TOPS = {"A": "TOPA", "B": "TOPB", "C": "TOPC"}
+SPLIT_ROWS = ("DDDDDD", "DABABD", "DBABAD", "DDDDDD")  # from the bottom
+PLAIN_ROWS = ("DDDDD", "DAAAD", "DAAAD", "DDDDD")
+THREE_TOP_ROWS = ("DDDDDDDD", "DABCCBAD", "DABCCBAD", "DDDDDDDD")
+
 
 @dataclass(frozen=True)
 class FingerSpec:
@@ -90,6 +119,15 @@ class Isolation:
     deep: bool = True
     straddle: bool = False  # deep n-well edge through the middle of the p-well ring
     ntap_implant: str | None = "nsdm"
+
+
+@dataclass(frozen=True)
+class UnitSpec:
+    group: str  # D for a dummy, else a key of the top-plate names
+    shift: int = 0  # nm in x
+    lift: int = 0  # nm in y
+    size: int = CAP_SIZE
+    plate: bool = True
 
 
 # ROWS
@@ -156,6 +194,45 @@ def gate_centres(fingers: list[FingerSpec]) -> list[tuple[float, float]]:
         base = UPPER_ROW if finger.row else 0
         centres.append((finger_x(column, finger) + SD_LENGTH + GATE_LENGTH / 2, base + finger.lift))
     return centres
+
+
+# MIM GRIDS
+def unit_grid(rows=SPLIT_ROWS) -> dict:
+    return {
+        (column, number): UnitSpec(group)
+        for number, pattern in enumerate(rows)
+        for column, group in enumerate(pattern)
+        if group != "."
+    }
+
+
+def swap_units(units: dict, first: tuple, second: tuple) -> dict:
+    moved = dict(units)
+    moved[first] = replace(units[first], group=units[second].group)
+    moved[second] = replace(units[second], group=units[first].group)
+    return moved
+
+
+def change_unit(units: dict, position: tuple, **changes) -> dict:
+    moved = dict(units)
+    moved[position] = replace(units[position], **changes)
+    return moved
+
+
+def shift_units(units: dict, chosen, shift: int = 0, lift: int = 0) -> dict:
+    return {
+        position: replace(unit, shift=unit.shift + shift, lift=unit.lift + lift) if chosen(position, unit) else unit
+        for position, unit in units.items()
+    }
+
+
+def remove_units(units: dict, chosen) -> dict:
+    return {position: unit for position, unit in units.items() if not chosen(position, unit)}
+
+
+def unit_centre(position: tuple, unit: UnitSpec = UnitSpec("D")) -> tuple[int, int]:
+    column, number = position
+    return column * CAP_PITCH_X + unit.shift, number * CAP_PITCH_Y + unit.lift
 
 
 # DRAWING
@@ -401,6 +478,107 @@ def draw_case(
     return path
 
 
+def draw_unit(cell: db.Cell, layers: dict, unit: UnitSpec, x: int, y: int, line_x: int | None):
+    half = unit.size // 2
+    if unit.plate:
+        cell.shapes(layers["met3"]).insert(
+            db.Box(x - half - PLATE_MARGIN, y - half - PLATE_MARGIN, x + half + PLATE_REACH, y + half + PLATE_MARGIN)
+        )
+    cell.shapes(layers["capm"]).insert(db.Box(x - half, y - half, x + half, y + half))
+    sheet = half - SHEET_INSET
+    cell.shapes(layers["met4"]).insert(db.Box(x - sheet, y - sheet, x + sheet, y + sheet))
+    cell.shapes(layers["via3"]).insert(square(x, y, TOP_CONTACT))
+
+    # A dummy ties its met4 sheet to a via3 on its own plate, beside the capm.
+    if unit.group == "D":
+        contact = x + half + BOTTOM_CONTACT_X
+        cell.shapes(layers["met4"]).insert(db.Box(x, y - BOTTOM_CONTACT // 2, contact, y + BOTTOM_CONTACT // 2))
+        cell.shapes(layers["met4"]).insert(square(contact, y, BOTTOM_CONTACT + 200))
+        cell.shapes(layers["via3"]).insert(square(contact, y, BOTTOM_CONTACT))
+    else:
+        cell.shapes(layers["via4"]).insert(square(line_x, y, LINE))
+
+
+def draw_array(path, units: dict, *, top: str = "mimarray", names=SPLIT, ports=None, drop=()) -> Path:
+    layout = db.Layout()
+    layout.dbu = DBU
+    layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+    cell = layout.create_cell(top)
+    last_column = max(column for column, _ in units)
+    last_row = max(number for _, number in units)
+    order = list(names)
+    if not set(order) >= {unit.group for unit in units.values()} - {"D"} or len(order) > len(LINE_OFFSETS):
+        raise ValueError("unit groups and top-plate names disagree")
+
+    def x_of(column: int) -> int:
+        return column * CAP_PITCH_X
+
+    def y_of(number: int) -> int:
+        return number * CAP_PITCH_Y
+
+    def label(layer: str, name: str, x: int, y: int):
+        if ports is None or name in ports:
+            cell.shapes(layers[layer]).insert(db.Text(name, x, y))
+
+    # met3 ring and bars
+    # The ring is as wide as the plates, so that a ring unit moved off the grid stays on VSS. Inner plates meet
+    # bars along their lower and left edges, which leave the capm centres clear.
+    west = -CAP_SIZE // 2 - PLATE_MARGIN
+    east = CAP_SIZE // 2 + PLATE_REACH
+    for number in (0, last_row):
+        cell.shapes(layers["met3"]).insert(
+            db.Box(x_of(0) + west, y_of(number) + west, x_of(last_column) + east, y_of(number) - west)
+        )
+    for column in (0, last_column):
+        cell.shapes(layers["met3"]).insert(
+            db.Box(x_of(column) + west, y_of(0) + west, x_of(column) + east, y_of(last_row) - west)
+        )
+    for number in range(1, last_row):
+        low = y_of(number) + west
+        cell.shapes(layers["met3"]).insert(db.Box(x_of(1) + west, low, x_of(last_column - 1) + east, low + BAR))
+    left = x_of(1) + west
+    cell.shapes(layers["met3"]).insert(db.Box(left, y_of(1) + west, left + BAR, y_of(last_row - 1) + west + BAR))
+    label("met3_label", "VSS", x_of(0), y_of(0) + west + BAR // 2)
+    label("met3_label", "BOT", x_of(1), y_of(1) + west + BAR // 2)
+
+    # units
+    for (column, number), unit in units.items():
+        x, y = unit_centre((column, number), unit)
+        line_x = None if unit.group == "D" else x_of(column) + LINE_OFFSETS[order.index(unit.group)]
+        draw_unit(cell, layers, unit, x, y, line_x)
+
+    # top-plate lines and buses
+    # The first net leaves by a met5 bus above the array, the second by one below it, and the third by a met4 bus
+    # between the array and the first net's bus.
+    first_via, last_via = y_of(1), y_of(last_row - 1)
+    buses = (
+        ("met5", y_of(last_row) + CAP_PITCH_Y, first_via - LINE_END),
+        ("met5", y_of(0) - CAP_PITCH_Y, last_via + LINE_END),
+        ("met4", y_of(last_row) + CAP_PITCH_Y // 2, first_via - LINE_END),
+    )
+    for index, name in enumerate(order):
+        metal, bus, end = buses[index]
+        offset = LINE_OFFSETS[index]
+        for column in range(1, last_column):
+            middle = x_of(column) + offset
+            cell.shapes(layers["met5"]).insert(
+                db.Box(middle - LINE // 2, min(bus, end) - LINE // 2, middle + LINE // 2, max(bus, end) + LINE // 2)
+            )
+            if metal == "met4":
+                cell.shapes(layers["via4"]).insert(square(middle, bus, LINE))
+        left, right = x_of(1) + offset - LINE // 2, x_of(last_column - 1) + offset + LINE // 2
+        cell.shapes(layers[metal]).insert(db.Box(left, bus - LINE // 2, right, bus + LINE // 2))
+        label(f"{metal}_label", names[name], left + LINE // 2, bus)
+
+    for name in drop:
+        layout.clear_layer(layers[name])
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
 def draw_isolated(path, isolation: Isolation = Isolation(), **options) -> Path:
     return draw_case(path, row("A", NFET), top="ring_dnw", isolation=isolation, **options)
 
@@ -465,6 +643,15 @@ CASES = {
     "ring_dnw_straddle": lambda path: draw_isolated(path, Isolation(straddle=True)),
     "ring_dnw_no_pwell_ring": lambda path: draw_isolated(path, ring=False),
     "ring_dnw_no_implant": lambda path: draw_isolated(path, Isolation(ntap_implant=None)),
+    "mimarray": lambda path: draw_array(path, unit_grid()),
+    "mimarray_plain": lambda path: draw_array(path, unit_grid(PLAIN_ROWS), top="mimarray_plain", names=PLAIN),
+    "mimarray_hole": lambda path: draw_array(path, remove_units(unit_grid(), lambda position, _: position == (3, 0))),
+    "mimarray_inner_dummy": lambda path: draw_array(path, change_unit(unit_grid(), (2, 1), group="D")),
+    "mimarray_no_plate": lambda path: draw_array(path, change_unit(unit_grid(), (2, 1), plate=False)),
+    "mimarray_no_met4": lambda path: draw_array(path, unit_grid(), drop=("met4",)),
+    "mimarray_no_capm": lambda path: draw_array(path, unit_grid(), drop=("capm",)),
+    "mimarray_no_via4": lambda path: draw_array(path, unit_grid(), drop=("via4",)),
+    "mimarray_no_labels": lambda path: draw_array(path, unit_grid(), ports=()),
     "no_top": draw_empty,
     "garbled": draw_garbled,
     "truncated": draw_truncated,

@@ -39,6 +39,7 @@ The cells and their sizes are listed in `cells/primitives.toml`. Every cell is s
 | `mirror_n_*`, `mirror_multi_n_*` | nfet_01v8 cascoded mirror in a ptap ring | IN, OUT1 to OUTn, VCAS, VSS |
 | `mirror_p_*`, `mirror_multi_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT1 to OUTn, VCAS, VDD |
 | `pair_n_*`, `pair_p_*` | ABBA-over-BAAB differential pair in a ptap ring, or an ntap ring in n-well; `pair_n_l` in an isolated p-well | INP, INN, DP, DN, S, and VSS, VDD or VPW, VNW, SUB |
+| `caparray_*` | cap_mim_m3_1 units inside a ring of dummy units; `caparray_m` split into two halves in common centroid | TOP or TOPA and TOPB, BOT, VSS |
 | `ring_ptap_*` | ptap ring around one nfet_01v8 | D, G, S, VSS |
 | `ring_ntap_*` | ntap ring in n-well around one pfet_01v8 | D, G, S, VDD |
 | `ring_dnw_*` | isolated p-well: ptap ring (VPW) inside an ntap ring over the deep n-well edge (VNW), with a substrate ring outside (SUB), around one nfet_01v8 | D, G, S, VPW, VNW, SUB |
@@ -67,7 +68,8 @@ Every cell has its origin at the lower-left corner of its abutment box (Magic's 
 GDS), whose sides are multiples of the unithd site (0.46 um by 2.72 um). Every layer keeps half of the kit's spacing
 to a neighbouring cell inside the box, so an n-well stays 0.635 um and a deep n-well 3.865 um from the edge. An
 nfet and a pfet cell of the same parameters have the same box, because each unit keeps the slot of the larger of
-the two devices. Every port is a met2 or met3 shape that ends on the top edge of the box.
+the two devices. Every port is a met2 or met3 shape that ends on the top edge of the box, except the top plates of a
+MiM array, which stay on met5.
 
 A pair record takes device, width, length, fingers, multiplier and an optional `ring = "dnw"` for an nfet pair in
 an isolated p-well. Side A (gate INP, drain DP) and side B (gate INN, drain DN) share the source S. The first row is
@@ -85,6 +87,8 @@ These inputs are refused before Magic runs, with the cell's name in the message:
 - an unknown device, or a ring with the wrong device for its tap
 - more than 8 fingers, more than 16 outputs, or more than 64 units in one matched set
 - two or more odd unit counts with an odd number of fingers, which no point-symmetric array can centre
+- a MiM unit side outside 2 um to 30 um or off the 10 nm grid, and a split array whose units are not a multiple
+  of 4
 
 ## Checks of our own
 
@@ -92,7 +96,10 @@ These inputs are refused before Magic runs, with the cell's name in the message:
 matched devices, which it groups by gate net and by their source and drain nets, to share one centroid within
 5 nm, and every guard ring to be closed in tap, li1 and met1. Devices that share a source net with two or more
 gate nets form a pair, whose sides must share one centroid within 5 nm too. Devices with a source or drain on a
-tapped net (a rail) are left out of pairs, because a rail joins devices that are not matched. Every port of the cell's schematic must be labelled
+tapped net (a rail) are left out of pairs, because a rail joins devices that are not matched. A cell with MiM caps
+and no transistor is checked as an array: its units are grouped by top-plate net, the groups' centroids must
+coincide within 5 nm, every outer position of the unit grid must hold a dummy (both plates on one net), and no
+inner position may hold a dummy or be empty. Every port of the cell's schematic must be labelled
 in the top cell. Where a ptap ring lies inside an ntap ring, a deep n-well must enclose it, and the n-well must
 cover the deep n-well's edge from 0.4 um outside to 1.03 um inside. The check runs in `make` and `make test`,
 writes `build/reports/geometry.txt`, and is the command of the ring fault in `signoff/primitives.toml`.

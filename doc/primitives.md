@@ -74,6 +74,34 @@ W 4 um, L 1.5 um, and 5.856 mV um/sqrt(WL) for the pfet. With eight fingers a si
 sqrt(2/8) times that of one finger, 0.734 mV (nfet) and 1.195 mV (pfet). A 40-copy Monte Carlo in
 `tests/test_pair_bench.py` reads 0.805 mV and 1.403 mV and holds them within 0.7 to 1.3 of those values.
 
+## MiM unit array
+
+The array holds cap_mim_m3_1 units from Magic's generator, rows by columns of inner units inside one ring of dummy
+units whose plates are both on VSS. Every unit sits at one pitch, so each inner unit sees the same neighbours. A
+plain array has one top-plate net, TOP. A split array has two, TOPA and TOPB, placed point-symmetrically like the
+mirror's sets, so both halves have their centroid at the array centre. It needs a multiple of 4 inner units.
+Every inner bottom plate is BOT.
+
+| port | function |
+|---|---|
+| TOP, or TOPA and TOPB | top plates (the kit's first terminal), on met5 at the top edge |
+| BOT | bottom plates, on met3 |
+| VSS | both plates of every dummy, on met3 |
+
+The inner bottom plates form one met3 sheet, which leaves the array west through one break in the dummy ring.
+TOP and TOPA plates rise to a met4 track at the foot of the channel above their row and meet a met5 spine on the
+west. TOPB plates drop to a track at the head of the channel below and meet a spine on the east. Neither group's
+stubs cross the other's track, and the routing of the two halves is point-symmetric too. A MiM cap must keep 1.34 um
+from met3 that is not its own plate (capm.11), so plates side by side keep 1.2 um apart and the channels are 2.8 um,
+wide enough for the bottom-plate exit between two dummies. The top plates stay on met5 up to the box edge, because
+the spines cross the met4 tracks.
+
+| cell | unit | inner units | use |
+|---|---|---|---|
+| caparray_s | 5 um by 5 um | 2 by 2, plain | smallest listed size |
+| caparray_m | 9.8 um by 9.8 um | 2 by 4, split 4 and 4 | the comparator's Cs and Catt, about 800 fF each |
+| caparray_l | 10 um by 10 um | 2 by 5, plain | the ramp capacitor, about 2 pF |
+
 ## Guard rings
 
 A ring is tap, li1 and met1, each 0.5 um wide, with licon and mcon strips along every side and none in the
