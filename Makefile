@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts test unit geometry signoff clean
+.PHONY: all layouts test unit geometry sizing signoff clean
 
-all: layouts geometry
+all: layouts geometry sizing
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -19,6 +19,9 @@ test: unit geometry signoff
 
 unit: build/.installed
 	$(PYTHON) -m pytest -q
+
+sizing: build/.installed
+	$(PYTHON) -m dinramp.sizing
 
 geometry: layouts
 	mkdir -p build/reports

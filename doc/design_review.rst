@@ -39,8 +39,10 @@ First review
      - Seven binary trim legs span 0.5 to 2.0 of the nominal slope and are
        set by a two-frame calibration at power-up (the plan, section
        Calibration at power-up). S2 and S3 below show limits of this fix.
-     - Sizing test of the trim range at ss and ff, and the conversion bench
-       at every corner with the calibrated trim. Neither is built yet.
+     - ``test_first_plan_trim_cannot_cover_the_spread`` and
+       ``test_fixed_trim_covers_both_spreads`` in ``tests/test_sizing.py``.
+       The conversion bench at every corner with the calibrated trim is not
+       built yet.
    * - R2
      - The preamp noise was computed from the whole tail current, although
        the expression takes the current of one input device, and the load
@@ -50,8 +52,10 @@ First review
      - I_D is the current of one device, kappa comes from gm/I_D, and load
        and loop noise are added. With Cs of 800 fF, k of 0.5 and degenerated
        loads the budget totals 258 uV (the plan, section Noise budget).
-     - Sizing test against a first-principles noise derivation of the pair,
-       and the noise bench at every corner. Neither is built yet.
+     - ``test_first_plan_tail_current_as_id_fails`` and
+       ``test_expression_with_one_device_current_matches_the_pair_derivation``
+       in ``tests/test_sizing.py``; the budget is in ``doc/sizing.md``
+       (315 uV at ff, 8 % margin). The noise bench is not built yet.
    * - R3
      - The frame added up to 23.00 us instead of 23.98 us, which left about
        2 us of slack at ss. Quartering the comparator tail adds only 0.24 us
@@ -63,8 +67,11 @@ First review
        slack at ss beside the delay the fault adds, and a fault that is not
        caught goes on the pending list with its analysis (the plan, section
        Timing).
-     - Sizing test of the frame sum, and the tail fault in ``signoff run``.
-       Neither is built yet.
+     - ``test_first_plan_frame_sum_fails``,
+       ``test_first_plan_slack_hides_the_tail_fault`` and
+       ``test_fault_is_caught_at_ss`` in ``tests/test_sizing.py``. By hand the
+       quartered tail adds 267 ns against 100 ns of slack at ss. The tail
+       fault in ``signoff run`` is not built yet.
    * - R4
      - The offset bench re-trimmed the mismatched ramp in every sample, so
        the trim residual (about 3 LSB sigma at mid-scale) was counted as
@@ -87,8 +94,9 @@ First review
        which decide together. Kickback is budgeted at 0.02 LSB per column,
        and RESET is held through the hand-over (the plan, sections Timing
        and Comparator).
-     - Linearity bench, and a check of the phase order in the test of the
-       Verilog sequencer. Neither is built yet.
+     - ``test_kickback_without_a_cascode_fails_and_with_one_passes`` in
+       ``tests/test_sizing.py``. The linearity bench and the phase-order
+       test of the sequencer are not built yet.
    * - R6
      - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
        loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
@@ -102,9 +110,11 @@ First review
        low-voltage bias (the plan, sections Headroom and node range and
        Ramp generator).
      - The mirror bench at ss takes the cascode bias from the bench through
-       the separate VCAS port of the mirror, and this part runs now. The
-       sizing tests of each stack at ss and the node-range measure in the
-       conversion bench are not built yet.
+       the separate VCAS port of the mirror. ``test_first_plan_stacks_do_not_fit_at_ss``
+       and ``test_fixed_stacks_fit_at_ss`` in ``tests/test_sizing.py`` (the
+       pfet 4/1 load reads 1.089 V of source-gate voltage at ss in the kit
+       fixtures). The node-range measure in the conversion bench is not
+       built yet.
    * - R7
      - The counter started at the ramp pedestal and ignored t_d. At
        t_d = 0.3 us inputs above about 1.035 V clip and codes 0 to 14 are
@@ -112,8 +122,9 @@ First review
      - high
      - The power-up calibration sets a counter start offset that absorbs
        the pedestal and t_d (the plan, section Calibration at power-up).
-     - Conversion bench, reading the latched codes at 0.05 V and 1.05 V at
-       every corner. Not built yet.
+     - ``test_first_plan_counter_clips_and_misses_low_codes`` and
+       ``test_calibrated_offset_reads_the_end_codes_within_one`` in
+       ``tests/test_sizing.py``. The conversion bench is not built yet.
    * - R8
      - IBN came untrimmed from the reference, so the comparator draws
        1.93 uA to 2.16 uA at ff against the 2.0 uA limit. At ss a
@@ -123,8 +134,11 @@ First review
      - IBN is a copy of the trimmed ramp current. Auto-zero is sized to
        settle a full-scale step at ss, which gives 2.0 us (the plan,
        sections Current budget and Timing).
-     - Comparator current bench at ff, and the two-frame step at ss in the
-       conversion bench. Neither is built yet.
+     - ``test_untrimmed_bias_leaves_the_step_unsettled_at_ss`` in
+       ``tests/test_sizing.py``; the case of the untrimmed current at ff
+       stays in as a listed miss (1.75 uA with the kit's spread). Auto-zero
+       comes out at 2.9 us, set at ff (``doc/sizing.md``). The current bench
+       and the two-frame step are not built yet.
    * - R9
      - Grouping gate area by gate net puts the input and output devices of
        a mirror in one group, so a correct mirror fails on row pitch and a
@@ -146,7 +160,10 @@ First review
      - medium
      - The node-range rule holds at every corner over the whole frame (the
        plan, section Headroom and node range).
-     - Node-range measure in the conversion bench. Not built yet.
+     - ``test_fixed_gate_stays_in_range_everywhere`` in
+       ``tests/test_sizing.py``; the first plan's gate reaches 2.111 V at ff,
+       above VDD but inside VDD + 0.2 V, and stays in as a listed miss. The
+       node-range measure in the conversion bench is not built yet.
    * - R11
      - The benches of the first plan came to about 400 full-frame
        transients, because every run searched for the trim.
@@ -154,8 +171,9 @@ First review
      - Calibration is modelled by one short ramp, a computed code and one
        check run, and offset samples use a short frame. S2 below shows a
        failure that this model hides.
-     - Measured CI time in each closing note. The column benches that take
-       most of that time are not built yet.
+     - ``test_ci_estimate_against_hand_count`` in ``tests/test_sizing.py``
+       (43.2 frame equivalents leave 97 s per extracted frame on two cores),
+       and the measured CI time in each closing note.
 
 Second review
 -------------
@@ -399,6 +417,33 @@ repaired at its cause and is kept as a test or a sign-off item.
        failing random record ``regress_mirror_random`` in
        ``tests/cases/regression_cells.toml``, through the geometry check,
        the drawn-size test and sign-off
+
+Findings of the sizing code
+---------------------------
+
+Working the plan through ``dinramp/sizing.py`` with the kit's operating
+points changed several of its numbers (auto-zero 2.9 us, f_clk 49.2 MHz,
+noise 315 uV at ff, the highest comparator current at ss). ``doc/sizing.md``
+states each change with its reason. One case is new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - Stage 1's auto-zero level is set by nothing, because both the tail
+       and the loads are current sources. Where the loads win, the gate
+       falls below -0.22 V at ss, outside the node range.
+     - high
+     - Stage 1 needs a common-mode loop or a load that sets the level. Not
+       designed yet, and listed under adc_column in ``signoff/pending``.
+     - ``test_loads_above_the_tail_put_the_gate_out_of_range`` in
+       ``tests/test_sizing.py``
 
 Risks without a failing case
 ----------------------------

@@ -104,6 +104,11 @@ in the top cell. Where a ptap ring lies inside an ntap ring, a deep n-well must 
 cover the deep n-well's edge from 0.4 um outside to 1.03 um inside. The check runs in `make` and `make test`,
 writes `build/reports/geometry.txt`, and is the command of the ring fault in `signoff/primitives.toml`.
 
+`python -m dinramp.sizing` sizes the column from the specification's limits and the kit's operating points, and
+writes `doc/sizing.md`, which says what made each figure. The operating points are single-device ngspice runs,
+committed in `tests/cases/sizing/` with `make_kit_fixtures.py`, which makes them again. `make` runs the sizing, and
+`tests/test_sizing.py` fails when the committed notes differ from what the code writes.
+
 | fault | patch | must fail |
 |---|---|---|
 | ring_segment_removed | the guard-ring writer leaves out the east side | the geometry check |
