@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts test unit geometry sizing signoff clean
+.PHONY: all layouts test unit geometry sizing schematics signoff clean
 
-all: layouts geometry sizing
+all: layouts geometry sizing schematics
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -19,6 +19,19 @@ test: unit geometry signoff
 
 unit: build/.installed
 	$(PYTHON) -m pytest -q
+
+XSCHEM ?= xschem
+SCHEMATICS := $(wildcard xschem/*.sch)
+
+schematics: $(SCHEMATICS:xschem/%.sch=build/spice/%.spice)
+
+# xschem writes its netlist even when a symbol is missing or a net is undriven, and then
+# exits 10, so the netlist is removed on any failure to keep make from taking it as built.
+build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+	mkdir -p build/spice "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/spice $< || { rm -f $@; exit 1; }
+	test -s $@ || { rm -f $@; echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 sizing: build/.installed
 	$(PYTHON) -m dinramp.sizing

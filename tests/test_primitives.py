@@ -208,7 +208,7 @@ def test_array_netlist_puts_the_top_plate_first(tmp_path):
 
 def test_cell_list_loads_every_cell():
     cells = primitives.load("cells/primitives.toml")
-    assert len(cells) == 31
+    assert len(cells) == 32
     assert {cell.kind for cell in cells} == {"mirror", "pair", "caparray", "ring", "abutment"}
 
 

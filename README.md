@@ -40,6 +40,7 @@ The cells and their sizes are listed in `cells/primitives.toml`. Every cell is s
 | `mirror_p_*`, `mirror_multi_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT1 to OUTn, VCAS, VDD |
 | `pair_n_*`, `pair_p_*` | ABBA-over-BAAB differential pair in a ptap ring, or an ntap ring in n-well; `pair_n_l` in an isolated p-well | INP, INN, DP, DN, S, and VSS, VDD or VPW, VNW, SUB |
 | `caparray_*` | cap_mim_m3_1 units inside a ring of dummy units; `caparray_m` split into two halves in common centroid | TOP or TOPA and TOPB, BOT, VSS |
+| `mirror_cmp_p` | the comparator's bias mirror: one reference unit with outputs of 16, 6, 2 and 1 units | IN, OUT1 to OUT4, VCAS, VDD |
 | `ring_ptap_*` | ptap ring around one nfet_01v8 | D, G, S, VSS |
 | `ring_ntap_*` | ntap ring in n-well around one pfet_01v8 | D, G, S, VDD |
 | `ring_dnw_*` | isolated p-well: ptap ring (VPW) inside an ntap ring over the deep n-well edge (VNW), with a substrate ring outside (SUB), around one nfet_01v8 | D, G, S, VPW, VNW, SUB |
@@ -89,6 +90,14 @@ These inputs are refused before Magic runs, with the cell's name in the message:
 - two or more odd unit counts with an odd number of fingers, which no point-symmetric array can centre
 - a MiM unit side outside 2 um to 30 um or off the 10 nm grid, and a split array whose units are not a multiple
   of 4
+
+## Schematics
+
+`python -m dinramp.symbols` writes an xschem symbol for every primitive into `xschem/symbols/`, with the netlist
+writer's port list, and `tests/test_symbols.py` fails when a committed symbol differs from what it writes.
+`xschem/xschemrc` adds those symbols to the kit's libraries. `make schematics` netlists every `xschem/*.sch` in
+batch into `build/spice/`. A testbench that places a primitive includes its `build/spice/NAME.spice`, because the
+symbols are marked as primitives so that xschem does not write an empty subcircuit over the netlist writer's.
 
 ## Checks of our own
 
