@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/adc_column.toml
 
 .PHONY: all layouts test unit geometry sizing schematics signoff clean
 
@@ -27,10 +27,12 @@ schematics: $(SCHEMATICS:xschem/%.sch=build/spice/%.spice)
 
 # xschem writes its netlist even when a symbol is missing or a net is undriven, and then
 # exits 10, so the netlist is removed on any failure to keep make from taking it as built.
-build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+# A sheet with a symbol of its own beside it (xschem/NAME.sym) is a block: it is netlisted as
+# .subckt NAME with the symbol's pin order. A sheet without one is a testbench and stays flat.
+build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym xschem/*.sym)
 	mkdir -p build/spice "$$HOME/.xschem"
 	rm -f $@
-	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/spice $< || { rm -f $@; exit 1; }
+	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory$(if $(wildcard xschem/$*.sym),; set top_is_subckt 1)' --rcfile xschem/xschemrc -o build/spice $< || { rm -f $@; exit 1; }
 	test -s $@ || { rm -f $@; echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 sizing: build/.installed

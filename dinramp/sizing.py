@@ -36,6 +36,7 @@ PLAN = {
     "input_high_v": 1.05,
     "ramp_top_v": 1.15,
     "frame_s": 25e-6,
+    "frame_margin_s": 100e-9,          # kept for the extracted netlist's longer delay
     "sampling_cap_f": 800e-15,
     "attenuation": 0.5,
     "ramp_array_cap_f": 2e-12,
@@ -130,8 +131,9 @@ COLUMNS = {
     "kit_passives.csv": ["corner", "run", "width_um", "length_um", "quantity", "value"],
     "kit_noise.csv": ["corner", "run", "device", "width_um", "length_um", "current_a", "source_body_v", "gm_s",
                       "drain_gate_cap_f", "frequency_hz", "input_psd_v2_per_hz"],
+    "comparator_delay.csv": ["corner", "decision_s", "netlist"],
 }
-TEXT_COLUMNS = {"corner", "process", "run", "device", "res", "cap", "signed_off", "quantity"}
+TEXT_COLUMNS = {"corner", "process", "run", "device", "res", "cap", "signed_off", "quantity", "netlist"}
 
 
 def read_fixture(folder, name):
@@ -194,6 +196,7 @@ class Kit:
         self.switches = read_fixture(folder, "kit_switch.csv")
         self.passives = read_fixture(folder, "kit_passives.csv")
         self.noise = read_fixture(folder, "kit_noise.csv")
+        self.delays = {row["corner"]: row["decision_s"] for row in read_fixture(folder, "comparator_delay.csv")}
         self.check_corners(limits or load_limits())
 
     def check_corners(self, limits):
@@ -515,6 +518,7 @@ class StageOne:
     load_factor: float = 0.0
     bandwidth_hz: float = 0.0
     decision_s: float = 0.0
+    hand_decision_s: float = 0.0
     noise: dict = field(default_factory=dict)
     settle_s: float = 0.0
 
@@ -634,7 +638,12 @@ def size_stage_one(design):
     reference = design.stages[plan["noise_corner"]]
     for stage in design.stages.values():
         stage.bandwidth_hz = plan["preamp_bandwidth_hz"] * stage.gm_s / reference.gm_s
-        stage.decision_s = 1 / (2 * math.pi * stage.bandwidth_hz)
+        stage.hand_decision_s = 1 / (2 * math.pi * stage.bandwidth_hz)
+
+        # The comparator bench measures the delay at the signed-off corners; where it is longer
+        # than the stage-1 estimate it stands, because the later stages and the ramp lag add to it.
+        measured = design.kit.delays.get(stage.corner)
+        stage.decision_s = max(stage.hand_decision_s, measured) if measured is not None else stage.hand_decision_s
 
 
 def size_noise(design):
@@ -681,7 +690,8 @@ def size_timing(design):
     slow_fraction = worst_half_step(plan["trim_low"], fine) + plan["tracking_band_counts"] / plan["span_counts"]
     delays = {corner: design.stages[corner].decision_s for corner in everywhere}
     clock = lowest_clock_hz(az, {corner: delays[corner] for corner in kit.signed_off}, chain["full_scale_counts"],
-                            slow_fraction, plan["phase_clocks"], chain["frame_limit_s"], plan["clock_grid_hz"])
+                            slow_fraction, plan["phase_clocks"], chain["frame_limit_s"] - plan["frame_margin_s"],
+                            plan["clock_grid_hz"])
     rows = {}
     for corner in everywhere:
         frame = frame_s(az, clock, delays[corner], chain["full_scale_counts"], slow_fraction, plan["phase_clocks"])
@@ -1084,7 +1094,10 @@ def report(design):
     add("The clock and auto-zero are set by the signed-off corners, and the crossings are shown against them. "
         "The quartered tail quarters the stage-1 gm and so the bandwidth, which adds three stage-1 time constants "
         "to the decision. Where that is larger than the slack, the conversion-time row catches the fault. These "
-        "delays are hand estimates, and the comparator bench replaces them.")
+        "delays are the stage-1 estimate or, at the signed-off corners where it is longer, the delay that "
+        "benches/frame.sp measures on the comparator schematic (tests/cases/sizing/comparator_delay.csv, made by "
+        "tests/cases/sizing/make_delay_fixture.py from the sign-off run). The clock keeps a margin of "
+        f"{PLAN['frame_margin_s'] * 1e9:.0f} ns for the extracted netlist.")
     add("")
 
     add("## Calibration and trim")
@@ -1261,7 +1274,9 @@ def changes(design):
         f"{timing['settle_corner']} with kappa from the kit. At 2.0 us the step leaves "
         f"{first['plan_az_residue_lsb']:.2f} LSB.",
         f"The plan says f_clk = 50 MHz. The code gives {timing['clock_hz'] / 1e6:.1f} MHz, the lowest clock that "
-        f"meets 25 us at every corner, and the slowest corner is {timing['slowest']} in this estimate, not ss.",
+        f"meets 25 us less a margin of {PLAN['frame_margin_s'] * 1e9:.0f} ns at every corner, with the decision "
+        f"delay that the comparator bench measures where it is longer than the stage-1 estimate. The slowest "
+        f"corner is {timing['slowest']}.",
         f"The plan says the ramp rises at 48.8 mV/us and crosses 1.05 V 21.5 us after RESET falls. The code gives "
         f"{timing['slope_v_per_s'] / 1e6 * 1e3:.2f} mV/us and "
         f"{chain['full_scale_counts'] / timing['clock_hz'] * 1e6:.2f} us.",

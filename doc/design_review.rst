@@ -137,8 +137,10 @@ First review
      - ``test_untrimmed_bias_leaves_the_step_unsettled_at_ss`` in
        ``tests/test_sizing.py``; the case of the untrimmed current at ff
        stays in as a listed miss (1.75 uA with the kit's spread). Auto-zero
-       comes out at 2.9 us, set at ff (``doc/sizing.md``). The current bench
-       and the two-frame step are not built yet.
+       comes out at 2.9 us, set at ff (``doc/sizing.md``). The row
+       comparator_current on the comparator's schematic reads 1.22 uA to
+       1.39 uA over the corners (``benches/frame.sp``). The two-frame step is
+       not built yet.
    * - R9
      - Grouping gate area by gate net puts the input and output devices of
        a mirror in one group, so a correct mirror fails on row pitch and a
@@ -163,7 +165,9 @@ First review
      - ``test_fixed_gate_stays_in_range_everywhere`` in
        ``tests/test_sizing.py``; the first plan's gate reaches 2.111 V at ff,
        above VDD but inside VDD + 0.2 V, and stays in as a listed miss. The
-       node-range measure in the conversion bench is not built yet.
+       rows gate_low_margin and gate_high_margin hold the signal gate over a
+       full-scale frame on the schematic; the run with the ramp at its
+       ceiling is not built yet.
    * - R11
      - The benches of the first plan came to about 400 full-frame
        transients, because every run searched for the trim.
@@ -422,9 +426,10 @@ Findings of the sizing code
 ---------------------------
 
 Working the plan through ``dinramp/sizing.py`` with the kit's operating
-points changed several of its numbers (auto-zero 2.9 us, f_clk 49.2 MHz,
+points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 315 uV at ff, the highest comparator current at ss). ``doc/sizing.md``
-states each change with its reason. One case is new.
+states each change with its reason. Two cases are new, the second found by
+the comparator's first simulations.
 
 .. list-table::
    :header-rows: 1
@@ -438,12 +443,30 @@ states each change with its reason. One case is new.
    * - N1
      - Stage 1's auto-zero level is set by nothing, because both the tail
        and the loads are current sources. Where the loads win, the gate
-       falls below -0.22 V at ss, outside the node range.
+       falls below -0.22 V at ss, outside the node range. A first cut of the
+       comparator showed the same after auto-zero: with the gates released
+       the drains' common mode drifted 0.7 V within the frame.
      - high
-     - Stage 1 needs a common-mode loop or a load that sets the level. Not
-       designed yet, and listed under adc_column in ``signoff/pending``.
+     - The loads sink 0.35 uA each against the 0.8 uA tail, so in auto-zero
+       the tail wins and sets the level. After auto-zero the load gates are
+       coupled to both drains through MiM caps, a switched-capacitor
+       common-mode loop (``doc/comparator.md``).
      - ``test_loads_above_the_tail_put_the_gate_out_of_range`` in
-       ``tests/test_sizing.py``
+       ``tests/test_sizing.py``; the rows gate_low_margin and
+       gate_high_margin of ``signoff/adc_column.toml`` on the schematic
+       (0.19 V and 1.33 V of margin at ss)
+   * - N2
+     - The sizing took the decision delay as one stage-1 time constant
+       (89 ns at ss). The comparator's schematic decides 234 ns after the
+       crossing at ss, so at the sized 49.2 MHz full scale takes 25.09 us.
+     - high
+     - The sizing takes the delay that ``benches/frame.sp`` measures where
+       it is longer than its estimate, keeps 100 ns for the extracted
+       netlist, and gives 49.6 MHz.
+     - ``test_measured_delay_stands_where_it_is_longer`` and
+       ``test_frame_bench_runs_at_the_sized_clock_and_auto_zero`` in
+       ``tests/test_sizing.py``; conversion_time on the schematic (24.91 us
+       at ss)
 
 Risks without a failing case
 ----------------------------

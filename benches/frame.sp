@@ -1,0 +1,65 @@
+one conversion frame of the comparator at full scale, with stand-ins for the ramp generator
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/spice/mirror_cmp_p.spice
+.include ../build/spice/pair_p_m.spice
+.include ../build/spice/caparray_m.spice
+.include ../build/spice/comparator.spice
+
+.param vdd=1.8
+.param vin=1.05
+
+* TIMING
+* Clock, auto-zero and slope as dinramp.sizing sets them (doc/sizing.md, Timing).
+.param fclk=49.6e6
+.param tclk={1/fclk}
+.param taz=2.9u
+.param slope={fclk*1.0/1024}
+
+* CORNER SCALE
+* The trimmed ramp current and IBN follow the ramp capacitance, so both scale with the
+* corner's MiM capacitance of a 10 um unit, read from the kit's own parameters.
+.param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}
+
+* SUPPLIES
+Vsupply vdd 0 {vdd}
+Vcomparator vdd_dut 0 {vdd}
+
+* IBN STAND-IN
+* A bench diode carrying the column's 50 nA share of the trimmed current.
+Ireference vdd ibn {50n*cap_scale}
+Xibn_diode ibn ibn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4
+
+* CONTROL
+Vaz az 0 pwl(0 {vdd} {taz} {vdd} {taz+1n} 0)
+Vsample sample 0 pwl(0 {vdd} {taz+tclk} {vdd} {taz+tclk+1n} 0)
+Vreset reset 0 pwl(0 {vdd} {taz+2*tclk} {vdd} {taz+2*tclk+1n} 0)
+Vin vin 0 {vin}
+
+* RAMP STAND-IN
+* A current into the ramp capacitance of 8.8 pF, less the 0.4 pF that this column's own
+* input network adds, held at VSS by an ideal switch until RESET falls.
+Iramp vdd ramp {slope*8.8p*cap_scale}
+Cramp ramp 0 {8.4p*cap_scale}
+Sreset ramp 0 reset 0 switch_reset
+.model switch_reset sw vt={vdd/2} vh=0.01 ron=100 roff=1e12
+
+Xdut vdd_dut 0 vin ramp az sample ibn out comparator
+
+.control
+tran 2n 26.5u
+
+* FIGURES
+meas tran decision when v(out)={vdd/2} rise=1
+meas tran crossing when v(ramp)={vin} rise=1
+meas tran current avg i(vcomparator) from=0 to=25u
+meas tran gate_low min v(xdut.g1) from=0 to=25u
+meas tran gate_high max v(xdut.g1) from=0 to=25u
+meas tran supply_level find v(vdd) at=1u
+let time_us = decision*1e6
+let td_ns = (decision - crossing)*1e9
+let supply_ua = -current*1e6
+let gate_low_margin_v = gate_low + 0.2
+let gate_high_margin_v = supply_level + 0.2 - gate_high
+print time_us td_ns supply_ua gate_low_margin_v gate_high_margin_v
+.endc
+.end

@@ -1,0 +1,83 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from benchrun import BenchFailed, model_cards, read_figures, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "frame.sp"
+NETLISTS = ROOT / "build" / "spice"
+FIGURES = ("time_us", "td_ns", "supply_ua", "gate_low_margin_v", "gate_high_margin_v")
+
+
+def run(folder, vin=None, extra=(), comparator=None):
+    """benches/frame.sp at tt, with the section's own includes as sign-off runs it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for line in DECK.read_text().split("\n"):
+        include = re.fullmatch(r"\.include\s+\S*/(\w+)\.spice\s*", line)
+        if re.match(r"\.lib\s", line):
+            lines += [*model_cards("tt"), ".temp 27"]
+        elif include:
+            path = NETLISTS / f"{include[1]}.spice"
+            if include[1] == "comparator" and comparator is not None:
+                path = comparator
+            lines.append(f".include {path}")
+        elif vin is not None and re.fullmatch(r"\.param vin=\S+\s*", line):
+            lines.append(f".param vin={vin}")
+        elif line.strip() == ".control":
+            lines += [*extra, line]
+        else:
+            lines.append(line)
+    log = simulate(folder, "frame.sp", "\n".join(lines), timeout=300)
+    return read_figures(log, FIGURES)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("frame")
+    cases = {
+        "nominal": {},
+        "half_scale": {"vin": 0.55},
+        "leak": {"extra": ["Rleak vdd_dut 0 1.8meg"]},
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run, folder / name, **options) for name, options in cases.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+# SECOND METHODS
+
+def test_supply_current_against_the_branch_sum(runs):
+    # Reference share 50 nA, loads 2 x 0.35 uA (the tail gives what the loads take), stage 2
+    # 0.3 uA, the load-bias and VCAS branches 50 nA each; the output stage draws 0.1 uA only
+    # after the decision, so not within the frame.
+    hand_ua = 0.05 + 0.70 + 0.30 + 0.05 + 0.05
+    assert runs["nominal"]["supply_ua"] == pytest.approx(hand_ua, rel=0.15)
+
+
+def test_a_known_leak_adds_its_current(runs):
+    added = runs["leak"]["supply_ua"] - runs["nominal"]["supply_ua"]
+    assert added == pytest.approx(1.0, abs=0.01)
+
+
+def test_half_scale_decides_earlier_by_the_ramp_time(runs):
+    slope_v_per_us = 49.6 / 1024
+    earlier_us = runs["nominal"]["time_us"] - runs["half_scale"]["time_us"]
+    assert earlier_us == pytest.approx(0.5 / slope_v_per_us, rel=0.02)
+
+
+def test_nominal_frame_meets_the_rows(runs):
+    figures = runs["nominal"]
+    assert figures["time_us"] < 25.0
+    assert figures["supply_ua"] < 2.0
+    assert figures["gate_low_margin_v"] > 0 and figures["gate_high_margin_v"] > 0
+
+
+# BROKEN INPUT
+
+def test_missing_comparator_netlist_fails_the_run(tmp_path):
+    with pytest.raises(BenchFailed):
+        run(tmp_path, comparator=tmp_path / "absent.spice")

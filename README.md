@@ -98,6 +98,9 @@ writer's port list, and `tests/test_symbols.py` fails when a committed symbol di
 `xschem/xschemrc` adds those symbols to the kit's libraries. `make schematics` netlists every `xschem/*.sch` in
 batch into `build/spice/`. A testbench that places a primitive includes its `build/spice/NAME.spice`, because the
 symbols are marked as primitives so that xschem does not write an empty subcircuit over the netlist writer's.
+A sheet with a symbol of the same name beside it, such as `xschem/comparator.sch` with `xschem/comparator.sym`, is a
+block: `make schematics` netlists it as `.subckt NAME` with the symbol's pin order (xschem's `top_is_subckt`). A
+sheet without one is a testbench and stays flat.
 
 ## Checks of our own
 

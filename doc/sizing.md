@@ -38,9 +38,9 @@ The preamp term is the subthreshold expression of the reference paper (section 3
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.26 MHz | 0.231 | 224.0 | 143.9 | 166.9 | 24.5 | 280.4 | 0.287 |
 | ss | 1.79 MHz | 0.151 | 193.7 | 119.0 | 135.5 | 22.4 | 237.4 | 0.243 |
-| ff | 1.00 MHz | 0.327 | 245.6 | 168.8 | 195.1 | 24.6 | 314.6 | 0.322 |
-| ff_low_supply | 1.00 MHz | 0.327 | 245.6 | 168.8 | 195.1 | 24.6 | 314.6 | 0.322 |
-| ss_passives_low | 1.37 MHz | 0.239 | 206.6 | 137.6 | 162.5 | 22.6 | 263.8 | 0.270 |
+| ff | 1.00 MHz | 0.327 | 245.6 | 168.8 | 195.1 | 24.5 | 314.6 | 0.322 |
+| ff_low_supply | 1.00 MHz | 0.327 | 245.6 | 168.8 | 195.1 | 24.5 | 314.6 | 0.322 |
+| ss_passives_low | 1.37 MHz | 0.239 | 206.6 | 137.6 | 162.5 | 22.5 | 263.8 | 0.270 |
 | ff_passives_high | 1.30 MHz | 0.216 | 229.6 | 146.3 | 161.8 | 24.5 | 282.0 | 0.289 |
 
 Sources are pair_p_input and load_n (kit_points.csv), switch_n (kit_switch.csv) and pair_p_noise (kit_noise.csv). The kit's own white noise at the input finger is 0.53 of 2qI_D/gm^2 at ff, so the noise bench will read the preamp term lower than this budget, which keeps the shot-noise value.
@@ -52,21 +52,21 @@ Auto-zero must settle a full-scale step from the previous frame to 0.1 LSB. The 
 | figure | value | source |
 |---|---|---|
 | auto-zero | 2.9 us | settling at ff, computed |
-| lowest clock meeting 25 us at every corner | 49.2 MHz | computed on a 0.1 MHz grid |
-| ramp slope | 48.05 mV/us | LSB times f_clk |
-| ramp level at the frame's end | 1.060 V | computed |
-| ramp current into the typical ramp capacitance | 423 nA into 8.80 pF | computed |
+| lowest clock meeting 25 us at every corner | 49.6 MHz | computed on a 0.1 MHz grid |
+| ramp slope | 48.44 mV/us | LSB times f_clk |
+| ramp level at the frame's end | 1.069 V | computed |
+| ramp current into the typical ramp capacitance | 426 nA into 8.80 pF | computed |
 
 | corner | settling (us) | t_d (ns) | frame (us) | slack (ns) | tail fault adds (ns) | fault caught |
 |---|---|---|---|---|---|---|
-| tt | 2.65 | 126 | 24.938 | 62 | 379 | yes |
-| ss | 2.28 | 89 | 24.900 | 100 | 267 | yes |
-| ff | 2.85 | 159 | 24.970 | 30 | 477 | yes |
-| ff_low_supply | 2.85 | 159 | 24.970 | 30 | 477 | yes |
-| ss_passives_low | 2.31 | 116 | 24.927 | 73 | 348 | yes |
-| ff_passives_high | 2.81 | 122 | 24.933 | 67 | 367 | yes |
+| tt | 2.65 | 142 | 24.777 | 223 | 427 | yes |
+| ss | 2.28 | 235 | 24.869 | 131 | 704 | yes |
+| ff | 2.85 | 159 | 24.794 | 206 | 477 | yes |
+| ff_low_supply | 2.85 | 159 | 24.794 | 206 | 477 | yes |
+| ss_passives_low | 2.31 | 116 | 24.750 | 250 | 348 | yes |
+| ff_passives_high | 2.81 | 122 | 24.757 | 243 | 367 | yes |
 
-The clock and auto-zero are set by the signed-off corners, and the crossings are shown against them. The quartered tail quarters the stage-1 gm and so the bandwidth, which adds three stage-1 time constants to the decision. Where that is larger than the slack, the conversion-time row catches the fault. These delays are hand estimates, and the comparator bench replaces them.
+The clock and auto-zero are set by the signed-off corners, and the crossings are shown against them. The quartered tail quarters the stage-1 gm and so the bandwidth, which adds three stage-1 time constants to the decision. Where that is larger than the slack, the conversion-time row catches the fault. These delays are the stage-1 estimate or, at the signed-off corners where it is longer, the delay that benches/frame.sp measures on the comparator schematic (tests/cases/sizing/comparator_delay.csv, made by tests/cases/sizing/make_delay_fixture.py from the sign-off run). The clock keeps a margin of 100 ns for the extracted netlist.
 
 ## Calibration and trim
 
@@ -90,11 +90,11 @@ Untrimmed, the ramp current of a weak-inversion beta multiplier follows U_T/R, s
 | worst half step, with the fine legs | 0.0281 % of the slope | computed at 0.5 |
 | fine step per 16 frame pairs | 0.045 % to 0.017 % of the slope | computed |
 | tracking rate on the slowest die | 63 K/s | computed, slope drift 0.333 %/K |
-| top-code crossing of 1.05 V, slowest simulated die | 18.4 us of 22.1 us | computed |
-| top-code crossing of 1.05 V, die at 0.51 | 21.4 us | computed |
-| counter start offset, count(VREFL) | tt 57.4, ss 55.6, ff 59.0 | computed, 0.05 V / LSB + t_d f_clk |
-| count(VREFH) | tt 1081.4, ss 1079.6, ff 1083.0 | computed |
-| reference count at the frame's end | 1085 of 2047 | computed |
+| top-code crossing of 1.05 V, slowest simulated die | 18.2 us of 22.1 us | computed |
+| top-code crossing of 1.05 V, die at 0.51 | 21.3 us | computed |
+| counter start offset, count(VREFL) | tt 58.3, ss 62.8, ff 59.1 | computed, 0.05 V / LSB + t_d f_clk |
+| count(VREFH) | tt 1082.3, ss 1086.8, ff 1083.1 | computed |
+| reference count at the frame's end | 1094 of 2047 | computed |
 
 ## Current
 
@@ -155,7 +155,7 @@ At the decision the pair's drain couples through its drain-gate capacitance into
 | ss | 2.27 fF | 1.073 V | 0.1250 | 795 | 0.000157 | 171.7 mV | pair_p_noise (kit_noise.csv), pair_p_input |
 | ff | 2.42 fF | 1.358 V | 0.2164 | 577 | 0.000375 | 125.6 mV | pair_p_noise (kit_noise.csv), pair_p_input |
 
-At hand-over each column puts up to 0.48 pC onto the ramp. With every column at 1.05 V the held ramp takes a 811 mV step at ss, which the reset switch must settle to 0.1 LSB within one clock, so its time constant must stay under 2.25 ns on 9.99 pF. An nfet_01v8 at L 0.15 um then needs W of at least 3.7 um (switch_n, kit_switch.csv). The reference column alone would allow 3.31 ns.
+At hand-over each column puts up to 0.48 pC onto the ramp. With every column at 1.05 V the held ramp takes a 811 mV step at ss, which the reset switch must settle to 0.1 LSB within one clock, so its time constant must stay under 2.23 ns on 9.99 pF. An nfet_01v8 at L 0.15 um then needs W of at least 3.8 um (switch_n, kit_switch.csv). The reference column alone would allow 3.28 ns.
 
 ## CI time
 
@@ -166,13 +166,13 @@ The column benches come to the frames below. Short offset frames run to mid-scal
 | linearity, tt ss ff | 3 | 1.00 | 3.0 |
 | conversion, tt ss ff | 3 | 1.00 | 3.0 |
 | two-frame step at ss | 1 | 2.00 | 2.0 |
-| offset, 40 short frames | 40 | 0.58 | 23.2 |
+| offset, 40 short frames | 40 | 0.58 | 23.1 |
 | noise transient, tt ss ff | 3 | 1.00 | 3.0 |
 | power, tt ss ff | 3 | 1.00 | 3.0 |
 | cascode-L fault, linearity | 3 | 1.00 | 3.0 |
 | tail fault, conversion | 3 | 1.00 | 3.0 |
 
-That is 43.2 frames, so within the 35 minutes of the column on two cores one extracted frame may take up to 97 s. The first plan's 400 full-frame transients would have allowed 10.5 s each.
+That is 43.1 frames, so within the 35 minutes of the column on two cores one extracted frame may take up to 97 s. The first plan's 400 full-frame transients would have allowed 10.5 s each.
 
 ## Budgets
 
@@ -180,7 +180,7 @@ That is 43.2 frames, so within the 35 minutes of the column on two cores one ext
 |---|---|---|---|---|
 | comparator noise | 314.6 uV at ff | 341.8 uV | 8.0 % | under 10 % |
 | comparator current | 1.419 uA at ss | 2.0 uA | 29.1 % |  |
-| conversion time | 24.970 us at ff | 25.0 us | 0.1 % | under 10 % |
+| conversion time | 24.869 us at ss | 25.0 us | 0.5 % | under 10 % |
 | auto-zero settling | 2.85 us at ff | 2.9 us | 1.7 % | under 10 % |
 | trim half step | 0.0281 % of the slope | 0.05 % | 43.8 % |  |
 | trim range, silicon spread | 0.556 to 1.961 | 0.5 to 2.0 | 2.0 % | under 10 % |
@@ -201,12 +201,12 @@ The conversion-time margin is small by construction, because f_clk is the lowest
 - The plan says 100 uV of flicker residue. The code gives 25 uV from the kit's flicker spectrum through the auto-zero difference.
 - The plan says 258 uV of total noise. The code gives 315 uV at ff.
 - The plan says 2.0 us of auto-zero. The code gives 2.9 us, because the full-scale step needs 2.85 us at ff with kappa from the kit. At 2.0 us the step leaves 0.46 LSB.
-- The plan says f_clk = 50 MHz. The code gives 49.2 MHz, the lowest clock that meets 25 us at every corner, and the slowest corner is ff in this estimate, not ss.
-- The plan says the ramp rises at 48.8 mV/us and crosses 1.05 V 21.5 us after RESET falls. The code gives 48.05 mV/us and 21.85 us.
-- The plan says the ramp carries about 430 nA. The code gives 423 nA.
+- The plan says f_clk = 50 MHz. The code gives 49.6 MHz, the lowest clock that meets 25 us less a margin of 100 ns at every corner, with the decision delay that the comparator bench measures where it is longer than the stage-1 estimate. The slowest corner is ss.
+- The plan says the ramp rises at 48.8 mV/us and crosses 1.05 V 21.5 us after RESET falls. The code gives 48.44 mV/us and 21.68 us.
+- The plan says the ramp carries about 430 nA. The code gives 426 nA.
 - The plan says 1.46 uA of comparator current at ff, scaled by 1.14. The ff corner has low capacitance, so the code gives 1.098 uA at ff and the largest current, 1.419 uA, at ss.
-- The plan says the counter start offset reads about 66 counts. The code gives 57.4 at tt, because t_d is the stage-1 estimate and f_clk is lower.
-- The plan asks for a reset switch time constant under about 3.3 ns, for the reference column's charge. With every column's hand-over charge the code gives 2.25 ns.
+- The plan says the counter start offset reads about 66 counts. The code gives 58.3 at tt, because t_d is the stage-1 estimate and f_clk is lower.
+- The plan asks for a reset switch time constant under about 3.3 ns, for the reference column's charge. With every column's hand-over charge the code gives 2.23 ns.
 
 ## Review cases
 
@@ -214,12 +214,12 @@ The conversion-time margin is small by construction, because f_clk is the lowest
 |---|---|---|
 | R1 | five 2 % bits span 1.62:1 against 2.70:1 simulated and 3.53:1 on silicon, and with the range centred on nominal full scale takes 28.4 us of ramp at ss | 0.5 to 2.0 covers 0.622 to 1.682 with a half step of 0.0281 % |
 | R2 | I_D read as the tail gives 74.9 uV against the pair's 105.9 uV | 315 uV total at ff |
-| R3 | stated 23.98 us against 23.00 us summed, and 2.0 us of slack hides a fault of 0.24 us to 0.42 us | slack 100 ns at ss against 267 ns added |
+| R3 | stated 23.98 us against 23.00 us summed, and 2.0 us of slack hides a fault of 0.24 us to 0.42 us | slack 131 ns at ss against 704 ns added |
 | R5 | 0.165 LSB a column without a cascode at tt, 2.48 LSB for 15 columns | 0.000253 LSB a column with a drain cascode |
 | R6 | nfet pair under pfet 4/1 loads needs 1.81 V and a self-biased pfet cascode mirror 2.58 V | 1.570 V |
 | R7 | inputs above 1.0344 V clip and codes 0 to 14 are never reached (t_d 0.3 us, 50 MHz) | with the offset from count(VREFL), 52.4 mV and 1.0476 V read 2 and 1021 at tt, 2 and 1021 at ss, 2 and 1021 at ff |
 | R8 | untrimmed bias leaves 34.9 LSB after 2.0 us of auto-zero at ss | trimmed bias settles in 2.28 us at ss and draws 1.419 uA at ss |
 | R10 | nfet pair gate reaches 2.111 V at ff, above VDD but inside the rule's 2.18 V | pfet pair gate -0.170 V to 1.141 V at ss |
-| R11 | 400 frames allow 10.5 s a frame | 43.2 frames allow 97 s a frame |
+| R11 | 400 frames allow 10.5 s a frame | 43.1 frames allow 97 s a frame |
 
 R4 and R9 concern the offset bench and the geometry check, which are not sized here.

@@ -1,0 +1,54 @@
+# Comparator
+
+The comparator is a continuous-time, auto-zeroed two-stage circuit with an output stage, drawn in
+`xschem/comparator.sch` from the primitives (pair_p_m, mirror_cmp_p, two caparray_m) and kit devices. It is held on
+the schematic in `signoff/adc_column.toml` until the column is laid out.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| VIN | in | signal input, 0.05 V to 1.05 V |
+| RAMP | in | from the ramp generator |
+| AZ | in | auto-zero, high during reset |
+| SAMPLE | in | input switch, falls one clock after AZ |
+| IBN | in | bias line, the gate of the ramp generator's nfet copy of the trimmed current |
+| OUT | out | rises at the decision |
+
+## Operation
+
+During auto-zero SAMPLE holds the bottom plate of Cs (TOPA of the signal side's caparray_m) on VIN, and each gate
+of the pfet pair is tied to its own drain. The gate node is the arrays' shared bottom plate, and Catt (TOPB) goes to
+VSS, so the attenuation is 0.5. The reference side has both its halves on VSS. AZ falls first, then SAMPLE, and the
+bottom plate moves onto RAMP while RESET still holds the ramp at VSS, so the signal gate drops by half of VIN. It
+climbs back with the ramp and crosses the reference gate when RAMP reaches VIN.
+
+Stage 2 is an nfet common-source stage, coupled to DP through C2 and auto-zeroed to its own drain, so it keeps no
+offset of its own and takes no DC level from stage 1. The output stage is an nfet pulling against the mirror's
+0.1 uA output, followed by an inverter.
+
+## Bias
+
+IBN is a gate line. One nfet unit (W 1 um, L 4 um) per column pulls the column's 50 nA share out of the reference of
+mirror_cmp_p, whose outputs of 16, 6, 2 and 1 units give the tail (0.8 uA), stage 2 (0.3 uA), the output stage
+(0.1 uA) and the load-bias branch (50 nA). The load bias VBN is a diode of one load unit. The mirror's cascode bias
+VCAS comes from a replica of one mirror unit over a triode device (two pfets of W 0.42 um, L 10 um in series) with
+its gate on VCAS, fed by a load unit from VBN, so the mirror's bottom devices keep the triode device's drop.
+
+## Stage 1 common mode
+
+The loads (seven nfet units of W 0.42 um, L 8 um a side) sink 0.35 uA each against the 0.8 uA tail, so in auto-zero
+the tail always wins and sits just below VDD, and the gates settle at VDD less the tail's small drop and the pair's
+source-gate voltage. That level keeps the gate inside -0.2 V to VDD + 0.2 V at every corner.
+
+Once the gates are released, current-source loads leave the drains' common mode undefined, and a first cut without a
+loop drifted 0.7 V within the frame. The load gates therefore sit on VBN through a switch during auto-zero and are
+then coupled to both drains through 5 um MiM caps, so a common-mode move of the drains moves the load current
+against it. A 3 MOhm res_xhigh_po between DP and DN limits stage 1's differential gain to about 20, so that stage 1
+leaves its rail well before the crossing instead of slewing back from it.
+
+## Timing
+
+C2 (8 um MiM) and the stage-2 switch (W 0.42 um, L 0.5 um) are a compromise. A smaller C2 or a shorter switch let
+leakage and charge injection move the stage-2 gate over the 22 us ramp, which made the decision come 250 ns early at
+ff. A longer switch injects four times the charge. The decision delay that `benches/frame.sp` measures sets the
+clock through the sizing code (`doc/sizing.md`, Timing).
