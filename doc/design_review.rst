@@ -70,8 +70,13 @@ First review
      - ``test_first_plan_frame_sum_fails``,
        ``test_first_plan_slack_hides_the_tail_fault`` and
        ``test_fault_is_caught_at_ss`` in ``tests/test_sizing.py``. By hand the
-       quartered tail adds 267 ns against 100 ns of slack at ss. The tail
-       fault in ``signoff run`` is not built yet.
+       quartered tail adds 267 ns against 100 ns of slack at ss. The
+       fault ``comparator_tail_quartered`` in ``signoff/adc_column.toml``
+       waits for the comparator's layout, because conversion_time is held
+       on the schematic. On the schematic the quartered tail makes the
+       comparator decide 4.4 us early, not late, which
+       ``comparator_tail_quartered_node_range`` catches through the gate's
+       node range.
    * - R4
      - The offset bench re-trimmed the mismatched ramp in every sample, so
        the trim residual (about 3 LSB sigma at mid-scale) was counted as
