@@ -473,6 +473,18 @@ the comparator's first simulations.
        ``tests/test_sizing.py``; conversion_time on the schematic (24.91 us
        at ss)
 
+   * - N3
+     - The crossing study of the comparator's frame bench finds sf at
+       1.62 V, -40 C with high passives deciding 410 ns after the
+       crossing, so full scale takes 25.07 us. The clock is sized on the
+       signed-off corners' delays (234 ns at ss).
+     - medium
+     - Not mended yet. A 2 MOhm gain limit in place of 3 MOhm brings it to
+       25.01 us but makes ff decide 85 ns early, and a shorter nfet stage 2
+       and output stage save only 14 ns. Sizing the clock on the crossing's
+       delay needs about 49.8 MHz. Listed in ``signoff/pending``.
+     - ``benches/comparator_crossings.sh``, outside CI
+
 Risks without a failing case
 ----------------------------
 
