@@ -36,6 +36,27 @@ def _section_cards(library, section):
             yield line
 
 
+# DECKS
+
+def localise(deck, section, includes, seed=None):
+    """The deck's lines with its .lib swapped for the section's own includes at 27 C, as
+    sign-off runs it, and each .include of a cell NAME pointed at includes[NAME]. Returns the
+    lines and the names that were pointed."""
+    lines, pointed = [], set()
+    for line in Path(deck).read_text().split("\n"):
+        include = re.fullmatch(r"\.include\s+\S*/(\w+)\.spice\s*", line)
+        if re.match(r"\.lib\s", line):
+            lines += [*model_cards(section), ".temp 27"]
+            if seed is not None:
+                lines.append(f".option seed={seed}")
+        elif include and include[1] in includes:
+            lines.append(f".include {includes[include[1]]}")
+            pointed.add(include[1])
+        else:
+            lines.append(line)
+    return lines, pointed
+
+
 # RUN
 
 def simulate(folder, name, text, timeout=60):

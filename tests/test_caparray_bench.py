@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, model_cards, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,15 +52,8 @@ def run(folder, text, section="tt"):
     folder.mkdir(parents=True, exist_ok=True)
     if text is not None:
         (folder / f"{CELL}.spice").write_text(text)
-    lines = []
-    for line in DECK.read_text().split("\n"):
-        if re.match(r"\.lib\s", line):
-            lines += [*model_cards(section), ".temp 27", ".param vdd=1.8"]
-        elif re.fullmatch(rf"\.include\s+\S*/{CELL}\.spice\s*", line):
-            lines.append(f".include {folder / CELL}.spice")
-        else:
-            lines.append(line)
-    log = simulate(folder, "caparray.sp", "\n".join(lines))
+    lines, _ = localise(DECK, section, {CELL: folder / f"{CELL}.spice"})
+    log = simulate(folder, "caparray.sp", "\n".join([*lines[:1], ".param vdd=1.8", *lines[1:]]))
     if log.count("Doing analysis at TEMP = 27") != 1:
         raise BenchFailed("expected one AC run at 27 C in the log")
     return read_figures(log, FIGURES)

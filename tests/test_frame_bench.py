@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, model_cards, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "frame.sp"
@@ -15,17 +15,12 @@ FIGURES = ("time_us", "td_ns", "supply_ua", "gate_low_margin_v", "gate_high_marg
 def run(folder, vin=None, extra=(), comparator=None):
     """benches/frame.sp at tt, with the section's own includes as sign-off runs it."""
     folder.mkdir(parents=True, exist_ok=True)
+    includes = {name: NETLISTS / f"{name}.spice" for name in ("mirror_cmp_p", "pair_p_m", "caparray_m", "comparator")}
+    if comparator is not None:
+        includes["comparator"] = comparator
     lines = []
-    for line in DECK.read_text().split("\n"):
-        include = re.fullmatch(r"\.include\s+\S*/(\w+)\.spice\s*", line)
-        if re.match(r"\.lib\s", line):
-            lines += [*model_cards("tt"), ".temp 27"]
-        elif include:
-            path = NETLISTS / f"{include[1]}.spice"
-            if include[1] == "comparator" and comparator is not None:
-                path = comparator
-            lines.append(f".include {path}")
-        elif vin is not None and re.fullmatch(r"\.param vin=\S+\s*", line):
+    for line in localise(DECK, "tt", includes)[0]:
+        if vin is not None and re.fullmatch(r"\.param vin=\S+\s*", line):
             lines.append(f".param vin={vin}")
         elif line.strip() == ".control":
             lines += [*extra, line]

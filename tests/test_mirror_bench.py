@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, model_cards, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,20 +90,13 @@ def run_bench(folder, netlists, stimuli=(), probes=None, section="tt", seed=None
     probes = probes or {}
     parameters = parameters or {}
 
-    # Swap the deck's .lib for the section's own includes, as sign-off does:
-    # ngspice reads a .lib section about ten times slower.
-    lines, pointed = [], set()
-    for line in DECK.read_text().split("\n"):
-        include = re.fullmatch(r"\.include\s+\S*/(mirror_[np]_m)\.spice\s*", line)
+    # ngspice reads a .lib section about ten times slower than the section's own includes
+    cells = {name: folder / f"{name}.spice" for name in ("mirror_n_m", "mirror_p_m")}
+    base, pointed = localise(DECK, section, cells, seed)
+    lines = []
+    for line in base:
         parameter = re.fullmatch(r"\.param\s+(\w+)=\S+\s*", line)
-        if re.match(r"\.lib\s", line):
-            lines += [*model_cards(section), ".temp 27"]
-            if seed is not None:
-                lines.append(f".option seed={seed}")
-        elif include:
-            lines.append(f".include {folder / include[1]}.spice")
-            pointed.add(include[1])
-        elif parameter and parameter[1] in parameters:
+        if parameter and parameter[1] in parameters:
             lines.append(f".param {parameter[1]}={parameters[parameter[1]]}")
         elif line.strip() == ".control":
             lines += [*stimuli, line]

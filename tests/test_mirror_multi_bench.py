@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, model_cards, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,15 +31,8 @@ def run(folder, text, stimuli=()):
     if text is not None:
         (folder / f"{CELL}.spice").write_text(text)
     lines = []
-    for line in DECK.read_text().split("\n"):
-        if re.match(r"\.lib\s", line):
-            lines += [*model_cards("tt"), ".temp 27"]
-        elif re.fullmatch(rf"\.include\s+\S*/{CELL}\.spice\s*", line):
-            lines.append(f".include {folder / CELL}.spice")
-        elif line.strip() == ".control":
-            lines += [*stimuli, line]
-        else:
-            lines.append(line)
+    for line in localise(DECK, "tt", {CELL: folder / f"{CELL}.spice"})[0]:
+        lines += [*stimuli, line] if line.strip() == ".control" else [line]
     log = simulate(folder, "mirror_multi.sp", "\n".join(lines))
     if log.count("Doing analysis at TEMP = 27") != 1:
         raise BenchFailed("expected one sweep at 27 C in the log")

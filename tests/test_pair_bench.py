@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, model_cards, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,18 +67,7 @@ def kit_folder():
 
 def bench_text(folder, netlists, section, seed):
     """The deck with the section's own includes in place of its .lib, as sign-off runs it."""
-    lines, pointed = [], set()
-    for line in DECK.read_text().split("\n"):
-        include = re.fullmatch(r"\.include\s+\S*/(pair_[np]_m)\.spice\s*", line)
-        if re.match(r"\.lib\s", line):
-            lines += [*model_cards(section), ".temp 27"]
-            if seed is not None:
-                lines.append(f".option seed={seed}")
-        elif include:
-            lines.append(f".include {folder / include[1]}.spice")
-            pointed.add(include[1])
-        else:
-            lines.append(line)
+    lines, pointed = localise(DECK, section, {name: folder / f"{name}.spice" for name in CELLS}, seed)
     assert pointed == set(netlists), f"the deck includes {sorted(pointed)}, not {sorted(netlists)}"
     return "\n".join(lines)
 
