@@ -86,8 +86,10 @@ First review
        minus VIN, less the typical delay times the slope. The trim residual
        is common to a chip and stays out of the figure (the plan, section
        Offset budget).
-     - Offset bench with 40 mismatch samples, and a test of the figure on a
-       case with a known shift. Neither is built yet.
+     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.25 LSB sigma
+       over 40 samples at tt on the schematic. ``tests/test_offset_bench.py``
+       reads a 1.0 mV series source as 1.01 LSB and -1.0 mV as -1.03 LSB,
+       and 1 fC on the gate as -1.31 LSB against -1.29 LSB by hand.
    * - R5
      - When 15 quiet columns decide together, they kick the shared ramp by
        about 1 LSB through the pair's Cgd, and the swept column shows a DNL
