@@ -55,7 +55,8 @@ First review
      - ``test_first_plan_tail_current_as_id_fails`` and
        ``test_expression_with_one_device_current_matches_the_pair_derivation``
        in ``tests/test_sizing.py``; the budget is in ``doc/sizing.md``
-       (315 uV at ff, 8 % margin). The noise bench is not built yet.
+       (315 uV at ff, 8 % margin). The noise bench on the comparator's
+       schematic reads more than the budget (N4).
    * - R3
      - The frame added up to 23.00 us instead of 23.98 us, which left about
        2 us of slack at ss. Quartering the comparator tail adds only 0.24 us
@@ -102,8 +103,9 @@ First review
        and RESET is held through the hand-over (the plan, sections Timing
        and Comparator).
      - ``test_kickback_without_a_cascode_fails_and_with_one_passes`` in
-       ``tests/test_sizing.py``. The linearity bench and the phase-order
-       test of the sequencer are not built yet.
+       ``tests/test_sizing.py``. ``benches/kickback.sp`` on the comparator's
+       schematic reads 0.071 LSB a column at tt (N5). The linearity bench and
+       the phase-order test of the sequencer are not built yet.
    * - R6
      - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
        loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
@@ -486,6 +488,36 @@ the comparator's first simulations.
        and output stage save only 14 ns. Sizing the clock on the crossing's
        delay needs about 49.8 MHz. Listed in ``signoff/pending``.
      - ``benches/comparator_crossings.sh``, outside CI
+
+   * - N4
+     - The comparator's schematic reads 0.455 LSB rms of input noise at tt
+       and 0.625 LSB at ff against the 0.35 LSB limit (``benches/noise.sp``),
+       1.6 times the sizing's value. The loads carry about two thirds of the
+       conversion noise, because they are not degenerated yet, and the
+       noise that auto-zero stores on the common-mode node vl and on the
+       stage-2 gate g3 reaches the output, because stage 2 reads DP alone.
+     - high
+     - Not mended yet. The candidate fixes are degenerated loads, as the
+       plan has them, and a stage 2 that reads DP against DN, which would
+       also reject the common-mode drift that N2's early decisions came
+       from. Listed in ``signoff/pending``.
+     - ``benches/noise.sp`` in ``signoff/adc_column.toml``; the resistor and
+       charge cases and the strict xfail against the sizing in
+       ``tests/test_noise_bench.py``
+
+   * - N5
+     - One deciding column moves the current-driven ramp by 0.071 LSB at tt
+       and 0.077 LSB at ff against the 0.02 LSB budget, so 15 columns would
+       move it by about 1 LSB (``benches/kickback.sp``). The ramp dips for
+       about 60 ns while the tail node and both drains dip together. That is
+       a common-mode kick, not the drain swing through Cgd of R5, so a
+       drain cascode on the pair may not remove it.
+     - high
+     - Not mended yet. The path from the tail node to the gates is to be
+       found first. Listed in ``signoff/pending``.
+     - ``benches/kickback.sp`` and the kickback row of
+       ``signoff/adc_column.toml``; two columns read twice one column in
+       ``tests/test_psrr_kickback_delay.py``
 
 Risks without a failing case
 ----------------------------

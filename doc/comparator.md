@@ -53,6 +53,41 @@ leakage and charge injection move the stage-2 gate over the 22 us ramp, which ma
 ff. A longer switch injects four times the charge. The decision delay that `benches/frame.sp` measures sets the
 clock through the sizing code (`doc/sizing.md`, Timing).
 
+## Results
+
+From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree
+of the commit that adds this table. Rows held on the schematic fail as rows until the comparator is laid out and
+stand on `signoff/pending` with these figures.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| conversion_time (us) | 24.83 | 24.91 | 24.74 | 25.0 |
+| comparator_current (uA) | 1.28 | 1.39 | 1.22 | 2.0 |
+| comparator_noise (LSB rms) | 0.455 | 0.310 | 0.625 | 0.35 |
+| column_offset, sigma of 40 samples (LSB) | 0.251 | | | 1.0 |
+| gate_low_margin (V, own) | 0.52 | 0.19 | 0.84 | above 0 |
+| gate_high_margin (V, own) | 1.19 | 1.33 | 1.06 | above 0 |
+| kickback (LSB a column, own) | 0.071 | 0.054 | 0.077 | 0.02 |
+| psrr (dB, stretch) | 28.0 | 30.0 | 25.2 | 40 |
+| decision_delay, full scale (ns, own, printed) | 142 | 235 | 31 | |
+| decision_delay_mid_scale (ns, own, printed) | 134 | 190 | 36 | |
+
+The noise misses because the loads are not degenerated and because stage 2 reads DP alone, so the noise that
+auto-zero stores on the common-mode node vl reaches the decision (N4). The kickback is a common-mode dip of the tail
+node and both drains at the decision (N5). The PSRR has the same single-ended cause as the stored noise. The
+figures of `benches/delay.sp` include the threshold that auto-zero leaves a few LSB off VIN.
+
+### Delay against overdrive
+
+From `benches/delay.sp` in the same run, the input stepping from 100 LSB below the threshold to the overdrive above
+it.
+
+| overdrive (LSB) | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 | 100 |
+|---|---|---|---|---|---|---|---|---|
+| tt (ns) | 746 | 666 | 576 | 448 | 353 | 267 | 171 | 119 |
+| ss (ns) | 869 | 777 | 673 | 531 | 423 | 325 | 217 | 163 |
+| ff (ns) | 631 | 560 | 480 | 367 | 285 | 209 | 129 | 91 |
+
 ## Corner crossings
 
 `benches/comparator_crossings.sh` runs the frame bench on the schematic outside CI, with the kit's files for each
