@@ -497,10 +497,13 @@ the comparator's first simulations.
        noise that auto-zero stores on the common-mode node vl and on the
        stage-2 gate g3 reaches the output, because stage 2 reads DP alone.
      - high
-     - Not mended yet. The candidate fixes are degenerated loads, as the
-       plan has them, and a stage 2 that reads DP against DN, which would
-       also reject the common-mode drift that N2's early decisions came
-       from. Listed in ``signoff/pending``.
+     - Not mended yet. A first try with about 0.2 V of res_xhigh_po
+       degeneration under the loads and their bias replicas made it worse
+       (0.554 LSB at tt, 0.709 LSB at ff), because the weaker loads also
+       weaken the common-mode loop and more of the stored noise reaches
+       the output. The next candidate is a stage 2 that reads DP against
+       DN, which would also reject the common-mode drift behind the early
+       decisions of the first cuts. Listed in ``signoff/pending``.
      - ``benches/noise.sp`` in ``signoff/adc_column.toml``; the resistor and
        charge cases and the strict xfail against the sizing in
        ``tests/test_noise_bench.py``
