@@ -801,12 +801,16 @@ def array_set(units: list[Unit]) -> MatchedSet:
     return measure(MatchedSet(None, groups))
 
 
-def check_array(finding: Finding, layout: db.Layout, cell: db.Cell, regions: dict, expected, scale: float) -> Finding:
-    for name in MIM_NEEDED:
+def missing_layers(finding: Finding, regions: dict, names) -> bool:
+    for name in names:
         if regions[name].is_empty():
             layer, datatype = LAYERS[name]
             finding.problems.append(f"no shapes on {name} {layer}/{datatype}")
-    if finding.problems:
+    return bool(finding.problems)
+
+
+def check_array(finding: Finding, layout: db.Layout, cell: db.Cell, regions: dict, expected, scale: float) -> Finding:
+    if missing_layers(finding, regions, MIM_NEEDED):
         return finding
 
     nets = connect(finding, layout, cell, regions, expected, scale)
@@ -858,11 +862,7 @@ def check_cell(layout: db.Layout, cell: db.Cell, expected: list[str] | None = No
     if gates.is_empty() and not regions["capm"].is_empty():
         return check_array(finding, layout, cell, regions, expected, scale)
 
-    for name in NEEDED:
-        if regions[name].is_empty():
-            layer, datatype = LAYERS[name]
-            finding.problems.append(f"no shapes on {name} {layer}/{datatype}")
-    if finding.problems:
+    if missing_layers(finding, regions, NEEDED):
         return finding
 
     nets = connect(finding, layout, cell, regions, expected, scale)
