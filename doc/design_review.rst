@@ -13,10 +13,11 @@ first review were checked against single-device ngspice runs of the kit at
 tt, ss and ff before the plan was fixed.
 
 Each case names the test or run that shows it, and many of those depend
-on blocks that are not built yet. Today the cascoded current mirror (single
-and multi-output, with its mirror bench at tt, ss and ff), the guard rings,
-the abutment cell and the geometry check are in place. The sizing code, the
-ramp generator, the comparator and the column benches do not exist yet.
+on blocks that are not built yet. Today the primitive library (mirrors,
+pairs, MiM arrays, guard rings and the abutment cell) is signed off, the
+sizing code is in place, and the comparator exists at schematic level with
+its benches. The ramp generator, the calibration sequencer and the column's
+conversion and linearity benches do not exist yet.
 
 First review
 ------------
