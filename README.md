@@ -128,3 +128,25 @@ committed in `tests/cases/sizing/` with `make_kit_fixtures.py`, which makes them
 
 `benches/crossings.sh` runs the mirror bench at the corner crossings outside CI. `doc/primitives.md` holds the
 mirror and ring notes with their figures, and `doc/design_review.rst` the review record.
+
+## ADC column
+
+The comparator is drawn in `xschem/comparator.sch` from the primitives and is held on its schematic by
+`signoff/adc_column.toml` until the column is laid out. Its benches run with bench stand-ins for the ramp generator
+and its bias line.
+
+| bench | figures |
+|---|---|
+| `benches/frame.sp` | conversion time, supply current, node range of the signal gate, decision delay |
+| `benches/offset.sp` | decision level at mid-scale after auto-zero, 40 mismatch samples |
+| `benches/noise.sp` | input-referred noise, conversion and stored by auto-zero (`noise_transient.sp` checks it) |
+| `benches/psrr.sp`, `benches/kickback.sp`, `benches/delay.sp` | supply rejection, ramp kick per column, delay against overdrive |
+
+| fault | patch | must fail |
+|---|---|---|
+| comparator_tail_quartered | the tail is drawn with 4 of its 16 units | conversion time (pending until layout) |
+| comparator_tail_quartered_node_range | the same patch | the signal gate's node range |
+
+`benches/comparator_crossings.sh` runs the frame bench at the corner crossings outside CI, and
+`tests/cases/sizing/make_delay_fixture.py` hands the measured decision delay to the sizing code. `doc/comparator.md`
+holds the design notes and figures.
