@@ -43,7 +43,7 @@ source-gate voltage. That level keeps the gate inside -0.2 V to VDD + 0.2 V at e
 Once the gates are released, current-source loads leave the drains' common mode undefined, and a first cut without a
 loop drifted 0.7 V within the frame. The load gates therefore sit on VBN through a switch during auto-zero and are
 then coupled to both drains through 5 um MiM caps, so a common-mode move of the drains moves the load current
-against it. A 3 MOhm res_xhigh_po between DP and DN limits stage 1's differential gain to about 20, so that stage 1
+against it. A 3 MOhm res_xhigh_po between DP and DN limits stage 1's differential gain, to about 10 by hand (6.8 uS against half of 3 MOhm), so that stage 1
 leaves its rail well before the crossing instead of slewing back from it.
 
 ## Timing
