@@ -15,6 +15,7 @@ def main(argv=None):
 
     try:
         cells = primitives.load(arguments.cells)
+        library = {cell.name: cell for cell in cells}
         if arguments.only:
             unknown = set(arguments.only) - {cell.name for cell in cells}
             if unknown:
@@ -26,7 +27,6 @@ def main(argv=None):
             cells = [cell for cell in cells if cell.name in wanted]
         build = Path(arguments.build)
         gds = layout.write(cells, build)
-        library = {cell.name: cell for cell in primitives.load(arguments.cells)}
         for cell in cells:
             netlist.write(cell, build / "spice", library)
     except (kit.KitError, LayoutError) as error:

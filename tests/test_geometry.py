@@ -320,22 +320,26 @@ def test_pair_passes(drawn):
     assert entry.offset == 0.0
 
 
+# Two sides moved by unequal amounts in both orders, each just past or just inside 5 nm
+SIDE_SHIFTS = [
+    ("x", 12, 4, 8.0, False),
+    ("x", 4, 12, 8.0, False),
+    ("x", -6, 4, 10.0, False),
+    ("x", 4, -6, 10.0, False),
+    ("x", 10, 4, 6.0, False),
+    ("x", 4, 10, 6.0, False),
+    ("x", 9, 4, 5.0, True),
+    ("x", 4, 9, 5.0, True),
+    ("y", 7, 1, 6.0, False),
+    ("y", 1, 7, 6.0, False),
+    ("y", 6, 1, 5.0, True),
+    ("y", 1, 6, 5.0, True),
+]
+
+
 @pytest.mark.parametrize(
     "axis, shift_a, shift_b, offset, passed",
-    [
-        ("x", 12, 4, 8.0, False),
-        ("x", 4, 12, 8.0, False),
-        ("x", -6, 4, 10.0, False),
-        ("x", 4, -6, 10.0, False),
-        ("x", 10, 4, 6.0, False),
-        ("x", 4, 10, 6.0, False),
-        ("x", 9, 4, 5.0, True),
-        ("x", 4, 9, 5.0, True),
-        ("y", 7, 1, 6.0, False),
-        ("y", 1, 7, 6.0, False),
-        ("y", 6, 1, 5.0, True),
-        ("y", 1, 6, 5.0, True),
-    ],
+    SIDE_SHIFTS,
 )
 def test_pair_side_shifts(tmp_path, axis, shift_a, shift_b, offset, passed):
     fingers = cases.pair_rows()
@@ -711,20 +715,7 @@ def test_swapped_units_fail(tmp_path, first, second, dx, dy):
 
 @pytest.mark.parametrize(
     "axis, shift_a, shift_b, offset, passed",
-    [
-        ("x", 12, 4, 8.0, False),
-        ("x", 4, 12, 8.0, False),
-        ("x", -6, 4, 10.0, False),
-        ("x", 4, -6, 10.0, False),
-        ("x", 10, 4, 6.0, False),
-        ("x", 4, 10, 6.0, False),
-        ("x", 9, 4, 5.0, True),
-        ("x", 4, 9, 5.0, True),
-        ("y", 7, 1, 6.0, False),
-        ("y", 1, 7, 6.0, False),
-        ("y", 6, 1, 5.0, True),
-        ("y", 1, 6, 5.0, True),
-    ],
+    SIDE_SHIFTS,
 )
 def test_array_group_shifts(tmp_path, axis, shift_a, shift_b, offset, passed):
     units = cases.unit_grid()
