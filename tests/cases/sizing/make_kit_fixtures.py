@@ -53,6 +53,12 @@ OPERATING_RUNS = [
      "points": [(200e-9, 0.0)]},
     {"run": "load_n", "device": "nfet_01v8", "width": 2.5, "length": 3.0,
      "points": [(200e-9, vsb) for vsb in (0.0, 0.1, 0.2, 0.3)] + [(150e-9, 0.0)]},
+    {"run": "unit_n_long", "device": "nfet_01v8", "width": 0.42, "length": 8.0,
+     "points": [(50e-9, 0.0)]},
+    {"run": "stage_two_n_input", "device": "nfet_01v8", "width": 2.0, "length": 1.0,
+     "points": [(150e-9, vsb) for vsb in (0.0, 0.1, 0.2, 0.3)]},
+    {"run": "stage_two_p_load", "device": "pfet_01v8", "width": 0.42, "length": 1.0,
+     "points": [(150e-9, 0.0)]},
     {"run": "mirror_p_unit", "device": "pfet_01v8", "width": 2.5, "length": 3.0,
      "points": [(100e-9, 0.0), (200e-9, 0.0), (400e-9, 0.0), (100e-9, 1.1), (200e-9, 1.1),
                 (100e-9, 1.3), (200e-9, 1.3)]},
@@ -63,7 +69,9 @@ SWITCH_RUN = {"run": "switch_n", "device": "nfet_01v8", "width": 1.0, "length": 
               "sources": (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)}
 NOISE_RUN = {"run": "pair_p_noise", "device": "pfet_01v8", "width": 4.0, "length": 1.5,
              "current": 50e-9, "vsb": 0.15}
-RESISTOR = {"run": "res_xhigh_po", "device": "res_xhigh_po", "width": 0.69, "length": 20.0, "volts": 0.1}
+# The first resistor gives the corner ratios, the second is stage 1's drawn load.
+RESISTORS = [{"run": "res_xhigh_po", "device": "res_xhigh_po", "width": 0.69, "length": 20.0, "volts": 0.1},
+             {"run": "res_xhigh_po_load", "device": "res_xhigh_po", "width": 0.35, "length": 130.0, "volts": 0.1}]
 CAPACITOR = {"run": "cap_mim_m3_1", "device": "cap_mim_m3_1", "width": 10.0, "length": 10.0, "frequency": 1e6}
 
 
@@ -143,13 +151,17 @@ def switch_deck(spec, corner):
 
 def passive_deck(corner):
     lines = header(f"res_xhigh_po and cap_mim_m3_1 at {corner['name']}", corner)
-    lines += [f"Vresistor r 0 {RESISTOR['volts']}",
-              f"Xresistor r 0 0 sky130_fd_pr__res_xhigh_po w={RESISTOR['width']} l={RESISTOR['length']}",
-              "Vcapacitor c 0 dc 0 ac 1",
+    control = ["op"]
+    for index, resistor in enumerate(RESISTORS, 1):
+        lines += [f"Vresistor{index} r{index} 0 {resistor['volts']}",
+                  f"Xresistor{index} r{index} 0 0 sky130_fd_pr__{resistor['device']} "
+                  f"w={resistor['width']} l={resistor['length']}"]
+        control += [f"let resistance_{index} = {resistor['volts']} / abs(i(Vresistor{index}))",
+                    f"print resistance_{index}"]
+    lines += ["Vcapacitor c 0 dc 0 ac 1",
               f"Xcapacitor c 0 sky130_fd_pr__cap_mim_m3_1 w={CAPACITOR['width']} l={CAPACITOR['length']}"]
     frequency = CAPACITOR["frequency"]
-    control = ["op", f"let resistance = {RESISTOR['volts']} / abs(i(Vresistor))", "print resistance",
-               f"ac lin 1 {frequency} {frequency}",
+    control += [f"ac lin 1 {frequency} {frequency}",
                f"let capacitance = abs(imag(i(Vcapacitor))) / (2 * pi * {frequency})", "print capacitance"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
@@ -283,10 +295,13 @@ def main(argv=None):
                              SWITCH_RUN["length"], source, printed(log, f"on_resistance_{index}"),
                              printed(log, f"gate_cap_{index}")])
         log = logs[(corner["name"], "passives")]
-        passives.append([corner["name"], RESISTOR["run"], RESISTOR["width"], RESISTOR["length"],
-                         "resistance_ohm", printed(log, "resistance")])
+        passives.append([corner["name"], RESISTORS[0]["run"], RESISTORS[0]["width"], RESISTORS[0]["length"],
+                         "resistance_ohm", printed(log, "resistance_1")])
         passives.append([corner["name"], CAPACITOR["run"], CAPACITOR["width"], CAPACITOR["length"],
                          "capacitance_f", printed(log, "capacitance")])
+        for index, resistor in enumerate(RESISTORS[1:], 2):
+            passives.append([corner["name"], resistor["run"], resistor["width"], resistor["length"],
+                             "resistance_ohm", printed(log, f"resistance_{index}")])
         log = noise_logs[corner["name"]]
         current, gm, coupling = (printed(log, name) for name in ("drain_current", "gm", "drain_gate_cap"))
         for frequency, density in spectrum(log):
