@@ -43,18 +43,21 @@ PLAN = {
     "signal_columns": 16,
     "deciding_columns": 15,
     "tail_current_a": 0.8e-6,
+    "sink_current_a": 0.7e-6,         # stage-1 common-mode sink, 14 units
     "stage_two_current_a": 0.3e-6,
-    "inverter_current_a": 0.1e-6,
+    "output_current_a": 0.1e-6,
     "bias_share_a": 0.05e-6,
     "preamp_bandwidth_hz": 1e6,       # conversion phase, at the noise corner
     "noise_corner": "ff",
     "pair_fingers": 8,                # pair_p_m, one side
     "tail_fingers": 8,                # four mirror_p units of two fingers
-    "load_fingers": 2,
-    "stage_two_fingers": 2,
+    "sink_units": 14,
+    "stage_two_tail_units": 6,
+    "load_width_um": 0.35,            # res_xhigh_po, one a side
+    "load_length_um": 130.0,
     "ramp_finger_current_a": 200e-9,  # ramp mirror finger at the top trim code
     "az_switch_width_um": 1.0,
-    "load_saturation_margin_v": 0.05,
+    "sink_saturation_margin_v": 0.05,
     "settle_lsb": 0.1,
     "kickback_lsb": 0.02,
     "clock_grid_hz": 0.1e6,
@@ -267,6 +270,18 @@ class Kit:
     def resistor_ratio(self, corner):
         return self.passive(corner, "res_xhigh_po") / self.passive("tt", "res_xhigh_po")
 
+    def load_resistor_ohm(self, corner, width_um, length_um):
+        row = next((row for row in self.passives if row["corner"] == corner and row["run"] == "res_xhigh_po_load"),
+                   None)
+        if row is None:
+            raise SizingError(f"kit_passives.csv has no res_xhigh_po_load at {corner}; make it again with "
+                              f"{FIXTURE_SCRIPT}")
+        if abs(row["width_um"] - width_um) > 1e-6 or abs(row["length_um"] - length_um) > 1e-6:
+            raise SizingError(f"kit_passives.csv has res_xhigh_po_load at W {row['width_um']:g} um, L "
+                              f"{row['length_um']:g} um, not the drawn W {width_um:g} um, L {length_um:g} um; make "
+                              f"it again with {FIXTURE_SCRIPT}")
+        return row["value"]
+
     def spectrum(self, corner):
         rows = sorted((row for row in self.noise if row["corner"] == corner), key=lambda row: row["frequency_hz"])
         if len(rows) < 6:
@@ -333,11 +348,12 @@ def checked_preamp_noise_v(temperature_k, kappa, bandwidth_hz, device_current_a,
     return expression
 
 
-def degenerated_load_factor(kappa, degeneration):
-    """Load noise current over 2qI of an input device at the same current, for gm*R = degeneration."""
-    if degeneration < 0:
-        raise SizingError(f"degeneration gm*R = {degeneration:g} is negative")
-    return (1 + 2 * kappa * degeneration) / (1 + degeneration) ** 2
+def resistor_load_factor(thermal_v, device_current_a, resistance_ohm):
+    """4kT/R of a load resistor over 2qI_D of the input device it loads."""
+    positive("thermal voltage", thermal_v)
+    positive("input device current", device_current_a)
+    positive("load resistance", resistance_ohm)
+    return 2 * thermal_v / (device_current_a * resistance_ohm)
 
 
 def sampled_noise_v(temperature_k, gate_cap_f, attenuation):
@@ -512,9 +528,10 @@ class StageOne:
     attenuation: float
     switch_ohm: float
     series_cap_f: float = 0.0
-    load: Point = None
-    load_need_v: float = 0.0
-    degeneration_v: float = 0.0
+    sink: Point = None
+    load_ohm: float = 0.0
+    load_drop_v: float = 0.0
+    gain: float = 0.0
     load_factor: float = 0.0
     bandwidth_hz: float = 0.0
     decision_s: float = 0.0
@@ -529,6 +546,14 @@ def stage_one(kit, corner, plan, attenuation_cap_tt_f=None):
     thermal = thermal_voltage_v(temperature)
     supply = kit.vdd_v(corner)
     tail = positive("tail current", plan["tail_current_a"]) * mim
+    sink = positive("sink current", plan["sink_current_a"]) * mim
+
+    # The tail must beat the sink, which pushes it just out of saturation in auto-zero. The pair
+    # then carries the sink's current, but the tail's half is kept as I_D because the clock and
+    # auto-zero of benches/frame.sp were sized with it, and it gives the larger resistor drop.
+    if tail <= sink:
+        raise SizingError(f"the {tail * 1e6:.3f} uA tail does not beat the {sink * 1e6:.3f} uA sink at {corner}, so "
+                          "the pair's gates fall towards VSS in auto-zero")
     device = tail / 2
     tail_unit = kit.point(corner, "mirror_p_unit", tail / plan["tail_fingers"])
     tail_drop = 2 * tail_unit.saturation_need_v
@@ -548,9 +573,38 @@ def stage_one(kit, corner, plan, attenuation_cap_tt_f=None):
                       attenuation_cap_f=attenuation_cap, gate_cap_f=gate, attenuation=sampling / gate,
                       switch_ohm=switch)
     result.series_cap_f = sampling * (gate - sampling) / gate
-    result.load = kit.point(corner, "load_n", device / plan["load_fingers"])
-    result.load_need_v = result.load.saturation_need_v
+
+    # Resistor loads and the common-mode sink
+    result.sink = kit.point(corner, "unit_n_long", sink / plan["sink_units"])
+    result.load_ohm = kit.load_resistor_ohm(corner, plan["load_width_um"], plan["load_length_um"])
+    result.load_drop_v = device * result.load_ohm
+    result.gain = gm * result.load_ohm
+    result.load_factor = resistor_load_factor(thermal, device, result.load_ohm)
     return result
+
+
+def load_resistor_bound_ohm(gate_level_v, sink_need_v, margin_v, device_current_a, resistor_ratio):
+    """The largest load, referred to tt, that leaves the sink saturated with the margin."""
+    positive("input device current", device_current_a)
+    positive("resistor ratio", resistor_ratio)
+    room = gate_level_v - sink_need_v - margin_v
+    if room <= 0:
+        raise SizingError(f"the gates sit at {gate_level_v:.3f} V in auto-zero, which leaves no room for a load "
+                          f"above the sink's {sink_need_v:.3f} V and the {margin_v * 1e3:.0f} mV margin")
+    return room / (device_current_a * resistor_ratio)
+
+
+def binding_corner(bounds):
+    """The corner of the smallest bound; ties go to the first named."""
+    if not bounds:
+        raise SizingError("no corners to pick from")
+    return min(bounds, key=bounds.get)
+
+
+def check_load_resistor(drawn_ohm, bound_ohm, corner):
+    if drawn_ohm > bound_ohm:
+        raise SizingError(f"the drawn stage-1 load of {drawn_ohm / 1e6:.3f} MOhm at tt is above the "
+                          f"{bound_ohm / 1e6:.3f} MOhm that keeps the common-mode sink saturated at {corner}")
 
 
 # DESIGN
@@ -618,21 +672,19 @@ def size_stage_one(design):
     for corner in kit.signed_off + kit.crossings:
         design.stages[corner] = stage_one(kit, corner, plan, attenuation_tt)
 
-    # Degeneration: the most that keeps the loads saturated at ss, where the gate level is lowest
-    slow = design.stages["ss"]
-    room = slow.gate_level_v - slow.load_need_v - plan["load_saturation_margin_v"]
-    if room <= 0:
-        raise SizingError(f"stage 1 leaves {slow.gate_level_v:.3f} V for its loads at ss, no room to degenerate")
-    resistor_tt = room / (slow.device_current_a * slow.resistor)
-    design.chain["degeneration_ohm"] = resistor_tt
-    for stage in design.stages.values():
-        stage.degeneration_v = stage.device_current_a * resistor_tt * stage.resistor
-        stage.load = design.kit.point(stage.corner, "load_n", stage.device_current_a / plan["load_fingers"],
-                                      min(stage.degeneration_v, 0.3))
-        stage.load_need_v = stage.load.saturation_need_v
-        stage.load_factor = degenerated_load_factor(stage.load.kappa,
-                                                    stage.load.gm_s * plan["load_fingers"] * resistor_tt
-                                                    * stage.resistor)
+    # Load resistor bound
+    bounds = {corner: load_resistor_bound_ohm(stage.gate_level_v, stage.sink.saturation_need_v,
+                                              plan["sink_saturation_margin_v"], stage.device_current_a,
+                                              stage.resistor)
+              for corner, stage in design.stages.items()}
+    binding = binding_corner(bounds)
+    drawn = typical.load_ohm
+    design.chain.update({
+        "load_bound_ohm": bounds[binding], "load_bound_corner": binding, "load_drawn_ohm": drawn,
+        "load_ohm_per_square": drawn * plan["load_width_um"] / plan["load_length_um"],
+        "load_bound_length_um": plan["load_length_um"] * bounds[binding] / drawn,
+        "load_fits": drawn <= bounds[binding],
+    })
 
     # Bandwidth follows the stage-1 gm, set at the noise corner
     reference = design.stages[plan["noise_corner"]]
@@ -749,7 +801,7 @@ def size_current(design):
     plan, kit = design.plan, design.kit
     typical = design.stages["tt"]
     parts = {"stage 1 tail": plan["tail_current_a"], "stage 2": plan["stage_two_current_a"],
-             "inverter and latch drive": plan["inverter_current_a"], "bias line share": plan["bias_share_a"]}
+             "output stage": plan["output_current_a"], "bias branch": plan["bias_share_a"]}
     for name, value in parts.items():
         positive(name, value)
     columns = plan["signal_columns"] + 1
@@ -775,14 +827,19 @@ def worst_corner(values):
     return max(values, key=values.get)
 
 
+STAGE_ONE_STACK = "stage 1: tail, pfet pair, resistor loads, common-mode sink"
+STAGE_TWO_STACK = "stage 2: pfet diode, nfet pair, nfet tail"
+
+
 def size_stacks(design):
     plan, kit = design.plan, design.kit
     supply = kit.vdd_v("ss")
     slow = design.stages["ss"]
-    stacks = [Stack("stage 1: tail, pfet pair, degenerated nfet load", "ss",
+    stacks = [Stack(STAGE_ONE_STACK, "ss",
                     [("tail (two saturated devices)", slow.tail_drop_v),
                      ("pair source-gate in auto-zero", slow.pair.gate_source_v),
-                     ("load saturation", slow.load_need_v), ("degeneration", slow.degeneration_v)], supply)]
+                     ("load resistor drop", slow.load_drop_v),
+                     ("sink saturation", slow.sink.saturation_need_v)], supply)]
 
     # First plan: nfet pair under pfet 4/1 diode loads
     loads = kit.point("ss", "load_p_first_plan", FIRST_PLAN["pair_current_a"])
@@ -808,11 +865,11 @@ def size_stacks(design):
     stacks.append(Stack("ramp output at its top", "ss",
                         [("mirror and cascode saturation", 2 * ramp.saturation_need_v),
                          ("ramp top", plan["ramp_top_v"])], supply))
-    stage_two = kit.point("ss", "load_n", plan["stage_two_current_a"] * slow.mim / plan["stage_two_fingers"])
-    source_two = kit.point("ss", "mirror_p_unit", plan["stage_two_current_a"] * slow.mim / plan["stage_two_fingers"])
-    stacks.append(Stack("stage 2: cascoded pfet source, nfet input in auto-zero", "ss",
-                        [("cascoded current source", 2 * source_two.saturation_need_v),
-                         ("input gate-source", stage_two.gate_source_v)], supply))
+    diode, pair_two, tail_two = stage_two_points(kit, "ss", slow.mim, plan)
+    stacks.append(Stack(STAGE_TWO_STACK, "ss",
+                        [("pfet diode source-gate", diode.gate_source_v),
+                         ("nfet pair gate-source in auto-zero", pair_two.gate_source_v),
+                         ("tail saturation", tail_two.saturation_need_v)], supply))
     design.stacks = stacks
 
     # Gate ranges over the frame
@@ -825,6 +882,12 @@ def size_stacks(design):
         high = stage.gate_level_v + stage.attenuation * (ceiling - plan["input_low_v"])
         ranges.append(NodeRange("pfet pair gate", corner, stage.gate_level_v, low, high, stage.supply_v))
 
+        # Stage 2 auto-zeroes under its pfet diode and then follows a stage-1 drain
+        diode = stage_two_points(kit, corner, stage.mim, plan)[0]
+        level = stage.supply_v - diode.gate_source_v
+        ranges.append(NodeRange("stage 2 gate", corner, level, level - stage.load_drop_v, level + stage.load_drop_v,
+                                stage.supply_v))
+
         # First plan: nfet pair auto-zeroed at VDD less one pfet 4/1 source-gate voltage
         loads = kit.point(corner, "load_p_first_plan", FIRST_PLAN["pair_current_a"])
         level = stage.supply_v - loads.gate_source_v
@@ -833,12 +896,24 @@ def size_stacks(design):
                                 level + stage.attenuation * (ceiling - plan["input_low_v"]), stage.supply_v))
     design.ranges = ranges
 
-    # Loads above the tail: the drains fall until the loads leave saturation
+    # Quartered tail: the sink wins, drops out of saturation and the gates fall towards VSS
     design.hazard = {}
     for corner in kit.signed_off:
         stage = design.stages[corner]
-        level = stage.degeneration_v + stage.load_need_v
-        design.hazard[corner] = {"level_v": level, "low_v": level - stage.attenuation * plan["input_high_v"]}
+        tail = plan["tail_current_a"] * plan["tail_fault_ratio"] * stage.mim
+        sink = plan["sink_current_a"] * stage.mim
+        level = stage.sink.saturation_need_v + tail / 2 * stage.load_ohm
+        design.hazard[corner] = {"tail_a": tail, "sink_a": sink, "sink_wins": tail < sink, "level_v": level,
+                                 "low_v": level - stage.attenuation * plan["input_high_v"]}
+
+
+def stage_two_points(kit, corner, mim, plan):
+    """Stage 2's pfet diode, nfet input and one tail unit, each at its own current."""
+    side = plan["stage_two_current_a"] * mim / 2
+    tail = kit.point(corner, "unit_n_long", 2 * side / plan["stage_two_tail_units"])
+    diode = kit.point(corner, "stage_two_p_load", side)
+    pair = kit.point(corner, "stage_two_n_input", side, tail.saturation_need_v)
+    return diode, pair, tail
 
 
 def size_kickback(design):
@@ -848,8 +923,8 @@ def size_kickback(design):
         stage = design.stages[corner]
         coupling = next(row["drain_gate_cap_f"] for row in kit.spectrum(corner)) * plan["pair_fingers"]
         ramp_cap = design.current["rows"][corner]["ramp_cap_f"]
-        swing = stage.gate_level_v - stage.degeneration_v - stage.load_need_v + stage.pair.gate_source_v \
-            - stage.pair.saturation_need_v
+        # A drain swings from none of the sink's current to all of it
+        swing = 2 * stage.load_drop_v
         cascode_gain = stage.pair.gm_s / stage.pair.gds_s
         bare = swing * coupling * stage.attenuation / ramp_cap / chain["lsb_v"]
         rows[corner] = {"coupling_f": coupling, "swing_v": swing, "cascode_gain": cascode_gain,
@@ -952,6 +1027,8 @@ def budgets(design):
     silicon = design.plan["silicon_spread"]
     rows.append(("trim range, silicon spread", f"{1 / silicon[1]:.3f} to {1 / silicon[0]:.3f}",
                  f"{low} to {high}", min(1 - low / (1 / silicon[1]), 1 - (1 / silicon[0]) / high)))
+    rows.append(("stage-1 load resistor", f"{chain['load_drawn_ohm'] / 1e6:.3f} MOhm drawn at tt",
+                 f"{chain['load_bound_ohm'] / 1e6:.3f} MOhm", 1 - chain["load_drawn_ohm"] / chain["load_bound_ohm"]))
     kick = design.kickback["rows"][design.kickback["worst"]]
     rows.append(("kickback per column", f"{kick['cascoded_lsb']:.5f} LSB at {design.kickback['worst']}",
                  f"{design.plan['kickback_lsb']} LSB", 1 - kick["cascoded_lsb"] / design.plan["kickback_lsb"]))
@@ -959,7 +1036,7 @@ def budgets(design):
         if not stack.name.startswith("first plan"):
             rows.append((f"headroom, {stack.name}", f"{stack.used_v:.3f} V at ss", f"{stack.supply_v:.2f} V",
                          stack.margin))
-    for name in ("pfet pair gate",):
+    for name in ("pfet pair gate", "stage 2 gate"):
         picked = [node for node in design.ranges if node.name == name and node.corner in design.kit.signed_off]
         worst = min(picked, key=lambda node: node.margin)
         rows.append((f"node range, {name}", f"{worst.low_v:.3f} V to {worst.high_v:.3f} V at {worst.corner}",
@@ -993,12 +1070,16 @@ def report(design):
         f"`tests/cases/sizing/`, which `{FIXTURE_SCRIPT}` makes from single-device ngspice runs, so edit those "
         f"and not this file.")
     add("")
-    add("The column is sized here before anything is drawn. Stage 1 is the pfet pair pair_p_m (W 4 um, L 1.5 um, "
-        f"{plan['pair_fingers']} fingers a side) at {plan['tail_current_a'] / 2 * 1e6:.1f} uA a device, with nfet "
-        f"loads degenerated by res_xhigh_po. Cs is {plan['sampling_cap_f'] * 1e15:.0f} fF and the gate attenuation "
-        f"k is {plan['attenuation']} at tt. The comparator bias copies the trimmed ramp current, so every "
-        "current below scales with the corner's MiM capacitance. Figures name the fixture run they come from. "
-        "Where a figure is computed from others, the source column says so.")
+    add("We size the column of the rev B comparator here. Stage 1 is the pfet pair pair_p_m (W 4 um, L 1.5 um, "
+        f"{plan['pair_fingers']} fingers a side) on a {plan['tail_current_a'] * 1e6:.1f} uA tail. Each drain has a "
+        f"res_xhigh_po load (W {plan['load_width_um']:g} um, L {plan['load_length_um']:g} um) to a common node, "
+        f"which a common-mode sink of {plan['sink_units']} nfet units pulls down with "
+        f"{plan['sink_current_a'] * 1e6:.1f} uA. Stage 2 is an nfet pair under a pfet mirror, coupled to both "
+        "stage-1 drains by MiM caps and auto-zeroed to its own drains. "
+        f"Cs is {plan['sampling_cap_f'] * 1e15:.0f} fF and the gate attenuation k is {plan['attenuation']} at tt. "
+        "The comparator bias copies the trimmed ramp current, so every current below scales with the corner's MiM "
+        "capacitance. Figures name the fixture run they come from. Where a figure is computed from others, the "
+        "source column says so.")
     add("")
     add("The corners are those of the specification's limits. The crossings (ff at 1.62 V, ss with low "
         "passives, ff with high passives) are sized too, and appear where they change a result.")
@@ -1034,12 +1115,44 @@ def report(design):
     add(table(["corner", "kappa", "pair V_SG", "tail drop", "auto-zero level", "MiM", "res_xhigh_po", "source"], rows))
     add("")
 
+    add("## Stage 1 load")
+    add("")
+    add("In auto-zero the tail beats the sink, so the tail is pushed just out of saturation and the gates settle "
+        "at VDD less the tail's drop and the pair's source-gate voltage. The resistors hang below that level and "
+        "the sink below them. The sink must stay saturated, so at every corner we need")
+    add("")
+    add("tail drop + pair V_SG + I_D R + sink saturation <= VDD")
+    add("")
+    add(f"with a margin of {plan['sink_saturation_margin_v'] * 1e3:.0f} mV, which bounds R from above. I_D is half "
+        f"the tail. The sink holds the pair at {plan['sink_current_a'] / 2 * 1e6:.2f} uA a side in auto-zero, so "
+        "this overstates the resistor drop and understates the noise a little, but it keeps the clock and "
+        "auto-zero that the frame bench runs at. "
+        "The differential load is R a side, so the stage-1 gain is gm R.")
+    add("")
+    rows = []
+    for corner in signed + kit.crossings:
+        stage = stages[corner]
+        rows.append([corner, f"{stage.device_current_a * 1e9:.0f} nA", f"{stage.load_ohm / 1e6:.3f} MOhm",
+                     volts(stage.load_drop_v), volts(stage.sink.saturation_need_v), f"{stage.gm_s * 1e6:.2f} uS",
+                     f"{stage.gain:.2f}", "res_xhigh_po_load (kit_passives.csv), unit_n_long, pair_p_input"])
+    add(table(["corner", "I_D", "R", "I_D R", "sink saturation", "gm a side", "gain gm R", "source"], rows))
+    add("")
+    verdict = "lies inside it" if chain["load_fits"] else "lies outside it"
+    add(f"The kit gives res_xhigh_po at W {plan['load_width_um']:g} um "
+        f"{chain['load_ohm_per_square'] / 1e3:.2f} kOhm a square at tt. The tightest corner is "
+        f"{chain['load_bound_corner']}, where the gates sit lowest, and it allows R = "
+        f"{chain['load_bound_ohm'] / 1e6:.3f} MOhm at tt, or L of about {chain['load_bound_length_um']:.0f} um. The "
+        f"drawn load of L {plan['load_length_um']:g} um is {chain['load_drawn_ohm'] / 1e6:.3f} MOhm at tt and "
+        f"{verdict}.")
+    add("")
+
     add("## Noise")
     add("")
     add("The preamp term is the subthreshold expression of the reference paper (section 3.1) with I_D the current "
         "of one input device. The code checks it against the pair built from two devices with shot noise 2qI_D "
-        "each and a noise bandwidth of pi/2 times BW. The load term multiplies the pair's noise power by 1 + "
-        "(1 + 2 kappa gm R)/(1 + gm R)^2 with R the degeneration. The sampled term is the larger of kT/C on both "
+        "each and a noise bandwidth of pi/2 times BW. The load term multiplies the pair's noise power by "
+        "1 + 2 U_T/(I_D R), which is the resistor's 4kT/R against a device's 2qI_D. The sink's noise reaches both "
+        "drains alike and stage 2 rejects it, so it has no term. The sampled term is the larger of kT/C on both "
         "gates and the auto-zero loop's own noise, which weights the switch and the pair's diode by their "
         "resistance. The flicker term is the pair's kit spectrum through the auto-zero difference "
         "4 sin^2(pi f T) over the longest hold. BW follows the stage-1 gm and is "
@@ -1056,8 +1169,8 @@ def report(design):
     add(table(["corner", "BW", "load factor", "preamp (uV)", "kT/C (uV)", "loop (uV)", "flicker (uV)",
                "total (uV)", "total (LSB)"], rows))
     add("")
-    add(f"Sources are pair_p_input and load_n ({points}), switch_n (kit_switch.csv) and pair_p_noise "
-        "(kit_noise.csv). The kit's own white noise at the input finger is "
+    add(f"Sources are pair_p_input ({points}), res_xhigh_po_load (kit_passives.csv), switch_n (kit_switch.csv) "
+        "and pair_p_noise (kit_noise.csv). The kit's own white noise at the input finger is "
         f"{stages['ff'].noise['kit_white_ratio']:.2f} of 2qI_D/gm^2 at ff, so the noise bench will read the preamp "
         "term lower than this budget, which keeps the shot-noise value.")
     add("")
@@ -1134,7 +1247,10 @@ def report(design):
     add("## Current")
     add("")
     add("The comparator bias copies the trimmed ramp current. At a fixed slope that current follows the ramp "
-        "capacitance, which is the MiM array and every column's series Cs and Catt, so each part scales with it.")
+        "capacitance, which is the MiM array and every column's series Cs and Catt, so each part scales with it. "
+        "The tail is the mirror's full output. In operation the sink holds stage 1 at "
+        f"{plan['sink_current_a'] * 1e6:.1f} uA, so the stage-1 figures are an upper bound. The bias branch is the "
+        "mirror's one-unit output into the nfet diode that makes VBN.")
     add("")
     rows = []
     for corner in signed + kit.crossings:
@@ -1146,9 +1262,9 @@ def report(design):
 
     add("## Headroom at ss, -40 C, 1.62 V")
     add("")
-    add(f"A device counts as saturated at the larger of the kit's vdsat and {SATURATION_THERMAL_VOLTAGES} U_T. The "
-        f"degeneration is the most that leaves the loads {plan['load_saturation_margin_v'] * 1e3:.0f} mV of margin "
-        f"at ss, which gives R = {chain['degeneration_ohm'] / 1e6:.2f} MOhm at tt.")
+    add(f"A device counts as saturated at the larger of the kit's vdsat and {SATURATION_THERMAL_VOLTAGES} U_T. "
+        "Stage 1 takes the drawn load. Stage 2 auto-zeroes each nfet gate to its own drain, so the gates sit a "
+        "pfet diode's source-gate voltage below VDD, and the nfet pair and its tail must fit beneath that.")
     add("")
     rows = []
     for stack in design.stacks:
@@ -1157,15 +1273,18 @@ def report(design):
                      f"{stack.margin * 100:.1f} %"])
     add(table(["stack", "parts (V)", "needs", "at 1.62 V", "margin"], rows))
     add("")
-    add(f"Sources are load_p_first_plan, pair_n_first_plan, pair_p_input, load_n, mirror_p_unit and mirror_n_unit "
-        f"({points}) at ss.")
+    add(f"Sources are load_p_first_plan, pair_n_first_plan, pair_p_input, mirror_p_unit, mirror_n_unit, "
+        f"unit_n_long, stage_two_n_input and stage_two_p_load ({points}) and res_xhigh_po_load (kit_passives.csv) "
+        "at ss.")
     add("")
 
     add("## Node range")
     add("")
-    add("Each comparator gate must stay between -0.2 V and VDD + 0.2 V over the whole frame. The gate moves by k "
-        "times ramp minus input. The lowest point is a 1.05 V input with the ramp held at VSS, and the highest is "
-        "a 0.05 V input with the ramp at its ceiling at the top trim code.")
+    add("Each comparator gate must stay between -0.2 V and VDD + 0.2 V over the whole frame. The pfet pair gate "
+        "moves by k times ramp minus input. Its lowest point is a 1.05 V input with the ramp held at VSS, and its "
+        "highest is a 0.05 V input with the ramp at its ceiling at the top trim code. The stage-2 gates (ga, gb) "
+        "sit a pfet diode's source-gate voltage below VDD and follow the stage-1 drains, which move by I_D R either "
+        "way.")
     add("")
     rows = []
     for node in design.ranges:
@@ -1174,17 +1293,19 @@ def report(design):
     add(table(["gate", "corner", "auto-zero level", "lowest", "highest", "result", "margin"], rows))
     add("")
     hazard = design.hazard["ss"]
-    add("The auto-zero level above assumes that the tail sits at its saturation drop. The tail and the loads are "
-        "both current sources, so any mismatch between them moves the level until one of them leaves saturation. "
-        f"If the loads win, the level falls below {hazard['level_v']:.3f} V at ss (degeneration plus the load's "
-        f"saturation) and the gate below {hazard['low_v']:.3f} V, out of range. Stage 1 therefore needs a loop or "
-        "a load that sets its auto-zero level.")
+    add(f"The pfet pair's level holds only while the tail beats the sink. With the tail quartered to "
+        f"{hazard['tail_a'] * 1e6:.2f} uA at ss against the sink's {hazard['sink_a'] * 1e6:.2f} uA, the sink wins "
+        "and leaves saturation, and the gates fall towards VSS. They settle below "
+        f"{hazard['level_v']:.3f} V at ss (the sink's saturation plus the quartered drop in R), so the gate "
+        f"reaches {hazard['low_v']:.3f} V, out of range.")
     add("")
 
     add("## Kickback and reset switch")
     add("")
     add("At the decision the pair's drain couples through its drain-gate capacitance into the gate and through "
-        "Cs into the shared ramp. A drain cascode cuts the pair's drain swing by its gm/gds.")
+        "Cs into the shared ramp. The drain swings by 2 I_D R, from none of the current to all of it. A drain "
+        "cascode cuts the pair's drain swing by its gm/gds. Rev B draws none, so the budget below holds only with "
+        "one.")
     add("")
     rows = []
     for corner, row in design.kickback["rows"].items():
@@ -1224,10 +1345,22 @@ def report(design):
     add(table(["budget", "value", "limit", "margin", "flag"], rows))
     add("")
     add("The conversion-time margin is small by construction, because f_clk is the lowest clock that meets the "
-        "frame. The stage-1 headroom margin is the loads' saturation margin, because the degeneration takes the "
-        "rest. The column offset is not sized here. Its limit is "
+        "frame. The column offset is not sized here. Its limit is "
         f"{chain['offset_limit_v'] * 1e3:.3f} mV sigma, and the offset bench measures it.")
     add("")
+    stacks = {stack.name: stack for stack in design.stacks}
+    if not chain["load_fits"]:
+        add(f"The drawn stage-1 load is {chain['load_drawn_ohm'] / chain['load_bound_ohm']:.2f} times the bound, so "
+            f"stage 1 needs {stacks[STAGE_ONE_STACK].used_v:.3f} V at ss and its sink leaves saturation in "
+            "auto-zero. The generator writes this file and then exits with an error while the load is outside "
+            "its bound.")
+        add("")
+    second = stacks[STAGE_TWO_STACK]
+    if not second.fits:
+        add(f"Stage 2 needs {second.used_v:.3f} V at ss, because its pfet diode and nfet gate-source voltages "
+            f"alone take {second.parts[0][1] + second.parts[1][1]:.3f} V at -40 C, so its tail leaves saturation "
+            "in auto-zero.")
+        add("")
 
     add("## Plan numbers that changed")
     add("")
@@ -1260,7 +1393,7 @@ def changes(design):
         f"The plan takes kappa as 0.6. The kit gives {ff.kappa:.3f} at ff and {stages['ss'].kappa:.3f} at ss for "
         "the pfet pair, because its gm/I_D in weak inversion is that low.",
         f"The plan says 178 uV of preamp noise at ff. The code gives {ff.noise['preamp_v'] * 1e6:.0f} uV, because "
-        f"kappa is {ff.kappa:.3f}, the current at ff is {ff.mim:.3f} of typical, and the loads add "
+        f"kappa is {ff.kappa:.3f}, the current at ff is {ff.mim:.3f} of typical, and the load resistors add "
         f"{ff.load_factor:.2f} of the pair's noise power rather than 1.1 in voltage.",
         f"The plan says 157 uV of sampled kT/C. The code gives {ff.noise['sampled_v'] * 1e6:.0f} uV for kT/C and "
         f"{ff.noise['loop_v'] * 1e6:.0f} uV for the auto-zero loop, which replaces it, because Cs is "
@@ -1323,7 +1456,7 @@ def review_rows(design):
          f"{kick['cascoded_lsb']:.6f} LSB a column with a drain cascode"],
         ["R6", f"nfet pair under pfet 4/1 loads needs {first_stage.used_v:.2f} V and a self-biased pfet cascode "
                f"mirror {self_biased.used_v:.2f} V",
-         f"{stack['stage 1: tail, pfet pair, degenerated nfet load'].used_v:.3f} V"],
+         f"rev B stage 1 needs {stack[STAGE_ONE_STACK].used_v:.3f} V with the drawn load"],
         ["R7", f"inputs above {first['clip_v']:.4f} V clip and codes 0 to {first['lowest_code'] - 1} are never "
                "reached (t_d 0.3 us, 50 MHz)",
          "with the offset from count(VREFL), 52.4 mV and 1.0476 V read "
@@ -1348,11 +1481,20 @@ def main(argv=None):
         return 1
     REPORT.write_text(report(design))
     print(f"wrote {REPORT.relative_to(ROOT)}")
+
+    # Checked after the report is written, so that a failing design can still be read
+    status = 0
+    try:
+        check_load_resistor(design.chain["load_drawn_ohm"], design.chain["load_bound_ohm"],
+                            design.chain["load_bound_corner"])
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        status = 1
     broken = violations(design)
     if broken:
         print(f"sizing: limits broken: {', '.join(broken)}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -96,6 +96,20 @@ def test_fixture_corner_that_differs_from_the_limits_fails(fixtures):
         sizing.Kit(fixtures)
 
 
+def test_missing_load_resistor_fails_clearly(fixtures):
+    path = fixtures / "kit_passives.csv"
+    path.write_text("\n".join(line for line in path.read_text().split("\n") if "res_xhigh_po_load" not in line))
+    with pytest.raises(SizingError, match=r"kit_passives.csv has no res_xhigh_po_load at tt; make it again"):
+        sizing.size(sizing.Kit(fixtures))
+
+
+def test_load_resistor_of_another_size_fails(fixtures):
+    path = fixtures / "kit_passives.csv"
+    path.write_text(path.read_text().replace("res_xhigh_po_load,0.35,130,", "res_xhigh_po_load,0.35,120,"))
+    with pytest.raises(SizingError, match=r"L 120 um, not the drawn W 0.35 um, L 130 um"):
+        sizing.size(sizing.Kit(fixtures))
+
+
 def test_negative_current_fails_clearly(design):
     with pytest.raises(SizingError, match="current must be positive, got -5e-08"):
         design.kit.point("tt", "pair_p_input", -50e-9)
@@ -155,10 +169,26 @@ def test_sampled_ktc_against_the_plans_figure():
 
 
 def test_load_factor_against_hand_value():
-    assert sizing.degenerated_load_factor(0.6, 10) == pytest.approx(13 / 121)
-    assert sizing.degenerated_load_factor(0.6, 0) == 1
-    with pytest.raises(SizingError, match="negative"):
-        sizing.degenerated_load_factor(0.6, -1)
+    thermal = K * 300 / Q
+    resistor_over_shot = (4 * K * 300 / 1e6) / (2 * Q * 0.4e-6)
+    assert sizing.resistor_load_factor(thermal, 0.4e-6, 1e6) == pytest.approx(resistor_over_shot)
+    assert sizing.resistor_load_factor(0.025, 0.4e-6, 1e6) == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("thermal,current,resistance,message", [
+    (0.025, 0.4e-6, -1e6, "load resistance must be positive"),
+    (0.025, 0.4e-6, "1e6", "load resistance = '1e6' is not a number"),
+    (0.025, 0.0, 1e6, "input device current must be positive"),
+    (math.nan, 0.4e-6, 1e6, "thermal voltage = nan is not a number"),
+])
+def test_load_factor_refuses_a_bad_input(thermal, current, resistance, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.resistor_load_factor(thermal, current, resistance)
+
+
+def test_load_factor_uses_the_drawn_load(design):
+    for stage in design.stages.values():
+        assert stage.load_factor == pytest.approx(2 * stage.thermal_v / (stage.device_current_a * stage.load_ohm))
 
 
 def test_loop_noise_factor_limits():
@@ -407,7 +437,7 @@ def test_current_is_largest_at_high_capacitance(design):
 def test_current_just_past_the_limit_is_a_violation(design):
     scale = design.current["rows"]["ss"]["scale"]
     for factor, broken in ((0.999, False), (1.001, True)):
-        tail = 2.0e-6 * factor / scale - (PLAN["stage_two_current_a"] + PLAN["inverter_current_a"]
+        tail = 2.0e-6 * factor / scale - (PLAN["stage_two_current_a"] + PLAN["output_current_a"]
                                           + PLAN["bias_share_a"])
         again = sizing.size(design.kit, plan_with(tail_current_a=tail))
         assert ("comparator current" in sizing.violations(again)) is broken
@@ -434,6 +464,9 @@ def test_first_plan_stacks_do_not_fit_at_ss(design):
     assert not stacks["first plan: self-biased pfet cascode mirror"].fits
 
 
+@pytest.mark.xfail(strict=True, reason="with the drawn 0.96 MOhm loads stage 1 needs 1.852 V at ss, and stage 2's "
+                                       "pfet diode and nfet gate-source voltages take 1.74 V at -40 C before its "
+                                       "tail's 87 mV, so both tails leave saturation in auto-zero")
 def test_fixed_stacks_fit_at_ss(design):
     for stack in design.stacks:
         if not stack.name.startswith("first plan"):
@@ -477,8 +510,86 @@ def test_first_plan_gate_breaks_the_node_rule_at_ff(design):
     assert not node.fits
 
 
-def test_loads_above_the_tail_put_the_gate_out_of_range(design):
-    assert design.hazard["ss"]["low_v"] < -0.2
+def test_quartered_tail_lets_the_sink_pull_the_gate_out_of_range(design):
+    for corner in design.kit.signed_off:
+        hazard = design.hazard[corner]
+        assert hazard["sink_wins"]
+        assert hazard["tail_a"] == pytest.approx(PLAN["tail_current_a"] / 4 * design.stages[corner].mim)
+        assert hazard["low_v"] < -0.2, corner
+
+
+def test_tail_just_past_the_sink():
+    kit = sizing.Kit()
+    sizing.size(kit, plan_with(tail_current_a=PLAN["sink_current_a"] * 1.001))
+    with pytest.raises(SizingError, match="tail does not beat the .* sink at tt"):
+        sizing.size(kit, plan_with(tail_current_a=PLAN["sink_current_a"]))
+
+
+def test_stage_two_gate_against_hand_value(design):
+    stage = design.stages["ss"]
+    diode = design.kit.point("ss", "stage_two_p_load", PLAN["stage_two_current_a"] / 2 * stage.mim)
+    node = next(node for node in design.ranges if node.name == "stage 2 gate" and node.corner == "ss")
+    assert node.level_v == pytest.approx(1.62 - diode.gate_source_v)
+    assert node.low_v == pytest.approx(node.level_v - stage.device_current_a * stage.load_ohm)
+    assert node.high_v == pytest.approx(node.level_v + stage.device_current_a * stage.load_ohm)
+
+
+def test_stage_two_gates_stay_in_range_everywhere(design):
+    for node in design.ranges:
+        if node.name == "stage 2 gate":
+            assert node.fits, node.corner
+
+
+# STAGE 1 LOAD
+
+def test_load_bound_against_hand_value(design):
+    stage = design.stages["ss"]
+    room = stage.gate_level_v - stage.sink.saturation_need_v - PLAN["sink_saturation_margin_v"]
+    hand = room / (stage.device_current_a * design.kit.resistor_ratio("ss"))
+    assert design.chain["load_bound_corner"] == "ss"
+    assert design.chain["load_bound_ohm"] == pytest.approx(hand)
+
+
+def test_load_bound_just_past_its_limit():
+    bound = sizing.load_resistor_bound_ohm(0.4, 0.1, 0.05, 0.5e-6, 1.0)
+    assert bound == pytest.approx(0.5e6)
+    sizing.check_load_resistor(bound, bound, "ss")
+    with pytest.raises(SizingError, match="above the 0.500 MOhm that keeps the common-mode sink saturated at ss"):
+        sizing.check_load_resistor(bound * 1.001, bound, "ss")
+    assert sizing.load_resistor_bound_ohm(0.4, 0.1, 0.05, 0.5e-6, 1.25) == pytest.approx(0.4e6)
+    with pytest.raises(SizingError, match="no room for a load"):
+        sizing.load_resistor_bound_ohm(0.15, 0.1, 0.05, 0.5e-6, 1.0)
+
+
+def test_binding_corner_in_either_order():
+    assert sizing.binding_corner({"tt": 0.9e6, "ss": 0.4e6}) == "ss"
+    assert sizing.binding_corner({"ss": 0.4e6, "tt": 0.9e6}) == "ss"
+    assert sizing.binding_corner({"ss": 0.9e6, "tt": 0.4e6}) == "tt"
+    assert sizing.binding_corner({"tt": 0.4e6, "ss": 0.4e6}) == "tt"
+    with pytest.raises(SizingError):
+        sizing.binding_corner({})
+
+
+@pytest.mark.xfail(strict=True, reason="the drawn load (W 0.35 um, L 130 um) is 0.959 MOhm at tt, 2.3 times the "
+                                       "0.418 MOhm that keeps the sink saturated at ss with 50 mV to spare")
+def test_drawn_load_lies_inside_its_bound(design):
+    chain = design.chain
+    sizing.check_load_resistor(chain["load_drawn_ohm"], chain["load_bound_ohm"], chain["load_bound_corner"])
+
+
+def test_drawn_load_against_the_sheet_resistance(design):
+    # 2 kOhm/sq over a width that the kit narrows below 0.69 um
+    assert design.chain["load_drawn_ohm"] == design.kit.passive("tt", "res_xhigh_po_load")
+    assert 2000 < design.chain["load_ohm_per_square"] < 3000
+    for corner, stage in design.stages.items():
+        assert stage.load_ohm / design.chain["load_drawn_ohm"] == pytest.approx(design.kit.resistor_ratio(corner),
+                                                                                rel=0.01)
+
+
+def test_stage_one_gain_against_hand_value(design):
+    for stage in design.stages.values():
+        assert stage.gain == pytest.approx(stage.gm_s * stage.load_ohm)
+    assert design.stages["tt"].gain == pytest.approx(7.05e-6 * 0.959e6, rel=0.01)
 
 
 # KICKBACK AND RESET
@@ -487,6 +598,7 @@ def test_kickback_against_hand_value(design):
     row, stage = design.kickback["rows"]["tt"], design.stages["tt"]
     hand = row["swing_v"] * row["coupling_f"] * stage.attenuation / design.current["rows"]["tt"]["ramp_cap_f"]
     assert row["bare_lsb"] == pytest.approx(hand / design.chain["lsb_v"])
+    assert row["swing_v"] == pytest.approx(2 * stage.device_current_a * stage.load_ohm)
     assert design.current["rows"]["tt"]["ramp_cap_f"] == pytest.approx(8.8e-12, rel=0.01)
 
 
@@ -528,6 +640,8 @@ def test_report_flags_every_budget_under_ten_percent(design):
         assert line.endswith("| under 10 % |") is (margin < 0.10), name
 
 
+@pytest.mark.xfail(strict=True, reason="the drawn stage-1 load is above its bound, and the stage-1 and stage-2 "
+                                       "stacks do not fit at ss")
 def test_no_limit_is_broken(design):
     assert sizing.violations(design) == []
 

@@ -51,8 +51,6 @@ OPERATING_RUNS = [
      "points": [(25e-9, vsb) for vsb in (0.0, 0.1, 0.2, 0.3)]},
     {"run": "load_p_first_plan", "device": "pfet_01v8", "width": 4.0, "length": 1.0,
      "points": [(200e-9, 0.0)]},
-    {"run": "load_n", "device": "nfet_01v8", "width": 2.5, "length": 3.0,
-     "points": [(200e-9, vsb) for vsb in (0.0, 0.1, 0.2, 0.3)] + [(150e-9, 0.0)]},
     {"run": "unit_n_long", "device": "nfet_01v8", "width": 0.42, "length": 8.0,
      "points": [(50e-9, 0.0)]},
     {"run": "stage_two_n_input", "device": "nfet_01v8", "width": 2.0, "length": 1.0,
