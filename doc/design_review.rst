@@ -56,8 +56,10 @@ First review
      - ``test_first_plan_tail_current_as_id_fails`` and
        ``test_expression_with_one_device_current_matches_the_pair_derivation``
        in ``tests/test_sizing.py``; the budget is in ``doc/sizing.md``
-       (315 uV at ff, 8 % margin). The noise bench on the comparator's
-       schematic reads more than the budget (N4).
+       (301 uV at ff). ``benches/noise.sp`` on the comparator's schematic
+       reads 0.211, 0.145 and 0.288 LSB at tt, ss and ff after the redesign
+       of N4, and ``test_input_noise_against_the_sizing_hand_value`` holds
+       the tt figure against the sizing's 0.276 LSB.
    * - R3
      - The frame added up to 23.00 us instead of 23.98 us, which left about
        2 us of slack at ss. Quartering the comparator tail adds only 0.24 us
@@ -88,10 +90,10 @@ First review
        minus VIN, less the typical delay times the slope. The trim residual
        is common to a chip and stays out of the figure (the plan, section
        Offset budget).
-     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.25 LSB sigma
-       over 40 samples at tt on the schematic. ``tests/test_offset_bench.py``
-       reads a 1.0 mV series source as 1.01 LSB and -1.0 mV as -1.03 LSB,
-       and 1 fC on the gate as -1.31 LSB against -1.29 LSB by hand.
+     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.49 LSB sigma
+       over 40 samples at tt on the schematic of the redesigned comparator
+       (0.25 LSB before N4's redesign). ``tests/test_offset_bench.py`` reads
+       a 1.0 mV series source as 1.0 LSB more and 1 fC on the gate by hand.
    * - R5
      - When 15 quiet columns decide together, they kick the shared ramp by
        about 1 LSB through the pair's Cgd, and the swept column shows a DNL
@@ -105,8 +107,9 @@ First review
        and Comparator).
      - ``test_kickback_without_a_cascode_fails_and_with_one_passes`` in
        ``tests/test_sizing.py``. ``benches/kickback.sp`` on the comparator's
-       schematic reads 0.071 LSB a column at tt (N5). The linearity bench and
-       the phase-order test of the sequencer are not built yet.
+       schematic reads 0.0021, 0.0018 and 0.0023 LSB a column at tt, ss and
+       ff after the redesign of N5. The linearity bench and the phase-order
+       test of the sequencer are not built yet.
    * - R6
      - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
        loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
@@ -123,8 +126,9 @@ First review
        the separate VCAS port of the mirror. ``test_first_plan_stacks_do_not_fit_at_ss``
        and ``test_fixed_stacks_fit_at_ss`` in ``tests/test_sizing.py`` (the
        pfet 4/1 load reads 1.089 V of source-gate voltage at ss in the kit
-       fixtures). The node-range measure in the conversion bench is not
-       built yet.
+       fixtures). The redesigned comparator breaks the stage-1 and stage-2
+       stacks by the single-device estimate at ss while its frame bench holds
+       every row there (N6).
    * - R7
      - The counter started at the ramp pedestal and ignored t_d. At
        t_d = 0.3 us inputs above about 1.035 V clip and codes 0 to 14 are
@@ -148,8 +152,8 @@ First review
        ``tests/test_sizing.py``; the case of the untrimmed current at ff
        stays in as a listed miss (1.75 uA with the kit's spread). Auto-zero
        comes out at 2.9 us, set at ff (``doc/sizing.md``). The row
-       comparator_current on the comparator's schematic reads 1.22 uA to
-       1.39 uA over the corners (``benches/frame.sp``). The two-frame step is
+       comparator_current on the comparator's schematic reads 1.16 uA to
+       1.29 uA over the corners (``benches/frame.sp``). The two-frame step is
        not built yet.
    * - R9
      - Grouping gate area by gate net puts the input and output devices of
@@ -175,9 +179,11 @@ First review
      - ``test_fixed_gate_stays_in_range_everywhere`` in
        ``tests/test_sizing.py``; the first plan's gate reaches 2.111 V at ff,
        above VDD but inside VDD + 0.2 V, and stays in as a listed miss. The
-       rows gate_low_margin and gate_high_margin hold the signal gate over a
-       full-scale frame on the schematic; the run with the ramp at its
-       ceiling is not built yet.
+       rows gate_low_margin and gate_high_margin hold every floating gate
+       (g1, g2, ga, gb, vl) over a full-scale frame on the schematic, and
+       ceiling_gate_low_margin and ceiling_gate_high_margin hold them at the
+       top trim code with the ramp at its ceiling (``benches/ceiling.sp``,
+       least 0.19 V at ff).
    * - R11
      - The benches of the first plan came to about 400 full-frame
        transients, because every run searched for the trim.
@@ -436,10 +442,10 @@ Findings of the sizing code
 ---------------------------
 
 Working the plan through ``dinramp/sizing.py`` with the kit's operating
-points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
-noise 315 uV at ff, the highest comparator current at ss). ``doc/sizing.md``
-states each change with its reason. Two cases are new, the second found by
-the comparator's first simulations.
+points changed several of its numbers (auto-zero 2.9 us, f_clk 49.7 MHz,
+noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
+states each change with its reason. N1 and N2 came from the sizing and the
+comparator's first simulations, N3 to N7 from the comparator's benches.
 
 .. list-table::
    :header-rows: 1
@@ -463,8 +469,9 @@ the comparator's first simulations.
        common-mode loop (``doc/comparator.md``).
      - ``test_loads_above_the_tail_put_the_gate_out_of_range`` in
        ``tests/test_sizing.py``; the rows gate_low_margin and
-       gate_high_margin of ``signoff/adc_column.toml`` on the schematic
-       (0.19 V and 1.33 V of margin at ss)
+       gate_high_margin of ``signoff/adc_column.toml`` on the schematic. The
+       redesign of N4 keeps the same principle with a common-mode sink of
+       0.7 uA under resistor loads.
    * - N2
      - The sizing took the decision delay as one stage-1 time constant
        (89 ns at ss). The comparator's schematic decides 234 ns after the
@@ -472,10 +479,10 @@ the comparator's first simulations.
      - high
      - The sizing takes the delay that ``benches/frame.sp`` measures where
        it is longer than its estimate, keeps 100 ns for the extracted
-       netlist, and gives 49.6 MHz.
+       netlist, and gives 49.6 MHz, 49.7 MHz since the redesign of N4.
      - ``test_measured_delay_stands_where_it_is_longer`` and
        ``test_frame_bench_runs_at_the_sized_clock_and_auto_zero`` in
-       ``tests/test_sizing.py``; conversion_time on the schematic (24.91 us
+       ``tests/test_sizing.py``; conversion_time on the schematic (24.93 us
        at ss)
 
    * - N3
@@ -491,37 +498,68 @@ the comparator's first simulations.
      - ``benches/comparator_crossings.sh``, outside CI
 
    * - N4
-     - The comparator's schematic reads 0.455 LSB rms of input noise at tt
+     - The comparator's schematic read 0.455 LSB rms of input noise at tt
        and 0.625 LSB at ff against the 0.35 LSB limit (``benches/noise.sp``),
-       1.6 times the sizing's value. The loads carry about two thirds of the
-       conversion noise, because they are not degenerated yet, and the
-       noise that auto-zero stores on the common-mode node vl and on the
-       stage-2 gate g3 reaches the output, because stage 2 reads DP alone.
+       1.6 times the sizing's value. The nfet loads carried about two thirds
+       of the conversion noise, and the noise that auto-zero stored on the
+       common-mode node and on the stage-2 gate reached the output, because
+       stage 2 read DP alone.
      - high
-     - Not mended yet. A first try with about 0.2 V of res_xhigh_po
-       degeneration under the loads and their bias replicas made it worse
-       (0.554 LSB at tt, 0.709 LSB at ff), because the weaker loads also
-       weaken the common-mode loop and more of the stored noise reaches
-       the output. The next candidate is a stage 2 that reads DP against
-       DN, which would also reject the common-mode drift behind the early
-       decisions of the first cuts. Listed in ``signoff/pending``.
-     - ``benches/noise.sp`` in ``signoff/adc_column.toml``; the resistor and
-       charge cases and the strict xfail against the sizing in
-       ``tests/test_noise_bench.py``
+     - Mended by a redesign. Stage 1 has res_xhigh_po loads (0.96 MOhm) to a
+       common node with a 0.7 uA common-mode sink, so the sink's noise is
+       common mode, and stage 2 is a differential nfet pair with a pfet
+       mirror load that rejects it. Attempts on the way: 0.2 V of
+       degeneration under the old loads (0.554 LSB at tt); the loads' gates
+       on the midpoint of the gain resistor (0.454 LSB at tt); resistor
+       loads to VSS with the differential stage 2 (fails at ss, where the
+       resistor drop leaves the tail no room); a 0.5 MOhm load to the
+       common sink (0.445 LSB at ff, stage-1 gain too low). The 16 um C2 and
+       a stage-2 pair of W 2 um, L 1 um trade noise against delay.
+     - ``benches/noise.sp`` in ``signoff/adc_column.toml``: 0.211, 0.145 and
+       0.288 LSB at tt, ss and ff. ``tests/test_noise_bench.py`` holds the
+       tt figure against the sizing and the charge weights of g1, ga and gb
+       against frames with a known charge
 
    * - N5
-     - One deciding column moves the current-driven ramp by 0.071 LSB at tt
-       and 0.077 LSB at ff against the 0.02 LSB budget, so 15 columns would
-       move it by about 1 LSB (``benches/kickback.sp``). The ramp dips for
-       about 60 ns while the tail node and both drains dip together. That is
-       a common-mode kick, not the drain swing through Cgd of R5, so a
-       drain cascode on the pair may not remove it.
+     - One deciding column moved the current-driven ramp by 0.071 LSB at tt
+       and 0.077 LSB at ff against the 0.02 LSB budget, a common-mode kick of
+       the tail node and both drains at the decision.
      - high
-     - Not mended yet. The path from the tail node to the gates is to be
-       found first. Listed in ``signoff/pending``.
-     - ``benches/kickback.sp`` and the kickback row of
-       ``signoff/adc_column.toml``; two columns read twice one column in
-       ``tests/test_psrr_kickback_delay.py``
+     - Mended by the redesign of N4. Stage 1 no longer swings between its
+       rails at the decision, because its differential gain is set by the
+       resistor loads and its common mode by the sink.
+     - ``benches/kickback.sp``: 0.0021, 0.0018 and 0.0023 LSB a column at
+       tt, ss and ff. Two columns now read 1.76 times one column, a listed
+       miss in ``tests/test_psrr_kickback_delay.py`` at this small size
+
+   * - N6
+     - By the sizing's single-device points at ss (1.62 V, -40 C) the
+       stage-1 stack with the drawn 0.96 MOhm loads needs 1.852 V and the
+       stage-2 stack 1.826 V. The largest load that keeps the sink
+       saturated by that estimate is 0.418 MOhm.
+     - medium
+     - Not mended. The frame bench at ss holds every row, and at the end of
+       auto-zero finds the sink 10 mV above its saturation voltage, because
+       the tail is meant to leave saturation there and the pair runs at the
+       sink's current. A load at the bound costs the noise row at ff (N4).
+       Listed in ``signoff/pending`` and as listed misses in
+       ``dinramp/sizing.py``.
+     - ``test_fixed_stacks_fit_at_ss``, ``test_drawn_load_lies_inside_its_bound``
+       and ``test_no_limit_is_broken`` in ``tests/test_sizing.py`` (strict
+       xfail); ``benches/frame.sp`` at ss
+
+   * - N7
+     - A first cut of the redesign auto-zeroed stage 2 through pfet
+       switches. At ss the stage-2 gates sit near 0.5 V, where pfet_01v8 at
+       -40 C does not conduct, so ga stayed 0.16 V off d3 at the end of
+       auto-zero while every row still held.
+     - high
+     - The stage-2 switches are nfets (W 0.42 um, L 0.5 um) on AZ, which
+       conduct at every corner's stage-2 level (0.52 V at ss to 1.14 V at
+       ff).
+     - Found by reading the ss frame's node voltages at the end of
+       auto-zero. No bench row measures the auto-zero residue of ga and gb
+       yet.
 
 Risks without a failing case
 ----------------------------

@@ -40,7 +40,7 @@ The cells and their sizes are listed in `cells/primitives.toml`. Every cell is s
 | `mirror_p_*`, `mirror_multi_p_*` | pfet_01v8 cascoded mirror in an ntap ring inside n-well | IN, OUT1 to OUTn, VCAS, VDD |
 | `pair_n_*`, `pair_p_*` | ABBA-over-BAAB differential pair in a ptap ring, or an ntap ring in n-well; `pair_n_l` in an isolated p-well | INP, INN, DP, DN, S, and VSS, VDD or VPW, VNW, SUB |
 | `caparray_*` | cap_mim_m3_1 units inside a ring of dummy units; `caparray_m` split into two halves in common centroid | TOP or TOPA and TOPB, BOT, VSS |
-| `mirror_cmp_p` | the comparator's bias mirror: one reference unit with outputs of 16, 6, 2 and 1 units | IN, OUT1 to OUT4, VCAS, VDD |
+| `mirror_cmp_p` | the comparator's bias mirror: one reference unit with outputs of 16 and 1 units | IN, OUT1, OUT2, VCAS, VDD |
 | `ring_ptap_*` | ptap ring around one nfet_01v8 | D, G, S, VSS |
 | `ring_ntap_*` | ntap ring in n-well around one pfet_01v8 | D, G, S, VDD |
 | `ring_dnw_*` | isolated p-well: ptap ring (VPW) inside an ntap ring over the deep n-well edge (VNW), with a substrate ring outside (SUB), around one nfet_01v8 | D, G, S, VPW, VNW, SUB |
@@ -137,7 +137,8 @@ and its bias line.
 
 | bench | figures |
 |---|---|
-| `benches/frame.sp` | conversion time, supply current, node range of the signal gate, decision delay |
+| `benches/frame.sp` | conversion time, supply current, node range of every floating gate, decision delay |
+| `benches/ceiling.sp` | node range of every floating gate at the top trim code, with the ramp at its ceiling |
 | `benches/offset.sp` | decision level at mid-scale after auto-zero, 40 mismatch samples |
 | `benches/noise.sp` | input-referred noise, conversion and stored by auto-zero (`noise_transient.sp` checks it) |
 | `benches/psrr.sp`, `benches/kickback.sp`, `benches/delay.sp` | supply rejection, ramp kick per column, delay against overdrive |
@@ -145,7 +146,7 @@ and its bias line.
 | fault | patch | must fail |
 |---|---|---|
 | comparator_tail_quartered | the tail is drawn with 4 of its 16 units | conversion time (pending until layout) |
-| comparator_tail_quartered_node_range | the same patch | the signal gate's node range |
+| comparator_tail_quartered_node_range | the same patch | the floating gates' node range |
 
 `benches/comparator_crossings.sh` runs the frame bench at the corner crossings outside CI, and
 `tests/cases/sizing/make_delay_fixture.py` hands the measured decision delay to the sizing code. `doc/comparator.md`

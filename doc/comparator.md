@@ -22,36 +22,43 @@ VSS, so the attenuation is 0.5. The reference side has both its halves on VSS. A
 bottom plate moves onto RAMP while RESET still holds the ramp at VSS, so the signal gate drops by half of VIN. It
 climbs back with the ramp and crosses the reference gate when RAMP reaches VIN.
 
-Stage 2 is an nfet common-source stage, coupled to DP through C2 and auto-zeroed to its own drain, so it keeps no
-offset of its own and takes no DC level from stage 1. The output stage is an nfet pulling against the mirror's
-0.1 uA output, followed by an inverter.
+Stage 2 is a differential nfet pair (W 2 um, L 1 um) with a pfet mirror load (W 0.42 um, L 1 um). Its gates ga and
+gb are coupled to DP and DN through 16 um MiM caps (C2) and auto-zeroed to their own drains through nfet switches
+(W 0.42 um, L 0.5 um), which conduct at the stage-2 level of every corner (N7),
+so stage 2 keeps no offset of its own, takes no DC level from stage 1 and rejects stage 1's common mode. Its output
+d3 drives a pfet (W 0.42 um, L 0.5 um) against a 0.1 uA sink, followed by an inverter.
 
 ## Bias
 
 IBN is a gate line. One nfet unit (W 1 um, L 4 um) per column pulls the column's 50 nA share out of the reference of
-mirror_cmp_p, whose outputs of 16, 6, 2 and 1 units give the tail (0.8 uA), stage 2 (0.3 uA), the output stage
-(0.1 uA) and the load-bias branch (50 nA). The load bias VBN is a diode of one load unit. The mirror's cascode bias
-VCAS comes from a replica of one mirror unit over a triode device (two pfets of W 0.42 um, L 10 um in series) with
-its gate on VCAS, fed by a load unit from VBN, so the mirror's bottom devices keep the triode device's drop.
+mirror_cmp_p, whose outputs of 16 and 1 units give the tail (0.8 uA) and the 50 nA branch into vbn, a diode of one
+nfet unit (W 0.42 um, L 8 um). Units of the same nfet copy vbn for the common-mode sink (14 units, 0.7 uA), the
+stage-2 tail (6 units, 0.3 uA) and the output stage's sink (2 units, 0.1 uA). The mirror's cascode bias VCAS comes
+from a replica of one mirror unit over a triode device (two pfets of W 0.42 um, L 10 um in series) with its gate on
+VCAS, fed by one nfet unit from vbn, so the mirror's bottom devices keep the triode device's drop.
 
-## Stage 1 common mode
+## Stage 1 loads and common mode
 
-The loads (seven nfet units of W 0.42 um, L 8 um a side) sink 0.35 uA each against the 0.8 uA tail, so in auto-zero
-the tail always wins and sits just below VDD, and the gates settle at VDD less the tail's small drop and the pair's
-source-gate voltage. That level keeps the gate inside -0.2 V to VDD + 0.2 V at every corner.
+Each drain has a res_xhigh_po load (W 0.35 um, L 130 um, 0.96 MOhm at tt) to a common node vr, and a common-mode
+sink of 14 nfet units takes 0.7 uA out of vr. For a differential signal vr is quiet, so the gain is gm R (about 7
+at tt), and the sink's noise reaches both drains alike, where stage 2 rejects it. The resistor adds 2 U_T/(I_D R) of
+a pair device's noise power, 0.14 at tt.
 
-Once the gates are released, current-source loads leave the drains' common mode undefined, and a first cut without a
-loop drifted 0.7 V within the frame. The load gates therefore sit on VBN through a switch during auto-zero and are
-then coupled to both drains through 5 um MiM caps, so a common-mode move of the drains moves the load current
-against it. A 3 MOhm res_xhigh_po between DP and DN limits stage 1's differential gain, to about 10 by hand (6.8 uS against half of 3 MOhm), so that stage 1
-leaves its rail well before the crossing instead of slewing back from it.
+In auto-zero the 0.8 uA tail beats the 0.7 uA sink and leaves saturation, so the gates settle at VDD less the
+tail's small drop and the pair's source-gate voltage. That level keeps every floating gate inside -0.2 V to
+VDD + 0.2 V at every corner. After auto-zero the sink gate vl is coupled to both drains through 5 um MiM caps, having
+sat on vbn through a switch during auto-zero, so a common-mode move of the drains moves the sink current against it.
+
+At ss (1.62 V, -40 C) the stack is tight. The frame bench finds the sink 10 mV above its saturation voltage at the
+end of auto-zero, while the sizing's single-device estimate puts it out of saturation (N6 in `doc/design_review.rst`).
 
 ## Timing
 
-C2 (8 um MiM) and the stage-2 switch (W 0.42 um, L 0.5 um) are a compromise. A smaller C2 or a shorter switch let
-leakage and charge injection move the stage-2 gate over the 22 us ramp, which made the decision come 250 ns early at
-ff. A longer switch injects four times the charge. The decision delay that `benches/frame.sp` measures sets the
-clock through the sizing code (`doc/sizing.md`, Timing).
+The decision delay is set by stage 2 rather than stage 1. Its output integrates the stage-2 current on d3, which
+sits far from the trip point while stage 1 is steered, so a smaller stage-2 pair decides sooner but widens the noise
+bandwidth. The 16 um C2 keeps the common-mode charge that auto-zero stores on ga and gb small against their own
+capacitance, which differs between the output side and the diode side. The decision delay that `benches/frame.sp`
+measures sets the clock through the sizing code (`doc/sizing.md`, Timing).
 
 ## Results
 
@@ -61,21 +68,26 @@ stand on `signoff/pending` with these figures.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| conversion_time (us) | 24.83 | 24.91 | 24.74 | 25.0 |
-| comparator_current (uA) | 1.28 | 1.39 | 1.22 | 2.0 |
-| comparator_noise (LSB rms) | 0.455 | 0.310 | 0.625 | 0.35 |
-| column_offset, sigma of 40 samples (LSB) | 0.251 | | | 1.0 |
-| gate_low_margin (V, own) | 0.52 | 0.19 | 0.84 | above 0 |
-| gate_high_margin (V, own) | 1.19 | 1.33 | 1.06 | above 0 |
-| kickback (LSB a column, own) | 0.071 | 0.054 | 0.077 | 0.02 |
-| psrr (dB, stretch) | 28.0 | 30.0 | 25.2 | 40 |
-| decision_delay, full scale (ns, own, printed) | 142 | 235 | 31 | |
-| decision_delay_mid_scale (ns, own, printed) | 134 | 190 | 36 | |
+| conversion_time (us) | 24.84 | 24.93 | 24.85 | 25.0 |
+| comparator_current (uA) | 1.20 | 1.16 | 1.29 | 2.0 |
+| comparator_noise (LSB rms) | 0.211 | 0.145 | 0.288 | 0.35 |
+| column_offset, sigma of 40 samples (LSB) | 0.492 | | | 1.0 |
+| gate_low_margin (V, own) | 0.52 | 0.21 | 0.73 | above 0 |
+| gate_high_margin (V, own) | 0.52 | 0.41 | 0.49 | above 0 |
+| ceiling_gate_low_margin (V, own) | 0.71 | 0.41 | 0.74 | above 0 |
+| ceiling_gate_high_margin (V, own) | 0.38 | 0.58 | 0.19 | above 0 |
+| kickback (LSB a column, own) | 0.0021 | 0.0018 | 0.0023 | 0.02 |
+| psrr (dB, stretch) | 60.9 | 35.7 | 59.7 | 40 |
+| decision_delay, full scale (ns, own, printed) | 193 | 292 | 189 | |
+| decision_delay_mid_scale (ns, own, printed) | 179 | 240 | 186 | |
 
-The noise misses because the loads are not degenerated and because stage 2 reads DP alone, so the noise that
-auto-zero stores on the common-mode node vl reaches the decision (N4). The kickback is a common-mode dip of the tail
-node and both drains at the decision (N5). The PSRR has the same single-ended cause as the stored noise. The
-figures of `benches/delay.sp` include the threshold that auto-zero leaves a few LSB off VIN.
+The PSRR stretch row misses at ss. It gates nothing and is printed by every run.
+
+The gate rows take the lowest and highest of g1, g2, ga, gb and vl over the frame. The ceiling rows come from
+`benches/ceiling.sp`, a frame at the top trim code (twice the nominal slope) with VIN at 0.05 V, in which the ramp
+runs on towards VDD after the decision. The stand-in's current falls to zero over the last 0.2 V below VDD, as the
+generator's cascoded output leaves saturation. The figures of `benches/delay.sp` include the threshold that auto-zero
+leaves a fraction of an LSB off VIN.
 
 ### Delay against overdrive
 
@@ -84,9 +96,9 @@ it.
 
 | overdrive (LSB) | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|---|---|
-| tt (ns) | 746 | 666 | 576 | 448 | 353 | 267 | 171 | 119 |
-| ss (ns) | 869 | 777 | 673 | 531 | 423 | 325 | 217 | 163 |
-| ff (ns) | 631 | 560 | 480 | 367 | 285 | 209 | 129 | 91 |
+| tt (ns) | 638 | 532 | 437 | 329 | 260 | 201 | 140 | 108 |
+| ss (ns) | 945 | 773 | 624 | 462 | 364 | 284 | 208 | 173 |
+| ff (ns) | 596 | 489 | 396 | 294 | 231 | 180 | 129 | 102 |
 
 ## Corner crossings
 
