@@ -10,7 +10,7 @@ one conversion frame of the comparator at full scale, with stand-ins for the ram
 
 * TIMING
 * Clock, auto-zero and slope as dinramp.sizing sets them (doc/sizing.md, Timing).
-.param fclk=49.6e6
+.param fclk=49.7e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}
@@ -52,8 +52,43 @@ tran 2n 26.5u
 meas tran decision when v(out)={vdd/2} rise=1
 meas tran crossing when v(ramp)={vin} rise=1
 meas tran current avg i(vcomparator) from=0 to=25u
-meas tran gate_low min v(xdut.g1) from=0 to=25u
-meas tran gate_high max v(xdut.g1) from=0 to=25u
+* Every gate that auto-zero leaves floating: both pair gates, both stage-2 gates and the sink's gate
+meas tran g1_low min v(xdut.g1) from=0 to=25u
+meas tran g2_low min v(xdut.g2) from=0 to=25u
+meas tran ga_low min v(xdut.ga) from=0 to=25u
+meas tran gb_low min v(xdut.gb) from=0 to=25u
+meas tran vl_low min v(xdut.vl) from=0 to=25u
+meas tran g1_high max v(xdut.g1) from=0 to=25u
+meas tran g2_high max v(xdut.g2) from=0 to=25u
+meas tran ga_high max v(xdut.ga) from=0 to=25u
+meas tran gb_high max v(xdut.gb) from=0 to=25u
+meas tran vl_high max v(xdut.vl) from=0 to=25u
+let gate_low = g1_low
+let gate_high = g1_high
+if g2_low < gate_low
+  let gate_low = g2_low
+end
+if g2_high > gate_high
+  let gate_high = g2_high
+end
+if ga_low < gate_low
+  let gate_low = ga_low
+end
+if ga_high > gate_high
+  let gate_high = ga_high
+end
+if gb_low < gate_low
+  let gate_low = gb_low
+end
+if gb_high > gate_high
+  let gate_high = gb_high
+end
+if vl_low < gate_low
+  let gate_low = vl_low
+end
+if vl_high > gate_high
+  let gate_high = vl_high
+end
 meas tran supply_level find v(vdd) at=1u
 let time_us = decision*1e6
 let td_ns = (decision - crossing)*1e9

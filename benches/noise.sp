@@ -11,7 +11,7 @@ input-referred noise of the comparator at its decision, in LSB rms of the ramp i
 
 * TIMING
 * The hold runs from auto-zero opening to the full-scale crossing, the longest in a frame.
-.param fclk=49.6e6
+.param fclk=49.7e6
 .param slope={fclk*1.0/1024}
 .param hold={2/fclk + vin/slope}
 Vtiming_hold hold 0 {hold}
@@ -45,13 +45,15 @@ Vramp ramp 0 dc {vin} ac 1
 Rhold_p xdut.g1 xdut.dp 1e9 noisy=0
 Rhold_n xdut.g2 xdut.dn 1e9 noisy=0
 Rhold_load xdut.vl xdut.vbn 1e9 noisy=0
-Rhold_stage2 xdut.g3 xdut.d3 1e11 noisy=0
+Rhold_stage2a xdut.ga xdut.d3 1e11 noisy=0
+Rhold_stage2b xdut.gb xdut.db 1e11 noisy=0
 
 * CHARGE PROBES
 Iprobe_g1 0 xdut.g1 dc 0 ac 0
 Iprobe_g2 0 xdut.g2 dc 0 ac 0
 Iprobe_vl 0 xdut.vl dc 0 ac 0
-Iprobe_g3 0 xdut.g3 dc 0 ac 0
+Iprobe_ga 0 xdut.ga dc 0 ac 0
+Iprobe_gb 0 xdut.gb dc 0 ac 0
 Iprobe_dp 0 xdut.dp dc 0 ac 0
 Iprobe_dn 0 xdut.dn dc 0 ac 0
 Cquiet_g1 xdut.g1 quiet_g1 1e-18
@@ -60,8 +62,10 @@ Cquiet_g2 xdut.g2 quiet_g2 1e-18
 Vquiet_g2 quiet_g2 0 0
 Cquiet_vl xdut.vl quiet_vl 1e-18
 Vquiet_vl quiet_vl 0 0
-Cquiet_g3 xdut.g3 quiet_g3 1e-18
-Vquiet_g3 quiet_g3 0 0
+Cquiet_ga xdut.ga quiet_ga 1e-18
+Vquiet_ga quiet_ga 0 0
+Cquiet_gb xdut.gb quiet_gb 1e-18
+Vquiet_gb quiet_gb 0 0
 Cquiet_dp xdut.dp quiet_dp 1e-18
 Vquiet_dp quiet_dp 0 0
 Cquiet_dn xdut.dn quiet_dn 1e-18
@@ -82,14 +86,19 @@ Vweight_vl weight_vl 0 0
 Vshare_x_vl share_x_vl 0 0
 Vshare_dp_vl share_dp_vl 0 0
 Vshare_dn_vl share_dn_vl 0 0
-Vweight_g3 weight_g3 0 0
-Vshare_x_g3 share_x_g3 0 0
-Vshare_dp_g3 share_dp_g3 0 0
-Vshare_dn_g3 share_dn_g3 0 0
+Vweight_ga weight_ga 0 0
+Vshare_x_ga share_x_ga 0 0
+Vshare_dp_ga share_dp_ga 0 0
+Vshare_dn_ga share_dn_ga 0 0
+Vweight_gb weight_gb 0 0
+Vshare_x_gb share_x_gb 0 0
+Vshare_dp_gb share_dp_gb 0 0
+Vshare_dn_gb share_dn_gb 0 0
 Bstored stored 0 v = -(v(weight_g1)*(v(xdut.g1) - v(share_x_g1)*v(xdut.x) - v(share_dp_g1)*v(xdut.dp) - v(share_dn_g1)*v(xdut.dn))
 + + v(weight_g2)*(v(xdut.g2) - v(share_x_g2)*v(xdut.x) - v(share_dp_g2)*v(xdut.dp) - v(share_dn_g2)*v(xdut.dn))
 + + v(weight_vl)*(v(xdut.vl) - v(share_x_vl)*v(xdut.x) - v(share_dp_vl)*v(xdut.dp) - v(share_dn_vl)*v(xdut.dn))
-+ + v(weight_g3)*(v(xdut.g3) - v(share_x_g3)*v(xdut.x) - v(share_dp_g3)*v(xdut.dp) - v(share_dn_g3)*v(xdut.dn)))
++ + v(weight_ga)*(v(xdut.ga) - v(share_x_ga)*v(xdut.x) - v(share_dp_ga)*v(xdut.dp) - v(share_dn_ga)*v(xdut.dn))
++ + v(weight_gb)*(v(xdut.gb) - v(share_x_gb)*v(xdut.x) - v(share_dp_gb)*v(xdut.dp) - v(share_dn_gb)*v(xdut.dn)))
 
 Xdut vdd_dut 0 vin ramp az sample ibn out comparator
 .control
@@ -131,18 +140,24 @@ ac lin 1 100k 100k
 let shift = real(j(2*pi*frequency)*v(xdut.d3))/$gain
 set shift_vl = $&shift
 alter @iprobe_vl[acmag] = 0
-alter @iprobe_g3[acmag] = 1
+alter @iprobe_ga[acmag] = 1
 ac lin 1 100k 100k
 let shift = real(j(2*pi*frequency)*v(xdut.d3))/$gain
-set shift_g3 = $&shift
-alter @iprobe_g3[acmag] = 0
+set shift_ga = $&shift
+alter @iprobe_ga[acmag] = 0
+alter @iprobe_gb[acmag] = 1
+ac lin 1 100k 100k
+let shift = real(j(2*pi*frequency)*v(xdut.d3))/$gain
+set shift_gb = $&shift
+alter @iprobe_gb[acmag] = 0
 
 * HELD CAPACITANCES
 * Each held node driven, the others and both drains tied to ground
 alter cquiet_g1 = 1u
 alter cquiet_g2 = 1u
 alter cquiet_vl = 1u
-alter cquiet_g3 = 1u
+alter cquiet_ga = 1u
+alter cquiet_gb = 1u
 alter cquiet_dp = 1u
 alter cquiet_dn = 1u
 alter cquiet_g1 = 1e-18
@@ -172,19 +187,28 @@ let weight = $shift_vl*capacitance
 alter vweight_vl = $&weight
 alter @iprobe_vl[acmag] = 0
 alter cquiet_vl = 1u
-alter cquiet_g3 = 1e-18
-alter @iprobe_g3[acmag] = 1
+alter cquiet_ga = 1e-18
+alter @iprobe_ga[acmag] = 1
 ac lin 1 100k 100k
-let capacitance = real(1/(j(2*pi*frequency)*v(xdut.g3)))
-set capacitance_g3 = $&capacitance
-let weight = $shift_g3*capacitance
-alter vweight_g3 = $&weight
-alter @iprobe_g3[acmag] = 0
-alter cquiet_g3 = 1u
+let capacitance = real(1/(j(2*pi*frequency)*v(xdut.ga)))
+set capacitance_ga = $&capacitance
+let weight = $shift_ga*capacitance
+alter vweight_ga = $&weight
+alter @iprobe_ga[acmag] = 0
+alter cquiet_ga = 1u
+alter cquiet_gb = 1e-18
+alter @iprobe_gb[acmag] = 1
+ac lin 1 100k 100k
+let capacitance = real(1/(j(2*pi*frequency)*v(xdut.gb)))
+set capacitance_gb = $&capacitance
+let weight = $shift_gb*capacitance
+alter vweight_gb = $&weight
+alter @iprobe_gb[acmag] = 0
+alter cquiet_gb = 1u
 
 * A held node missing from the comparator exists only through the bench elements.
-if $capacitance_g1 < 10e-15 | $capacitance_g2 < 10e-15 | $capacitance_vl < 10e-15 | $capacitance_g3 < 10e-15
-  echo error: a held node (g1, g2, vl, g3) has no capacitance in the comparator netlist
+if $capacitance_g1 < 10e-15 | $capacitance_g2 < 10e-15 | $capacitance_vl < 10e-15 | $capacitance_ga < 10e-15 | $capacitance_gb < 10e-15
+  echo error: a held node (g1, g2, vl, ga, gb) has no capacitance in the comparator netlist
   quit 1
 end
 
@@ -199,8 +223,10 @@ let share = real(i(vquiet_g2)/(j(2*pi*frequency)*v(xdut.x)))/$capacitance_g2
 alter vshare_x_g2 = $&share
 let share = real(i(vquiet_vl)/(j(2*pi*frequency)*v(xdut.x)))/$capacitance_vl
 alter vshare_x_vl = $&share
-let share = real(i(vquiet_g3)/(j(2*pi*frequency)*v(xdut.x)))/$capacitance_g3
-alter vshare_x_g3 = $&share
+let share = real(i(vquiet_ga)/(j(2*pi*frequency)*v(xdut.x)))/$capacitance_ga
+alter vshare_x_ga = $&share
+let share = real(i(vquiet_gb)/(j(2*pi*frequency)*v(xdut.x)))/$capacitance_gb
+alter vshare_x_gb = $&share
 alter @vramp[acmag] = 0
 alter cquiet_dp = 1e-18
 alter @iprobe_dp[acmag] = 1
@@ -211,8 +237,10 @@ let share = real(i(vquiet_g2)/(j(2*pi*frequency)*v(xdut.dp)))/$capacitance_g2
 alter vshare_dp_g2 = $&share
 let share = real(i(vquiet_vl)/(j(2*pi*frequency)*v(xdut.dp)))/$capacitance_vl
 alter vshare_dp_vl = $&share
-let share = real(i(vquiet_g3)/(j(2*pi*frequency)*v(xdut.dp)))/$capacitance_g3
-alter vshare_dp_g3 = $&share
+let share = real(i(vquiet_ga)/(j(2*pi*frequency)*v(xdut.dp)))/$capacitance_ga
+alter vshare_dp_ga = $&share
+let share = real(i(vquiet_gb)/(j(2*pi*frequency)*v(xdut.dp)))/$capacitance_gb
+alter vshare_dp_gb = $&share
 alter @iprobe_dp[acmag] = 0
 alter cquiet_dp = 1u
 alter cquiet_dn = 1e-18
@@ -224,14 +252,17 @@ let share = real(i(vquiet_g2)/(j(2*pi*frequency)*v(xdut.dn)))/$capacitance_g2
 alter vshare_dn_g2 = $&share
 let share = real(i(vquiet_vl)/(j(2*pi*frequency)*v(xdut.dn)))/$capacitance_vl
 alter vshare_dn_vl = $&share
-let share = real(i(vquiet_g3)/(j(2*pi*frequency)*v(xdut.dn)))/$capacitance_g3
-alter vshare_dn_g3 = $&share
+let share = real(i(vquiet_ga)/(j(2*pi*frequency)*v(xdut.dn)))/$capacitance_ga
+alter vshare_dn_ga = $&share
+let share = real(i(vquiet_gb)/(j(2*pi*frequency)*v(xdut.dn)))/$capacitance_gb
+alter vshare_dn_gb = $&share
 alter @iprobe_dn[acmag] = 0
 alter cquiet_dn = 1u
 alter cquiet_g1 = 1e-18
 alter cquiet_g2 = 1e-18
 alter cquiet_vl = 1e-18
-alter cquiet_g3 = 1e-18
+alter cquiet_ga = 1e-18
+alter cquiet_gb = 1e-18
 alter cquiet_dp = 1e-18
 alter cquiet_dn = 1e-18
 alter @vramp[acmag] = 1

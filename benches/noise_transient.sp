@@ -18,21 +18,21 @@ spread of the comparator's decision level under white input noise sized from ben
 .option seed=11
 
 * TIMING
-.param fclk=49.6e6
+.param fclk=49.7e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}
 
 * DECISIONS
 * After one auto-zero the ramp repeats a short climb through VIN at the conversion slope,
-* each time after a fast return to 100 mV below. The climb starts 15 mV below VIN, about
-* 2.5 stage-1 time constants before the crossing.
+* each time after a fast return to 100 mV below. The climb starts 15 mV below VIN and runs
+* 30 mV above it, past the decision level with its 0.2 us delay, then holds for 300 ns.
 .param start={taz+2*tclk+50n}
 .param low={vin-0.1}
 .param below={vin-0.015}
-.param above={vin+0.012}
+.param above={vin+0.03}
 .param climb={(above-below)/slope}
-.param cycle={150n+100n+climb+100n}
+.param cycle={150n+100n+climb+300n}
 .param warmup=5
 .param decisions=150
 .param stop={start+(warmup+decisions+0.5)*cycle}

@@ -10,7 +10,7 @@ column offset after auto-zero, the decision level at mid-scale in a short frame
 .param lsb={1.0/1024}
 
 * TIMING
-.param fclk=49.6e6
+.param fclk=49.7e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}
@@ -25,7 +25,7 @@ column offset after auto-zero, the decision level at mid-scale in a short frame
 * TYPICAL DELAY
 * The decision delay of benches/frame.sp at tt times the slope is removed as a constant,
 * so the figure is the deviation of the decision level from the typical column.
-.param delay_typical=142.2n
+.param delay_typical=193.6n
 
 * CORNER SCALE
 .param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}

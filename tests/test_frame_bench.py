@@ -30,6 +30,14 @@ def run(folder, vin=None, extra=(), comparator=None):
     return read_figures(log, FIGURES)
 
 
+def kick(node, charge):
+    """A bench current pulse that leaves the charge on a held node 100 ns after sampling."""
+    start = 2.9e-6 + 2 / 49.7e6 + 100e-9
+    current = charge / 10e-9
+    return (f"Ikick_{node} 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
+            f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)")
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("frame")
@@ -37,6 +45,8 @@ def runs(tmp_path_factory):
         "nominal": {},
         "half_scale": {"vin": 0.55},
         "leak": {"extra": ["Rleak vdd_dut 0 1.8meg"]},
+        "gb_down": {"extra": [kick("gb", -60e-15)]},
+        "gb_up": {"extra": [kick("gb", 120e-15)]},
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run, folder / name, **options) for name, options in cases.items()}
@@ -46,10 +56,10 @@ def runs(tmp_path_factory):
 # SECOND METHODS
 
 def test_supply_current_against_the_branch_sum(runs):
-    # Reference share 50 nA, loads 2 x 0.35 uA (the tail gives what the loads take), stage 2
-    # 0.3 uA, the load-bias and VCAS branches 50 nA each; the output stage draws 0.1 uA only
-    # after the decision, so not within the frame.
-    hand_ua = 0.05 + 0.70 + 0.30 + 0.05 + 0.05
+    # Reference share 50 nA, the common-mode sink 0.7 uA (the tail gives what the sink takes),
+    # stage 2 0.3 uA, the output stage's sink 0.1 uA until the decision, and the vbn and VCAS
+    # branches 50 nA each.
+    hand_ua = 0.05 + 0.70 + 0.30 + 0.10 + 0.05 + 0.05
     assert runs["nominal"]["supply_ua"] == pytest.approx(hand_ua, rel=0.15)
 
 
@@ -59,7 +69,7 @@ def test_a_known_leak_adds_its_current(runs):
 
 
 def test_half_scale_decides_earlier_by_the_ramp_time(runs):
-    slope_v_per_us = 49.6 / 1024
+    slope_v_per_us = 49.7 / 1024
     earlier_us = runs["nominal"]["time_us"] - runs["half_scale"]["time_us"]
     assert earlier_us == pytest.approx(0.5 / slope_v_per_us, rel=0.02)
 
@@ -69,6 +79,20 @@ def test_nominal_frame_meets_the_rows(runs):
     assert figures["time_us"] < 25.0
     assert figures["supply_ua"] < 2.0
     assert figures["gate_low_margin_v"] > 0 and figures["gate_high_margin_v"] > 0
+
+
+# NODE RANGE
+# The nominal frame has g1 lowest and ga highest. Charge on gb moves it by about 7 mV a fC,
+# past g1 for -60 fC and past ga for 120 fC, so the margins must follow gb instead.
+
+def test_gate_low_margin_follows_the_lowest_gate(runs):
+    moved = runs["nominal"]["gate_low_margin_v"] - runs["gb_down"]["gate_low_margin_v"]
+    assert moved > 0.05
+
+
+def test_gate_high_margin_follows_the_highest_gate(runs):
+    moved = runs["nominal"]["gate_high_margin_v"] - runs["gb_up"]["gate_high_margin_v"]
+    assert moved > 0.05
 
 
 # BROKEN INPUT

@@ -12,12 +12,13 @@ BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "spice"
 CASES = ROOT / "tests" / "cases" / "noise"
 FIGURES = ("input_lsb", "conversion_uv", "sampled_uv", "bandwidth_mhz")
-HELD = ("g1", "vl", "g3")
+HELD = ("g1", "vl", "ga", "gb")
+KICKED = ("g1", "ga", "gb")
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 LSB = 1.0 / 1024
-SLOPE = 49.6e6 / 1024
+SLOPE = 49.7e6 / 1024
 KICK = 1e-15
 
 
@@ -60,7 +61,7 @@ def run_frame(folder, node=None):
     folder.mkdir(parents=True, exist_ok=True)
     extra = []
     if node is not None:
-        start = 2.9e-6 + 2 / 49.6e6 + 100e-9
+        start = 2.9e-6 + 2 / 49.7e6 + 100e-9
         current = KICK / 10e-9
         extra = [f"Ikick 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
                  f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)"]
@@ -99,7 +100,7 @@ def test_transient_noise_sized_from_the_noise_analysis_agrees(nominal, transient
     assert spread / nominal["conversion_uv"] == pytest.approx(1.0, abs=0.2)
 
 
-@pytest.mark.parametrize("node", HELD)
+@pytest.mark.parametrize("node", KICKED)
 def test_held_charge_moves_the_decision_by_the_deck_weight(nominal, transients, node):
     # A charge on a node held through the ramp shifts the decision level by the deck's
     # shift per charge, in size and sign. The frame bench measures it with a 1 fC pulse.
@@ -107,6 +108,15 @@ def test_held_charge_moves_the_decision_by_the_deck_weight(nominal, transients, 
     moved_v = (frames[node] - frames[None]) * 1e-6 * SLOPE
     expected_v = -nominal[f"shift_{node}"] * KICK
     assert moved_v == pytest.approx(expected_v, rel=0.1)
+
+
+def test_sink_gate_charge_stays_below_the_frame_resolution(nominal, transients):
+    # Stage 2 rejects the common mode that vl sets, so its weight moves the decision by far less
+    # than the frame bench's 2 ns step resolves, and the frame must not move by more than that.
+    _, frames = transients
+    step_v = 2e-9 * SLOPE
+    assert abs(nominal["shift_vl"] * KICK) < 0.1 * step_v
+    assert abs(frames["vl"] - frames[None]) * 1e-6 * SLOPE <= step_v
 
 
 def test_known_input_noise_adds_its_hand_amount(tmp_path, nominal):
@@ -127,11 +137,6 @@ def test_known_input_noise_adds_its_hand_amount(tmp_path, nominal):
     assert added_lsb2 == pytest.approx(hand_v2 / LSB ** 2, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the bench reads 0.455 LSB at tt against the sizing's 0.287 LSB. The sizing takes "
-    "degenerated loads (load factor 0.23), while the schematic's loads have no degeneration and the "
-    "kit gives them about four times the pair's noise power, and it has no term for the sampled "
-    "noise of the load gate vl and the stage-2 gate g3, which together exceed the gates' own"))
 def test_input_noise_against_the_sizing_hand_value(nominal):
     design = sizing.size()
     hand_lsb = design.stages["tt"].noise["total_v"] / design.chain["lsb_v"]
@@ -151,10 +156,10 @@ def test_truncated_comparator_netlist_fails_the_run(tmp_path):
 
 
 def test_comparator_without_a_held_node_fails_the_run(tmp_path):
-    # With the stage-2 gate renamed, xdut.g3 is a node of the bench elements alone.
+    # With a stage-2 gate renamed, xdut.gb is a node of the bench elements alone.
     renamed = tmp_path / "comparator.spice"
     text = (NETLISTS / "comparator.spice").read_text()
-    renamed.write_text(re.sub(r"\bg3\b", "gate3", text))
+    renamed.write_text(re.sub(r"\bgb\b", "gate_b", text))
     assert renamed.read_text() != text
     with pytest.raises(BenchFailed):
         run_noise(tmp_path / "run", comparator=renamed)

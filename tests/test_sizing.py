@@ -50,7 +50,15 @@ def test_measured_delay_stands_where_it_is_longer(design):
         measured = design.kit.delays[corner]
         assert stage.decision_s == max(stage.hand_decision_s, measured)
     assert design.stages["ss"].decision_s == design.kit.delays["ss"]
+
+
+def test_hand_delay_stands_where_the_measured_one_is_shorter(fixtures):
+    path = fixtures / "comparator_delay.csv"
+    path.write_text(re.sub(r"^ff,[^,]+,", "ff,1e-09,", path.read_text(), flags=re.M))
+    design = sizing.size(kit=sizing.Kit(fixtures))
+    assert design.kit.delays["ff"] == 1e-09
     assert design.stages["ff"].decision_s == design.stages["ff"].hand_decision_s
+    assert design.stages["ss"].decision_s == design.kit.delays["ss"]
 
 
 def test_missing_fixture_fails_clearly(fixtures):
@@ -693,3 +701,26 @@ def test_delay_fixture_reads_what_the_sizing_reads(tmp_path):
     delay_maker().main(["--values", str(values), "--out", str(out)])
     rows = sizing.read_fixture(tmp_path, "comparator_delay.csv")
     assert {row["corner"]: row["decision_s"] for row in rows} == pytest.approx({"tt": 143e-9, "ss": 234e-9, "ff": 31e-9})
+
+
+# LISTED MISSES
+
+def test_an_unlisted_broken_budget_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(sizing, "violations", lambda design: ["comparator noise"])
+    assert sizing.main([]) == 1
+
+
+def test_listed_broken_budgets_alone_pass_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(sizing, "violations", lambda design: list(sizing.LISTED_MISSES))
+    assert sizing.main([]) == 0
+
+
+def test_a_listed_and_an_unlisted_budget_fail_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(sizing, "violations", lambda design: [*sizing.LISTED_MISSES, "conversion time"])
+    assert sizing.main([]) == 1
