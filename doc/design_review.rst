@@ -493,8 +493,9 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
      - medium
      - Not mended yet. A 2 MOhm gain limit in place of 3 MOhm brings it to
        25.01 us but makes ff decide 85 ns early, and a shorter nfet stage 2
-       and output stage save only 14 ns. Sizing the clock on the crossing's
-       delay needs about 49.8 MHz. Listed in ``signoff/pending``.
+       and output stage save only 14 ns. Rev B (N4) still misses there:
+       444 ns and 25.07 us at 49.7 MHz, against 292 ns at ss. Listed in
+       ``signoff/pending``.
      - ``benches/comparator_crossings.sh``, outside CI
 
    * - N4

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from dinramp import sizing
 from benchrun import BenchFailed, localise, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,6 +69,7 @@ def injected_charge(deciding_lsb, pair_lsb):
 
 CASES = {
     "delay": ("delay.sp", DELAY_FIGURES, {}),
+    "delay_loaded": ("delay.sp", DELAY_FIGURES, {"extra": ["Cstage_two xdut.d3 0 50f"]}),
     "psrr": ("psrr.sp", PSRR_FIGURES, {}),
     "kickback": ("kickback.sp", KICKBACK_FIGURES, {}),
     "kickback_charge": ("kickback.sp", KICKBACK_FIGURES, injected_charge(1.0, 2.0)),
@@ -161,6 +163,16 @@ def test_delay_follows_the_stage_one_time_constant(runs):
     spread = math.log((underdrive + 0.5) / 0.5) - math.log((underdrive + 100) / 100)
     fitted_ns = (figures["td_overdrive_0p5_ns"] - figures["td_overdrive_100_ns"]) / spread
     assert hand_ns == pytest.approx(fitted_ns, rel=0.3)
+
+
+def test_delay_follows_the_stage_two_charge_time(runs):
+    # Stage 2's output d3 is the slowest node. After a large step it rests near VSS and must
+    # climb to its auto-zero level, VDD less the pfet diode's source-gate voltage, on the
+    # stage-2 tail current alone, so 50 fF more on d3 adds C dV/I to the delay.
+    diode = sizing.Kit().point("tt", "stage_two_p_load", 0.15e-6)
+    hand_ns = 50e-15 * (1.8 - diode.gate_source_v) / 0.3e-6 * 1e9
+    added_ns = runs["delay_loaded"]["td_overdrive_100_ns"] - runs["delay"]["td_overdrive_100_ns"]
+    assert added_ns == pytest.approx(hand_ns, rel=0.2)
 
 
 def test_delay_at_the_slope_is_near_the_frame_bench(runs):

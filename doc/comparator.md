@@ -103,18 +103,18 @@ it.
 ## Corner crossings
 
 `benches/comparator_crossings.sh` runs the frame bench on the schematic outside CI, with the kit's files for each
-process, resistor and capacitor corner. The run on the comparator of commit c099e02 gave the following.
+process, resistor and capacitor corner. The run on rev B at 49.7 MHz gave the following.
 
 | process, supply, temperature, passives | time (us) | delay (ns) | current (uA) | gate margin low, high (V) |
 |---|---|---|---|---|
-| ff, 1.62 V, 85 C, low | 24.79 | 81 | 1.14 | 0.48, 1.06 |
-| ff, 1.62 V, -40 C, low | 24.81 | 116 | 1.08 | 0.24, 1.29 |
-| ss, 1.62 V, -40 C, low | 24.83 | 134 | 1.07 | 0.21, 1.32 |
-| ff, 1.98 V, 85 C, high | 24.84 | 162 | 1.54 | 0.80, 1.08 |
-| sf, 1.80 V, 27 C, typical | 24.83 | 137 | 1.28 | 0.48, 1.23 |
-| fs, 1.80 V, 27 C, typical | 24.84 | 144 | 1.28 | 0.57, 1.15 |
-| sf, 1.62 V, -40 C, high | 25.07 | 410 | 1.39 | 0.16, 1.37 |
-| fs, 1.62 V, -40 C, high | 24.88 | 196 | 1.40 | 0.25, 1.28 |
+| ff, 1.62 V, 85 C, low | 24.85 | 190 | 1.18 | 0.48, 0.49 |
+| ff, 1.62 V, -40 C, low | 24.85 | 196 | 0.93 | 0.23, 0.49 |
+| ss, 1.62 V, -40 C, low | 24.92 | 272 | 0.91 | 0.21, 0.48 |
+| ff, 1.98 V, 85 C, high | 24.83 | 192 | 1.63 | 0.75, 0.46 |
+| sf, 1.80 V, 27 C, typical | 24.84 | 197 | 1.18 | 0.48, 0.55 |
+| fs, 1.80 V, 27 C, typical | 24.84 | 189 | 1.24 | 0.57, 0.49 |
+| sf, 1.62 V, -40 C, high | 25.07 | 444 | 1.16 | 0.19, 0.43 |
+| fs, 1.62 V, -40 C, high | 24.85 | 212 | 1.18 | 0.26, 0.41 |
 
 The sf crossing at 1.62 V, -40 C with high passives misses 25 us by 70 ns (N3 in `doc/design_review.rst`) and is
 listed in `signoff/pending`. Every other crossing holds every row.
