@@ -206,9 +206,9 @@ def footprint(mag_path):
     return Footprint(bound(drawn), diffusion, columns, pads)
 
 
-def device_spec(cell, fingers=None):
+def device_spec(cell, fingers=None, length=None):
     model = kit.device(cell.device, cell.name)["model"]
-    return DeviceSpec(model, cell.width, cell.length, fingers or cell.fingers)
+    return DeviceSpec(model, cell.width, cell.length if length is None else length, fingers or cell.fingers)
 
 
 def slot(footprints, spec):

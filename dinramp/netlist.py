@@ -38,9 +38,9 @@ class Instance:
     cell: str
 
 
-def _fingers(prefix, count, drain, gate, source, body, cell):
+def _fingers(prefix, count, drain, gate, source, body, cell, length=None):
     model = kit.device(cell.device, cell.name)["model"]
-    width, length = f"{cell.width:g}", f"{cell.length:g}"
+    width, length = f"{cell.width:g}", f"{cell.length if length is None else length:g}"
     return [Transistor(f"{prefix}{index}", drain, gate, source, body, model, width, length)
             for index in range(1, count + 1)]
 
@@ -52,14 +52,19 @@ def mirror_devices(cell):
         fingers = units * cell.fingers
         if name == "REF":
             devices += _fingers("MREF", fingers, "SREF", "IN", rail, rail, cell)
-            devices += _fingers("CREF", fingers, "IN", "VCAS", "SREF", rail, cell)
+            devices += _fingers("CREF", fingers, "IN", "VCAS", "SREF", rail, cell, cell.cascode_l)
         else:
             devices += _fingers(f"M{name}_", fingers, f"S{name}", "IN", rail, rail, cell)
-            devices += _fingers(f"C{name}_", fingers, name, "VCAS", f"S{name}", rail, cell)
+            devices += _fingers(f"C{name}_", fingers, name, "VCAS", f"S{name}", rail, cell, cell.cascode_l)
 
     # Dummies: row ends and fillers, in both tiers
     arrangement = cell.arrangement()
-    devices += _fingers("DUM", 2 * arrangement.dummies() * arrangement.fingers, rail, rail, rail, rail, cell)
+    dummies = arrangement.dummies() * arrangement.fingers
+    if cell.cascode_l == cell.length:
+        devices += _fingers("DUM", 2 * dummies, rail, rail, rail, rail, cell)
+    else:
+        devices += _fingers("DUM", dummies, rail, rail, rail, rail, cell)
+        devices += _fingers("DUMC", dummies, rail, rail, rail, rail, cell, cell.cascode_l)
     return devices
 
 

@@ -111,6 +111,7 @@ class Mirror:
     multiplier: int = 1
     reference: int = 1
     outputs: tuple = (1,)
+    cascode_length: float = None     # the cascode tier's L where it differs from the mirror's
 
     kind = "mirror"
 
@@ -120,6 +121,8 @@ class Mirror:
 
     def validate(self):
         kit.check_size(self.name, self.device, self.width, self.length)
+        if self.cascode_length is not None:
+            kit.check_size(f"{self.name} cascode", self.device, self.width, self.cascode_length)
         kit.check_count(f"{self.name}: fingers", self.fingers, kit.MAX_FINGERS)
         kit.check_count(f"{self.name}: multiplier", self.multiplier)
         kit.check_count(f"{self.name}: reference", self.reference)
@@ -143,6 +146,10 @@ class Mirror:
     @property
     def polarity(self):
         return kit.device(self.device, self.name)["polarity"]
+
+    @property
+    def cascode_l(self):
+        return self.length if self.cascode_length is None else self.cascode_length
 
     @property
     def rail(self):

@@ -208,7 +208,7 @@ def test_array_netlist_puts_the_top_plate_first(tmp_path):
 
 def test_cell_list_loads_every_cell():
     cells = primitives.load("cells/primitives.toml")
-    assert len(cells) == 32
+    assert len(cells) == 35
     assert {cell.kind for cell in cells} == {"mirror", "pair", "caparray", "ring", "abutment"}
 
 
@@ -288,3 +288,31 @@ def test_failed_magic_leaves_nothing_half_written(tmp_path, monkeypatch):
     with pytest.raises(layout.LayoutError):
         layout.write([mirror()], tmp_path / "build")
     assert list((tmp_path / "build").rglob("*")) == []
+
+
+# CASCODE LENGTH
+
+def test_cascode_tier_takes_its_own_length(tmp_path):
+    text = netlist.write(mirror(length=3.0, cascode_length=0.15), tmp_path).read_text()
+    cascodes = [line for line in text.split("\n") if line.startswith(("XCREF", "XCOUT"))]
+    bottoms = [line for line in text.split("\n") if line.startswith(("XMREF", "XMOUT"))]
+    assert cascodes and all(line.endswith("L=0.15") for line in cascodes)
+    assert bottoms and all(line.endswith("L=3") for line in bottoms)
+    assert any(line.startswith("XDUMC") and line.endswith("L=0.15") for line in text.split("\n"))
+
+
+def test_no_cascode_length_keeps_one_length(tmp_path):
+    text = netlist.write(mirror(length=3.0), tmp_path).read_text()
+    devices = [line for line in text.split("\n") if line.startswith("X")]
+    assert devices and all(line.endswith("L=3") for line in devices)
+    assert not any(line.startswith("XDUMC") for line in devices)
+
+
+def test_cascode_length_below_the_kit_minimum_is_refused():
+    with pytest.raises(kit.KitError, match="cascode"):
+        mirror(cascode_length=0.145).validate()
+
+
+def test_cascode_length_off_grid_is_refused():
+    with pytest.raises(kit.KitError, match="cascode"):
+        mirror(cascode_length=0.155).validate()

@@ -4,32 +4,32 @@ from dinramp.layout import BAND, CLEAR, Plan, Unit
 SOURCES = {"REF": "SREF"}
 
 
-def _spec(cell):
-    return layout.device_spec(cell, cell.arrangement().fingers)
+def _spec(cell, length=None):
+    return layout.device_spec(cell, cell.arrangement().fingers, length)
 
 
 def specs(cell):
-    return [_spec(cell)]
+    return layout.unique([_spec(cell), _spec(cell, cell.cascode_l)])
 
 
 def _tiers(cell):
     """Bottom devices under their cascodes, both tiers in the same common-centroid order."""
-    spec = _spec(cell)
+    spec, upper = _spec(cell), _spec(cell, cell.cascode_l)
     rail = cell.rail
     drains = {"REF": "IN", **{name: name for name in cell.output_ports}}
     bottom, cascode = [], []
     for row in cell.arrangement().rows:
-        low, high = [Unit(spec, rail, rail, rail)], [Unit(spec, rail, rail, rail)]
+        low, high = [Unit(spec, rail, rail, rail)], [Unit(upper, rail, rail, rail)]
         for name in row:
             if name is None:
                 low.append(Unit(spec, rail, rail, rail))
-                high.append(Unit(spec, rail, rail, rail))
+                high.append(Unit(upper, rail, rail, rail))
                 continue
             middle = SOURCES.get(name, f"S{name}")
             low.append(Unit(spec, middle, rail, "IN"))
-            high.append(Unit(spec, drains[name], middle, "VCAS"))
+            high.append(Unit(upper, drains[name], middle, "VCAS"))
         low.append(Unit(spec, rail, rail, rail))
-        high.append(Unit(spec, rail, rail, rail))
+        high.append(Unit(upper, rail, rail, rail))
         bottom.append(low)
         cascode.append(high)
     return bottom + cascode

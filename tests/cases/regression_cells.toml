@@ -65,3 +65,14 @@ fingers = 3
 multiplier = 8
 reference = 5
 outputs = [2, 3, 2]
+
+# A cascode tier at the kit's minimum L under a long mirror, as the ramp fault draws it
+[[mirror]]
+name = "regress_mirror_short_cascode"
+device = "pfet_01v8"
+width = 2.5
+length = 3.0
+cascode_length = 0.15
+fingers = 2
+multiplier = 2
+outputs = [1]
