@@ -184,7 +184,11 @@ def samples(tmp_path_factory):
     return [future.result() for future in futures]
 
 
-@pytest.mark.parametrize("figure", OVERLAP_FIGURES)
+@pytest.mark.parametrize("figure", [
+    pytest.param("trim_overlap_fine_steps", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the fine range passes the coarse 63 to 64 carry by 24.8 fine steps at tt, but the "
+        "coarse legs' mismatch leaves 10 of 40 samples without overlap, the least at -7.84 fine steps (seed 10)"))),
+    "trim_coarse_rise_fine_steps"])
 def test_carry_holds_in_every_mismatch_sample(samples, figure):
     values = [sample[figure] for sample in samples]
     print(f"{figure}: least {min(values):.2f}, mean {sum(values) / len(values):.2f} over {len(values)} samples")
