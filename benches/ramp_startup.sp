@@ -49,8 +49,8 @@ Ikick xr.vp 0 pwl(0 0 {t_kick} 0 {t_kick+1n} {1u*steady} {t_kick+10u} {1u*steady
 Ikick_cascode xr.vcas 0 pwl(0 0 {t_kick} 0 {t_kick+1n} {1u*steady} {t_kick+10u} {1u*steady} {t_kick+10u+1n} 0)
 
 * TIME GRID
-* The supply-rise run steps up to 4 us, which rings on the recovery after the rise. Edges every
-* 1 us from just before the end of the rise hold the step there to the forced run's.
+* The supply-rise run steps up to 4 us. Edges every 1 us from just before the end of the rise
+* hold the step there to the forced run's.
 Vgrid grid 0 pulse(0 1 {t_rise-10u} 1u 1u 0 2u)
 
 .control
