@@ -133,7 +133,8 @@ mirror and ring notes with their figures, and `doc/design_review.rst` the review
 
 The comparator is drawn in `xschem/comparator.sch` from the primitives and is held on its schematic by
 `signoff/adc_column.toml` until the column is laid out. Its benches run with bench stand-ins for the ramp generator
-and its bias line.
+and its bias line. The ramp generator (`xschem/ramp.sch`) has its own two benches, which load it with 17 full
+comparator columns.
 
 | bench | figures |
 |---|---|
@@ -142,6 +143,8 @@ and its bias line.
 | `benches/offset.sp` | decision level at mid-scale after auto-zero, 40 mismatch samples |
 | `benches/noise.sp` | input-referred noise, conversion and stored by auto-zero (`noise_transient.sp` checks it) |
 | `benches/psrr.sp`, `benches/kickback.sp`, `benches/delay.sp` | supply rejection, ramp kick per column, delay against overdrive |
+| `benches/ramp_linearity.sp` | the ramp generator's own INL, DNL and slope under 17 comparator columns, sampled at the clock (`ramp_linearity.py` fits them) |
+| `benches/ramp_handover.sp` | the ramp's start level at RESET falling after the columns' hand-over, with the reference column at VREFL and at VREFH |
 
 | fault | patch | must fail |
 |---|---|---|
