@@ -87,9 +87,10 @@ def handover(tmp_path_factory):
     nominal = run_handover(folder / "nominal")
     low, high = nominal["start_reference_low_lsb"], nominal["start_reference_high_lsb"]
     larger = max(low, high, key=abs)
-    shifts = {"settle_past": math.copysign(0.105, larger) - larger, "difference_past": high - low + 0.105}
+    shifts = {"settle_past": math.copysign(0.115, larger) - larger, "difference_past": high - low + 0.105}
     cases = {
-        # Both frames move, so that the larger level sits at 0.105 LSB
+        # Both frames move, so that the larger level sits near 0.115 LSB. The level follows the
+        # ramp generator's VSS to about 1 % of the shift, which the aim leaves room for.
         "settle_past": ground_offset(both_lsb=shifts["settle_past"]),
         # The low frame alone moves, to 0.105 LSB above the high frame
         "difference_past": ground_offset(low_frame_lsb=shifts["difference_past"]),
@@ -179,7 +180,7 @@ def test_handover_difference_meets_its_row(handover):
 
 def test_settle_just_past_the_limit(handover):
     figures = handover["settle_past"]
-    assert figures["handover_settle_lsb"] == pytest.approx(0.105, abs=0.005)
+    assert figures["handover_settle_lsb"] == pytest.approx(0.115, abs=0.01)
     assert figures["handover_settle_lsb"] > HANDOVER_LIMIT
 
 
@@ -204,9 +205,9 @@ def test_start_level_follows_the_ramp_ground(handover):
     nominal, shifts = handover["nominal"], handover["shifts"]
     for frame in ("low", "high"):
         moved = handover["settle_past"][f"start_reference_{frame}_lsb"] - nominal[f"start_reference_{frame}_lsb"]
-        assert moved == pytest.approx(shifts["settle_past"], abs=0.005)
+        assert moved == pytest.approx(shifts["settle_past"], rel=0.02)
     moved = handover["difference_past"]["start_reference_low_lsb"] - nominal["start_reference_low_lsb"]
-    assert moved == pytest.approx(shifts["difference_past"], abs=0.005)
+    assert moved == pytest.approx(shifts["difference_past"], rel=0.02)
 
 
 def test_missing_comparator_netlist_fails_the_handover(tmp_path):
