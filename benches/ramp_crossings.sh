@@ -42,8 +42,8 @@ run() {
         *trimmed_na=*slope_v_per_us=*) ;;
         *) echo "no figures at $process $vdd V $temp C res $res cap $cap" >&2; return 1 ;;
     esac
-    # Trim needed: the slope at 49.7 MHz over the slope at the nominal code (coarse 42, fine 28)
-    needed=$(echo "$figures" | awk -F'slope_v_per_us=' '{ printf "%.3f", 0.04854 / $2 }')
+    # Trim needed: the slope at 49.6 MHz over the slope at the nominal code (coarse 42, fine 28)
+    needed=$(echo "$figures" | awk -F'slope_v_per_us=' '{ printf "%.3f", 0.04844 / $2 }')
     echo "$process $vdd V $temp C res $res cap $cap: ${figures}trim_needed=$needed"
 }
 export -f run header

@@ -25,7 +25,7 @@ hand-over of 17 comparator columns onto the held ramp, with the reference column
 * TIMING
 * Clock and auto-zero as dinramp.sizing sets them (doc/sizing.md, Timing). SAMPLE falls one
 * clock after auto-zero ends, and RESET one clock after that.
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param thandover={taz+tclk}

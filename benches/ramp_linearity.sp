@@ -19,7 +19,7 @@ linearity of the ramp generator loaded by 17 comparator columns, sampled at the 
 * TIMING
 * Clock and auto-zero as dinramp.sizing sets them (doc/sizing.md, Timing). The counter's
 * first edge is RESET falling.
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param tstart={taz+2*tclk}

@@ -58,7 +58,8 @@ foreach name low_low low_high high_low high_high
   alterparam coarse = $codes[$index]
   alterparam fine = $codes[$&next]
   reset
-  tran 2u 100u
+  * 40 us holds 0.9 V at tt, where the samples run, down to about 40 % of nominal slope
+  tran 2u 40u
   meas tran start when v(ramp)=0.2 rise=1
   meas tran stop when v(ramp)=0.9 rise=1
   let slope = 0.7/((stop - start)*1e6)

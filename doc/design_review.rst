@@ -42,8 +42,13 @@ First review
        Calibration at power-up). S2 and S3 below show limits of this fix.
      - ``test_first_plan_trim_cannot_cover_the_spread`` and
        ``test_fixed_trim_covers_both_spreads`` in ``tests/test_sizing.py``.
-       The conversion bench at every corner with the calibrated trim is not
-       built yet.
+       The ramp generator's trim table (``tests/cases/ramp/trim_table.csv``,
+       made by ``tests/cases/ramp/make_trim_table.py``) gives the slope at the
+       lowest, middle and top codes and every fine code around the middle at
+       tt, ss and ff from -40 C to 85 C. ``benches/ramp_crossings.sh`` finds
+       the trim needed at the nominal code between 0.62 and 1.85 over nine
+       crossings, inside 0.5 to 2.0. The conversion bench at every corner with
+       the calibrated trim is not built yet.
    * - R2
      - The preamp noise was computed from the whole tail current, although
        the expression takes the current of one input device, and the load
@@ -57,7 +62,7 @@ First review
        ``test_expression_with_one_device_current_matches_the_pair_derivation``
        in ``tests/test_sizing.py``; the budget is in ``doc/sizing.md``
        (301 uV at ff). ``benches/noise.sp`` on the comparator's schematic
-       reads 0.211, 0.145 and 0.288 LSB at tt, ss and ff after the redesign
+       reads 0.209, 0.139 and 0.287 LSB at tt, ss and ff after the redesign
        of N4, and ``test_input_noise_against_the_sizing_hand_value`` holds
        the tt figure against the sizing's 0.276 LSB.
    * - R3
@@ -90,7 +95,7 @@ First review
        minus VIN, less the typical delay times the slope. The trim residual
        is common to a chip and stays out of the figure (the plan, section
        Offset budget).
-     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.49 LSB sigma
+     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.37 LSB sigma
        over 40 samples at tt on the schematic of the redesigned comparator
        (0.25 LSB before N4's redesign). ``tests/test_offset_bench.py`` reads
        a 1.0 mV series source as 1.0 LSB more and 1 fC on the gate by hand.
@@ -270,7 +275,13 @@ that the rule is met.
      - Start-up is checked at every corner with a 10 ms supply rise and
        from a forced zero-current state at steady VDD. The start-up branch
        must work at DC.
-     - Not built yet. Listed in ``signoff/pending``.
+     - ``benches/ramp_startup.sp`` in ``signoff/adc_column.toml`` on the ramp
+       generator's schematic: after a 10 ms rise the reference is within
+       1 % when VDD settles at tt, ss and ff, and from a forced zero-current
+       state it settles in 51 us, 70 us and 41 us against 100 us. The
+       injection leaks 5, 0.01 and 142 ppm of the reference in operation.
+       ``tests/test_ramp_startup_power.py`` removes the injection devices
+       from a copy, and the forced case then never settles.
 
 Third review: calibration worked through
 ----------------------------------------
@@ -442,7 +453,7 @@ Findings of the sizing code
 ---------------------------
 
 Working the plan through ``dinramp/sizing.py`` with the kit's operating
-points changed several of its numbers (auto-zero 2.9 us, f_clk 49.7 MHz,
+points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
 states each change with its reason. N1 and N2 came from the sizing and the
 comparator's first simulations, N3 to N7 from the comparator's benches.
@@ -479,11 +490,12 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
      - high
      - The sizing takes the delay that ``benches/frame.sp`` measures where
        it is longer than its estimate, keeps 100 ns for the extracted
-       netlist, and gives 49.6 MHz, 49.7 MHz since the redesign of N4.
+       netlist, and gives 49.6 MHz. The redesign of N4 needed 49.7 MHz until the
+       wider input switches of P4 shortened the delay at ss again.
      - ``test_measured_delay_stands_where_it_is_longer`` and
        ``test_frame_bench_runs_at_the_sized_clock_and_auto_zero`` in
-       ``tests/test_sizing.py``; conversion_time on the schematic (24.93 us
-       at ss)
+       ``tests/test_sizing.py``; conversion_time on the schematic (24.92 us
+       at ss, back at 49.6 MHz after P4)
 
    * - N3
      - The crossing study of the comparator's frame bench finds sf at
@@ -516,8 +528,8 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
        resistor drop leaves the tail no room); a 0.5 MOhm load to the
        common sink (0.445 LSB at ff, stage-1 gain too low). The 16 um C2 and
        a stage-2 pair of W 2 um, L 1 um trade noise against delay.
-     - ``benches/noise.sp`` in ``signoff/adc_column.toml``: 0.211, 0.145 and
-       0.288 LSB at tt, ss and ff. ``tests/test_noise_bench.py`` holds the
+     - ``benches/noise.sp`` in ``signoff/adc_column.toml``: 0.209, 0.139 and
+       0.287 LSB at tt, ss and ff. ``tests/test_noise_bench.py`` holds the
        tt figure against the sizing and the charge weights of g1, ga and gb
        against frames with a known charge
 
@@ -562,15 +574,114 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
        auto-zero. No bench row measures the auto-zero residue of ga and gb
        yet.
 
+Findings of the ramp generator
+------------------------------
+
+The ramp generator's benches on its schematic found the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Across the coarse 63 to 64 carry the fine range overlaps the next
+       coarse code by 24.8 fine steps without mismatch, but the coarse legs'
+       mismatch (about one coarse step sigma at the carry, for units of
+       about 5 nA in weak inversion) leaves 5 to 10 of 40 samples without
+       overlap, the least at -7.8 fine steps. Tracking would then step
+       backwards across that carry.
+     - high
+     - Not mended. A fine range wide enough for three sigma breaks the
+       half-step rule at the bottom of the trim range. Candidates are
+       unary upper coarse legs, which need a decoder in the ramp generator,
+       or coarse units at a higher current density.
+     - ``benches/ramp_trim_overlap.sp``, rows trim_overlap and
+       trim_coarse_rise (40 samples); listed in ``signoff/pending``
+   * - P2
+     - Under 17 comparator columns the ramp's own INL reads 3.4 LSB at tt,
+       4.3 LSB at ss and 2.4 LSB at ff against the 0.5 LSB share of our own,
+       while the generator on a linear 6.8 pF load reads 0.017 LSB. Each
+       column's load on RAMP, Cs in series with the gate node, changes as
+       the ramp rises and as each column decides, so the slope follows the
+       input pattern. The column's inl row will see the same.
+     - high
+     - Not mended. The pair's gate capacitance is about half of Cs and
+       changes when the pair steers. Candidates are a smaller pair against
+       a larger Cs, which costs noise or area, or a ramp driven from a low
+       impedance. Listed in ``signoff/pending``.
+     - ``benches/ramp_linearity.sp`` with ``benches/ramp_linearity.py``,
+       rows ramp_inl and ramp_dnl; the fit against synthetic bows in
+       ``tests/test_ramp_linearity.py``
+   * - P3
+     - With a reset switch of W 4 um (the sizing's least, 3.8 um) the 17
+       bottom plates lift the held ramp by about 0.32 V at hand-over, and one
+       clock later it still stands 0.81 LSB up at tt and 4.2 LSB at ss. The
+       sizing's switch resistance is low by about half.
+     - high
+     - The switch is W 16 um (ring_dnw_reset, eight fingers of 2 um). The
+       ramp then starts within 0.061 LSB of VSS at every corner, and the
+       VREFL and VREFH frames differ by 0.004 LSB.
+     - ``benches/ramp_handover.sp``, rows handover_settle and
+       handover_difference
+   * - P4
+     - The comparator's input and ramp switches (W 0.42 um transmission
+       gates) have a dead zone at ss, 1.62 V and -40 C, where neither device
+       conducts: 0.3 uS near 0.8 V against 340 uS near 0.1 V. The ramp
+       under 17 columns sped up by half between 0.66 V and 0.85 V (81 LSB of
+       INL), and a mid-scale input would not settle on Cs within auto-zero.
+       The comparator's benches did not see it, because they decide at
+       1.05 V at ss.
+     - high
+     - The switches are an nfet of W 0.84 um with a pfet_01v8_lvt of
+       W 1.68 um, L 0.35 um, which conduct at least 32 uS over the range at
+       ss. The comparator's rows were run again on this schematic.
+     - ``benches/ramp_linearity.sp`` at ss (4.3 LSB after the change);
+       a transmission-gate sweep at ss outside CI. No comparator bench
+       converts a mid-scale input at ss yet
+   * - P6
+     - The generator alone on a linear load bows 0.179 LSB at ss
+       (1.62 V, -40 C) against the 0.1 LSB row of our own, while tt and ff
+       read 0.017 and 0.046 LSB. The output mirror's current falls as RAMP
+       rises there.
+     - medium
+     - Not mended, and not yet traced to the output cascode or its bias
+       replica. Until it is, the cascode fault cannot be judged. Listed in
+       ``signoff/pending``.
+     - ``benches/ramp_bow.sp``, row ramp_bow; the fault
+       ramp_cascode_min_length reads 0.23 LSB at tt
+   * - P5
+     - The kit's pfet_01v8 model bin at W 0.42 um, L 20 um has a negative
+       Pclm at ss and -40 C, and ngspice stops on it, so the start-up chain
+       of the first cut could not be simulated at ss.
+     - medium
+     - The chain is drawn at W 0.5 um, L 20 um, whose bin is valid at
+       every corner that was run.
+     - ``benches/ramp_crossings.sh`` and ``benches/ramp_startup.sp`` at ss
+
 Risks without a failing case
 ----------------------------
 
-Two risks were raised for which no failing case could be shown.
+Three risks were raised for which no failing case could be shown at first.
 
 - The cascode-L fault may raise INL by only 0.45 LSB if the ramp mirror
   still keeps 0.3 V across its cascode at the top of the ramp. The planted
   fault would then pass, and the miss will go on the pending list with its
-  analysis. The design is not weakened to catch it.
+  analysis. The design is not weakened to catch it. With the fault built
+  (``tests/faults/ramp_cascode_min_length.patch``), the generator alone on
+  a linear load reads its slope 0.167 % lower at 1.05 V than at 0.05 V,
+  against 0.021 % without, and ``benches/ramp_bow.sp`` reads 0.23 LSB
+  against 0.017 LSB at tt. The row ramp_bow misses at ss without the fault
+  (P6), so the fault stands on ``signoff/pending``.
+- The third review's reader raised the reset switch's settling at
+  hand-over, where the reference column puts 0.4 pC more onto the ramp in
+  VREFH frames than in VREFL frames. ``benches/ramp_handover.sp`` now runs
+  both frames under 17 columns and found a failing case (P3), which is
+  mended.
 - ngspice does not apply the temperature coefficient of res_xhigh_po, so
   the simulated slope spread is narrower than on silicon. The trim range of
   0.5 to 2.0 is set for the wider silicon spread. The same gap makes the

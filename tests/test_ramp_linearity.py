@@ -76,15 +76,25 @@ def ground_offset(both_lsb=0.0, high_frame_lsb=0.0, low_frame_lsb=0.0):
 
 
 @pytest.fixture(scope="module")
-def linearity(tmp_path_factory):
-    return run_linearity(tmp_path_factory.mktemp("ramp_linearity"))
+def benches(tmp_path_factory):
+    """The linearity run and the nominal hand-over frames side by side, because both are long."""
+    folder = tmp_path_factory.mktemp("ramp_benches")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        linearity = pool.submit(run_linearity, folder / "linearity")
+        nominal = pool.submit(run_handover, folder / "handover_nominal")
+        return {"linearity": linearity.result(), "handover_nominal": nominal.result()}
 
 
 @pytest.fixture(scope="module")
-def handover(tmp_path_factory):
+def linearity(benches):
+    return benches["linearity"]
+
+
+@pytest.fixture(scope="module")
+def handover(tmp_path_factory, benches):
     """The nominal pair of frames, and two offset pairs placed from it just past each limit."""
     folder = tmp_path_factory.mktemp("ramp_handover")
-    nominal = run_handover(folder / "nominal")
+    nominal = benches["handover_nominal"]
     low, high = nominal["start_reference_low_lsb"], nominal["start_reference_high_lsb"]
     larger = max(low, high, key=abs)
     shifts = {"settle_past": math.copysign(0.115, larger) - larger, "difference_past": high - low + 0.105}
@@ -102,9 +112,9 @@ def handover(tmp_path_factory):
 
 # LINEARITY AT TT
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the ramp's INL under 17 comparator columns reads 1.49 LSB at tt "
+@pytest.mark.xfail(strict=True, reason="listed miss: the ramp's INL under 17 comparator columns reads 3.4 LSB at tt "
                                        "against 0.5 LSB, a bow that the generator on a linear 6.8 pF load does not "
-                                       "show (0.03 LSB), so it comes from the columns' input networks")
+                                       "show (0.03 LSB), so it comes from the columns' input networks (P2)")
 def test_ramp_inl_meets_its_row(linearity):
     assert linearity["ramp_inl_lsb"] <= INL_LIMIT
 
@@ -126,7 +136,7 @@ def test_slope_against_the_trimmed_current(linearity):
 def test_bow_of_either_sign_reads_its_peak(tmp_path, name):
     figures = post_on_case(tmp_path, name)
     assert figures["ramp_inl_lsb"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["ramp_slope_v_per_us"] == pytest.approx(0.01 * 49.7, rel=1e-6)
+    assert figures["ramp_slope_v_per_us"] == pytest.approx(0.01 * 49.6, rel=1e-6)
 
 
 def test_bow_just_past_the_limit(tmp_path):
@@ -167,9 +177,6 @@ def test_missing_ramp_netlist_fails_the_run(tmp_path):
 
 # HAND-OVER AT TT
 
-@pytest.mark.xfail(strict=True, reason="listed miss: one clock after the hand-over the ramp still stands 0.81 LSB "
-                                       "above VSS at tt (4.2 LSB at ss), because the 17 bottom plates lift it by "
-                                       "about 0.32 V and the reset switch pulls it back with a time constant near 3 ns")
 def test_handover_settles_to_its_row(handover):
     assert handover["nominal"]["handover_settle_lsb"] <= HANDOVER_LIMIT
 

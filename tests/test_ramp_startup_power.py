@@ -95,11 +95,14 @@ def deferred_release(forced_us, rise_us):
 
 # OPERATING POINT
 
+RESET_FINGERS = len([line for line in (Path(__file__).resolve().parents[1] / "build" / "spice" / "ring_dnw_reset.spice")
+                     .read_text().split("\n") if line.startswith("XM")])
 BRANCHES = {
     "reference": ["xm1", *(f"xm2_{index}" for index in range(1, 9))],
     "fine_reference": ["xnfr", "xnfc"],
     "trimmed": [f"xib{index}" for index in range(1, 9)],
-    "output_copy": [*(f"xro{index}" for index in range(1, 9)), "xreset.xm1", "xreset.xm2"],
+    "output_copy": [*(f"xro{index}" for index in range(1, 9)),
+                    *(f"xreset.xm{index}" for index in range(1, RESET_FINGERS + 1))],
     "cascode_bias": ["xvcn", "xv2n"],
     "sense": ["xsup20"],
     "injection": ["xsinj", "xscas"],

@@ -4,7 +4,7 @@ from pathlib import Path
 # SYNTHETIC RAMP
 # 10 mV steps at the counter's clock. Samples 7 to 106 lie between 0.05 V and 1.05 V and are
 # the end points of the fit, so a bow or bump that vanishes there leaves the mean step alone.
-PERIOD = 1 / 49.7e6
+PERIOD = 1 / 49.6e6
 STEP = 0.01
 FIRST, LAST, COUNT = 7, 106, 121
 FOLDER = Path(__file__).resolve().parent / "ramp"

@@ -133,7 +133,7 @@ mirror and ring notes with their figures, and `doc/design_review.rst` the review
 
 The comparator is drawn in `xschem/comparator.sch` from the primitives and is held on its schematic by
 `signoff/adc_column.toml` until the column is laid out. Its benches run with bench stand-ins for the ramp generator
-and its bias line. The ramp generator (`xschem/ramp.sch`) has its own two benches, which load it with 17 full
+and its bias line. The ramp generator (`xschem/ramp.sch`) has benches of its own, two of which load it with 17 full
 comparator columns.
 
 | bench | figures |
@@ -145,12 +145,19 @@ comparator columns.
 | `benches/psrr.sp`, `benches/kickback.sp`, `benches/delay.sp` | supply rejection, ramp kick per column, delay against overdrive |
 | `benches/ramp_linearity.sp` | the ramp generator's own INL, DNL and slope under 17 comparator columns, sampled at the clock (`ramp_linearity.py` fits them) |
 | `benches/ramp_handover.sp` | the ramp's start level at RESET falling after the columns' hand-over, with the reference column at VREFL and at VREFH |
+| `benches/ramp_bow.sp` | the generator's own INL on a linear stand-in for the columns (`ramp_linearity.py` fits it) |
+| `benches/ramp_startup.sp` | the reference's start-up after a 10 ms supply rise and from a forced zero-current state, and the injection's leak |
+| `benches/ramp_power.sp` | the generator's power over one frame |
+| `benches/ramp_trim.sp`, `benches/ramp_trim_overlap.sp` | the slope at one trim code; the fine range across the coarse 63 to 64 carry, 40 mismatch samples |
 
 | fault | patch | must fail |
 |---|---|---|
 | comparator_tail_quartered | the tail is drawn with 4 of its 16 units | conversion time (pending until layout) |
 | comparator_tail_quartered_node_range | the same patch | the floating gates' node range |
+| ramp_cascode_min_length | the ramp's output mirror draws its cascodes at L 0.15 um | the generator's own bow |
 
-`benches/comparator_crossings.sh` runs the frame bench at the corner crossings outside CI, and
+`benches/comparator_crossings.sh` runs the frame bench and `benches/ramp_crossings.sh` the trim bench at the
+corner crossings outside CI. `tests/cases/ramp/make_trim_table.py` writes the committed trim table
+(`tests/cases/ramp/trim_table.csv`) from about 600 ramp runs, also outside CI, and
 `tests/cases/sizing/make_delay_fixture.py` hands the measured decision delay to the sizing code. `doc/comparator.md`
-holds the design notes and figures.
+and `doc/ramp.md` hold the design notes and figures.

@@ -44,5 +44,65 @@ so each column's bias device (W 1 um, L 4 um) copies I_t / 8.
 
 Eight nfet units on IBN copy I_t out of the reference of mirror_p_m, whose cascoded output drives RAMP into
 caparray_l (2.1 pF) and the columns' input networks (about 8.8 pF in all). Its cascodes take their own VCAS from a
-replica of one of its units. The reset switch is the nfet of ring_dnw_reset (two fingers of W 2 um, L 0.15 um) in
-an isolated p-well inside deep n-well, ringed by n-well and substrate taps.
+replica of one of its units. The reset switch is the nfet of ring_dnw_reset (eight fingers of W 2 um, L 0.15 um) in
+an isolated p-well inside deep n-well, ringed by n-well and substrate taps. At 4 um it left the ramp 0.81 LSB up one
+clock after the hand-over at tt (P3 in `doc/design_review.rst`).
+
+Each column's bias device copies I_t / 8, which is 53 nA at the nominal 427 nA, against the 50 nA share that the
+comparator's benches take. The comparator then draws about 7 % more than its benches show.
+
+## Results
+
+From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree of
+the commit that adds this table. The trim code is coarse 42, fine 28 (nominal at tt) at every corner, because the
+calibration is not built yet, so the slope follows the untrimmed spread. Rows held on the schematic fail as rows
+until the ramp generator is laid out and stand on `signoff/pending`.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| ramp_power (uW, stretch) | 2.51 | 1.45 | 4.00 | 15 |
+| startup_ramp (us after VDD settles, own) | 0 | 0 | 0 | 100 |
+| startup_forced (us, own) | 51 | 70 | 41 | 100 |
+| startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
+| ramp_bow, generator alone (LSB, own) | 0.017 | 0.179 | 0.046 | 0.1 |
+| ramp_inl, under 17 columns (LSB, own) | 3.38 | 4.32 | 2.42 | 0.5 |
+| ramp_dnl, under 17 columns (LSB, own) | 0.011 | 0.009 | 0.091 | 0.1 |
+| handover_settle (LSB, own) | 0.048 | 0.060 | 0.027 | 0.1 |
+| handover_difference (LSB, own) | 0.0039 | 0.0034 | 0.0032 | 0.1 |
+| ramp slope at coarse 64, fine 0 (V/us, printed) | 0.0583 | 0.0328 | 0.0971 | |
+
+| row, 40 mismatch samples at tt | least | samples below 0 | limit |
+|---|---|---|---|
+| trim_overlap (fine steps, own) | -7.83 | 5 | at least 0 |
+| trim_coarse_rise (fine steps, own) | 2.45 | 0 | at least 0 |
+
+The ramp under 17 columns bows by several LSB although the generator alone does not (P2), and the fine range does
+not always overlap the coarse 63 to 64 carry under mismatch (P1). Both stand on `signoff/pending` with the generator's
+own bow at ss (P6).
+
+## Trim table
+
+`tests/cases/ramp/trim_table.csv` holds the slope at the lowest, middle and top codes and at every fine code around
+the middle, at tt, ss and ff and at -40 C, 27 C and 85 C, with VDD at 1.8 V and typical passives. It is made by
+`tests/cases/ramp/make_trim_table.py` from `benches/ramp_trim.sp`, outside CI, and the behavioural ramp model of the
+column is to be fitted to it. It was made on the schematic before the start-up chain was widened and the reset switch
+enlarged, which are both outside the slope's path, and has not been made again since.
+
+## Corner crossings
+
+`benches/ramp_crossings.sh` runs the trim bench at the nominal code outside CI and gives the trim that each crossing
+needs at 49.7 MHz.
+
+| process, supply, temperature, passives | trimmed current (nA) | slope (mV/us) | trim needed |
+|---|---|---|---|
+| tt, 1.80 V, 27 C, typical | 401 | 46.8 | 1.04 |
+| ss, 1.62 V, -40 C, low | 361 | 46.5 | 1.05 |
+| ff, 1.98 V, 85 C, high | 421 | 44.2 | 1.10 |
+| ss, 1.62 V, -40 C, high | 265 | 26.3 | 1.85 |
+| ff, 1.98 V, 85 C, low | 574 | 77.9 | 0.62 |
+| ss, 1.98 V, 85 C, high | 420 | 43.9 | 1.11 |
+| ff, 1.62 V, -40 C, low | 363 | 47.0 | 1.03 |
+| sf, 1.62 V, -40 C, high | 265 | 26.4 | 1.84 |
+| fs, 1.98 V, 85 C, low | 573 | 77.7 | 0.63 |
+
+Every crossing needs a trim inside 0.5 to 2.0.
