@@ -97,12 +97,14 @@ def handover(tmp_path_factory, benches):
     nominal = benches["handover_nominal"]
     low, high = nominal["start_reference_low_lsb"], nominal["start_reference_high_lsb"]
     larger = max(low, high, key=abs)
-    shifts = {"settle_past": math.copysign(0.115, larger) - larger, "difference_past": high - low + 0.105}
+    # The low frame is moved to the other side of the high frame, so that the frames swap order
+    side = -1.0 if low > high else 1.0
+    shifts = {"settle_past": math.copysign(0.115, larger) - larger, "difference_past": high + side * 0.105 - low}
     cases = {
         # Both frames move, so that the larger level sits near 0.115 LSB. The level follows the
         # ramp generator's VSS to about 1 % of the shift, which the aim leaves room for.
         "settle_past": ground_offset(both_lsb=shifts["settle_past"]),
-        # The low frame alone moves, to 0.105 LSB above the high frame
+        # The low frame alone moves, to 0.105 LSB from the high frame on its other side
         "difference_past": ground_offset(low_frame_lsb=shifts["difference_past"]),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -192,8 +194,9 @@ def test_settle_just_past_the_limit(handover):
 
 
 def test_difference_just_past_the_limit_with_the_frames_swapped(handover):
-    figures = handover["difference_past"]
-    assert figures["start_reference_low_lsb"] > figures["start_reference_high_lsb"]
+    figures, nominal = handover["difference_past"], handover["nominal"]
+    swapped = figures["start_reference_low_lsb"] > figures["start_reference_high_lsb"]
+    assert swapped != (nominal["start_reference_low_lsb"] > nominal["start_reference_high_lsb"])
     assert figures["handover_difference_lsb"] == pytest.approx(0.105, abs=0.005)
     assert figures["handover_difference_lsb"] > HANDOVER_LIMIT
 
