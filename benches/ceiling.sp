@@ -11,7 +11,7 @@ one frame of the comparator at the top trim code, the ramp running on to its cei
 
 * TIMING
 * Clock, auto-zero and slope as dinramp.sizing sets them (doc/sizing.md, Timing).
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

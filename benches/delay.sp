@@ -10,7 +10,7 @@ Decision delay of the comparator at the ramp's slope and against step overdrive
 .param lsb={1.0/1024}
 
 * TIMING
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

@@ -10,7 +10,7 @@ one conversion frame of the comparator at full scale, with stand-ins for the ram
 
 * TIMING
 * Clock, auto-zero and slope as dinramp.sizing sets them (doc/sizing.md, Timing).
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

@@ -12,7 +12,7 @@ Kickback of deciding comparators onto a current-driven ramp, one column and two 
 .csparam lsb=lsb
 
 * TIMING
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

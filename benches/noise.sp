@@ -11,7 +11,7 @@ input-referred noise of the comparator at its decision, in LSB rms of the ramp i
 
 * TIMING
 * The hold runs from auto-zero opening to the full-scale crossing, the longest in a frame.
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param slope={fclk*1.0/1024}
 .param hold={2/fclk + vin/slope}
 Vtiming_hold hold 0 {hold}

@@ -18,7 +18,7 @@ spread of the comparator's decision level under white input noise sized from ben
 .option seed=11
 
 * TIMING
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

@@ -10,7 +10,7 @@ column offset after auto-zero, the decision level at mid-scale in a short frame
 .param lsb={1.0/1024}
 
 * TIMING
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

@@ -14,7 +14,7 @@ Decision-level shift of the comparator under a 1 kHz supply ripple, full-scale i
 .csparam ripple_amplitude=ripple
 
 * TIMING
-.param fclk=49.7e6
+.param fclk=49.6e6
 .param tclk={1/fclk}
 .param taz=2.9u
 .param slope={fclk*1.0/1024}

@@ -57,7 +57,7 @@ First review
        ``test_expression_with_one_device_current_matches_the_pair_derivation``
        in ``tests/test_sizing.py``; the budget is in ``doc/sizing.md``
        (301 uV at ff). ``benches/noise.sp`` on the comparator's schematic
-       reads 0.211, 0.145 and 0.288 LSB at tt, ss and ff after the redesign
+       reads 0.209, 0.139 and 0.287 LSB at tt, ss and ff after the redesign
        of N4, and ``test_input_noise_against_the_sizing_hand_value`` holds
        the tt figure against the sizing's 0.276 LSB.
    * - R3
@@ -90,7 +90,7 @@ First review
        minus VIN, less the typical delay times the slope. The trim residual
        is common to a chip and stays out of the figure (the plan, section
        Offset budget).
-     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.49 LSB sigma
+     - ``benches/offset.sp`` in ``signoff/adc_column.toml``: 0.37 LSB sigma
        over 40 samples at tt on the schematic of the redesigned comparator
        (0.25 LSB before N4's redesign). ``tests/test_offset_bench.py`` reads
        a 1.0 mV series source as 1.0 LSB more and 1 fC on the gate by hand.
@@ -442,10 +442,10 @@ Findings of the sizing code
 ---------------------------
 
 Working the plan through ``dinramp/sizing.py`` with the kit's operating
-points changed several of its numbers (auto-zero 2.9 us, f_clk 49.7 MHz,
+points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
 states each change with its reason. N1 and N2 came from the sizing and the
-comparator's first simulations, N3 to N7 from the comparator's benches.
+comparator's first simulations, N3 to N8 from the comparator's benches.
 
 .. list-table::
    :header-rows: 1
@@ -479,11 +479,12 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
      - high
      - The sizing takes the delay that ``benches/frame.sp`` measures where
        it is longer than its estimate, keeps 100 ns for the extracted
-       netlist, and gives 49.6 MHz, 49.7 MHz since the redesign of N4.
+       netlist, and gives 49.6 MHz. The redesign of N4 needed 49.7 MHz until the
+       wider input switches of N8 shortened the delay at ss again.
      - ``test_measured_delay_stands_where_it_is_longer`` and
        ``test_frame_bench_runs_at_the_sized_clock_and_auto_zero`` in
-       ``tests/test_sizing.py``; conversion_time on the schematic (24.93 us
-       at ss)
+       ``tests/test_sizing.py``; conversion_time on the schematic (24.92 us
+       at ss, back at 49.6 MHz after N8)
 
    * - N3
      - The crossing study of the comparator's frame bench finds sf at
@@ -516,8 +517,8 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
        resistor drop leaves the tail no room); a 0.5 MOhm load to the
        common sink (0.445 LSB at ff, stage-1 gain too low). The 16 um C2 and
        a stage-2 pair of W 2 um, L 1 um trade noise against delay.
-     - ``benches/noise.sp`` in ``signoff/adc_column.toml``: 0.211, 0.145 and
-       0.288 LSB at tt, ss and ff. ``tests/test_noise_bench.py`` holds the
+     - ``benches/noise.sp`` in ``signoff/adc_column.toml``: 0.209, 0.139 and
+       0.287 LSB at tt, ss and ff. ``tests/test_noise_bench.py`` holds the
        tt figure against the sizing and the charge weights of g1, ga and gb
        against frames with a known charge
 
@@ -561,6 +562,21 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
      - Found by reading the ss frame's node voltages at the end of
        auto-zero. No bench row measures the auto-zero residue of ga and gb
        yet.
+
+   * - N8
+     - The comparator's input and ramp switches (W 0.42 um transmission
+       gates) have a dead zone at ss, 1.62 V and -40 C, where neither device
+       conducts: 0.3 uS near 0.8 V against 340 uS near 0.1 V. A mid-scale
+       input would not settle on Cs within auto-zero, and Cs would lag the
+       ramp. The comparator's benches did not see it, because they decide
+       at 1.05 V at ss. It was found with a ramp generator under 17 columns,
+       which is not landed yet.
+     - high
+     - The switches are an nfet of W 0.84 um with a pfet_01v8_lvt of
+       W 1.68 um, L 0.35 um, which conduct at least 32 uS over the range at
+       ss. Every comparator row was run again on this schematic.
+     - A transmission-gate sweep at ss outside CI. No comparator bench
+       converts a mid-scale input at ss yet
 
 Risks without a failing case
 ----------------------------

@@ -32,7 +32,7 @@ def run(folder, vin=None, extra=(), comparator=None):
 
 def kick(node, charge):
     """A bench current pulse that leaves the charge on a held node 100 ns after sampling."""
-    start = 2.9e-6 + 2 / 49.7e6 + 100e-9
+    start = 2.9e-6 + 2 / 49.6e6 + 100e-9
     current = charge / 10e-9
     return (f"Ikick_{node} 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
             f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)")
@@ -69,7 +69,7 @@ def test_a_known_leak_adds_its_current(runs):
 
 
 def test_half_scale_decides_earlier_by_the_ramp_time(runs):
-    slope_v_per_us = 49.7 / 1024
+    slope_v_per_us = 49.6 / 1024
     earlier_us = runs["nominal"]["time_us"] - runs["half_scale"]["time_us"]
     assert earlier_us == pytest.approx(0.5 / slope_v_per_us, rel=0.02)
 

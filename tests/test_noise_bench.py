@@ -18,7 +18,7 @@ KICKED = ("g1", "ga", "gb")
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 LSB = 1.0 / 1024
-SLOPE = 49.7e6 / 1024
+SLOPE = 49.6e6 / 1024
 KICK = 1e-15
 
 
@@ -61,7 +61,7 @@ def run_frame(folder, node=None):
     folder.mkdir(parents=True, exist_ok=True)
     extra = []
     if node is not None:
-        start = 2.9e-6 + 2 / 49.7e6 + 100e-9
+        start = 2.9e-6 + 2 / 49.6e6 + 100e-9
         current = KICK / 10e-9
         extra = [f"Ikick 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
                  f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)"]

@@ -55,7 +55,7 @@ N 80 220 110 220 {lab=VSS}
 C {devices/lab_pin.sym} 110 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {INPUT NETWORK} 360 -80 0 0 0.6 0.6 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=inN
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -73,16 +73,16 @@ N 480 90 480 120 {lab=VIN}
 C {devices/lab_pin.sym} 480 120 3 0 {name=l11 sig_type=std_logic lab=VIN}
 N 480 60 510 60 {lab=VSS}
 C {devices/lab_pin.sym} 510 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 460 220 0 0 {name=inP
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 220 0 0 {name=inP
+W=1.68
+L=0.35
 nf=1
 mult=1
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8
+model=pfet_01v8_lvt
 }
 N 480 190 480 160 {lab=VIN}
 C {devices/lab_pin.sym} 480 160 1 0 {name=l13 sig_type=std_logic lab=VIN}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 480 280 3 0 {name=l15 sig_type=std_logic lab=x}
 N 480 220 510 220 {lab=VDD}
 C {devices/lab_pin.sym} 510 220 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 640 60 0 0 {name=rpN
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -111,16 +111,16 @@ N 660 90 660 120 {lab=RAMP}
 C {devices/lab_pin.sym} 660 120 3 0 {name=l19 sig_type=std_logic lab=RAMP}
 N 660 60 690 60 {lab=VSS}
 C {devices/lab_pin.sym} 690 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=rpP
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 220 0 0 {name=rpP
+W=1.68
+L=0.35
 nf=1
 mult=1
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8
+model=pfet_01v8_lvt
 }
 N 660 190 660 160 {lab=RAMP}
 C {devices/lab_pin.sym} 660 160 1 0 {name=l21 sig_type=std_logic lab=RAMP}

@@ -22,6 +22,10 @@ VSS, so the attenuation is 0.5. The reference side has both its halves on VSS. A
 bottom plate moves onto RAMP while RESET still holds the ramp at VSS, so the signal gate drops by half of VIN. It
 climbs back with the ramp and crosses the reference gate when RAMP reaches VIN.
 
+The input and ramp switches are transmission gates of an nfet (W 0.84 um) and a pfet_01v8_lvt (W 1.68 um,
+L 0.35 um). Standard pfets would leave a dead zone near 0.8 V at ss, 1.62 V and -40 C (N8 in
+`doc/design_review.rst`).
+
 Stage 2 is a differential nfet pair (W 2 um, L 1 um) with a pfet mirror load (W 0.42 um, L 1 um). Its gates ga and
 gb are coupled to DP and DN through 16 um MiM caps (C2) and auto-zeroed to their own drains through nfet switches
 (W 0.42 um, L 0.5 um), which conduct at the stage-2 level of every corner (N7),
@@ -68,18 +72,18 @@ stand on `signoff/pending` with these figures.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| conversion_time (us) | 24.84 | 24.93 | 24.85 | 25.0 |
+| conversion_time (us) | 24.88 | 24.92 | 24.90 | 25.0 |
 | comparator_current (uA) | 1.20 | 1.16 | 1.29 | 2.0 |
-| comparator_noise (LSB rms) | 0.211 | 0.145 | 0.288 | 0.35 |
-| column_offset, sigma of 40 samples (LSB) | 0.492 | | | 1.0 |
-| gate_low_margin (V, own) | 0.52 | 0.21 | 0.73 | above 0 |
+| comparator_noise (LSB rms) | 0.209 | 0.139 | 0.287 | 0.35 |
+| column_offset, sigma of 40 samples (LSB) | 0.366 | | | 1.0 |
+| gate_low_margin (V, own) | 0.52 | 0.21 | 0.72 | above 0 |
 | gate_high_margin (V, own) | 0.52 | 0.41 | 0.49 | above 0 |
 | ceiling_gate_low_margin (V, own) | 0.71 | 0.41 | 0.74 | above 0 |
-| ceiling_gate_high_margin (V, own) | 0.38 | 0.58 | 0.19 | above 0 |
+| ceiling_gate_high_margin (V, own) | 0.38 | 0.58 | 0.20 | above 0 |
 | kickback (LSB a column, own) | 0.0021 | 0.0018 | 0.0023 | 0.02 |
-| psrr (dB, stretch) | 60.9 | 35.7 | 59.7 | 40 |
-| decision_delay, full scale (ns, own, printed) | 193 | 292 | 189 | |
-| decision_delay_mid_scale (ns, own, printed) | 179 | 240 | 186 | |
+| psrr (dB, stretch) | 60.2 | 35.6 | 60.2 | 40 |
+| decision_delay, full scale (ns, own, printed) | 181 | 236 | 187 | |
+| decision_delay_mid_scale (ns, own, printed) | 178 | 234 | 186 | |
 
 The PSRR stretch row misses at ss. It gates nothing and is printed by every run.
 
@@ -96,14 +100,14 @@ it.
 
 | overdrive (LSB) | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|---|---|
-| tt (ns) | 638 | 532 | 437 | 329 | 260 | 201 | 140 | 108 |
-| ss (ns) | 945 | 773 | 624 | 462 | 364 | 284 | 208 | 173 |
-| ff (ns) | 596 | 489 | 396 | 294 | 231 | 180 | 129 | 102 |
+| tt (ns) | 638 | 531 | 436 | 328 | 259 | 200 | 139 | 107 |
+| ss (ns) | 940 | 769 | 620 | 458 | 360 | 280 | 203 | 165 |
+| ff (ns) | 596 | 489 | 396 | 293 | 231 | 180 | 128 | 101 |
 
 ## Corner crossings
 
 `benches/comparator_crossings.sh` runs the frame bench on the schematic outside CI, with the kit's files for each
-process, resistor and capacitor corner. The run on rev B at 49.7 MHz gave the following.
+process, resistor and capacitor corner. The run on rev B at 49.7 MHz, before the input switches were widened (N8), gave the following.
 
 | process, supply, temperature, passives | time (us) | delay (ns) | current (uA) | gate margin low, high (V) |
 |---|---|---|---|---|

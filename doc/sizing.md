@@ -71,19 +71,19 @@ Auto-zero must settle a full-scale step from the previous frame to 0.1 LSB. The 
 | figure | value | source |
 |---|---|---|
 | auto-zero | 2.9 us | settling at ff, computed |
-| lowest clock meeting 25 us at every corner | 49.7 MHz | computed on a 0.1 MHz grid |
-| ramp slope | 48.54 mV/us | LSB times f_clk |
-| ramp level at the frame's end | 1.071 V | computed |
-| ramp current into the typical ramp capacitance | 427 nA into 8.80 pF | computed |
+| lowest clock meeting 25 us at every corner | 49.6 MHz | computed on a 0.1 MHz grid |
+| ramp slope | 48.44 mV/us | LSB times f_clk |
+| ramp level at the frame's end | 1.069 V | computed |
+| ramp current into the typical ramp capacitance | 426 nA into 8.80 pF | computed |
 
 | corner | settling (us) | t_d (ns) | frame (us) | slack (ns) | tail fault adds (ns) | fault caught |
 |---|---|---|---|---|---|---|
-| tt | 2.65 | 193 | 24.784 | 216 | 579 | yes |
-| ss | 2.28 | 292 | 24.883 | 117 | 876 | yes |
-| ff | 2.85 | 189 | 24.779 | 221 | 566 | yes |
-| ff_low_supply | 2.85 | 159 | 24.750 | 250 | 477 | yes |
-| ss_passives_low | 2.31 | 116 | 24.707 | 293 | 348 | yes |
-| ff_passives_high | 2.81 | 122 | 24.713 | 287 | 367 | yes |
+| tt | 2.65 | 181 | 24.816 | 184 | 544 | yes |
+| ss | 2.28 | 236 | 24.870 | 130 | 708 | yes |
+| ff | 2.85 | 187 | 24.821 | 179 | 560 | yes |
+| ff_low_supply | 2.85 | 159 | 24.794 | 206 | 477 | yes |
+| ss_passives_low | 2.31 | 116 | 24.750 | 250 | 348 | yes |
+| ff_passives_high | 2.81 | 122 | 24.757 | 243 | 367 | yes |
 
 The clock and auto-zero are set by the signed-off corners, and the crossings are shown against them. The quartered tail quarters the stage-1 gm and so the bandwidth, which adds three stage-1 time constants to the decision. Where that is larger than the slack, the conversion-time row catches the fault. These delays are the stage-1 estimate or, at the signed-off corners where it is longer, the delay that benches/frame.sp measures on the comparator schematic (tests/cases/sizing/comparator_delay.csv, made by tests/cases/sizing/make_delay_fixture.py from the sign-off run). The clock keeps a margin of 100 ns for the extracted netlist.
 
@@ -110,10 +110,10 @@ Untrimmed, the ramp current of a weak-inversion beta multiplier follows U_T/R, s
 | fine step per 16 frame pairs | 0.045 % to 0.017 % of the slope | computed |
 | tracking rate on the slowest die | 63 K/s | computed, slope drift 0.333 %/K |
 | top-code crossing of 1.05 V, slowest simulated die | 18.2 us of 22.1 us | computed |
-| top-code crossing of 1.05 V, die at 0.51 | 21.2 us | computed |
-| counter start offset, count(VREFL) | tt 60.8, ss 65.7, ff 60.6 | computed, 0.05 V / LSB + t_d f_clk |
-| count(VREFH) | tt 1084.8, ss 1089.7, ff 1084.6 | computed |
-| reference count at the frame's end | 1096 of 2047 | computed |
+| top-code crossing of 1.05 V, die at 0.51 | 21.3 us | computed |
+| counter start offset, count(VREFL) | tt 60.2, ss 62.9, ff 60.5 | computed, 0.05 V / LSB + t_d f_clk |
+| count(VREFH) | tt 1084.2, ss 1086.9, ff 1084.5 | computed |
+| reference count at the frame's end | 1094 of 2047 | computed |
 
 ## Current
 
@@ -191,13 +191,13 @@ The column benches come to the frames below. Short offset frames run to mid-scal
 | linearity, tt ss ff | 3 | 1.00 | 3.0 |
 | conversion, tt ss ff | 3 | 1.00 | 3.0 |
 | two-frame step at ss | 1 | 2.00 | 2.0 |
-| offset, 40 short frames | 40 | 0.58 | 23.1 |
+| offset, 40 short frames | 40 | 0.58 | 23.2 |
 | noise transient, tt ss ff | 3 | 1.00 | 3.0 |
 | power, tt ss ff | 3 | 1.00 | 3.0 |
 | cascode-L fault, linearity | 3 | 1.00 | 3.0 |
 | tail fault, conversion | 3 | 1.00 | 3.0 |
 
-That is 43.1 frames, so within the 35 minutes of the column on two cores one extracted frame may take up to 97 s. The first plan's 400 full-frame transients would have allowed 10.5 s each.
+That is 43.2 frames, so within the 35 minutes of the column on two cores one extracted frame may take up to 97 s. The first plan's 400 full-frame transients would have allowed 10.5 s each.
 
 ## Budgets
 
@@ -205,7 +205,7 @@ That is 43.1 frames, so within the 35 minutes of the column on two cores one ext
 |---|---|---|---|---|
 | comparator noise | 301.4 uV at ff | 341.8 uV | 11.8 % |  |
 | comparator current | 1.419 uA at ss | 2.0 uA | 29.1 % |  |
-| conversion time | 24.883 us at ss | 25.0 us | 0.5 % | under 10 % |
+| conversion time | 24.870 us at ss | 25.0 us | 0.5 % | under 10 % |
 | auto-zero settling | 2.85 us at ff | 2.9 us | 1.7 % | under 10 % |
 | trim half step | 0.0281 % of the slope | 0.05 % | 43.8 % |  |
 | trim range, silicon spread | 0.556 to 1.961 | 0.5 to 2.0 | 2.0 % | under 10 % |
@@ -232,11 +232,11 @@ Stage 2 needs 1.826 V at ss, because its pfet diode and nfet gate-source voltage
 - The plan says 100 uV of flicker residue. The code gives 25 uV from the kit's flicker spectrum through the auto-zero difference.
 - The plan says 258 uV of total noise. The code gives 301 uV at ff.
 - The plan says 2.0 us of auto-zero. The code gives 2.9 us, because the full-scale step needs 2.85 us at ff with kappa from the kit. At 2.0 us the step leaves 0.46 LSB.
-- The plan says f_clk = 50 MHz. The code gives 49.7 MHz, the lowest clock that meets 25 us less a margin of 100 ns at every corner, with the decision delay that the comparator bench measures where it is longer than the stage-1 estimate. The slowest corner is ss.
-- The plan says the ramp rises at 48.8 mV/us and crosses 1.05 V 21.5 us after RESET falls. The code gives 48.54 mV/us and 21.63 us.
-- The plan says the ramp carries about 430 nA. The code gives 427 nA.
+- The plan says f_clk = 50 MHz. The code gives 49.6 MHz, the lowest clock that meets 25 us less a margin of 100 ns at every corner, with the decision delay that the comparator bench measures where it is longer than the stage-1 estimate. The slowest corner is ss.
+- The plan says the ramp rises at 48.8 mV/us and crosses 1.05 V 21.5 us after RESET falls. The code gives 48.44 mV/us and 21.68 us.
+- The plan says the ramp carries about 430 nA. The code gives 426 nA.
 - The plan says 1.46 uA of comparator current at ff, scaled by 1.14. The ff corner has low capacitance, so the code gives 1.098 uA at ff and the largest current, 1.419 uA, at ss.
-- The plan says the counter start offset reads about 66 counts. The code gives 60.8 at tt, because t_d is the stage-1 estimate and f_clk is lower.
+- The plan says the counter start offset reads about 66 counts. The code gives 60.2 at tt, because t_d is the stage-1 estimate and f_clk is lower.
 - The plan asks for a reset switch time constant under about 3.3 ns, for the reference column's charge. With every column's hand-over charge the code gives 2.23 ns.
 
 ## Review cases
@@ -245,12 +245,12 @@ Stage 2 needs 1.826 V at ss, because its pfet diode and nfet gate-source voltage
 |---|---|---|
 | R1 | five 2 % bits span 1.62:1 against 2.70:1 simulated and 3.53:1 on silicon, and with the range centred on nominal full scale takes 28.4 us of ramp at ss | 0.5 to 2.0 covers 0.622 to 1.682 with a half step of 0.0281 % |
 | R2 | I_D read as the tail gives 74.9 uV against the pair's 105.9 uV | 301 uV total at ff |
-| R3 | stated 23.98 us against 23.00 us summed, and 2.0 us of slack hides a fault of 0.24 us to 0.42 us | slack 117 ns at ss against 876 ns added |
+| R3 | stated 23.98 us against 23.00 us summed, and 2.0 us of slack hides a fault of 0.24 us to 0.42 us | slack 130 ns at ss against 708 ns added |
 | R5 | 0.105 LSB a column without a cascode at tt, 1.57 LSB for 15 columns | 0.000160 LSB a column with a drain cascode |
 | R6 | nfet pair under pfet 4/1 loads needs 1.81 V and a self-biased pfet cascode mirror 2.58 V | rev B stage 1 needs 1.852 V with the drawn load |
-| R7 | inputs above 1.0344 V clip and codes 0 to 14 are never reached (t_d 0.3 us, 50 MHz) | with the offset from count(VREFL), 52.4 mV and 1.0476 V read 2 and 1021 at tt, 2 and 1021 at ss, 2 and 1021 at ff |
+| R7 | inputs above 1.0344 V clip and codes 0 to 14 are never reached (t_d 0.3 us, 50 MHz) | with the offset from count(VREFL), 52.4 mV and 1.0476 V read 2 and 1021 at tt, 2 and 1021 at ss, 2 and 1022 at ff |
 | R8 | untrimmed bias leaves 34.9 LSB after 2.0 us of auto-zero at ss | trimmed bias settles in 2.28 us at ss and draws 1.419 uA at ss |
 | R10 | nfet pair gate reaches 2.111 V at ff, above VDD but inside the rule's 2.18 V | pfet pair gate -0.170 V to 1.141 V at ss |
-| R11 | 400 frames allow 10.5 s a frame | 43.1 frames allow 97 s a frame |
+| R11 | 400 frames allow 10.5 s a frame | 43.2 frames allow 97 s a frame |
 
 R4 and R9 concern the offset bench and the geometry check, which are not sized here.
