@@ -57,6 +57,17 @@ def localise(deck, section, includes, seed=None):
     return lines, pointed
 
 
+# STIMULI
+
+def charge_pulse(node, charge, name="Ikick"):
+    """A 10 ns bench current pulse into xdut.NODE that leaves CHARGE on it 100 ns after sampling
+    at the 49.6 MHz clock."""
+    start = 2.9e-6 + 2 / 49.6e6 + 100e-9
+    current = charge / 10e-9
+    return (f"{name} 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
+            f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)")
+
+
 # RUN
 
 def simulate(folder, name, text, timeout=60):

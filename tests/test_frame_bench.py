@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, localise, read_figures, simulate
+from benchrun import BenchFailed, charge_pulse, localise, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "frame.sp"
@@ -30,14 +30,6 @@ def run(folder, vin=None, extra=(), comparator=None):
     return read_figures(log, FIGURES)
 
 
-def kick(node, charge):
-    """A bench current pulse that leaves the charge on a held node 100 ns after sampling."""
-    start = 2.9e-6 + 2 / 49.6e6 + 100e-9
-    current = charge / 10e-9
-    return (f"Ikick_{node} 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
-            f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)")
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("frame")
@@ -45,8 +37,8 @@ def runs(tmp_path_factory):
         "nominal": {},
         "half_scale": {"vin": 0.55},
         "leak": {"extra": ["Rleak vdd_dut 0 1.8meg"]},
-        "gb_down": {"extra": [kick("gb", -60e-15)]},
-        "gb_up": {"extra": [kick("gb", 120e-15)]},
+        "gb_down": {"extra": [charge_pulse("gb", -60e-15)]},
+        "gb_up": {"extra": [charge_pulse("gb", 120e-15)]},
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run, folder / name, **options) for name, options in cases.items()}

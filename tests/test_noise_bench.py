@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, localise, read_figures, simulate
+from benchrun import BenchFailed, charge_pulse, localise, read_figures, simulate
 from dinramp import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,12 +59,7 @@ def run_transient(folder, density):
 def run_frame(folder, node=None):
     """benches/frame.sp with a bench current pulse of KICK into a held node after sampling."""
     folder.mkdir(parents=True, exist_ok=True)
-    extra = []
-    if node is not None:
-        start = 2.9e-6 + 2 / 49.6e6 + 100e-9
-        current = KICK / 10e-9
-        extra = [f"Ikick 0 xdut.{node} pwl(0 0 {start:.9g} 0 {start + 0.5e-9:.9g} {current:.6g} "
-                 f"{start + 10e-9:.9g} {current:.6g} {start + 10.5e-9:.9g} 0)"]
+    extra = [] if node is None else [charge_pulse(node, KICK)]
     text = deck("frame.sp", lines_before={".control": extra})
     log = simulate(folder, "frame.sp", text, timeout=300)
     return read_figures(log, ["time_us"])["time_us"]

@@ -220,7 +220,7 @@ That is 43.2 frames, so within the 35 minutes of the column on two cores one ext
 
 The conversion-time margin is small by construction, because f_clk is the lowest clock that meets the frame. The column offset is not sized here. Its limit is 0.977 mV sigma, and the offset bench measures it.
 
-The drawn stage-1 load is 2.29 times the bound, so stage 1 needs 1.852 V at ss and its sink leaves saturation in auto-zero. The generator writes this file and then exits with an error while the load is outside its bound.
+The drawn stage-1 load is 2.29 times the bound, so stage 1 needs 1.852 V at ss and its sink leaves saturation in auto-zero. The generator lists this budget as a miss of its own (N6 in doc/design_review.rst), because the frame bench holds every row at ss.
 
 Stage 2 needs 1.826 V at ss, because its pfet diode and nfet gate-source voltages alone take 1.739 V at -40 C, so its tail leaves saturation in auto-zero.
 
