@@ -456,7 +456,7 @@ Working the plan through ``dinramp/sizing.py`` with the kit's operating
 points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
 states each change with its reason. N1 and N2 came from the sizing and the
-comparator's first simulations, N3 to N7 from the comparator's benches.
+comparator's first simulations, N3 to N8 from the comparator's benches.
 
 .. list-table::
    :header-rows: 1
@@ -491,11 +491,11 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
      - The sizing takes the delay that ``benches/frame.sp`` measures where
        it is longer than its estimate, keeps 100 ns for the extracted
        netlist, and gives 49.6 MHz. The redesign of N4 needed 49.7 MHz until the
-       wider input switches of P4 shortened the delay at ss again.
+       wider input switches of N8 shortened the delay at ss again.
      - ``test_measured_delay_stands_where_it_is_longer`` and
        ``test_frame_bench_runs_at_the_sized_clock_and_auto_zero`` in
        ``tests/test_sizing.py``; conversion_time on the schematic (24.92 us
-       at ss, back at 49.6 MHz after P4)
+       at ss, back at 49.6 MHz after N8)
 
    * - N3
      - The crossing study of the comparator's frame bench finds sf at
@@ -574,6 +574,23 @@ comparator's first simulations, N3 to N7 from the comparator's benches.
        auto-zero. No bench row measures the auto-zero residue of ga and gb
        yet.
 
+   * - N8
+     - The comparator's input and ramp switches (W 0.42 um transmission
+       gates) have a dead zone at ss, 1.62 V and -40 C, where neither device
+       conducts: 0.3 uS near 0.8 V against 340 uS near 0.1 V. A mid-scale
+       input would not settle on Cs within auto-zero, and Cs would lag the
+       ramp. The comparator's benches did not see it, because they decide
+       at 1.05 V at ss. It was found with the ramp generator under 17
+       columns, whose ramp sped up by half between 0.66 V and 0.85 V
+       (81 LSB of INL).
+     - high
+     - The switches are an nfet of W 0.84 um with a pfet_01v8_lvt of
+       W 1.68 um, L 0.35 um, which conduct at least 32 uS over the range at
+       ss. Every comparator row was run again on this schematic.
+     - ``benches/ramp_linearity.sp`` at ss (4.3 LSB after the change, P2);
+       a transmission-gate sweep at ss outside CI. No comparator bench
+       converts a mid-scale input at ss yet
+
 Findings of the ramp generator
 ------------------------------
 
@@ -629,21 +646,14 @@ The ramp generator's benches on its schematic found the following cases.
      - ``benches/ramp_handover.sp``, rows handover_settle and
        handover_difference
    * - P4
-     - The comparator's input and ramp switches (W 0.42 um transmission
-       gates) have a dead zone at ss, 1.62 V and -40 C, where neither device
-       conducts: 0.3 uS near 0.8 V against 340 uS near 0.1 V. The ramp
-       under 17 columns sped up by half between 0.66 V and 0.85 V (81 LSB of
-       INL), and a mid-scale input would not settle on Cs within auto-zero.
-       The comparator's benches did not see it, because they decide at
-       1.05 V at ss.
-     - high
-     - The switches are an nfet of W 0.84 um with a pfet_01v8_lvt of
-       W 1.68 um, L 0.35 um, which conduct at least 32 uS over the range at
-       ss. The comparator's rows were run again on this schematic.
-     - ``benches/ramp_linearity.sp`` at ss (4.3 LSB after the change);
-       a transmission-gate sweep at ss outside CI. No comparator bench
-       converts a mid-scale input at ss yet
-   * - P6
+     - The kit's pfet_01v8 model bin at W 0.42 um, L 20 um has a negative
+       Pclm at ss and -40 C, and ngspice stops on it, so the start-up chain
+       of the first cut could not be simulated at ss.
+     - medium
+     - The chain is drawn at W 0.5 um, L 20 um, whose bin is valid at
+       every corner that was run.
+     - ``benches/ramp_crossings.sh`` and ``benches/ramp_startup.sp`` at ss
+   * - P5
      - The generator alone on a linear load bows 0.179 LSB at ss
        (1.62 V, -40 C) against the 0.1 LSB row of our own, while tt and ff
        read 0.017 and 0.046 LSB. The output mirror's current falls as RAMP
@@ -654,14 +664,6 @@ The ramp generator's benches on its schematic found the following cases.
        ``signoff/pending``.
      - ``benches/ramp_bow.sp``, row ramp_bow; the fault
        ramp_cascode_min_length reads 0.23 LSB at tt
-   * - P5
-     - The kit's pfet_01v8 model bin at W 0.42 um, L 20 um has a negative
-       Pclm at ss and -40 C, and ngspice stops on it, so the start-up chain
-       of the first cut could not be simulated at ss.
-     - medium
-     - The chain is drawn at W 0.5 um, L 20 um, whose bin is valid at
-       every corner that was run.
-     - ``benches/ramp_crossings.sh`` and ``benches/ramp_startup.sp`` at ss
 
 Risks without a failing case
 ----------------------------
@@ -676,7 +678,7 @@ Three risks were raised for which no failing case could be shown at first.
   a linear load reads its slope 0.167 % lower at 1.05 V than at 0.05 V,
   against 0.021 % without, and ``benches/ramp_bow.sp`` reads 0.23 LSB
   against 0.017 LSB at tt. The row ramp_bow misses at ss without the fault
-  (P6), so the fault stands on ``signoff/pending``.
+  (P5), so the fault stands on ``signoff/pending``.
 - The third review's reader raised the reset switch's settling at
   hand-over, where the reference column puts 0.4 pC more onto the ramp in
   VREFH frames than in VREFL frames. ``benches/ramp_handover.sp`` now runs

@@ -23,7 +23,7 @@ bottom plate moves onto RAMP while RESET still holds the ramp at VSS, so the sig
 climbs back with the ramp and crosses the reference gate when RAMP reaches VIN.
 
 The input and ramp switches are transmission gates of an nfet (W 0.84 um) and a pfet_01v8_lvt (W 1.68 um,
-L 0.35 um). Standard pfets would leave a dead zone near 0.8 V at ss, 1.62 V and -40 C (P4 in
+L 0.35 um). Standard pfets would leave a dead zone near 0.8 V at ss, 1.62 V and -40 C (N8 in
 `doc/design_review.rst`).
 
 Stage 2 is a differential nfet pair (W 2 um, L 1 um) with a pfet mirror load (W 0.42 um, L 1 um). Its gates ga and
@@ -107,7 +107,7 @@ it.
 ## Corner crossings
 
 `benches/comparator_crossings.sh` runs the frame bench on the schematic outside CI, with the kit's files for each
-process, resistor and capacitor corner. The run on rev B at 49.7 MHz, before the input switches were widened (P4), gave the following.
+process, resistor and capacitor corner. The run on rev B at 49.7 MHz, before the input switches were widened (N8), gave the following.
 
 | process, supply, temperature, passives | time (us) | delay (ns) | current (uA) | gate margin low, high (V) |
 |---|---|---|---|---|

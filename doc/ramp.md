@@ -78,7 +78,7 @@ until the ramp generator is laid out and stand on `signoff/pending`.
 
 The ramp under 17 columns bows by several LSB although the generator alone does not (P2), and the fine range does
 not always overlap the coarse 63 to 64 carry under mismatch (P1). Both stand on `signoff/pending` with the generator's
-own bow at ss (P6).
+own bow at ss (P5).
 
 ## Trim table
 
