@@ -8,13 +8,9 @@ fine-to-coarse overlap of the ramp trim at the largest carry, coarse 63 to 64, i
 .include ../build/spice/ramp.spice
 
 .param vdd=1.8
+.csparam vdd=vdd
 .param coarse=63
 .param fine=0
-.param treset=3u
-
-* CORNER SCALE
-* The columns' load is MiM, so it follows the corner's capacitance of a 10 um unit.
-.param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}
 
 * SUPPLIES
 Vsupply vdd 0 {vdd}
@@ -35,44 +31,51 @@ Vtrim2 trim2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
 Vtrim1 trim1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
 Vtrim0 trim0 0 {vdd*(fine-2*floor(fine/2))}
 
-* CONTROL
-Vreset reset 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)
+* RAMP HELD AT MID-RANGE
+* With RESET low the output current flows into Vhold. The ramp capacitance is the same at every
+* code of a sample, so the slopes stand in the ratio of these currents.
+Vreset reset 0 0
+Vhold ramp 0 0.55
 
 * COLUMN STAND-IN
-* The 17 columns' share of the ramp capacitance beside the generator's own 2.1 pF array, and
-* their bias nfets (W 1, L 4) on IBN with their drains held at VDD.
-Ccolumns ramp 0 {6.7p*cap_scale}
+* The 17 columns' bias nfets (W 1, L 4) on IBN with their drains held at VDD.
 Xcolumn_bias vdd ibn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=17
 
 Xdut vdd 0 reset trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + ramp ibn ramp
 
 .control
-* SLOPES AT THE CARRY
-* Each code is a fresh operating point and ramp on the same sample, since a run keeps its
-* mismatch across alterparam and reset.
+* CURRENTS AT THE CARRY
+* Each code is set by altering the trim sources, so that one parse holds one mismatch sample.
 set codes = ( 63 0 63 63 64 0 64 63 )
 set index = 1
 foreach name low_low low_high high_low high_high
   let next = $index + 1
-  alterparam coarse = $codes[$index]
-  alterparam fine = $codes[$&next]
-  reset
-  * 40 us holds 0.9 V at tt, where the samples run, down to about 40 % of nominal slope
-  tran 2u 40u
-  meas tran start when v(ramp)=0.2 rise=1
-  meas tran stop when v(ramp)=0.9 rise=1
-  let slope = 0.7/((stop - start)*1e6)
-  set slope_$name = "$&slope"
+  let coarse = $codes[$index]
+  let fine = $codes[$&next]
+  let bit = 0
+  while bit < 6
+    let level = vdd*(floor(fine/2^bit) - 2*floor(fine/2^(bit+1)))
+    alter vtrim$&bit dc = level
+    let bit = bit + 1
+  end
+  while bit < 13
+    let level = vdd*(floor(coarse/2^(bit-6)) - 2*floor(coarse/2^(bit-5)))
+    alter vtrim$&bit dc = level
+    let bit = bit + 1
+  end
+  op
+  let current = i(vhold)
+  set current_$name = "$&current"
   let next = $index + 2
   set index = "$&next"
 end
 
 * FIGURES
 * One fine step is the fine span at coarse 64 over its 63 steps.
-let fine_step = ($slope_high_high - $slope_high_low)/63
-let trim_overlap_fine_steps = ($slope_low_high - $slope_high_low)/fine_step
-let trim_coarse_rise_fine_steps = ($slope_high_low - $slope_low_low)/fine_step
+let fine_step = ($current_high_high - $current_high_low)/63
+let trim_overlap_fine_steps = ($current_low_high - $current_high_low)/fine_step
+let trim_coarse_rise_fine_steps = ($current_high_low - $current_low_low)/fine_step
 print trim_overlap_fine_steps trim_coarse_rise_fine_steps
 .endc
 .end

@@ -19,6 +19,7 @@ CELLS = ("mirror_ramp_p", "mirror_fine_p", "mirror_p_m", "caparray_l", "ring_dnw
 LSB = 1.0 / 1024
 
 LINEARITY_FIGURES = ("ramp_inl_lsb", "ramp_dnl_lsb", "ramp_slope_v_per_us")
+CODE_FIGURES = ("ramp_coarse_code", "ramp_fine_code")
 HANDOVER_FIGURES = ("start_reference_low_lsb", "start_reference_high_lsb", "handover_settle_lsb",
                     "handover_difference_lsb")
 
@@ -56,38 +57,56 @@ def post_on_case(folder, name):
     return post(folder)
 
 
-def run_linearity(folder, netlists=None):
+def run_bow(folder, replace=None, netlists=None):
+    """benches/ramp_bow.sp at tt: the generator alone on its linear stand-in, after calibration."""
     folder.mkdir(parents=True, exist_ok=True)
-    simulate(folder, "ramp_linearity.sp", localised("ramp_linearity.sp", netlists=netlists), timeout=1200)
-    return post(folder)
+    log = simulate(folder, "ramp_bow.sp", localised("ramp_bow.sp", replace, netlists), timeout=600)
+    return read_figures(log, CODE_FIGURES) | post(folder)
+
+
+def run_calibration(folder, replace=None):
+    """The calibration of benches/ramp_bow.sp alone: its codes, and the trim sources' levels at a
+    second operating point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = localised("ramp_bow.sp", replace).split("\n")
+    end = lines.index("print ramp_coarse_code ramp_fine_code") + 1
+    levels = [f"let level{bit} = v(trim{bit})" for bit in range(13)]
+    lines = lines[:end] + ["save all", "op", *levels, "print " + " ".join(f"level{bit}" for bit in range(13)), ".endc", ".end"]
+    log = simulate(folder, "calibration.sp", "\n".join(lines), timeout=300)
+    return read_figures(log, [*CODE_FIGURES, *(f"level{bit}" for bit in range(13))])
 
 
 def run_handover(folder, replace=None, netlists=None):
+    """benches/ramp_handover.sp at tt with the reference column and one signal column, for the
+    deck's arithmetic. Sign-off runs all 17 columns."""
     folder.mkdir(parents=True, exist_ok=True)
-    log = simulate(folder, "ramp_handover.sp", localised("ramp_handover.sp", replace, netlists), timeout=1200)
+    replace = dict(replace or {})
+    replace.update({f"Xcolumn{index} vdd_columns 0 vin_signal ramp az sample ibn out{index} comparator": ""
+                    for index in range(2, 17)})
+    log = simulate(folder, "ramp_handover.sp", localised("ramp_handover.sp", replace, netlists), timeout=900)
     return read_figures(log, HANDOVER_FIGURES)
 
 
 def ground_offset(both_lsb=0.0, high_frame_lsb=0.0, low_frame_lsb=0.0):
-    """The ramp generator's VSS moved against the columns' VSS, in LSB, in both frames or one."""
-    volts = (f"{both_lsb * LSB:.6g} + {high_frame_lsb * LSB:.6g}*(vreference > 0.5)"
-             f" + {low_frame_lsb * LSB:.6g}*(vreference < 0.5)")
-    return {RETURN_LINE: f"Vreturn vss_ramp 0 {{{volts}}}"}
+    """The ramp generator's VSS moved against the columns' VSS, in LSB, in both frames or one.
+    The frame is told by the reference column's input, which the deck alters between frames."""
+    both, high, low = (value * LSB for value in (both_lsb, high_frame_lsb, low_frame_lsb))
+    return {RETURN_LINE: f"Breturn vss_ramp 0 V={both:.6g} + (v(vin_reference) > 0.5 ? {high:.6g} : {low:.6g})"}
 
 
 @pytest.fixture(scope="module")
 def benches(tmp_path_factory):
-    """The linearity run and the nominal hand-over frames side by side, because both are long."""
+    """The calibrated bow run and the nominal hand-over frames side by side."""
     folder = tmp_path_factory.mktemp("ramp_benches")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        linearity = pool.submit(run_linearity, folder / "linearity")
+        bow = pool.submit(run_bow, folder / "bow")
         nominal = pool.submit(run_handover, folder / "handover_nominal")
-        return {"linearity": linearity.result(), "handover_nominal": nominal.result()}
+        return {"bow": bow.result(), "handover_nominal": nominal.result()}
 
 
 @pytest.fixture(scope="module")
-def linearity(benches):
-    return benches["linearity"]
+def bow(benches):
+    return benches["bow"]
 
 
 @pytest.fixture(scope="module")
@@ -112,23 +131,40 @@ def handover(tmp_path_factory, benches):
     return {"nominal": nominal, "shifts": shifts} | {name: future.result() for name, future in futures.items()}
 
 
-# LINEARITY AT TT
+# CALIBRATED SLOPE AT TT
+# Sign-off judges ramp_inl, ramp_dnl and ramp_bow at every corner; here the calibration and the
+# slope are checked against a hand figure.
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the ramp's INL under 17 comparator columns reads 3.4 LSB at tt "
-                                       "against 0.5 LSB, a bow that the generator on a linear 6.8 pF load does not "
-                                       "show (0.03 LSB), so it comes from the columns' input networks (P2)")
-def test_ramp_inl_meets_its_row(linearity):
-    assert linearity["ramp_inl_lsb"] <= INL_LIMIT
+def test_slope_against_the_calibrated_current(bow):
+    # u = I_ref / 8, about 4.7 nA at tt; the stand-in 6.7 pF, caparray_l 2.06 pF and about 10 fF
+    # of drains
+    units = 42 + bow["ramp_coarse_code"] + bow["ramp_fine_code"] / 42
+    hand_v_per_us = 4.7e-9 * units / (6.7e-12 + 2.06e-12 + 10e-15) * 1e-6
+    assert bow["ramp_slope_v_per_us"] == pytest.approx(hand_v_per_us, rel=0.05)
 
 
-def test_ramp_dnl_meets_its_row(linearity):
-    assert linearity["ramp_dnl_lsb"] <= DNL_LIMIT
+def test_calibration_brings_the_slope_near_one_lsb_a_clock(bow):
+    assert bow["ramp_slope_v_per_us"] == pytest.approx(LSB * 49.6e6 * 1e-6, rel=0.05)
 
 
-def test_slope_against_the_trimmed_current(linearity):
-    # u about 4.7 nA, I_t = u (42 + 42 + 28/42), into 8.9 pF
-    hand_v_per_us = 4.7e-9 * (42 + 42 + 28 / 42) / 8.9e-12 * 1e-6
-    assert linearity["ramp_slope_v_per_us"] == pytest.approx(hand_v_per_us, rel=0.05)
+TYPICAL_LINE = ".param c_typical={8.76p*cap_scale}"
+
+
+@pytest.mark.parametrize("scale,coarse,fine", [(3.0, 127, 63), (1 / 3, 0, None)])
+def test_calibration_stops_at_the_ends_of_the_trim_range(tmp_path, scale, coarse, fine):
+    figures = run_calibration(tmp_path, {TYPICAL_LINE: f".param c_typical={{{8.76 * scale:.6g}p*cap_scale}}"})
+    assert figures["ramp_coarse_code"] == coarse
+    if fine is not None:
+        assert figures["ramp_fine_code"] == fine
+    assert 0 <= figures["ramp_fine_code"] <= 63
+
+
+def test_calibration_sets_each_trim_bit(tmp_path):
+    figures = run_calibration(tmp_path)
+    code = (int(figures["ramp_coarse_code"]) << 6) | int(figures["ramp_fine_code"])
+    assert 0 < code < 2 ** 13
+    for bit in range(13):
+        assert figures[f"level{bit}"] == pytest.approx(1.8 * ((code >> bit) & 1), abs=1e-6), f"TRIM{bit}"
 
 
 # ARITHMETIC ON SYNTHETIC RAMPS
@@ -174,18 +210,11 @@ def test_missing_samples_fail(tmp_path):
 
 def test_missing_ramp_netlist_fails_the_run(tmp_path):
     with pytest.raises(BenchFailed):
-        run_linearity(tmp_path, netlists={"ramp": tmp_path / "absent.spice"})
+        run_bow(tmp_path, netlists={"ramp": tmp_path / "absent.spice"})
 
 
-# HAND-OVER AT TT
-
-def test_handover_settles_to_its_row(handover):
-    assert handover["nominal"]["handover_settle_lsb"] <= HANDOVER_LIMIT
-
-
-def test_handover_difference_meets_its_row(handover):
-    assert handover["nominal"]["handover_difference_lsb"] <= HANDOVER_LIMIT
-
+# HAND-OVER ARITHMETIC AT TT
+# Sign-off judges handover_settle and handover_difference with all 17 columns at every corner.
 
 def test_settle_just_past_the_limit(handover):
     figures = handover["settle_past"]

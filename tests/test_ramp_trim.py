@@ -16,8 +16,8 @@ CASES = ROOT / "tests" / "cases" / "ramp"
 TABLE = CASES / "trim_table.csv"
 CELLS = ("mirror_ramp_p", "mirror_fine_p", "mirror_p_m", "caparray_l", "ring_dnw_reset", "ramp")
 OVERLAP_FIGURES = ["trim_overlap_fine_steps", "trim_coarse_rise_fine_steps"]
-# Three of the sign-off's 40 seeds keep CI short; seed 10 is the sign-off's least overlap.
-SEEDS = (1, 2, 10)
+# Three of the sign-off's 40 seeds keep CI short; seed 25 is the sign-off's least overlap.
+SEEDS = (1, 2, 25)
 
 # RAMP CAPACITANCE
 COLUMNS_FARAD = 6.7e-12  # the bench's column stand-in at tt
@@ -188,7 +188,7 @@ def samples(tmp_path_factory):
 @pytest.mark.parametrize("figure", [
     pytest.param("trim_overlap_fine_steps", marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss: the fine range passes the coarse 63 to 64 carry by 24.8 fine steps at tt, but the "
-        "coarse legs' mismatch leaves seed 10 at -7.84 fine steps, and 5 to 10 of the sign-off's 40 samples without "
+        "coarse legs' mismatch leaves seed 25 at -15.2 fine steps, and 2 of the sign-off's 40 samples without "
         "overlap (P1)"))),
     "trim_coarse_rise_fine_steps"])
 def test_carry_holds_in_every_mismatch_sample(samples, figure):
