@@ -278,7 +278,7 @@ that the rule is met.
      - ``benches/ramp_startup.sp`` in ``signoff/adc_column.toml`` on the ramp
        generator's schematic: after a 10 ms rise the reference is within
        1 % when VDD settles at tt, ss and ff, and from a forced zero-current
-       state it settles in 51 us, 70 us and 41 us against 100 us. The
+       state it settles in 51 us, 67 us and 41 us against 100 us. The
        injection leaks 5, 0.01 and 142 ppm of the reference in operation.
        ``tests/test_ramp_startup_power.py`` removes the injection devices
        from a copy, and the forced case then never settles.
@@ -608,21 +608,29 @@ The ramp generator's benches on its schematic found the following cases.
    * - P1
      - Across the coarse 63 to 64 carry the fine range overlaps the next
        coarse code by 24.8 fine steps without mismatch, but the coarse legs'
-       mismatch (about one coarse step sigma at the carry, for units of
-       about 5 nA in weak inversion) leaves 5 to 10 of 40 samples without
-       overlap, the least at -7.8 fine steps. Tracking would then step
-       backwards across that carry.
+       mismatch (a sigma of 15.6 fine steps, 0.37 of a coarse step, at the
+       carry, for units of about 5 nA in weak inversion) leaves 2 of 40
+       samples without overlap, the least at -15.2 fine steps. Tracking
+       would then step backwards across that carry. The first count, 5 of
+       40 with the least at -7.8, came from a bench that ramped each code
+       after a new parse; the bench now reads the four currents of one
+       parse at a held ramp.
      - high
-     - Not mended. A fine range wide enough for three sigma breaks the
-       half-step rule at the bottom of the trim range. Candidates are
+     - Not mended. The overlap is 1.6 sigma; a fine range wide enough for
+       three sigma (about 2.1 coarse steps) breaks the half-step rule at the
+       bottom of the trim range, and halving the sigma takes coarse units of
+       four times the area. Candidates are
        unary upper coarse legs, which need a decoder in the ramp generator,
        or coarse units at a higher current density.
      - ``benches/ramp_trim_overlap.sp``, rows trim_overlap and
        trim_coarse_rise (40 samples); listed in ``signoff/pending``
    * - P2
-     - Under 17 comparator columns the ramp's own INL reads 3.4 LSB at tt,
-       4.3 LSB at ss and 2.4 LSB at ff against the 0.5 LSB share of our own,
-       while the generator on a linear 6.8 pF load reads 0.017 LSB. Each
+     - Under 17 comparator columns the ramp's own INL reads 3.16 LSB at tt,
+       2.53 LSB at ss and 3.67 LSB at ff at the calibrated code against the
+       0.5 LSB share of our own (3.4, 4.3 and 2.4 LSB at the fixed code
+       42/28), while the generator on a linear 6.7 pF load reads 0.006 LSB
+       at tt. With the columns' bias moved onto a line of its own, outside
+       CI, tt still reads 3.16 LSB, so IBN is not the path. Each
        column's load on RAMP, Cs in series with the gate node, changes as
        the ramp rises and as each column decides, so the slope follows the
        input pattern. The column's inl row will see the same.
@@ -640,9 +648,12 @@ The ramp generator's benches on its schematic found the following cases.
        clock later it still stands 0.81 LSB up at tt and 4.2 LSB at ss. The
        sizing's switch resistance is low by about half.
      - high
-     - The switch is W 16 um (ring_dnw_reset, eight fingers of 2 um). The
-       ramp then starts within 0.061 LSB of VSS at every corner, and the
-       VREFL and VREFH frames differ by 0.004 LSB.
+     - The switch was W 16 um (eight fingers of 2 um, L 0.15 um), which
+       started the ramp within 0.061 LSB of VSS at the fixed code. It is now
+       W 28 um (ring_dnw_reset, eight fingers of 3.5 um, L 0.18 um, P5):
+       at the calibrated code the ramp starts within 0.052 LSB of VSS at
+       every corner, and the VREFL and VREFH frames differ by 0.003 LSB.
+       At W 20 um and L 0.18 um it read 0.235 LSB at ss.
      - ``benches/ramp_handover.sp``, rows handover_settle and
        handover_difference
    * - P4
@@ -654,16 +665,34 @@ The ramp generator's benches on its schematic found the following cases.
        every corner that was run.
      - ``benches/ramp_crossings.sh`` and ``benches/ramp_startup.sp`` at ss
    * - P5
-     - The generator alone on a linear load bows 0.179 LSB at ss
-       (1.62 V, -40 C) against the 0.1 LSB row of our own, while tt and ff
-       read 0.017 and 0.046 LSB. The output mirror's current falls as RAMP
-       rises there.
+     - At the fixed code 42/28 the generator alone on a linear load bowed
+       0.179 LSB at ss (1.62 V, -40 C), where that code gives half the
+       nominal slope. At the calibrated code ss read 0.021 LSB, but ff
+       (1.98 V, 85 C, coarse 10) read 0.124 LSB against the 0.1 LSB row of
+       our own. An ideal switch in place of the reset switch gave 0.030 LSB:
+       the 16 um switch at L 0.15 um leaked 65 pA at 0.05 V and 411 pA at
+       1.05 V at ff, and the kit's bin at W 2 um, L 0.15 um leaks five times
+       the bin at L 0.18 um per um.
      - medium
-     - Not mended, and not yet traced to the output cascode or its bias
-       replica. Until it is, the cascode fault cannot be judged. Listed in
-       ``signoff/pending``.
+     - The reset switch is W 28 um at L 0.18 um (P3). The bow reads 0.006,
+       0.008 and 0.035 LSB at tt, ss and ff, and the cascode fault, which
+       the bow could not judge before, is caught by ramp_bow.
      - ``benches/ramp_bow.sp``, row ramp_bow; the fault
-       ramp_cascode_min_length reads 0.23 LSB at tt
+       ramp_cascode_min_length; a leakage sweep of the switch outside CI
+   * - P6
+     - At the calibrated code at ss the ramp's DNL under 17 columns reads
+       0.147 LSB against the 0.1 LSB row of our own, at 0.05 V, 1.2 us after
+       RESET falls. The slope swings from 83 mV/us to 33 mV/us and back to
+       45 mV/us in the first 2 us after the hand-over. With the columns' bias
+       on a line of its own, outside CI, ss reads 0.009 LSB: the columns'
+       bias devices kick IBN when the columns leave auto-zero, and IBN also
+       sets the ramp current through the output copy. At the fixed code the
+       ramp reached 0.05 V later, after the swing.
+     - medium
+     - Not mended. Candidates are a column bias line of its own, fed by a
+       copy of the trimmed current, which costs a branch, or a longer
+       hand-over. Listed in ``signoff/pending``.
+     - ``benches/ramp_linearity.sp`` at ss, row ramp_dnl
 
 Risks without a failing case
 ----------------------------
@@ -677,8 +706,11 @@ Three risks were raised for which no failing case could be shown at first.
   (``tests/faults/ramp_cascode_min_length.patch``), the generator alone on
   a linear load reads its slope 0.167 % lower at 1.05 V than at 0.05 V,
   against 0.021 % without, and ``benches/ramp_bow.sp`` reads 0.23 LSB
-  against 0.017 LSB at tt. The row ramp_bow misses at ss without the fault
-  (P5), so the fault stands on ``signoff/pending``.
+  against 0.017 LSB at tt, both at the fixed code. At the calibrated code,
+  with the reset switch of P5, ramp_bow reads 0.200, 0.221 and 0.241 LSB at
+  tt, ss and ff under the fault against 0.006, 0.008 and 0.035 LSB without,
+  so sign-off catches the fault on the generator's own bow. It still waits
+  for the conversion bench to be judged on spec:inl.
 - The third review's reader raised the reset switch's settling at
   hand-over, where the reference column puts 0.4 pC more onto the ramp in
   VREFH frames than in VREFL frames. ``benches/ramp_handover.sp`` now runs

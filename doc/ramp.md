@@ -44,41 +44,55 @@ so each column's bias device (W 1 um, L 4 um) copies I_t / 8.
 
 Eight nfet units on IBN copy I_t out of the reference of mirror_p_m, whose cascoded output drives RAMP into
 caparray_l (2.1 pF) and the columns' input networks (about 8.8 pF in all). Its cascodes take their own VCAS from a
-replica of one of its units. The reset switch is the nfet of ring_dnw_reset (eight fingers of W 2 um, L 0.15 um) in
+replica of one of its units. The reset switch is the nfet of ring_dnw_reset (eight fingers of W 3.5 um, L 0.18 um) in
 an isolated p-well inside deep n-well, ringed by n-well and substrate taps. At 4 um it left the ramp 0.81 LSB up one
-clock after the hand-over at tt (P3 in `doc/design_review.rst`).
+clock after the hand-over at tt (P3 in `doc/design_review.rst`). At L 0.15 um its leakage at ff and 85 C rose by
+0.35 nA over the ramp and bowed it 0.124 LSB (P5); the kit's bin at L 0.18 um leaks a fifth as much per um, and the
+width was raised from 16 um to 28 um to keep the hand-over settled at ss.
 
 Each column's bias device copies I_t / 8, which is 53 nA at the nominal 427 nA, against the 50 nA share that the
 comparator's benches take. The comparator then draws about 7 % more than its benches show.
 
+## Calibration in the benches
+
+The linearity, bow and hand-over benches start at coarse 42, fine 28, read the trimmed current at the operating
+point, and set the code that gives one LSB a clock on the columns' typical load (caparray_l's 2.06 pF and 6.7 pF
+of columns at tt, scaled with the corner's MiM capacitance), as the calibration does on the chip. The trim sources
+are altered in place, so the circuit keeps its one parse. The codes were coarse 47, fine 24 at tt, 112, 3 at ss and
+12, 29 at ff. The slope on the linear stand-in then reads 49.4, 47.5 and 50.8 mV/us against 48.4 mV/us, and under
+17 columns 46.6, 45.0 and 47.5 mV/us, because the columns load RAMP with more than their typical 6.7 pF.
+
 ## Results
 
-From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree of
-the commit that adds this table. The trim code is coarse 42, fine 28 (nominal at tt) at every corner, because the
-calibration is not built yet, so the slope follows the untrimmed spread. Rows held on the schematic fail as rows
+From `signoff run signoff/adc_column.toml -j 8` on the schematic, with the primitives' extracted netlists, at
+commit "Ramp benches calibrated per corner" on the ramp-generator branch. Rows held on the schematic fail as rows
 until the ramp generator is laid out and stand on `signoff/pending`.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ramp_power (uW, stretch) | 2.51 | 1.45 | 4.00 | 15 |
 | startup_ramp (us after VDD settles, own) | 0 | 0 | 0 | 100 |
-| startup_forced (us, own) | 51 | 70 | 41 | 100 |
+| startup_forced (us, own) | 51 | 67 | 41 | 100 |
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
-| ramp_bow, generator alone (LSB, own) | 0.017 | 0.179 | 0.046 | 0.1 |
-| ramp_inl, under 17 columns (LSB, own) | 3.38 | 4.32 | 2.42 | 0.5 |
-| ramp_dnl, under 17 columns (LSB, own) | 0.011 | 0.009 | 0.091 | 0.1 |
-| handover_settle (LSB, own) | 0.048 | 0.060 | 0.027 | 0.1 |
-| handover_difference (LSB, own) | 0.0039 | 0.0034 | 0.0032 | 0.1 |
-| ramp slope at coarse 64, fine 0 (V/us, printed) | 0.0583 | 0.0328 | 0.0971 | |
+| ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
+| ramp_inl, under 17 columns (LSB, own) | 3.16 | 2.53 | 3.67 | 0.5 |
+| ramp_dnl, under 17 columns (LSB, own) | 0.011 | 0.147 | 0.013 | 0.1 |
+| handover_settle (LSB, own) | 0.027 | 0.052 | 0.037 | 0.1 |
+| handover_difference (LSB, own) | 0.0023 | 0.0023 | 0.0029 | 0.1 |
+| ramp slope at coarse 64, fine 0 (V/us, printed) | 0.0582 | 0.0328 | 0.0970 | |
 
 | row, 40 mismatch samples at tt | least | samples below 0 | limit |
 |---|---|---|---|
-| trim_overlap (fine steps, own) | -7.83 | 5 | at least 0 |
-| trim_coarse_rise (fine steps, own) | 2.45 | 0 | at least 0 |
+| trim_overlap (fine steps, own) | -15.2 | 2 | at least 0 |
+| trim_coarse_rise (fine steps, own) | 11.9 | 0 | at least 0 |
 
-The ramp under 17 columns bows by several LSB although the generator alone does not (P2), and the fine range does
-not always overlap the coarse 63 to 64 carry under mismatch (P1). Both stand on `signoff/pending` with the generator's
-own bow at ss (P5).
+The overlap bench holds RAMP at 0.55 V with RESET low and reads the output current at the four codes of the carry
+from one parse, so one sample keeps its mismatch at every code; the slopes stand in the ratio of these currents.
+
+The ramp under 17 columns bows by several LSB although the generator alone does not (P2), its slope swings for
+2 us after the hand-over at ss (P6), and the fine range does not always overlap the coarse 63 to 64 carry under
+mismatch (P1). All three stand on `signoff/pending`. The cascode fault raises the generator's own bow to 0.200,
+0.221 and 0.241 LSB at tt, ss and ff, and sign-off catches it.
 
 ## Trim table
 
@@ -86,7 +100,8 @@ own bow at ss (P5).
 the middle, at tt, ss and ff and at -40 C, 27 C and 85 C, with VDD at 1.8 V and typical passives. It is made by
 `tests/cases/ramp/make_trim_table.py` from `benches/ramp_trim.sp`, outside CI, and the behavioural ramp model of the
 column is to be fitted to it. It was made on the schematic before the start-up chain was widened and the reset switch
-enlarged, which are both outside the slope's path, and has not been made again since.
+enlarged and lengthened, and has not been made again since. The start-up chain is outside the slope's path; the
+reset switch's leakage, at most 0.35 nA over the ramp at ff and 85 C, moves the slope by under 0.1 %.
 
 ## Corner crossings
 
