@@ -2,7 +2,8 @@
 
 The comparator is a continuous-time, auto-zeroed two-stage circuit with an output stage, drawn in
 `xschem/comparator.sch` from the primitives (pair_p_m, mirror_cmp_p, two caparray_m) and kit devices. It is held on
-the schematic in `signoff/adc_column.toml` until the column is laid out.
+the schematic in `signoff/adc_column.toml` until the column is laid out. The sheet is written by
+`xschem/make_comparator_sch.py`, so changes go into the script and the sheet is written again.
 
 | port | direction | function |
 |---|---|---|

@@ -2,7 +2,8 @@
 
 The ramp generator is shared by the 16 signal columns and the reference column. It is drawn in `xschem/ramp.sch`
 from the primitives (mirror_ramp_p, mirror_fine_p, mirror_p_m, caparray_l, ring_dnw_reset) and kit devices, and is
-held on its schematic in `signoff/adc_column.toml` until the column is laid out.
+held on its schematic in `signoff/adc_column.toml` until the column is laid out. The sheet is written by
+`xschem/make_ramp_sch.py`, so changes go into the script and the sheet is written again.
 
 | port | direction | function |
 |---|---|---|
