@@ -11,6 +11,11 @@ linearity of the ramp generator loaded by 17 comparator columns, sampled at the 
 .include ../build/spice/caparray_m.spice
 .include ../build/spice/comparator.spice
 
+* SOLVER
+* KLU takes about a third off the 17-column runs. It has no .noise, so it is set here and not
+* for the whole configuration.
+.option klu
+
 .param vdd=1.8
 .param coarse=42
 .param fine=28

@@ -689,9 +689,11 @@ The ramp generator's benches on its schematic found the following cases.
        sets the ramp current through the output copy. At the fixed code the
        ramp reached 0.05 V later, after the swing.
      - medium
-     - Not mended. Candidates are a column bias line of its own, fed by a
-       copy of the trimmed current, which costs a branch, or a longer
-       hand-over. Listed in ``signoff/pending``.
+     - Not mended. A column bias line of its own, fed through a pfet
+       mirror from two or from eight units on the trimmed current, read
+       0.135 LSB at ss in both cases, so the ideal line of the diagnostic is
+       not reached by a real copy; that change was not kept. A longer
+       hand-over is the next candidate. Listed in ``signoff/pending``.
      - ``benches/ramp_linearity.sp`` at ss, row ramp_dnl
 
 Risks without a failing case
