@@ -9,6 +9,12 @@ start-up of the ramp generator's reference, after the supply rises and from a fo
 
 .param vdd=1.8
 
+* ACCURACY
+* At the default reltol of 1e-3 the forced run at ff pulls st 37 mV below VSS and lets m1 drift
+* 2 % after the release, so it read the whole window; at 1e-4 the default and KLU solvers both
+* read 33.3 us there.
+.option reltol=1e-4
+
 * PHASES
 * The first run holds the loop off at a steady supply, releases it at t_release and then
 * kicks it. The second run (steady=0) lets the supply rise for 10 ms and leaves the switches

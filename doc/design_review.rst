@@ -278,7 +278,11 @@ that the rule is met.
      - ``benches/ramp_startup.sp`` in ``signoff/adc_column.toml`` on the ramp
        generator's schematic: after a 10 ms rise the reference is within
        1 % when VDD settles at tt, ss and ff, and from a forced zero-current
-       state it settles in 51 us, 67 us and 41 us against 100 us. The
+       state it settles in 45.9 us, 63.3 us and 33.3 us against 100 us
+       (``signoff sim`` of the start-up bench at each corner, reltol 1e-4).
+       At the default reltol of 1e-3 the forced run at ff drifted 2 % and
+       read the whole 200 us window; the deck now sets 1e-4, where the
+       default and KLU solvers agree. The
        injection leaks 5, 0.01 and 142 ppm of the reference in operation.
        ``tests/test_ramp_startup_power.py`` removes the injection devices
        from a copy, and the forced case then never settles.

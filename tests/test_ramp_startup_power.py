@@ -222,7 +222,7 @@ def test_branch_currents_follow_the_unit_counts(power):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the injection slews the vp gate line in about 0.2 us, "
-                   "while the forced start-up reads about 61 us at tt; the time goes into the loop's recovery "
+                   "while the forced start-up reads about 46 us at tt; the time goes into the loop's recovery "
                    "from its overshoot (m1 peaks near 6 uA against 38 nA), not into the injection")
 def test_forced_startup_against_the_injection_estimate(startup, power):
     # The estimate assumes that the whole line swings from its forced level to its on level at
@@ -253,9 +253,6 @@ def test_startup_without_injection_never_passes(startup):
 
 # LIMIT EDGES
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the loop held off until 54 us past the bench's release, the "
-                   "late case reads 89.6 us at tt, inside the limit, because the loop restarts in about 36 us after the "
-                   "hold against 51 us from the forced state; the cause is not traced")
 def test_forced_startup_past_limit_lands_past_it(startup):
     assert figures_of(startup["late"])["startup_forced_us"] > STARTUP_LIMIT_US
 
@@ -264,10 +261,6 @@ def test_forced_startup_inside_limit_lands_inside_it(startup):
     assert figures_of(startup["early"])["startup_forced_us"] < STARTUP_LIMIT_US
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the loop held off from 9.9 ms to 31 us past the end of the "
-                   "rise, the early case reads the whole 200 us window at tt, because m1 is still about 5 % low "
-                   "(35.9 nA against 37.9 nA) at 10.2 ms while vcas recovers; the forced run's recovery settles "
-                   "within 1 % by 60 us, and the cause of the difference is not yet found")
 def test_rise_startup_near_limit_lands_on_its_side(startup):
     assert figures_of(startup["late"])["startup_ramp_us"] > STARTUP_LIMIT_US
     assert figures_of(startup["early"])["startup_ramp_us"] < STARTUP_LIMIT_US

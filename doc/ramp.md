@@ -68,12 +68,15 @@ are altered in place, so the circuit keeps its one parse. The codes were coarse 
 From `signoff run signoff/adc_column.toml -j 8` on the schematic, with the primitives' extracted netlists, at
 commit "Ramp benches calibrated per corner" on the ramp-generator branch. Rows held on the schematic fail as rows
 until the ramp generator is laid out and stand on `signoff/pending`.
+The start-up rows were run again with `signoff sim signoff/adc_column.toml startup --schematic` at each corner,
+after the start-up deck took reltol 1e-4: at the default 1e-3 the forced run at ff drifted 2 % and read its whole
+window with the default solver.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ramp_power (uW, stretch) | 2.51 | 1.45 | 4.00 | 15 |
 | startup_ramp (us after VDD settles, own) | 0 | 0 | 0 | 100 |
-| startup_forced (us, own) | 51 | 67 | 41 | 100 |
+| startup_forced (us, own) | 45.9 | 63.3 | 33.3 | 100 |
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
 | ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
 | ramp_inl, under 17 columns (LSB, own) | 3.16 | 2.53 | 3.67 | 0.5 |
