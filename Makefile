@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml signoff/adc_column.toml
 
-.PHONY: all layouts test unit geometry sizing schematics signoff clean
+.PHONY: all layouts test unit geometry sizing schematics rtl signoff clean
 
-all: layouts geometry sizing schematics
+all: layouts geometry sizing schematics rtl
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -34,6 +34,15 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sy
 	rm -f $@
 	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory$(if $(wildcard xschem/$*.sym),; set top_is_subckt 1)' --rcfile xschem/xschemrc -o build/spice $< || { rm -f $@; exit 1; }
 	test -s $@ || { rm -f $@; echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The conversion bench loads the counter and latches into ngspice through d_cosim.
+RTL := rtl/conversion_counter.v rtl/column_latch.v rtl/reference_count.v
+
+rtl: build/rtl/conversion_digital.vvp
+
+build/rtl/conversion_digital.vvp: benches/conversion_digital.v $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2005 -Wall -o $@ $^
 
 sizing: build/.installed
 	$(PYTHON) -m dinramp.sizing
