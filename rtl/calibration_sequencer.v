@@ -1,0 +1,176 @@
+// Frame phase generator and ramp slope and offset calibration from the reference column.
+`timescale 1ns/1fs
+
+module calibration_sequencer #(
+    parameter FRAME_CLOCKS = 1240,   // 25 us at 49.6 MHz
+    parameter ZERO_CLOCKS  = 99      // reset and auto-zero, 2.0 us
+) (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        track,        // background tracking enable
+    input  wire [10:0] ref_count,
+    output reg         reset,
+    output reg         az,
+    output reg         sample,
+    output reg         handover,
+    output reg         refsel,       // reference input, 0 VREFL, 1 VREFH
+    output reg  [6:0]  coarse,
+    output reg  [5:0]  fine,
+    output reg  [10:0] offset,
+    output reg         calibrated
+);
+
+    localparam TARGET_SPAN  = 1024;
+    localparam PAIRS        = 16;
+    localparam SPAN_LIMIT   = PAIRS / 2;        // half a count, summed over the pairs
+    localparam OFFSET_LIMIT = PAIRS * 3 / 4;    // 0.75 count, summed over the pairs
+    localparam UNITS_FLOOR  = 42 * 42;          // code (0, 0) in fine steps
+    localparam UNITS_TOP    = 42 * (42 + 127);  // code (127, 0) in fine steps
+
+    wire [12:0] trim = {coarse, fine};
+
+    reg [10:0] index;
+    reg [10:0] low_count;
+    reg        first_pair_done;
+    reg [4:0]  pairs;
+    reg [15:0] low_sum;
+    reg [15:0] high_sum;
+
+    // PHASES
+    function [3:0] phases;   // reset, az, sample, handover
+        input [10:0] position;
+        begin
+            if (position < ZERO_CLOCKS)
+                phases = 4'b1110;
+            else if (position == ZERO_CLOCKS)
+                phases = 4'b1010;
+            else if (position == ZERO_CLOCKS + 1)
+                phases = 4'b1001;
+            else
+                phases = 4'b0000;
+        end
+    endfunction
+
+    // POWER-UP CODE
+    // The new code is the old one scaled by span / 1024, counted in fine steps (1/42 unit).
+    function [12:0] scaled_code;
+        input [6:0]  coarse_old;
+        input [5:0]  fine_old;
+        input signed [12:0] span;
+        reg [31:0] units;
+        reg [31:0] clipped;
+        reg [31:0] coarse_new;
+        reg [31:0] fine_new;
+        begin
+            clipped = (span < 1) ? 1 : span;
+            units = 42 * (42 + coarse_old) + fine_old;
+            units = (units * clipped + TARGET_SPAN / 2) / TARGET_SPAN;
+            if (units < UNITS_FLOOR) begin
+                coarse_new = 0;
+                fine_new = 0;
+            end else if (units >= UNITS_TOP) begin
+                coarse_new = 127;
+                fine_new = (units - UNITS_TOP > 63) ? 63 : units - UNITS_TOP;
+            end else begin
+                coarse_new = units / 42 - 42;
+                fine_new = units % 42;
+            end
+            scaled_code = {coarse_new[6:0], fine_new[5:0]};
+        end
+    endfunction
+
+    // TRACKING STEPS
+    // A carry moves to the equivalent code on the other side of the coarse step, so the slope
+    // only moves by the coarse leg mismatch and the coarse bit does not toggle on every step.
+    task step_up;
+        if (fine != 6'd63)
+            fine <= fine + 6'd1;
+        else if (coarse != 7'd127) begin
+            coarse <= coarse + 7'd1;
+            fine <= 6'd21;
+        end
+    endtask
+
+    task step_down;
+        if (fine != 6'd0)
+            fine <= fine - 6'd1;
+        else if (coarse != 7'd0) begin
+            coarse <= coarse - 7'd1;
+            fine <= 6'd42;
+        end
+    endtask
+
+    // FRAME END
+    task finish_frame;
+        reg signed [12:0] span;
+        reg signed [20:0] span_error;
+        reg signed [20:0] offset_error;
+        reg [15:0] new_low;
+        reg [15:0] new_high;
+        begin
+            if (!refsel) begin
+                low_count <= ref_count;
+            end else begin
+                span = $signed({2'b00, ref_count}) - $signed({2'b00, low_count});
+                if (!calibrated) begin
+                    {coarse, fine} <= scaled_code(coarse, fine, span);
+                    offset <= low_count;
+                    if (first_pair_done)
+                        calibrated <= 1'b1;
+                    first_pair_done <= 1'b1;
+                end else begin
+                    new_low = low_sum + low_count;
+                    new_high = high_sum + ref_count;
+                    if (pairs == PAIRS - 1) begin
+                        span_error = $signed({5'd0, new_high}) - $signed({5'd0, new_low}) - PAIRS * TARGET_SPAN;
+                        offset_error = $signed({5'd0, new_low}) - PAIRS * $signed({10'd0, offset});
+                        if (track) begin
+                            if (span_error > SPAN_LIMIT)
+                                step_up;
+                            else if (span_error < -SPAN_LIMIT)
+                                step_down;
+                            if (offset_error > OFFSET_LIMIT)
+                                offset <= offset + 11'd1;
+                            else if (offset_error < -OFFSET_LIMIT && offset != 11'd0)
+                                offset <= offset - 11'd1;
+                        end
+                        pairs <= 5'd0;
+                        low_sum <= 16'd0;
+                        high_sum <= 16'd0;
+                    end else begin
+                        pairs <= pairs + 5'd1;
+                        low_sum <= new_low;
+                        high_sum <= new_high;
+                    end
+                end
+            end
+            refsel <= ~refsel;
+        end
+    endtask
+
+    // SEQUENCE
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            index <= 11'd0;
+            {reset, az, sample, handover} <= phases(11'd0);
+            refsel <= 1'b0;
+            coarse <= 7'd127;
+            fine <= 6'd63;
+            offset <= 11'd0;
+            calibrated <= 1'b0;
+            first_pair_done <= 1'b0;
+            low_count <= 11'd0;
+            pairs <= 5'd0;
+            low_sum <= 16'd0;
+            high_sum <= 16'd0;
+        end else if (index == FRAME_CLOCKS - 1) begin
+            index <= 11'd0;
+            {reset, az, sample, handover} <= phases(11'd0);
+            finish_frame;
+        end else begin
+            index <= index + 11'd1;
+            {reset, az, sample, handover} <= phases(index + 11'd1);
+        end
+    end
+
+endmodule

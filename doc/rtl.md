@@ -1,0 +1,172 @@
+# Counter, latches and calibration sequencer
+
+The column's digital side is behavioural Verilog-2005 in `rtl/`. One calibration sequencer makes the frame phases
+and sets the ramp trim and the counter start offset from the reference column's counts. One conversion counter is
+shared by the signal columns, and each signal column keeps its code in a latch. The reference column has its own
+11-bit count. Everything runs on the 49.6 MHz clock, where one count is one LSB (1/1024 V) at the nominal slope of
+48.4 mV/us.
+
+## Frame
+
+A frame is 1240 clocks (25 us). The sequencer counts the clock position in the frame and registers the phases from
+it, so every phase edge sits on a rising clock edge.
+
+| clocks | RESET | AZ | SAMPLE | HANDOVER |
+|---|---|---|---|---|
+| 0 to 98 | 1 | 1 | 1 | 0 |
+| 99 | 1 | 0 | 1 | 0 |
+| 100 | 1 | 0 | 0 | 1 |
+| 101 to 1239 | 0 | 0 | 0 | 0 |
+
+AZ falls first, SAMPLE one clock later and RESET one clock after that, so the ramp runs for 1139 clocks. REFSEL is
+low in even frames (reference input on VREFL) and high in odd frames (VREFH). It changes at the start of the frame.
+
+## Modules
+
+`conversion_counter`
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 49.6 MHz clock |
+| reset | in | RESET |
+| offset[10:0] | in | start offset in clocks |
+| code[9:0] | out | count since RESET fell less the offset, 0 before that, held at 1023 once reached |
+
+`column_latch`
+
+| port | direction | function |
+|---|---|---|
+| reset | in | RESET |
+| comp | in | column comparator output |
+| count[9:0] | in | shared conversion counter |
+| code[9:0] | out | code of the last finished frame, 1023 when the comparator did not rise |
+| decided | out | the comparator has risen in this frame |
+
+The latch takes the counter at the first rising edge of comp after RESET falls and ignores later edges. The code is
+copied out when RESET rises, so it is read during the next frame.
+
+`reference_count`
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 49.6 MHz clock |
+| reset | in | RESET |
+| comp | in | reference comparator output |
+| count[10:0] | out | clocks from RESET falling to the first comparator edge, or the running count while undecided |
+
+The sequencer reads count at the clock edge that raises RESET. A column that has not decided then gives the
+frame-end count, which is 1138 in a 1240-clock frame, so a slow ramp always reads as slow. The count holds at 2047
+rather than wrap, which a frame never reaches.
+
+`calibration_sequencer`
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | clock and asynchronous power-up reset |
+| track | in | background tracking enable |
+| ref_count[10:0] | in | from reference_count |
+| reset, az, sample, handover | out | frame phases |
+| refsel | out | reference input select |
+| coarse[6:0], fine[5:0] | out | ramp trim, TRIM12 to TRIM6 and TRIM5 to TRIM0 |
+| offset[10:0] | out | conversion counter start offset |
+| calibrated | out | power-up finished |
+
+| parameter | default | meaning |
+|---|---|---|
+| FRAME_CLOCKS | 1240 | clocks per frame |
+| ZERO_CLOCKS | 99 | clocks of reset and auto-zero before the sample clock |
+
+## Sequencer rules
+
+A frame pair is a VREFL frame followed by a VREFH frame, and the span is count(VREFH) minus count(VREFL).
+
+- Power-up starts at the top code (127, 63). After each of the first two pairs the trim is rescaled to
+  units × span / 1024, with units = 42 + coarse + fine / 42. The arithmetic is done in fine steps (1/42 unit) and
+  rounded to the nearest step. A result above (127, 63) is held there, and one below (0, 0) or a span under 1 count
+  gives (0, 0). The offset is set to that pair's VREFL count.
+- Tracking sums 16 pairs. When the summed span is more than 8 counts away from 16 × 1024, the fine trim moves one
+  step toward the target. Stepping up from fine 63 goes to (coarse + 1, 21) and stepping down from fine 0 goes to
+  (coarse − 1, 42). Both are the same nominal slope, so the carry itself only moves the slope by the coarse leg's
+  mismatch, and the next step continues from the middle of the fine range. The top and bottom codes hold.
+- The offset moves by one count when the 16 summed VREFL counts are more than 12 counts (0.75 count on average) away
+  from 16 × offset.
+- With track low, the trim and the offset both stay at their power-up values.
+
+## Ramp model
+
+The testbench model `tests/rtl/ramp_model.v` turns every frame into comparator decision times. The slope is
+die_scale × k(process, T) × (42 + coarse + fine / 42), with k fitted through the origin by least squares to each
+process and temperature of `tests/cases/ramp/trim_table.csv` and interpolated linearly in temperature. The fit's
+worst residual against the table is 1.46 % (ff, 85 C), because the measured slope per unit falls from the lowest
+to the top code. `tests/rtl/make_ramp_fit.py` writes the factors to `tests/rtl/ramp_fit.dat`, and the model reads
+that file through `+trimdata=` and stops with a FAIL line when the file is missing, garbled or for another
+generator, or when the temperature leaves -40 C to 85 C. The file must be made again whenever the trim table is.
+
+| model setting | default |
+|---|---|
+| pedestal | 2 mV |
+| decision delay t_d | 60 ns (about 3 clocks) |
+| input noise | 254 uV rms (0.26 LSB), Gaussian, fixed seed per column |
+| ramp ceiling | 1.15 V |
+| VREFL, VREFH | 0.05 V, 1.05 V |
+
+die_scale multiplies the table itself. Note that the table's slope at the nominal code (84.7 units) is 0.957 of
+48.4 mV/us at ss and 27 C, so a die scale of 0.61 is 0.58 of nominal there, and its top code gives 1.17 of nominal
+rather than 1.22.
+
+## Tests
+
+`tests/test_rtl.py` compiles each testbench with `iverilog -g2005 -Wall` in a temporary folder and runs it with
+`vvp -n`. A missing tool, any compiler output, a crash, a time-out, a run without a RESULT line or any line that is
+neither a RESULT line nor the simulator's `$finish` note fails the test. Every testbench states its pass condition
+and prints `RESULT name PASS|FAIL figure=value ...`.
+
+The results below are from `python3 -m pytest -v tests/test_rtl.py -p no:cacheprovider`, which gave 43 passed and
+2 expected failures in 230 s. The figures are from the RESULT lines of the same testbenches run alone with vvp.
+
+| case | pass condition | result |
+|---|---|---|
+| counter_offset | offset 5 reads 0, 1 and 695 after 5, 6 and 700 clocks | pass |
+| counter_saturation | 1022 and 1023 at offset + 1022 and + 1023, 1023 one clock past and after 2100 clocks | pass |
+| latch_first_edge | two latches keep their first edge (100 and 200), and the reverse order in the next frame | pass |
+| latch_no_decision | a column that decided before reads 1023 in a frame without a decision | pass |
+| reference_frame_end | 1136 when deciding at clock 1237, frame-end count 1138 when undecided | pass |
+| reference_saturation | 2046, then 2047 one clock later and after 200 more | pass |
+| powerup_ratio | starts at (127, 63), span 600 gives (57, 38), then span 1000 gives (55, 24), offset 60 | pass |
+| powerup_clip | span 1200 at the top code holds (127, 63), span 1 and span −10 give (0, 0) | pass |
+| track_span_limit | summed error +8 and −8 hold the trim, +9 and −9 step it | pass |
+| track_offset_limit | summed error +12 and −12 hold the offset, +13 and −13 move it | pass |
+| track_carry | (55, 63) up gives (56, 21), (55, 0) down gives (54, 42), top and bottom codes hold | pass |
+| track_off | a window 16 counts off moves neither trim nor offset | pass |
+| phase_order | AZ, SAMPLE, RESET fall one clock apart, HANDOVER high one clock, 101 and 99 clocks, 1240-clock frame | pass |
+| slow_die_061 (ss, 27 C, 0.61) | measured 16-pair span and model span within 1 count of 1024 after 1284 frames, reference count under 2047, no fold | pass, 1024.13 and 1024.22, largest count 1077 |
+| slow_die_051 (ss, 27 C, 0.51) | as above | listed miss, span 1041.8 at the top code |
+| slow_die_061_cold (ss, −40 C, 0.61) | as above | listed miss, model span 1129.4, VREFH undecided (1138) |
+| temperature_step (tt, die 1.0) | span back within 1 count within the bound, top column at 1023 while the span is over 1030, no fold | pass, 20193 frames against 20384 to 27 C, 20160 against 20384 back to 85 C |
+| frozen_85_read_27 | every code within 2 of the model's count less the frozen offset, top code 1023 every frame, codes rise with input | pass, span 1229.1, 63 of 63 frames clipped |
+| frozen_27_read_85 | as above, and no frame clipped | pass, span 852.0, top code 842 |
+| offset_half_count | at most 4 offset moves in 200 windows with the VREFL count on a half count | pass, 2 moves, mean count 51.476 |
+| model slope against the table | model within 1.5 % of the table at three codes, at 56 C against the table interpolated, and at die 0.61 | pass |
+| model outside the table | 85 C and −40 C run, 85.5 C and −40.5 C stop | pass |
+| bad trim data | a missing, renamed, garbled, truncated file, the process nokit, a wrong temperature and no plusarg each stop the model | pass |
+| fit file current, bad table | the generator reproduces the committed file and refuses a bad table | pass |
+
+The temperature-step bound is the number of fine steps between the trim at the step and the trim the model needs
+at the new temperature, plus one per 42 steps for the carries and three windows for the averaging, times 32 frames.
+A step between 85 C and 27 C on a typical die takes about 620 fine steps, which is 0.5 s of frames.
+
+## Listed misses
+
+- A die at 0.51 of the table's slope at ss and 27 C cannot reach the target. Its top code gives 0.978 of the
+  nominal slope and the span stays at 1041.8 counts. The trim's top of 2.0 of the nominal code is 1.92 of the
+  nominal slope on the table at ss and 27 C.
+- A die at 0.61 at ss and −40 C has 0.90 of the nominal slope at the top code, VREFH does not decide inside the
+  frame, and the model span is 1129.4 counts. The measured span reads 1081.2 because VREFH is cut at the frame end.
+
+Both come from applying the die scale on top of the table's own process and temperature spread. They stay listed
+until the die spread is stated relative to the table.
+
+## Not run
+
+The sequencer has not run against the extracted ramp generator with d_cosim. The offset case does not run a
+one-count dead zone for comparison, and the claim that such a zone toggles is not measured here.
