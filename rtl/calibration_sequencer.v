@@ -3,7 +3,7 @@
 
 module calibration_sequencer #(
     parameter FRAME_CLOCKS = 1240,   // 25 us at 49.6 MHz
-    parameter ZERO_CLOCKS  = 99      // reset and auto-zero, 2.0 us
+    parameter ZERO_CLOCKS  = 144     // auto-zero, 2.9 us at 49.6 MHz
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -26,6 +26,7 @@ module calibration_sequencer #(
     localparam OFFSET_LIMIT = PAIRS * 3 / 4;    // 0.75 count, summed over the pairs
     localparam UNITS_FLOOR  = 42 * 42;          // code (0, 0) in fine steps
     localparam UNITS_TOP    = 42 * (42 + 127);  // code (127, 0) in fine steps
+    localparam FRAME_END    = FRAME_CLOCKS - ZERO_CLOCKS - 3;   // reference count of an undecided frame
 
     wire [12:0] trim = {coarse, fine};
 
@@ -35,21 +36,7 @@ module calibration_sequencer #(
     reg [4:0]  pairs;
     reg [15:0] low_sum;
     reg [15:0] high_sum;
-
-    // PHASES
-    function [3:0] phases;   // reset, az, sample, handover
-        input [10:0] position;
-        begin
-            if (position < ZERO_CLOCKS)
-                phases = 4'b1110;
-            else if (position == ZERO_CLOCKS)
-                phases = 4'b1010;
-            else if (position == ZERO_CLOCKS + 1)
-                phases = 4'b1001;
-            else
-                phases = 4'b0000;
-        end
-    endfunction
+    reg        high_undecided;   // a VREFH frame of this window ended without a decision
 
     // POWER-UP CODE
     // The new code is the old one scaled by span / 1024, counted in fine steps (1/42 unit).
@@ -101,12 +88,15 @@ module calibration_sequencer #(
     endtask
 
     // FRAME END
+    // An undecided VREFH frame reads the frame-end count, which on a slow ramp can lie less than 1024
+    // above the VREFL count and would step the trim down. A window with such a frame steps up instead.
     task finish_frame;
         reg signed [12:0] span;
         reg signed [20:0] span_error;
         reg signed [20:0] offset_error;
         reg [15:0] new_low;
         reg [15:0] new_high;
+        reg        undecided;
         begin
             if (!refsel) begin
                 low_count <= ref_count;
@@ -121,11 +111,12 @@ module calibration_sequencer #(
                 end else begin
                     new_low = low_sum + low_count;
                     new_high = high_sum + ref_count;
+                    undecided = high_undecided || ref_count >= FRAME_END;
                     if (pairs == PAIRS - 1) begin
                         span_error = $signed({5'd0, new_high}) - $signed({5'd0, new_low}) - PAIRS * TARGET_SPAN;
                         offset_error = $signed({5'd0, new_low}) - PAIRS * $signed({10'd0, offset});
                         if (track) begin
-                            if (span_error > SPAN_LIMIT)
+                            if (undecided || span_error > SPAN_LIMIT)
                                 step_up;
                             else if (span_error < -SPAN_LIMIT)
                                 step_down;
@@ -137,10 +128,12 @@ module calibration_sequencer #(
                         pairs <= 5'd0;
                         low_sum <= 16'd0;
                         high_sum <= 16'd0;
+                        high_undecided <= 1'b0;
                     end else begin
                         pairs <= pairs + 5'd1;
                         low_sum <= new_low;
                         high_sum <= new_high;
+                        high_undecided <= undecided;
                     end
                 end
             end
@@ -149,10 +142,11 @@ module calibration_sequencer #(
     endtask
 
     // SEQUENCE
+    // Each phase output changes only at its own edge, which keeps long testbench runs fast.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             index <= 11'd0;
-            {reset, az, sample, handover} <= phases(11'd0);
+            {reset, az, sample, handover} <= 4'b1110;
             refsel <= 1'b0;
             coarse <= 7'd127;
             fine <= 6'd63;
@@ -163,13 +157,22 @@ module calibration_sequencer #(
             pairs <= 5'd0;
             low_sum <= 16'd0;
             high_sum <= 16'd0;
+            high_undecided <= 1'b0;
         end else if (index == FRAME_CLOCKS - 1) begin
             index <= 11'd0;
-            {reset, az, sample, handover} <= phases(11'd0);
+            {reset, az, sample, handover} <= 4'b1110;
             finish_frame;
         end else begin
             index <= index + 11'd1;
-            {reset, az, sample, handover} <= phases(index + 11'd1);
+            if (index == ZERO_CLOCKS - 1)
+                az <= 1'b0;
+            else if (index == ZERO_CLOCKS) begin
+                sample <= 1'b0;
+                handover <= 1'b1;
+            end else if (index == ZERO_CLOCKS + 1) begin
+                reset <= 1'b0;
+                handover <= 1'b0;
+            end
         end
     end
 

@@ -12,6 +12,7 @@ BENCHES = ROOT / "tests" / "rtl"
 FIT = BENCHES / "ramp_fit.dat"
 GENERATOR = BENCHES / "make_ramp_fit.py"
 TABLE = ROOT / "tests" / "cases" / "ramp" / "trim_table.csv"
+DELAYS = ROOT / "tests" / "cases" / "sizing" / "comparator_delay.csv"
 DESIGN = sorted(RTL.glob("*.v"))
 MODEL = [BENCHES / "ramp_model.v", BENCHES / "column_harness.v"]
 
@@ -110,6 +111,12 @@ def test_parser_rejects_a_garbled_result():
         parse("RESULT phase_order PASSED a=1\n")
 
 
+def test_missing_simulator_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
+        tool("iverilog")
+
+
 def test_compile_error_fails(tmp_path):
     source = tmp_path / "broken.v"
     source.write_text("module broken; wire a = ; endmodule\n")
@@ -138,7 +145,7 @@ def sequencer(images):
 
 
 @pytest.mark.parametrize("case", ["powerup_ratio", "powerup_clip", "track_span_limit", "track_offset_limit",
-                                  "track_carry", "track_off"])
+                                  "track_carry", "track_undecided", "track_off"])
 def test_sequencer(sequencer, case):
     passed(sequencer, case)
 
@@ -149,23 +156,41 @@ def test_phase_order(images):
 
 # CALIBRATION AGAINST THE RAMP MODEL
 
-@pytest.mark.parametrize("name, process, die, temperature", [
-    ("slow_die_061", "ss", 0.61, 27),
-    pytest.param("slow_die_051", "ss", 0.51, 27, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: at ss and 27 C the top code (127, 63) gives 0.978 of the nominal slope on a die at 0.51, "
-        "so the span stays at 1041.8 counts, 17.8 above 1024"))),
-    pytest.param("slow_die_061_cold", "ss", 0.61, -40, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: at ss and -40 C the top code gives 0.90 of the nominal slope on a die at 0.61, VREFH "
-        "does not decide inside the frame and the model's span is 1129.4 counts"))),
-])
-def test_slow_die_calibrates(images, name, process, die, temperature):
-    results = simulate(images("tb_calibration"), f"+case={name}", f"+process={process}", f"+die={die}",
-                       f"+temp={temperature}", "+frames=1284")
-    passed(results, name)
+SLOW_DIES = [
+    ("slow_die_061", "ss", 0.61, 27, "table"),
+    ("slow_die_051", "ss", 0.51, 27, "table"),
+    ("slow_die_061_cold", "ss", 0.61, -40, "table"),
+    ("slow_die_061_of_nominal", "ss", 0.61, -40, "nominal"),
+    ("slow_die_051_of_nominal", "ss", 0.51, -40, "nominal"),
+]
+SLOW_DIE_MISSES = {
+    "slow_die_051": (
+        "listed miss: 0.51 times the table's slope at ss and 27 C is 0.488 of the nominal slope, below the trim's "
+        "0.5; the top code (127, 63) gives 0.978 of nominal, and the model span stays at 1041.8 counts while the "
+        "measured span reads 1031.8"),
+    "slow_die_061_cold": (
+        "listed miss: 0.61 times the table's slope at ss and -40 C is 0.45 of the nominal slope, below the trim's "
+        "0.5; at the top code VREFH does not decide, the model span is 1129.4 counts and the measured span reads "
+        "1027.6"),
+}
+
+
+@pytest.mark.parametrize("name, process, die, temperature, scale", [
+    pytest.param(*case, id=case[0], marks=[pytest.mark.xfail(strict=True, reason=SLOW_DIE_MISSES[case[0]])]
+                 if case[0] in SLOW_DIE_MISSES else []) for case in SLOW_DIES])
+def test_slow_die_calibrates(images, name, process, die, temperature, scale):
+    arguments = [f"+case={name}", f"+process={process}", f"+die={die}", f"+temp={temperature}", "+frames=1284"]
+    if scale == "nominal":
+        arguments.append("+of_nominal")
+    passed(simulate(images("tb_calibration"), *arguments), name)
 
 
 def test_temperature_step(images):
     passed(simulate(images("tb_temperature_step"), timeout=1200), "temperature_step")
+
+
+def test_cold_step_steps_up_while_vrefh_runs_out(images):
+    passed(simulate(images("tb_cold_step")), "cold_step_tracking")
 
 
 @pytest.mark.parametrize("name, start, end", [("frozen_85_read_27", 85, 27), ("frozen_27_read_85", 27, 85)])
@@ -201,6 +226,9 @@ def test_model_slope_against_table(images):
     }
     for name, slope in expected.items():
         assert abs(float(figures[name]) / slope - 1) <= FIT_AGREEMENT, f"{name}: {figures[name]} against {slope}"
+    for line in DELAYS.read_text().splitlines()[2:]:
+        corner, delay, _ = line.split(",")
+        assert float(figures[f"delay_{corner}"]) == pytest.approx(float(delay), rel=1e-4)
 
 
 @pytest.mark.parametrize("temperature, status", [(85, "PASS"), (85.5, "FAIL"), (-40, "PASS"), (-40.5, "FAIL")])
@@ -226,13 +254,20 @@ def garble(text, kind):
         lines[4] = lines[4].replace("ss", "nokit")
     elif kind == "temperature":
         lines[2] = lines[2].replace(" 27 ", " 28 ")
+    elif kind == "delay":
+        lines[11] = "delay ss 2.3602e-05"
+    elif kind == "delay_process":
+        lines[10] = lines[10].replace(" tt ", " nokit ")
+    elif kind == "delay_missing":
+        lines = lines[:10] + lines[13:]
     return "\n".join(lines)
 
 
 @pytest.mark.parametrize("kind, reason", [
     ("missing", "trim_data_missing"), ("header", "trim_data_header"), ("value", "trim_data_factor"),
     ("word", "trim_data_garbled"), ("truncated", "trim_data_garbled"), ("process", "trim_data_process"),
-    ("temperature", "trim_data_temperature"), ("no_plusarg", "no_trimdata_plusarg")])
+    ("temperature", "trim_data_temperature"), ("delay", "trim_data_delay"), ("delay_process", "trim_data_process"),
+    ("delay_missing", "trim_data_garbled"), ("no_plusarg", "no_trimdata_plusarg")])
 def test_model_refuses_bad_trim_data(images, tmp_path, kind, reason):
     data = tmp_path / "ramp_fit.dat"
     if kind not in ("missing", "no_plusarg"):
@@ -247,9 +282,9 @@ def test_model_reads_the_committed_data(images, tmp_path):
     passed(simulate(images("tb_ramp_data"), data=data), "ramp_data")
 
 
-def run_generator(table, output):
-    return subprocess.run([sys.executable, str(GENERATOR), "--table", str(table), "--output", str(output)],
-                          capture_output=True, text=True, timeout=60)
+def run_generator(table, output, delays=DELAYS):
+    return subprocess.run([sys.executable, str(GENERATOR), "--table", str(table), "--delays", str(delays),
+                           "--output", str(output)], capture_output=True, text=True, timeout=60)
 
 
 def test_fit_file_is_current(tmp_path):
@@ -276,5 +311,29 @@ def test_fit_refuses_bad_table(tmp_path, kind):
         table.write_text("\n".join(lines))
     output = tmp_path / "ramp_fit.dat"
     done = run_generator(table, output)
+    assert done.returncode == 1 and "make_ramp_fit:" in done.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("kind", ["missing", "header", "columns", "delay", "corner", "repeated", "short"])
+def test_fit_refuses_bad_delays(tmp_path, kind):
+    lines = DELAYS.read_text().split("\n")
+    if kind == "header":
+        lines[0] = "corner,decision_s,netlist"
+    elif kind == "columns":
+        lines[1] = "corner,delay_s,netlist"
+    elif kind == "delay":
+        lines[3] = "ss,slow,schematic"
+    elif kind == "corner":
+        lines[3] = lines[3].replace("ss,", "nokit,")
+    elif kind == "repeated":
+        lines[3] = lines[2]
+    elif kind == "short":
+        lines = lines[:4]
+    delays = tmp_path / "comparator_delay.csv"
+    if kind != "missing":
+        delays.write_text("\n".join(lines))
+    output = tmp_path / "ramp_fit.dat"
+    done = run_generator(TABLE, output, delays)
     assert done.returncode == 1 and "make_ramp_fit:" in done.stderr
     assert not output.exists()

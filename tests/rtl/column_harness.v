@@ -6,7 +6,8 @@ module column_harness #(
     parameter SEED    = 1
 ) ();
 
-    localparam real CLOCK_NS = 1000.0 / 49.6;
+    localparam real CLOCK_NS    = 1000.0 / 49.6;
+    localparam      RAMP_CLOCKS = 1094;   // from RESET falling to the edge that raises it
 
     reg clk;
     reg rst_n;
@@ -58,6 +59,16 @@ module column_harness #(
             );
         end
     endgenerate
+
+    // FRAME END
+    // Testbenches read the frame half a clock before the edge that raises RESET, where the counts
+    // already equal what the sequencer takes, to avoid a monitor that wakes on every clock.
+    event frame_end;
+
+    always @(negedge reset) begin
+        #((RAMP_CLOCKS - 0.5) * CLOCK_NS);
+        -> frame_end;
+    end
 
     // span the model's ramp gives in counts, for the checks
     function real true_span;

@@ -3,6 +3,9 @@
 
 module tb_calibration;
 
+    localparam real NOMINAL_SLOPE = 1.0 / 1024.0 * 49.6e-3;   // V/ns, one LSB a clock
+    localparam real NOMINAL_UNITS = 84.7;                       // trim units of the nominal code
+
     column_harness #(.SIGNALS(2), .SEED(3)) chip ();
 
     reg [8*32:1] name;
@@ -33,8 +36,15 @@ module tb_calibration;
             $finish;
         end
         chip.ramp.process = (corner == "tt") ? 0 : (corner == "ss") ? 1 : (corner == "ff") ? 2 : -1;
-        chip.ramp.die_scale = die;
+        chip.ramp.die_scale = 1.0;
         chip.ramp.temperature = degrees;
+
+        // With +of_nominal the die is the slope at the nominal code against one LSB a clock, at this
+        // process and temperature. Without it, the die scales the table's own slope.
+        if ($test$plusargs("of_nominal"))
+            chip.ramp.die_scale = die * NOMINAL_SLOPE / (chip.ramp.slope_now(13'd0) / 42.0 * NOMINAL_UNITS);
+        else
+            chip.ramp.die_scale = die;
         chip.ramp.vin[1] = 0.0524;
         chip.ramp.vin[2] = 1.0476;
         frame = 0;
@@ -46,7 +56,7 @@ module tb_calibration;
     end
 
     // FRAME MONITOR
-    always @(posedge chip.clk) if (chip.rst_n && chip.sequencer.index == 1239) begin
+    always @(chip.frame_end) begin
         if (chip.ref_count > largest_ref)
             largest_ref = chip.ref_count;
         if (!chip.refsel) begin
@@ -81,12 +91,12 @@ module tb_calibration;
             end
             measured_span = (high_sum - low_sum) / 16.0;
             model_span = chip.true_span(0);
-            $display("RESULT %0s %0s measured_span=%.3f model_span=%.3f largest_ref_count=%0d folds=%0d coarse=%0d fine=%0d offset=%0d low_code=%0d top_code=%0d",
+            $display("RESULT %0s %0s measured_span=%.3f model_span=%.3f largest_ref_count=%0d folds=%0d coarse=%0d fine=%0d offset=%0d low_code=%0d top_code=%0d die_scale=%.4f",
                 name,
                 (measured_span >= 1023.0 && measured_span <= 1025.0 && model_span >= 1023.0 && model_span <= 1025.0
                     && largest_ref < 2047 && folds == 0 && pairs_seen >= 16) ? "PASS" : "FAIL",
                 measured_span, model_span, largest_ref, folds, chip.coarse, chip.fine, chip.offset,
-                chip.codes[9:0], chip.codes[19:10]);
+                chip.codes[9:0], chip.codes[19:10], chip.ramp.die_scale);
             $finish;
         end
     endtask

@@ -33,7 +33,7 @@ module tb_offset_half;
     // PEDESTAL ON A HALF COUNT
     // The latch floors the count, so a noiseless count landing exactly on an integer K averages
     // K - 0.5 with noise, and the pedestal is moved to put the VREFL count there.
-    always @(posedge chip.clk) if (chip.rst_n && chip.sequencer.index == 1239) begin
+    always @(chip.frame_end) begin
         frame = frame + 1;
         if (!chip.refsel && frame > SETTLE + ADJUST) begin
             low_sum = low_sum + chip.ref_count;

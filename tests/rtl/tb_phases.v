@@ -3,6 +3,9 @@
 
 module tb_phases;
 
+    localparam real CLOCK_NS     = 1000.0 / 49.6;
+    localparam real AUTO_ZERO_NS = 2900.0;   // sized auto-zero
+
     reg clk;
     reg rst_n;
 
@@ -19,7 +22,7 @@ module tb_phases;
     );
 
     initial clk = 1'b0;
-    always #10.080645 clk = ~clk;
+    always #(CLOCK_NS / 2.0) clk = ~clk;
 
     integer clock;
     integer az_fall;
@@ -78,8 +81,9 @@ module tb_phases;
         previous_refsel = refsel;
         if (frames == 4) begin
             $display("RESULT phase_order %0s order_errors=%0d az_to_sample=%0d sample_to_reset=%0d reset_clocks=%0d az_clocks=%0d handover_clocks=%0d frame_clocks=%0d",
-                (errors == 0 && sample_fall - az_fall == 1 && reset_fall - sample_fall == 1 && reset_high == 101
-                    && az_high == 99 && handover_high == 1 && frame_length == 1240) ? "PASS" : "FAIL",
+                (errors == 0 && sample_fall - az_fall == 1 && reset_fall - sample_fall == 1
+                    && az_high * CLOCK_NS >= AUTO_ZERO_NS && (az_high - 1) * CLOCK_NS < AUTO_ZERO_NS
+                    && reset_high == az_high + 2 && handover_high == 1 && frame_length == 1240) ? "PASS" : "FAIL",
                 errors, sample_fall - az_fall, reset_fall - sample_fall, reset_high, az_high, handover_high,
                 frame_length);
             $finish;

@@ -43,8 +43,9 @@ module tb_ramp_data;
         point(2, 85.0, 1.0, 0, 0, slope[2]);
         point(0, 56.0, 1.0, 64, 32, slope[3]);
         point(1, 27.0, 0.61, 127, 63, slope[4]);
-        $display("RESULT ramp_data PASS tt_m40_127_63=%.6e ss_27_64_0=%.6e ff_85_0_0=%.6e tt_56_64_32=%.6e ss_27_127_63_die_0.61=%.6e",
-            slope[0], slope[1], slope[2], slope[3], slope[4]);
+        $display("RESULT ramp_data PASS tt_m40_127_63=%.6e ss_27_64_0=%.6e ff_85_0_0=%.6e tt_56_64_32=%.6e ss_27_127_63_die_0.61=%.6e delay_tt=%.4e delay_ss=%.4e delay_ff=%.4e",
+            slope[0], slope[1], slope[2], slope[3], slope[4],
+            ramp.delay_table[0] * 1.0e-9, ramp.delay_table[1] * 1.0e-9, ramp.delay_table[2] * 1.0e-9);
         $finish;
     end
 

@@ -1,9 +1,10 @@
-// Sequencer rules driven with reference counts directly, on short frames.
+// Sequencer rules driven with reference counts directly.
 `timescale 1ns/1fs
 
 module tb_sequencer;
 
-    localparam FRAME = 40;
+    localparam FRAME     = 1240;
+    localparam FRAME_END = 1093;   // reference count of an undecided frame
 
     reg clk;
     reg rst_n;
@@ -18,7 +19,7 @@ module tb_sequencer;
     wire        calibrated;
     wire [10:0] ref_count = refsel ? high_value[10:0] : low_value[10:0];
 
-    calibration_sequencer #(.FRAME_CLOCKS(FRAME), .ZERO_CLOCKS(9)) sequencer (
+    calibration_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .track(track), .ref_count(ref_count),
         .reset(), .az(), .sample(), .handover(), .refsel(refsel),
         .coarse(coarse), .fine(fine), .offset(offset), .calibrated(calibrated)
@@ -163,6 +164,20 @@ module tb_sequencer;
         $sformat(text, "code=(%0d,%0d) offset=%0d", coarse, fine, offset);
         result("track_off", coarse == 55 && fine == 24 && offset == 60, text);
         track = 1'b1;
+
+        // UNDECIDED VREFH
+        // A slow ramp whose VREFH frames run out reads the frame-end count, which lies only 1018
+        // above its VREFL count. Decided counts one below still step down on the sum.
+        set_code(55, 24);
+        window(75, FRAME_END - 1, 0);
+        code_a[0] = fine;
+        window(75, FRAME_END, 0);
+        code_a[1] = fine;
+        for (pair_number = 0; pair_number < 16; pair_number = pair_number + 1)
+            pair(75, pair_number == 9 ? FRAME_END : FRAME_END - 2);
+        code_a[2] = fine;
+        $sformat(text, "decided_1092=%0d undecided=%0d one_undecided=%0d start=24", code_a[0], code_a[1], code_a[2]);
+        result("track_undecided", code_a[0] == 23 && code_a[1] == 24 && code_a[2] == 25 && coarse == 55, text);
 
         // POWER-UP LIMITS
         restart;

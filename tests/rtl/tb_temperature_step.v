@@ -64,7 +64,7 @@ module tb_temperature_step;
     endfunction
 
     // FRAME MONITOR
-    always @(posedge chip.clk) if (chip.rst_n && chip.sequencer.index == 1239) begin
+    always @(chip.frame_end) begin
         frame = frame + 1;
         if (!chip.refsel) begin
             low = chip.ref_count;

@@ -146,7 +146,8 @@ module tb_units;
         result("latch_no_decision", values[0] == 1023, text);
 
         // REFERENCE COUNT IN SEQUENCER FRAMES
-        // decides two clocks before the frame end, then does not decide
+        // RESET falls at clock 146 of the 1240-clock frame, so the ramp has 1094 clocks. The
+        // column decides two clocks before the frame end, then does not decide.
         wait (sequencer.index == 0);
         wait (sequencer.index == 1237);
         @(negedge clk) comp_ref = 1'b1;
@@ -157,7 +158,7 @@ module tb_units;
         wait (sequencer.index == 0);
         values[1] = frame_read;
         $sformat(text, "decided=%0d frame_end=%0d", values[0], values[1]);
-        result("reference_frame_end", values[0] == 1136 && values[1] == 1138, text);
+        result("reference_frame_end", values[0] == 1091 && values[1] == 1093, text);
 
         // REFERENCE COUNT LIMIT
         @(negedge clk) long_reset = 1'b0;
