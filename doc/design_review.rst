@@ -113,8 +113,11 @@ First review
      - ``test_kickback_without_a_cascode_fails_and_with_one_passes`` in
        ``tests/test_sizing.py``. ``benches/kickback.sp`` on the comparator's
        schematic reads 0.0021, 0.0018 and 0.0023 LSB a column at tt, ss and
-       ff after the redesign of N5. The linearity bench and the phase-order
-       test of the sequencer are not built yet.
+       ff after the redesign of N5. ``test_phase_order`` in
+       ``tests/test_rtl.py`` holds RESET high through the hand-over: AZ
+       falls after 144 clocks (2.9 us), SAMPLE one clock later, and RESET
+       one clock after that. The linearity bench with 16 extracted columns
+       is not built yet.
    * - R6
      - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
        loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
@@ -143,7 +146,12 @@ First review
        the pedestal and t_d (the plan, section Calibration at power-up).
      - ``test_first_plan_counter_clips_and_misses_low_codes`` and
        ``test_calibrated_offset_reads_the_end_codes_within_one`` in
-       ``tests/test_sizing.py``. The conversion bench is not built yet.
+       ``tests/test_sizing.py``. In ``tests/test_rtl.py``,
+       ``test_units[counter_offset]`` checks that the counter starts at the
+       offset, and ``test_frozen_trim`` checks the latched codes against
+       the ramp model's decision times with the comparator's measured t_d
+       (181 ns to 236 ns). The conversion bench with the latched codes at
+       every corner is not built yet.
    * - R8
      - IBN came untrimmed from the reference, so the comparator draws
        1.93 uA to 2.16 uA at ff against the 2.0 uA limit. At ss a
@@ -204,9 +212,10 @@ Second review
 -------------
 
 A second review of the fixed plan found the four cases below by reading
-alone. Nothing has been simulated for them, because the ramp generator, the
-calibration sequencer and the conversion bench do not exist yet. The figures
-in each case were recomputed from the numbers in the plan and agree. Each
+alone. The figures in each case were recomputed from the numbers in the
+plan and agree. The calibration sequencer runs in Icarus against a ramp model
+fitted to the ramp generator's trim table (``tests/test_rtl.py``). The
+conversion bench is not built yet. Each
 rule will go into the description of the part it concerns, and each case is
 listed in ``signoff/pending`` under the adc_column rows until a run shows
 that the rule is met.
@@ -234,7 +243,14 @@ that the rule is met.
        repeated during operation, with a stated drift allowance between
        calibrations. The conversion bench adds a run with the trim frozen
        from another temperature.
-     - Not built yet. Listed in ``signoff/pending``.
+     - ``test_temperature_step`` in ``tests/test_rtl.py`` (85 C to 27 C and
+       back at tt, the span back within one count of 1024 inside its bound
+       both ways) and ``test_frozen_trim`` (a trim frozen at 85 C and read
+       at 27 C clips every top code at 1023, and one frozen at 27 C and read
+       at 85 C reads the codes that the model gives).
+       ``test_cold_step_steps_up_while_vrefh_runs_out`` holds the loop's
+       direction at ss while VREFH does not decide. The conversion bench's
+       frozen-trim run is not built yet.
    * - S2
      - On a slow die at 0.61 of nominal slope and mid trim (code 64, a gain
        of 1.26) the ramp rises at 37 mV/us and ends at 0.86 V after the
@@ -248,7 +264,11 @@ that the rule is met.
        they reach 1.05 V at half the nominal slope. Both frames are repeated
        after trimming to set the start offset, and the real sequencer is run
        once at ss.
-     - Not built yet. Listed in ``signoff/pending``.
+     - ``test_slow_die_calibrates`` in ``tests/test_rtl.py``: power-up from
+       the top code and tracking at ss, with dies at 0.61 and 0.51 of the
+       nominal slope at -40 C. Two dies below the trim's 0.5 of nominal stay
+       in as listed misses. The d_cosim run of the real sequencer against
+       the extracted ramp generator at ss is not run yet.
    * - S3
      - Seven binary legs over 0.5 to 2.0 step by 1.18 % of nominal. A die
        at 1.60 needs a setting of 0.625, where half a step is 0.94 % of the
@@ -261,7 +281,10 @@ that the rule is met.
      - Fine trim legs are added until the worst half-step is under 0.05 %.
        The counter saturates instead of wrapping. The conversion bench fails
        on a wrong latched code at 0.05 V or 1.05 V.
-     - Not built yet. Listed in ``signoff/pending``.
+     - ``test_units[counter_saturation]`` in ``tests/test_rtl.py`` (1022,
+       1023, then 1023 one clock past and after 2100 clocks), and no fold
+       in ``test_temperature_step`` and ``test_frozen_trim``. The latched
+       codes of the conversion bench at every corner are not built yet.
    * - S4
      - Start-up of the beta-multiplier is checked only with VDD rising in
        10 us. With 1 pF on the mirror gate line that edge injects about
@@ -291,9 +314,10 @@ Third review: calibration worked through
 ----------------------------------------
 
 One reader worked the changed calibration through with the plan's own
-numbers and found four more cases by hand. None has been simulated, because
-the calibration sequencer and the conversion bench are not built yet. Each is
-listed in ``signoff/pending`` under the adc_column rows.
+numbers and found four more cases by hand. T1 and T2 are covered by the
+behavioural sequencer tests in ``tests/test_rtl.py``. T3 waits for the
+conversion bench and T4 for the d_cosim run, and both stay listed in
+``signoff/pending`` under the adc_column rows.
 
 .. list-table::
    :header-rows: 1
@@ -313,16 +337,25 @@ listed in ``signoff/pending`` under the adc_column rows.
      - high
      - The reference column has its own 11-bit count from RESET falling,
        and a missing VREFH decision reads as the frame-end count.
-     - Behavioural sequencer tests of a slow die at 0.61 and 0.51 and of
-       temperature steps. Not built yet.
+     - ``test_units[reference_frame_end]``,
+       ``test_units[reference_saturation]``, ``test_slow_die_calibrates``
+       (0.61 and 0.51 of nominal), ``test_temperature_step`` and
+       ``test_sequencer[track_undecided]`` in ``tests/test_rtl.py``. With
+       the sized 2.9 us auto-zero the frame-end count is 1093, only about
+       1022 above a slow ramp's VREFL count at ss, so the sequencer steps the
+       trim up in any window with an undecided VREFH frame.
+       ``test_cold_step_steps_up_while_vrefh_runs_out`` read 38 steps down
+       without that rule and 38 up with it.
    * - T2
      - With a dead zone of exactly one count, a true offset of 66.5 counts
        toggles every column's start offset about 625 times a second, which
        adds up to 0.5 LSB rms inside the LFP band.
      - medium
      - The offset moves only when the averaged error exceeds 0.75 count.
-     - Behavioural test with the true offset at a half count. Not built
-       yet.
+     - ``test_offset_half_count`` in ``tests/test_rtl.py`` (the VREFL count
+       on a half count for 200 windows) and
+       ``test_sequencer[track_offset_limit]`` (12 and 13 counts summed over
+       16 pairs). A one-count dead zone is not run for comparison.
    * - T3
      - The latched codes at 0.05 V and 1.05 V clip at 0 and 1023, so a trim
        2 % fast with a start 2 clocks late passes both, while 0.55 V reads

@@ -9,16 +9,17 @@ shared by the signal columns, and each signal column keeps its code in a latch. 
 ## Frame
 
 A frame is 1240 clocks (25 us). The sequencer counts the clock position in the frame and registers the phases from
-it, so every phase edge sits on a rising clock edge.
+it, so every phase edge sits on a rising clock edge. Auto-zero lasts 144 clocks, the sized 2.9 us rounded up to
+whole clocks, and the sample and hand-over phases one clock each, as in the comparator's benches.
 
 | clocks | RESET | AZ | SAMPLE | HANDOVER |
 |---|---|---|---|---|
-| 0 to 98 | 1 | 1 | 1 | 0 |
-| 99 | 1 | 0 | 1 | 0 |
-| 100 | 1 | 0 | 0 | 1 |
-| 101 to 1239 | 0 | 0 | 0 | 0 |
+| 0 to 143 | 1 | 1 | 1 | 0 |
+| 144 | 1 | 0 | 1 | 0 |
+| 145 | 1 | 0 | 0 | 1 |
+| 146 to 1239 | 0 | 0 | 0 | 0 |
 
-AZ falls first, SAMPLE one clock later and RESET one clock after that, so the ramp runs for 1139 clocks. REFSEL is
+AZ falls first, SAMPLE one clock later and RESET one clock after that, so the ramp runs for 1094 clocks. REFSEL is
 low in even frames (reference input on VREFL) and high in odd frames (VREFH). It changes at the start of the frame.
 
 ## Modules
@@ -55,8 +56,8 @@ copied out when RESET rises, so it is read during the next frame.
 | count[10:0] | out | clocks from RESET falling to the first comparator edge, or the running count while undecided |
 
 The sequencer reads count at the clock edge that raises RESET. A column that has not decided then gives the
-frame-end count, which is 1138 in a 1240-clock frame, so a slow ramp always reads as slow. The count holds at 2047
-rather than wrap, which a frame never reaches.
+frame-end count, which is 1093 in a 1240-clock frame. The count holds at 2047 rather than wrap, which a frame never
+reaches.
 
 `calibration_sequencer`
 
@@ -74,7 +75,7 @@ rather than wrap, which a frame never reaches.
 | parameter | default | meaning |
 |---|---|---|
 | FRAME_CLOCKS | 1240 | clocks per frame |
-| ZERO_CLOCKS | 99 | clocks of reset and auto-zero before the sample clock |
+| ZERO_CLOCKS | 144 | clocks of auto-zero before the sample clock |
 
 ## Sequencer rules
 
@@ -88,6 +89,9 @@ A frame pair is a VREFL frame followed by a VREFH frame, and the span is count(V
   step toward the target. Stepping up from fine 63 goes to (coarse + 1, 21) and stepping down from fine 0 goes to
   (coarse − 1, 42). Both are the same nominal slope, so the carry itself only moves the slope by the coarse leg's
   mismatch, and the next step continues from the middle of the fine range. The top and bottom codes hold.
+- A window in which any VREFH frame ended undecided (a count of at least FRAME_CLOCKS − ZERO_CLOCKS − 3) steps the
+  trim up, whatever its sum. The frame-end count lies only about 1020 counts above the VREFL count of a ramp that
+  is 17 % slow at ss, so the sum alone would read such a ramp as fast and step it down to the bottom code.
 - The offset moves by one count when the 16 summed VREFL counts are more than 12 counts (0.75 count on average) away
   from 16 × offset.
 - With track low, the trim and the offset both stay at their power-up values.
@@ -96,23 +100,28 @@ A frame pair is a VREFL frame followed by a VREFH frame, and the span is count(V
 
 The testbench model `tests/rtl/ramp_model.v` turns every frame into comparator decision times. The slope is
 die_scale × k(process, T) × (42 + coarse + fine / 42), with k fitted through the origin by least squares to each
-process and temperature of `tests/cases/ramp/trim_table.csv` and interpolated linearly in temperature. The fit's
+process and temperature of `tests/cases/ramp/trim_table.csv` and interpolated linearly in temperature. The decision
+delay t_d of each process is the one that the comparator's frame bench measured
+(`tests/cases/sizing/comparator_delay.csv`, from the sign-off run named there). The fit's
 worst residual against the table is 1.46 % (ff, 85 C), because the measured slope per unit falls from the lowest
-to the top code. `tests/rtl/make_ramp_fit.py` writes the factors to `tests/rtl/ramp_fit.dat`, and the model reads
-that file through `+trimdata=` and stops with a FAIL line when the file is missing, garbled or for another
-generator, or when the temperature leaves -40 C to 85 C. The file must be made again whenever the trim table is.
+to the top code. `tests/rtl/make_ramp_fit.py` writes the factors and the delays to `tests/rtl/ramp_fit.dat`, and the model
+reads that file through `+trimdata=` and stops with a FAIL line when the file is missing, garbled or for another
+generator, or when the temperature leaves -40 C to 85 C. The file must be made again whenever the trim table or the
+delay fixture is.
 
 | model setting | default |
 |---|---|
 | pedestal | 2 mV |
-| decision delay t_d | 60 ns (about 3 clocks) |
+| decision delay t_d | 181 ns at tt, 236 ns at ss, 187 ns at ff (9 to 12 clocks) |
 | input noise | 254 uV rms (0.26 LSB), Gaussian, fixed seed per column |
 | ramp ceiling | 1.15 V |
 | VREFL, VREFH | 0.05 V, 1.05 V |
 
-die_scale multiplies the table itself. Note that the table's slope at the nominal code (84.7 units) is 0.957 of
-48.4 mV/us at ss and 27 C, so a die scale of 0.61 is 0.58 of nominal there, and its top code gives 1.17 of nominal
-rather than 1.22.
+The calibration testbench takes the die in one of two ways. By default die_scale multiplies the table itself. The
+table's slope at the nominal code (84.7 units) is 0.957 of 48.4 mV/us at ss and 27 C and 0.738 at ss and -40 C,
+so a die scale of 0.61 is 0.58 and 0.45 of nominal there. With `+of_nominal` the die is the slope at the nominal
+code against 48.4 mV/us at the run's process and temperature, which is how the architecture states the die
+spread (0.61 of nominal at ss, 0.51 on silicon).
 
 ## Tests
 
@@ -121,8 +130,10 @@ rather than 1.22.
 neither a RESULT line nor the simulator's `$finish` note fails the test. Every testbench states its pass condition
 and prints `RESULT name PASS|FAIL figure=value ...`.
 
-The results below are from `python3 -m pytest -v tests/test_rtl.py -p no:cacheprovider`, which gave 43 passed and
-2 expected failures in 230 s. The figures are from the RESULT lines of the same testbenches run alone with vvp.
+The results below are from `taskset -c 2 python3 -m pytest -q tests/test_rtl.py` on branch rtl with Icarus Verilog
+13.0, which gave 58 passed and 2 expected failures in 157 s on one core. The same file under Icarus
+Verilog 12.0 (Debian's package, which CI installs where no iverilog is on PATH) gave 58 passed and 2 expected
+failures. The figures are from the RESULT lines of the same testbenches run alone with vvp 13.0.
 
 | case | pass condition | result |
 |---|---|---|
@@ -130,7 +141,7 @@ The results below are from `python3 -m pytest -v tests/test_rtl.py -p no:cachepr
 | counter_saturation | 1022 and 1023 at offset + 1022 and + 1023, 1023 one clock past and after 2100 clocks | pass |
 | latch_first_edge | two latches keep their first edge (100 and 200), and the reverse order in the next frame | pass |
 | latch_no_decision | a column that decided before reads 1023 in a frame without a decision | pass |
-| reference_frame_end | 1136 when deciding at clock 1237, frame-end count 1138 when undecided | pass |
+| reference_frame_end | 1091 when deciding at clock 1237, frame-end count 1093 when undecided | pass |
 | reference_saturation | 2046, then 2047 one clock later and after 200 more | pass |
 | powerup_ratio | starts at (127, 63), span 600 gives (57, 38), then span 1000 gives (55, 24), offset 60 | pass |
 | powerup_clip | span 1200 at the top code holds (127, 63), span 1 and span −10 give (0, 0) | pass |
@@ -138,35 +149,53 @@ The results below are from `python3 -m pytest -v tests/test_rtl.py -p no:cachepr
 | track_offset_limit | summed error +12 and −12 hold the offset, +13 and −13 move it | pass |
 | track_carry | (55, 63) up gives (56, 21), (55, 0) down gives (54, 42), top and bottom codes hold | pass |
 | track_off | a window 16 counts off moves neither trim nor offset | pass |
-| phase_order | AZ, SAMPLE, RESET fall one clock apart, HANDOVER high one clock, 101 and 99 clocks, 1240-clock frame | pass |
-| slow_die_061 (ss, 27 C, 0.61) | measured 16-pair span and model span within 1 count of 1024 after 1284 frames, reference count under 2047, no fold | pass, 1024.13 and 1024.22, largest count 1077 |
-| slow_die_051 (ss, 27 C, 0.51) | as above | listed miss, span 1041.8 at the top code |
-| slow_die_061_cold (ss, −40 C, 0.61) | as above | listed miss, model span 1129.4, VREFH undecided (1138) |
-| temperature_step (tt, die 1.0) | span back within 1 count within the bound, top column at 1023 while the span is over 1030, no fold | pass, 20193 frames against 20384 to 27 C, 20160 against 20384 back to 85 C |
+| track_undecided | VREFL 75 with VREFH 1092 steps down, with VREFH 1093 steps up, and one undecided pair in 16 steps up | pass |
+| phase_order | AZ, SAMPLE, RESET fall one clock apart, AZ high for the fewest clocks that cover 2.9 us, RESET two clocks longer, HANDOVER high one clock, 1240-clock frame | pass, 144 and 146 clocks |
+| slow_die_061 (ss, 27 C, table × 0.61) | measured 16-pair span and model span within 1 count of 1024 after 1284 frames, reference count under 2047, no fold | pass, 1024.06 and 1024.05, largest count 1085 |
+| slow_die_051 (ss, 27 C, table × 0.51) | as above | listed miss, model span 1041.8, measured 1031.8 |
+| slow_die_061_cold (ss, −40 C, table × 0.61) | as above | listed miss, model span 1129.4, measured 1027.6 |
+| slow_die_061_of_nominal (ss, −40 C, 0.61 of nominal) | as above | pass, 1023.94 and 1023.97, largest count 1085 |
+| slow_die_051_of_nominal (ss, −40 C, 0.51 of nominal) | as above | pass, 1024.06 and 1024.04, code (124, 3) |
+| cold_step_tracking (ss, 85 C to 27 C) | in 40 windows after the step no trim step down and at least 36 up, with VREFH undecided in most frames | pass, 38 up, 0 down, 640 of 640 undecided |
+| temperature_step (tt, die 1.0) | span back within 1 count within the bound, top column at 1023 while the span is over 1030, no fold | pass, 20161 frames against 20384 to 27 C, 20160 against 20384 back to 85 C |
 | frozen_85_read_27 | every code within 2 of the model's count less the frozen offset, top code 1023 every frame, codes rise with input | pass, span 1229.1, 63 of 63 frames clipped |
 | frozen_27_read_85 | as above, and no frame clipped | pass, span 852.0, top code 842 |
-| offset_half_count | at most 4 offset moves in 200 windows with the VREFL count on a half count | pass, 2 moves, mean count 51.476 |
-| model slope against the table | model within 1.5 % of the table at three codes, at 56 C against the table interpolated, and at die 0.61 | pass |
+| offset_half_count | at most 4 offset moves in 200 windows with the VREFL count on a half count | pass, 2 moves, mean count 57.476 |
+| model slope against the table | model within 1.5 % of the table at three codes, at 56 C against the table interpolated, and at die 0.61; delays equal to the fixture | pass |
 | model outside the table | 85 C and −40 C run, 85.5 C and −40.5 C stop | pass |
-| bad trim data | a missing, renamed, garbled, truncated file, the process nokit, a wrong temperature and no plusarg each stop the model | pass |
-| fit file current, bad table | the generator reproduces the committed file and refuses a bad table | pass |
+| bad trim data | a missing, renamed, garbled, truncated file, the process nokit, a wrong temperature, a delay out of range, under another process or missing, and no plusarg each stop the model | pass |
+| fit file current, bad table or delays | the generator reproduces the committed file and refuses a bad table or delay fixture | pass |
+| missing simulator | iverilog absent from PATH fails the test | pass |
 
 The temperature-step bound is the number of fine steps between the trim at the step and the trim the model needs
 at the new temperature, plus one per 42 steps for the carries and three windows for the averaging, times 32 frames.
 A step between 85 C and 27 C on a typical die takes about 620 fine steps, which is 0.5 s of frames.
 
+Two cases were added with the sequencer's fixes, and each failed before its fix.
+
+- phase_order and reference_frame_end failed against the first sequencer, whose auto-zero lasted 99 clocks
+  (2.0 us, the plan's figure) rather than the sized 2.9 us that every comparator bench runs.
+- track_undecided failed against the sequencer without the undecided rule (it stepped down), and
+  cold_step_tracking read 38 steps down and none up with the 2.9 us auto-zero and without that rule.
+
 ## Listed misses
 
-- A die at 0.51 of the table's slope at ss and 27 C cannot reach the target. Its top code gives 0.978 of the
-  nominal slope and the span stays at 1041.8 counts. The trim's top of 2.0 of the nominal code is 1.92 of the
-  nominal slope on the table at ss and 27 C.
-- A die at 0.61 at ss and −40 C has 0.90 of the nominal slope at the top code, VREFH does not decide inside the
-  frame, and the model span is 1129.4 counts. The measured span reads 1081.2 because VREFH is cut at the frame end.
+- A die at 0.51 times the table's slope at ss and 27 C is 0.488 of the nominal slope, below the trim's 0.5. Its
+  top code gives 0.978 of the nominal slope, the model span stays at 1041.8 counts and the measured span reads
+  1031.8, because VREFH is cut at the frame end in some frames.
+- A die at 0.61 times the table's slope at ss and −40 C is 0.45 of the nominal slope. At the top code VREFH does
+  not decide inside the frame, the model span is 1129.4 counts and the measured span reads 1027.6.
 
-Both come from applying the die scale on top of the table's own process and temperature spread. They stay listed
-until the die spread is stated relative to the table.
+Both dies lie outside the spread that the trim is sized for, because the die scale is applied on top of the
+table's own process and temperature spread. The same spread stated against the nominal slope passes
+(slow_die_061_of_nominal and slow_die_051_of_nominal).
 
 ## Not run
 
-The sequencer has not run against the extracted ramp generator with d_cosim. The offset case does not run a
-one-count dead zone for comparison, and the claim that such a zone toggles is not measured here.
+The sequencer has not run against the extracted ramp generator with d_cosim, and the conversion bench with the
+counter and latches is not built. The offset case does not run a one-count dead zone for comparison, so the claim
+that such a zone toggles is not measured here.
+
+A column latch takes its code on a rising comparator edge after RESET falls. A comparator whose output is already
+high when RESET falls and stays high reads 1023 rather than 0. The ramp model always gives an edge after RESET
+falls, so no case here covers it.
