@@ -16,8 +16,9 @@ Each case names the test or run that shows it, and many of those depend
 on blocks that are not built yet. Today the primitive library (mirrors,
 pairs, MiM arrays, guard rings and the abutment cell) is signed off, the
 sizing code is in place, and the comparator exists at schematic level with
-its benches. The ramp generator, the calibration sequencer and the column's
-conversion and linearity benches do not exist yet.
+its benches. The ramp generator and the converter that joins it to 17
+columns exist at schematic level with their benches, and the calibration
+sequencer, counter and latches in behavioural Verilog.
 
 First review
 ------------
@@ -47,8 +48,9 @@ First review
        lowest, middle and top codes and every fine code around the middle at
        tt, ss and ff from -40 C to 85 C. ``benches/ramp_crossings.sh`` finds
        the trim needed at the nominal code between 0.62 and 1.85 over nine
-       crossings, inside 0.5 to 2.0. The conversion bench at every corner with
-       the calibrated trim is not built yet.
+       crossings, inside 0.5 to 2.0. The conversion bench calibrates the trim
+       from one ramp at every corner, to coarse 51, 123 and 13 at tt, ss and
+       ff (V4).
    * - R2
      - The preamp noise was computed from the whole tail current, although
        the expression takes the current of one input device, and the load
@@ -116,8 +118,9 @@ First review
        ff after the redesign of N5. ``test_phase_order`` in
        ``tests/test_rtl.py`` holds RESET high through the hand-over: AZ
        falls after 144 clocks (2.9 us), SAMPLE one clock later, and RESET
-       one clock after that. The linearity bench with 16 extracted columns
-       is not built yet.
+       one clock after that. The linearity bench loads the ramp with 16
+       columns and the reference column on the schematic, not yet
+       extracted, 15 of which decide together near mid-scale (V2).
    * - R6
      - At ss, -40 C and 1.62 V a stage 1 made of an nfet pair, pfet diode
        loads and a tail needs 1.66 V to 1.85 V, because pfet_01v8 needs
@@ -150,8 +153,8 @@ First review
        ``test_units[counter_offset]`` checks that the counter starts at the
        offset, and ``test_frozen_trim`` checks the latched codes against
        the ramp model's decision times with the comparator's measured t_d
-       (181 ns to 236 ns). The conversion bench with the latched codes at
-       every corner is not built yet.
+       (181 ns to 236 ns). The conversion bench latches 52.4 mV and 1.0476 V
+       at every corner (rows code_low and code_high, V4).
    * - R8
      - IBN came untrimmed from the reference, so the comparator draws
        1.93 uA to 2.16 uA at ff against the 2.0 uA limit. At ss a
@@ -166,8 +169,9 @@ First review
        stays in as a listed miss (1.75 uA with the kit's spread). Auto-zero
        comes out at 2.9 us, set at ff (``doc/sizing.md``). The row
        comparator_current on the comparator's schematic reads 1.16 uA to
-       1.29 uA over the corners (``benches/frame.sp``). The two-frame step is
-       not built yet.
+       1.29 uA over the corners (``benches/frame.sp``). The two-frame step of
+       the conversion bench reads 1.9, 4.7 and 0.9 LSB at tt, ss and ff
+       against 0.1 LSB (row step_settle, V3).
    * - R9
      - Grouping gate area by gate net puts the input and output devices of
        a mirror in one group, so a correct mirror fails on row pitch and a
@@ -283,8 +287,9 @@ that the rule is met.
        on a wrong latched code at 0.05 V or 1.05 V.
      - ``test_units[counter_saturation]`` in ``tests/test_rtl.py`` (1022,
        1023, then 1023 one clock past and after 2100 clocks), and no fold
-       in ``test_temperature_step`` and ``test_frozen_trim``. The latched
-       codes of the conversion bench at every corner are not built yet.
+       in ``test_temperature_step`` and ``test_frozen_trim``. The conversion
+       bench latches 1.0476 V as 1022 or 1023 at every corner, with no fold
+       (V4).
    * - S4
      - Start-up of the beta-multiplier is checked only with VDD rising in
        10 us. With 1 pF on the mirror gate line that edge injects about
@@ -315,9 +320,9 @@ Third review: calibration worked through
 
 One reader worked the changed calibration through with the plan's own
 numbers and found four more cases by hand. T1 and T2 are covered by the
-behavioural sequencer tests in ``tests/test_rtl.py``. T3 waits for the
-conversion bench and T4 for the d_cosim run, and both stay listed in
-``signoff/pending`` under the adc_column rows.
+behavioural sequencer tests in ``tests/test_rtl.py`` and T3 by the
+conversion bench. T4 waits for the d_cosim run of the sequencer, and stays
+listed in ``signoff/pending`` under the adc_column rows.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +368,9 @@ conversion bench and T4 for the d_cosim run, and both stay listed in
      - medium
      - Latched codes at 52.4 mV (2) and 1.0476 V (1021), each within one
        code.
-     - Conversion bench at every corner. Not built yet.
+     - Rows code_low and code_high on the conversion bench at every
+       corner. 52.4 mV reads 0 at ss and 1.0476 V reads 1023 at tt and ss,
+       each one code past the row (V4).
    * - T4
      - The d_cosim run of the real sequencer loads RAMP with one column, so
        the slope is 3.7 times nominal and the trim needed at ss is below
@@ -733,6 +740,76 @@ The ramp generator's benches on its schematic found the following cases.
        hand-over is the next candidate. Listed in ``signoff/pending``.
      - ``benches/ramp_linearity.sp`` at ss, row ramp_dnl
 
+Findings of the conversion bench
+--------------------------------
+
+The conversion bench (``benches/conversion.py``, doc/conversion.md) runs the
+converter's schematic with the counter and latches in Verilog. It found the
+following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Full scale decides at the frame's end. With the real ramp the
+       reference column reads VREFL at 66 to 69 counts (the pedestal, a
+       start that is slower than the mean slope after the hand-over, and
+       t_d), where the sizing's stand-in ramp gives about 60. Full scale then
+       decides 1239 to 1241 clocks into the 1240-clock frame: 25.01 us at
+       tt, 24.96 us at ss and 25.03 us at ff. A column that stepped from
+       0.05 V decides about 2 clocks sooner (V3), so the figure also
+       depends on the previous frame.
+     - high
+     - Not mended. The clock must be sized with the real ramp's VREFL count
+       and t_d, which takes it above 49.6 MHz and changes every bench's
+       clock, or the ramp must start at its mean slope. Listed in
+       ``signoff/pending``.
+     - Row conversion_time on the conversion bench at tt, ss and ff
+   * - V2
+     - With 15 columns deciding together near mid-scale, the transition
+       levels give an INL of 4.1 to 5.0 LSB against 1.0 LSB. This is P2 seen
+       through the converter: the columns' load on RAMP changes as the ramp
+       rises and as they decide. The mid-scale columns' latched codes agree
+       with the transition levels within one code, and DNL stays at or below
+       0.13 LSB with no missing codes.
+     - high
+     - Not mended (P2). Listed in ``signoff/pending``.
+     - Rows inl, dnl, missing_codes and codes_against_transitions on the
+       linearity bench; the fit against a ramp with a known 2.0 LSB bow in
+       ``tests/test_conversion_bench.py``
+   * - V3
+     - A column stepped from 0.05 V to 1.05 V decides 1.9 LSB at tt, 4.7 LSB
+       at ss and 0.9 LSB at ff sooner than a column held at 1.05 V, against
+       the 0.1 LSB that auto-zero must settle. Two comparators on the
+       stand-in ramp of ``benches/frame.sp``, run outside CI, read
+       -0.015 LSB at tt, 4.53 LSB at ss and -0.05 LSB at ff, and still
+       4.51 LSB at ss with a 5 % faster ramp that decides 1 us before the
+       frame's end. So auto-zero leaves the step unsettled at ss, as R8 warned, although the
+       sizing sets 2.9 us from its settling estimate at ff. The larger
+       figures at tt and ff in the converter are not traced.
+     - high
+     - Not mended. Listed in ``signoff/pending``.
+     - Row step_settle on the conversion bench
+   * - V4
+     - One calibration ramp scales the trim by the span it reads, but the
+       slope does not follow the trim units exactly. The reference span then
+       reads 1023 to 1025 counts instead of 1024, and the predicted start
+       offset is up to 2 counts off the reference column's own VREFL count.
+       52.4 mV reads 3, 0 and 3 and 1.0476 V reads 1023, 1023 and 1022 at
+       tt, ss and ff, against 2 and 1021 within one code. On the chip the
+       tracking loop removes such errors over 16 frame pairs, which the
+       bench does not model.
+     - medium
+     - Not mended. Listed in ``signoff/pending``.
+     - Rows code_low, code_high and code_against_hand_count on the conversion
+       bench
+
 Risks without a failing case
 ----------------------------
 
@@ -748,8 +825,9 @@ Three risks were raised for which no failing case could be shown at first.
   against 0.017 LSB at tt, both at the fixed code. At the calibrated code,
   with the reset switch of P5, ramp_bow reads 0.200, 0.221 and 0.241 LSB at
   tt, ss and ff under the fault against 0.006, 0.008 and 0.035 LSB without,
-  so sign-off catches the fault on the generator's own bow. It still waits
-  for the conversion bench to be judged on spec:inl.
+  so sign-off catches the fault on the generator's own bow. On spec:inl
+  it cannot be judged, because the converter's INL misses without it (V2),
+  so that fault entry stands on the pending list.
 - The third review's reader raised the reset switch's settling at
   hand-over, where the reference column puts 0.4 pC more onto the ramp in
   VREFH frames than in VREFL frames. ``benches/ramp_handover.sp`` now runs

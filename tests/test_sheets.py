@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
-SHEETS = ("ramp", "comparator")
+SHEETS = ("ramp", "comparator", "converter")
 
 
 def generate(name, *arguments):
@@ -29,3 +29,15 @@ def test_sheet_says_it_is_generated(name):
 def test_generator_without_a_sheet_path_fails(name):
     done = generate(name)
     assert done.returncode != 0 and "usage" in done.stderr
+
+
+def test_converter_symbol_matches_its_generator(tmp_path):
+    done = generate("converter", tmp_path / "converter.sch")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "converter.sym").read_text() == (XSCHEM / "converter.sym").read_text()
+
+
+def test_block_symbols_are_netlisted_as_instances():
+    # The converter takes the ramp's and the comparator's own netlists, not a second copy.
+    for name in ("ramp", "comparator"):
+        assert "spice_primitive=true" in (XSCHEM / f"{name}.sym").read_text()

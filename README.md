@@ -22,6 +22,7 @@ make test     # unit tests, then signoff run on every configuration
 |---|---|
 | Magic 8.3 with the sky130A PDK under `$PDK_ROOT` | layout, from the generated Tcl |
 | ngspice 45 | benches |
+| Icarus Verilog (iverilog, vvp, and ngspice's ivlng.so for d_cosim) | RTL tests and the conversion bench's counter and latches |
 | KLayout (Python module `klayout`) | geometry check |
 | netgen | LVS, called by signoff |
 | `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`. |
@@ -134,11 +135,13 @@ mirror and ring notes with their figures, and `doc/design_review.rst` the review
 The comparator is drawn in `xschem/comparator.sch` from the primitives and is held on its schematic by
 `signoff/adc_column.toml` until the column is laid out. Its benches run with bench stand-ins for the ramp generator
 and its bias line. The ramp generator (`xschem/ramp.sch`) has benches of its own, two of which load it with 17 full
-comparator columns.
+comparator columns. The converter (`xschem/converter.sch`) joins the ramp generator, 16 columns and the reference
+column, and the conversion bench runs it with the counter and latches of `rtl/` (doc/rtl.md).
 
 | bench | figures |
 |---|---|
-| `benches/frame.sp` | conversion time, supply current, node range of every floating gate, decision delay |
+| `benches/frame.sp` | supply current, node range of every floating gate and decision delay, on a stand-in ramp |
+| `benches/conversion.py` | the converter with the counter and latches in Verilog through d_cosim: conversion time, latched codes near both ends, step settling, and INL, DNL and missing codes from transition levels with 15 columns deciding together (doc/conversion.md) |
 | `benches/ceiling.sp` | node range of every floating gate at the top trim code, with the ramp at its ceiling |
 | `benches/offset.sp` | decision level at mid-scale after auto-zero, 40 mismatch samples |
 | `benches/noise.sp` | input-referred noise, conversion and stored by auto-zero (`noise_transient.sp` checks it) |

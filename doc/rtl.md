@@ -192,8 +192,9 @@ table's own process and temperature spread. The same spread stated against the n
 
 ## Not run
 
-The sequencer has not run against the extracted ramp generator with d_cosim, and the conversion bench with the
-counter and latches is not built. The offset case does not run a one-count dead zone for comparison, so the claim
+The conversion bench (doc/conversion.md) loads the counter, the column latches and the reference count into
+ngspice through d_cosim with the converter's schematic. The sequencer itself runs there only in
+`benches/sequencer_run.py`, outside CI (see that note). The offset case does not run a one-count dead zone for comparison, so the claim
 that such a zone toggles is not measured here.
 
 A column latch takes its code on a rising comparator edge after RESET falls. A comparator whose output is already
