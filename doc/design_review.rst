@@ -378,7 +378,12 @@ listed in ``signoff/pending`` under the adc_column rows.
      - medium
      - That run loads RAMP with the other 16 columns' extracted input
        networks.
-     - The d_cosim run at ss, outside CI. Not run yet.
+     - ``benches/sequencer_run.py`` at ss, outside CI, loads RAMP with the
+       16 columns and the reference column of the converter's schematic.
+       The first power-up pair at the top code reads a span of 769, and
+       the trim falls to (86, 2), inside the range. The second pair then
+       lowered the trim the wrong way (T5), and the Icarus shim reported
+       four time reversals, so the run is not yet clean (doc/rtl.md).
 
 Review of the release 0.1 cells
 -------------------------------

@@ -57,22 +57,36 @@ or missing inputs.
 
 ## Results
 
-From `signoff sim signoff/adc_column.toml conversion --schematic` and `... linearity --schematic` at each corner,
-on the conversion branch before the docs were written (the code of this commit).
+From `signoff run signoff/adc_column.toml -j 5` on the schematic at the commit that added this note. The
+conversion rows come from the conversion run and the linearity rows from the linearity run. Every row stands on
+`signoff/pending`, because the converter has no layout yet.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | calibration span at the operating-point code (clocks) | 1065.4 | 1102.4 | 1044.8 | |
-| trim code after calibration | 51, 11 | 123, 40 | 13, 36 | |
+| trim code after calibration (coarse, fine) | 51, 11 | 123, 40 | 13, 36 | |
 | start offset (counts) | 67 | 66 | 69 | |
 | conversion time (us) | 25.012 | 24.959 | 25.030 | 25 |
-| INL, linearity frame (LSB) | 4.57 | | | 1.0 |
-| INL, second conversion frame (LSB) | 4.11 | 4.96 | 4.52 | |
-| DNL, second conversion frame (LSB) | 0.058 | 0.130 | 0.045 | 0.5 |
+| INL (LSB) | 4.57 | 3.04 | 4.97 | 1.0 |
+| DNL (LSB) | 0.026 | 0.101 | 0.022 | 0.5 |
 | missing codes | 0 | 0 | 0 | 0 |
-| code of 52.4 mV | 3 | 0 | 3 | 2 within 1 |
-| code of 1.0476 V | 1023 | 1023 | 1022 | 1021 within 1 |
-| hand count of 52.4 mV | 3 | 0 | 3 | latched within 1 |
 | latched against transitions (codes) | 1 | 1 | 1 | 1 |
+| code of 52.4 mV | 3 | 0 | 3 | 2, within 1 |
+| code of 1.0476 V | 1023 | 1023 | 1022 | 1021, within 1 |
+| hand count of 52.4 mV against the latch (codes) | 0 | 0 | 0 | 1 |
 | step settling (LSB) | 1.89 | 4.73 | 0.94 | 0.1 |
-| reference span (counts) | 1025 | 1023 | 1025 | |
+| reference span (counts) | 1025 | 1023 | 1025 | printed |
+
+The misses are findings V1 to V4 of the design review. In short:
+
+- Full scale decides at the frame's last clock, because the reference column reads VREFL at 66 to 69 counts with
+  the real ramp, against about 60 on the sizing's stand-in ramp.
+- The ramp bows under the columns' load (P2), so INL reads 3 to 5 LSB while DNL stays small.
+- Auto-zero leaves a full-scale step 4.5 LSB unsettled at ss, on the converter and on two comparators alone.
+- One calibration ramp leaves the span and the offset up to 2 counts off, and the end codes one code past their
+  rows.
+
+## Not run
+
+The converter's rows are not run after extraction, because it has no layout. No mismatch samples are run on the
+converter. The frozen-trim and temperature-step cases are run on the ramp model in Verilog only (doc/rtl.md).

@@ -190,6 +190,29 @@ Both dies lie outside the spread that the trim is sized for, because the die sca
 table's own process and temperature spread. The same spread stated against the nominal slope passes
 (slow_die_061_of_nominal and slow_die_051_of_nominal).
 
+## Sequencer on the converter
+
+`signoff sim signoff/sequencer.toml sequencer --corner ss --schematic` runs `benches/sequencer_run.py`, outside CI.
+It loads the sequencer, the counter, the reference count and one column latch into ngspice through d_cosim, on the
+converter's schematic with all 16 columns and the reference column on RAMP. The sequencer drives RESET, AZ, SAMPLE
+and the trim, and its refsel drives a bench stand-in for the reference input switch. Column 1 converts 0.55 V.
+
+| frame | reference input | reference count | column 1 | trim after the frame | offset after the frame | calibrated |
+|---|---|---|---|---|---|---|
+| 1 | VREFL | 37 | 30 | 127, 63 | 0 | 0 |
+| 2 | VREFH | 806 | 576 | 86, 2 | 37 | 0 |
+| 3 | VREFL | 97 | 795 | 86, 2 | 37 | 0 |
+| 4 | VREFH | 1093 (undecided) | 769 | 82, 23 | 97 | 1 |
+| 5 | VREFL | 88 | 689 | 82, 23 | 97 | 1 |
+| 6 | VREFH | 1093 (undecided) | 675 | 82, 23 | 97 | 1 |
+
+The first pair at the top code reads a span of 769 and scales the code to (86, 2). In the second pair VREFH does
+not decide, and the frame-end count gives a span of 996, so the code is scaled down to (82, 23). That is the wrong
+direction for a ramp that does not reach VREFH, and tracking must then climb back one fine step per 16 pairs
+(finding T5 in doc/design_review.rst). Column 1's codes follow the trim and offset of each frame and are not yet
+converged. The Icarus shim reported four time reversals when ngspice rejected a time step after the digital side
+had advanced, so `benches/sequencer_run.py` marks the run failed; the frames above are read from its log.
+
 ## Not run
 
 The conversion bench (doc/conversion.md) loads the counter, the column latches and the reference count into
