@@ -35,12 +35,16 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sy
 	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory$(if $(wildcard xschem/$*.sym),; set top_is_subckt 1)' --rcfile xschem/xschemrc -o build/spice $< || { rm -f $@; exit 1; }
 	test -s $@ || { rm -f $@; echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# The conversion bench loads the counter and latches into ngspice through d_cosim.
+# The conversion bench and the sequencer run load the RTL into ngspice through d_cosim.
 RTL := rtl/conversion_counter.v rtl/column_latch.v rtl/reference_count.v
 
-rtl: build/rtl/conversion_digital.vvp
+rtl: build/rtl/conversion_digital.vvp build/rtl/sequencer_digital.vvp
 
 build/rtl/conversion_digital.vvp: benches/conversion_digital.v $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2005 -Wall -o $@ $^
+
+build/rtl/sequencer_digital.vvp: benches/sequencer_digital.v rtl/calibration_sequencer.v $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2005 -Wall -o $@ $^
 

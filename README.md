@@ -10,7 +10,7 @@ and routes them, and a separate netlist writer gives its schematic.
 On a machine with the tools listed below, two commands do everything:
 
 ```
-make          # installs the Python package, then draws every layout and netlist into build/
+make          # installs the Python package, draws every layout and netlist and compiles the benches' Verilog into build/
 make test     # unit tests, then signoff run on every configuration
 ```
 
