@@ -322,7 +322,8 @@ One reader worked the changed calibration through with the plan's own
 numbers and found four more cases by hand. T1 and T2 are covered by the
 behavioural sequencer tests in ``tests/test_rtl.py`` and T3 by the
 conversion bench. T4 waits for the d_cosim run of the sequencer, and stays
-listed in ``signoff/pending`` under the adc_column rows.
+listed in ``signoff/pending`` under the adc_column rows. T5 came from that
+d_cosim run at ss, outside CI, and is covered by a behavioural test.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +380,24 @@ listed in ``signoff/pending`` under the adc_column rows.
      - That run loads RAMP with the other 16 columns' extracted input
        networks.
      - The d_cosim run at ss, outside CI. Not run yet.
+   * - T5
+     - In the d_cosim run of ``benches/sequencer_run.py`` at ss the first
+       power-up pair read VREFL 37 and VREFH 806 and set (86, 2). In the
+       second pair VREFL read 97 and VREFH did not decide, so the frame-end
+       count of 1093 gave a span of 996 and the ratio step lowered the code
+       to (82, 23), a slower ramp for one that had not reached VREFH.
+       Tracking needs at least 147 fine steps to climb back, at one step
+       per 16-pair window (0.8 ms), so the top codes clip for at least
+       0.12 s.
+     - medium
+     - A power-up pair with VREFH undecided raises the code by 1/16 and is
+       repeated without counting, so power-up ends after two decided pairs.
+       At the top code such a pair counts and the code stays there.
+     - ``test_sequencer[powerup_undecided]`` in ``tests/test_rtl.py``, fed
+       with the run's counts. It read (82, 23) with calibrated set before
+       the fix, and (94, 2) with calibrated low after it, until a decided
+       pair ends power-up. The d_cosim run has not been repeated with the
+       fix.
 
 Review of the release 0.1 cells
 -------------------------------

@@ -21,11 +21,13 @@ module calibration_sequencer #(
 );
 
     localparam TARGET_SPAN  = 1024;
+    localparam RAISE_SPAN   = TARGET_SPAN * 17 / 16;   // power-up pair with VREFH undecided
     localparam PAIRS        = 16;
     localparam SPAN_LIMIT   = PAIRS / 2;        // half a count, summed over the pairs
     localparam OFFSET_LIMIT = PAIRS * 3 / 4;    // 0.75 count, summed over the pairs
     localparam UNITS_FLOOR  = 42 * 42;          // code (0, 0) in fine steps
     localparam UNITS_TOP    = 42 * (42 + 127);  // code (127, 0) in fine steps
+    localparam TOP_CODE     = 13'h1fff;         // (127, 63)
     localparam FRAME_END    = FRAME_CLOCKS - ZERO_CLOCKS - 3;   // reference count of an undecided frame
 
     wire [12:0] trim = {coarse, fine};
@@ -89,29 +91,35 @@ module calibration_sequencer #(
 
     // FRAME END
     // An undecided VREFH frame reads the frame-end count, which on a slow ramp can lie less than 1024
-    // above the VREFL count and would step the trim down. A window with such a frame steps up instead.
+    // above the VREFL count and would lower the trim. In power-up such a pair raises the code by 1/16
+    // and is repeated, unless the code is already at the top. A tracking window with such a frame
+    // steps up.
     task finish_frame;
         reg signed [12:0] span;
         reg signed [20:0] span_error;
         reg signed [20:0] offset_error;
         reg [15:0] new_low;
         reg [15:0] new_high;
+        reg        frame_undecided;
         reg        undecided;
         begin
             if (!refsel) begin
                 low_count <= ref_count;
             end else begin
                 span = $signed({2'b00, ref_count}) - $signed({2'b00, low_count});
+                frame_undecided = ref_count >= FRAME_END;
                 if (!calibrated) begin
-                    {coarse, fine} <= scaled_code(coarse, fine, span);
+                    {coarse, fine} <= scaled_code(coarse, fine, frame_undecided ? RAISE_SPAN : span);
                     offset <= low_count;
-                    if (first_pair_done)
-                        calibrated <= 1'b1;
-                    first_pair_done <= 1'b1;
+                    if (!frame_undecided || trim == TOP_CODE) begin
+                        if (first_pair_done)
+                            calibrated <= 1'b1;
+                        first_pair_done <= 1'b1;
+                    end
                 end else begin
                     new_low = low_sum + low_count;
                     new_high = high_sum + ref_count;
-                    undecided = high_undecided || ref_count >= FRAME_END;
+                    undecided = high_undecided || frame_undecided;
                     if (pairs == PAIRS - 1) begin
                         span_error = $signed({5'd0, new_high}) - $signed({5'd0, new_low}) - PAIRS * TARGET_SPAN;
                         offset_error = $signed({5'd0, new_low}) - PAIRS * $signed({10'd0, offset});

@@ -144,8 +144,8 @@ def sequencer(images):
     return simulate(images("tb_sequencer", model=False), data=None)
 
 
-@pytest.mark.parametrize("case", ["powerup_ratio", "powerup_clip", "track_span_limit", "track_offset_limit",
-                                  "track_carry", "track_undecided", "track_off"])
+@pytest.mark.parametrize("case", ["powerup_ratio", "powerup_clip", "powerup_undecided", "track_span_limit",
+                                  "track_offset_limit", "track_carry", "track_undecided", "track_off"])
 def test_sequencer(sequencer, case):
     passed(sequencer, case)
 

@@ -196,6 +196,29 @@ module tb_sequencer;
         result("powerup_clip", code_a[0] == 13'h1fff && code_a[1] == 13'h1fff && code_a[2] == 0
             && code_a[3] == 0, text);
 
+        // POWER-UP WITH VREFH UNDECIDED
+        // Counts from the d_cosim run of benches/sequencer_run.py at ss. The first pair sets (86, 2), and the
+        // second reads VREFL 97 and the frame-end count. That pair must not lower the code (in fine steps),
+        // and calibrated must stay low until a pair in which VREFH decided. A die whose VREFH runs out at the
+        // top code must still finish power-up there.
+        restart;
+        pair(37, 806);
+        code_a[0] = {coarse, fine};
+        pair(97, FRAME_END);
+        code_a[1] = {coarse, fine};
+        code_a[2] = calibrated;
+        pair(97, 1061);
+        code_a[3] = calibrated;
+        restart;
+        pair(60, FRAME_END);
+        pair(60, FRAME_END);
+        $sformat(text, "first=(%0d,%0d) undecided=(%0d,%0d) calibrated_undecided=%0d calibrated_decided=%0d top=(%0d,%0d) calibrated_top=%0d",
+            code_a[0] >> 6, code_a[0] & 63, code_a[1] >> 6, code_a[1] & 63, code_a[2], code_a[3],
+            coarse, fine, calibrated);
+        result("powerup_undecided", code_a[0] == {7'd86, 6'd2}
+            && 42 * (code_a[1] >> 6) + (code_a[1] & 63) > 42 * 86 + 2 && code_a[2] == 0 && code_a[3] == 1
+            && {coarse, fine} == 13'h1fff && calibrated, text);
+
         $finish;
     end
 

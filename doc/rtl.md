@@ -89,12 +89,23 @@ A frame pair is a VREFL frame followed by a VREFH frame, and the span is count(V
   step toward the target. Stepping up from fine 63 goes to (coarse + 1, 21) and stepping down from fine 0 goes to
   (coarse − 1, 42). Both are the same nominal slope, so the carry itself only moves the slope by the coarse leg's
   mismatch, and the next step continues from the middle of the fine range. The top and bottom codes hold.
-- A window in which any VREFH frame ended undecided (a count of at least FRAME_CLOCKS − ZERO_CLOCKS − 3) steps the
-  trim up, whatever its sum. The frame-end count lies only about 1020 counts above the VREFL count of a ramp that
-  is 17 % slow at ss, so the sum alone would read such a ramp as fast and step it down to the bottom code.
 - The offset moves by one count when the 16 summed VREFL counts are more than 12 counts (0.75 count on average) away
   from 16 × offset.
 - With track low, the trim and the offset both stay at their power-up values.
+
+A VREFH frame is undecided when its count is at least FRAME_CLOCKS − ZERO_CLOCKS − 3, the frame-end count. That
+count lies only about 1020 counts above the VREFL count of a ramp that is 17 % slow at ss, so read as a span it
+makes a slow ramp look fast. Undecided frames are handled on their own:
+
+- In power-up a pair with VREFH undecided is not used as a span. The code is raised by 1/16 instead (the ratio step
+  with a span of 1088), and the pair does not count as one of the two, so power-up ends only after two pairs in
+  which VREFH decided. A raise of 1/16 shortens the span by about 60 counts, so a ramp that missed VREFH by less
+  than that decides on the repeat, and the repeat's own ratio step takes back any overshoot. From (0, 0) the top
+  code is reached in 24 raises.
+- At the top code an undecided power-up pair counts and the code stays there, so a die too slow for the trim range
+  still finishes power-up.
+- A tracking window in which any VREFH frame ended undecided steps the trim up, whatever its sum. The sum alone would
+  step such a ramp down to the bottom code.
 
 ## Ramp model
 
@@ -130,10 +141,10 @@ spread (0.61 of nominal at ss, 0.51 on silicon).
 neither a RESULT line nor the simulator's `$finish` note fails the test. Every testbench states its pass condition
 and prints `RESULT name PASS|FAIL figure=value ...`.
 
-The results below are from `taskset -c 2 python3 -m pytest -q tests/test_rtl.py` on branch rtl with Icarus Verilog
-13.0, which gave 58 passed and 2 expected failures in 157 s on one core. The same file under Icarus
-Verilog 12.0 (Debian's package, which CI installs where no iverilog is on PATH) gave 58 passed and 2 expected
-failures. The figures are from the RESULT lines of the same testbenches run alone with vvp 13.0.
+The results below are from `taskset -c 2,3 python3 -m pytest -q tests/test_rtl.py` on branch powerup with Icarus
+Verilog 13.0, which gave 59 passed and 2 expected failures in 156 s. The same file under Icarus Verilog 12.0
+(Debian's package, which CI installs where no iverilog is on PATH) gave 59 passed and 2 expected failures in 163 s.
+The figures are from the RESULT lines of the same testbenches run alone with vvp 13.0.
 
 | case | pass condition | result |
 |---|---|---|
@@ -145,6 +156,7 @@ failures. The figures are from the RESULT lines of the same testbenches run alon
 | reference_saturation | 2046, then 2047 one clock later and after 200 more | pass |
 | powerup_ratio | starts at (127, 63), span 600 gives (57, 38), then span 1000 gives (55, 24), offset 60 | pass |
 | powerup_clip | span 1200 at the top code holds (127, 63), span 1 and span −10 give (0, 0) | pass |
+| powerup_undecided | counts of the d_cosim run at ss: (37, 806) gives (86, 2), then (97, 1093) does not lower the code or set calibrated, a decided pair sets it, and two undecided pairs at the top code hold (127, 63) and set it | pass, (94, 2) after the undecided pair |
 | track_span_limit | summed error +8 and −8 hold the trim, +9 and −9 step it | pass |
 | track_offset_limit | summed error +12 and −12 hold the offset, +13 and −13 move it | pass |
 | track_carry | (55, 63) up gives (56, 21), (55, 0) down gives (54, 42), top and bottom codes hold | pass |
@@ -171,12 +183,14 @@ The temperature-step bound is the number of fine steps between the trim at the s
 at the new temperature, plus one per 42 steps for the carries and three windows for the averaging, times 32 frames.
 A step between 85 C and 27 C on a typical die takes about 620 fine steps, which is 0.5 s of frames.
 
-Two cases were added with the sequencer's fixes, and each failed before its fix.
+Cases were added with each of the sequencer's fixes, and each failed before its fix.
 
 - phase_order and reference_frame_end failed against the first sequencer, whose auto-zero lasted 99 clocks
   (2.0 us, the plan's figure) rather than the sized 2.9 us that every comparator bench runs.
 - track_undecided failed against the sequencer without the undecided rule (it stepped down), and
   cold_step_tracking read 38 steps down and none up with the 2.9 us auto-zero and without that rule.
+- powerup_undecided failed against the sequencer that read an undecided power-up pair as a span. It lowered
+  (86, 2) to (82, 23) and set calibrated, as in the d_cosim run.
 
 ## Listed misses
 
