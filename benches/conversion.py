@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ramp_linearity  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DIGITAL = ROOT / "build" / "rtl" / "conversion_digital.vvp"
 
@@ -74,6 +77,11 @@ def check_frame():
 
 
 FRAMES = {"conversion": [check_frame(), mid_frame(VREFH, step=VREFH)], "linearity": [mid_frame(VREFH)]}
+
+# LARGEST STEP
+# The linearity run only reads the ramp, which 50 ns steps follow to 0.001 LSB of INL at tt, while
+# decision times need 20 ns steps (at 50 ns the full-scale decision moved by 27 ns).
+LARGEST_STEP = {"conversion": "20n", "linearity": "50n"}
 
 
 # TRIM CODE
@@ -236,10 +244,10 @@ def calibration_control(vdd):
 
 # CHECK RUN
 
-def check_control(frames):
+def check_control(frames, largest_step):
     run_end = (frames * FRAME_CLOCKS + OVERRUN_CLOCKS + 3) * PERIOD
     vectors = "v(ramp) v(outref) " + " ".join(f"v(out{k})" for k in range(1, COLUMNS + 1))
-    return [f"save {vectors}", f"tran {PERIOD:.6e} {run_end:.6e} 0 20n",
+    return [f"save {vectors}", f"tran {PERIOD:.6e} {run_end:.6e} 0 {largest_step}",
             "set wr_singlescale", "set wr_vecnames", f"wrdata check.txt {vectors}"]
 
 
@@ -373,6 +381,14 @@ def analyse(mode, output, waves, offset, vdd):
         disagreement = max(disagreement, abs(latched[last][1][column] - predicted))
     figures["latch_disagreement_codes"] = disagreement
 
+    # Ramp alone at the clock edges
+    edges = fall + numpy.arange(0, FRAME_CLOCKS + OVERRUN_CLOCKS - RESET_CLOCKS) * PERIOD
+    try:
+        ramp_inl, ramp_dnl, _ = ramp_linearity.linearity(list(edges), list(numpy.interp(edges, times, ramp)))
+    except ramp_linearity.BadSamples as error:
+        raise BenchError(f"ramp at the clock edges: {error}") from None
+    figures["ramp_inl_lsb"], figures["ramp_dnl_lsb"] = ramp_inl, ramp_dnl
+
     # Full scale
     if decided[FULL_COLUMN] is None:
         raise BenchError(f"the full-scale column did not decide within the frame and {OVERRUN_CLOCKS} clocks")
@@ -423,7 +439,7 @@ def main(arguments):
         # Check run
         frames = FRAMES[mode]
         output = simulate(folder, "check", deck(f"conversion bench: {mode} check", frames, coarse, fine, vdd,
-                                                 check_control(len(frames)), offset=offset))
+                                                 check_control(len(frames), LARGEST_STEP[mode]), offset=offset))
         figures = analyse(mode, output, read_waves(folder / "check.txt"), offset, vdd)
     except (BenchError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

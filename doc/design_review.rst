@@ -707,7 +707,12 @@ The ramp generator's benches on its schematic found the following cases.
        changes when the pair steers. Candidates are a smaller pair against
        a larger Cs, which costs noise or area, or a ramp driven from a low
        impedance. Listed in ``signoff/pending``.
-     - ``benches/ramp_linearity.sp`` with ``benches/ramp_linearity.py``,
+     - The linearity bench's ramp (``benches/conversion.py``, with
+       ``benches/ramp_linearity.py``) now reads 4.58, 3.22 and 5.00 LSB at
+       tt, ss and ff, with 15 columns deciding together near mid-scale. The
+       figures above came from ``benches/ramp_linearity.sp``, whose columns'
+       inputs were spread over the range and which the linearity bench
+       replaced;
        rows ramp_inl and ramp_dnl; the fit against synthetic bows in
        ``tests/test_ramp_linearity.py``
    * - P3
@@ -762,7 +767,10 @@ The ramp generator's benches on its schematic found the following cases.
        0.135 LSB at ss in both cases, so the ideal line of the diagnostic is
        not reached by a real copy; that change was not kept. A longer
        hand-over is the next candidate. Listed in ``signoff/pending``.
-     - ``benches/ramp_linearity.sp`` at ss, row ramp_dnl
+     - Row ramp_dnl on the linearity bench's ramp, which reads 0.112 LSB at
+       ss with 15 columns deciding together near mid-scale. The figures
+       above came from ``benches/ramp_linearity.sp``, which that bench
+       replaced
 
 Findings of the conversion bench
 --------------------------------
@@ -797,11 +805,11 @@ following cases.
      - Row conversion_time on the conversion bench at tt, ss and ff
    * - V2
      - With 15 columns deciding together near mid-scale, the transition
-       levels give an INL of 4.1 to 5.0 LSB against 1.0 LSB. This is P2 seen
+       levels give an INL of 3.0 to 5.0 LSB against 1.0 LSB. This is P2 seen
        through the converter: the columns' load on RAMP changes as the ramp
        rises and as they decide. The mid-scale columns' latched codes agree
        with the transition levels within one code, and DNL stays at or below
-       0.13 LSB with no missing codes.
+       0.10 LSB with no missing codes.
      - high
      - Not mended (P2). Listed in ``signoff/pending``.
      - Rows inl, dnl, missing_codes and codes_against_transitions on the

@@ -134,8 +134,8 @@ mirror and ring notes with their figures, and `doc/design_review.rst` the review
 
 The comparator is drawn in `xschem/comparator.sch` from the primitives and is held on its schematic by
 `signoff/adc_column.toml` until the column is laid out. Its benches run with bench stand-ins for the ramp generator
-and its bias line. The ramp generator (`xschem/ramp.sch`) has benches of its own, two of which load it with 17 full
-comparator columns. The converter (`xschem/converter.sch`) joins the ramp generator, 16 columns and the reference
+and its bias line. The ramp generator (`xschem/ramp.sch`) has benches of its own, one of which loads it with 17 full
+comparator columns, and its INL and DNL under the columns are read from the converter's linearity frame. The converter (`xschem/converter.sch`) joins the ramp generator, 16 columns and the reference
 column, and the conversion bench runs it with the counter and latches of `rtl/` (doc/rtl.md).
 
 | bench | figures |
@@ -146,7 +146,6 @@ column, and the conversion bench runs it with the counter and latches of `rtl/` 
 | `benches/offset.sp` | decision level at mid-scale after auto-zero, 40 mismatch samples |
 | `benches/noise.sp` | input-referred noise, conversion and stored by auto-zero (`noise_transient.sp` checks it) |
 | `benches/psrr.sp`, `benches/kickback.sp`, `benches/delay.sp` | supply rejection, ramp kick per column, delay against overdrive |
-| `benches/ramp_linearity.sp` | the ramp generator's own INL, DNL and slope under 17 comparator columns, sampled at the clock (`ramp_linearity.py` fits them) |
 | `benches/ramp_handover.sp` | the ramp's start level at RESET falling after the columns' hand-over, with the reference column at VREFL and at VREFH |
 | `benches/ramp_bow.sp` | the generator's own INL on a linear stand-in for the columns (`ramp_linearity.py` fits it) |
 | `benches/ramp_startup.sp` | the reference's start-up after a 10 ms supply rise and from a forced zero-current state, and the injection's leak |

@@ -70,7 +70,10 @@ commit "Ramp benches calibrated per corner" on the ramp-generator branch. Rows h
 until the ramp generator is laid out and stand on `signoff/pending`.
 The start-up rows were run again with `signoff sim signoff/adc_column.toml startup --schematic` at each corner,
 after the start-up deck took reltol 1e-4: at the default 1e-3 the forced run at ff drifted 2 % and read its whole
-window with the default solver.
+window with the default solver. The ramp_inl and ramp_dnl rows now come from the ramp of the converter's linearity
+frame (doc/conversion.md), with 15 columns deciding together near mid-scale, from `signoff sim signoff/adc_column.toml
+linearity --schematic` at each corner; the 17-column ramp bench with the inputs spread over the range, which read
+3.16, 2.53 and 3.67 LSB and 0.011, 0.147 and 0.013 LSB, was replaced by it.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -79,8 +82,8 @@ window with the default solver.
 | startup_forced (us, own) | 45.9 | 63.3 | 33.3 | 100 |
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
 | ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
-| ramp_inl, under 17 columns (LSB, own) | 3.16 | 2.53 | 3.67 | 0.5 |
-| ramp_dnl, under 17 columns (LSB, own) | 0.011 | 0.147 | 0.013 | 0.1 |
+| ramp_inl, under 17 columns (LSB, own) | 4.58 | 3.22 | 5.00 | 0.5 |
+| ramp_dnl, under 17 columns (LSB, own) | 0.024 | 0.112 | 0.019 | 0.1 |
 | handover_settle (LSB, own) | 0.027 | 0.052 | 0.037 | 0.1 |
 | handover_difference (LSB, own) | 0.0023 | 0.0023 | 0.0029 | 0.1 |
 | ramp slope at coarse 64, fine 0 (V/us, printed) | 0.0582 | 0.0328 | 0.0970 | |
