@@ -8,7 +8,7 @@ from conversion import (COLUMNS, FRAME_CLOCKS, MID_SCALE, PERIOD, ROOT, VREFH, V
                         simulate)
 
 DIGITAL = ROOT / "build" / "rtl" / "sequencer_digital.vvp"
-FRAMES = 8
+FRAMES = 14
 
 
 def deck(vdd):

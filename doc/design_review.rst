@@ -383,8 +383,10 @@ d_cosim run at ss, outside CI, and is covered by a behavioural test.
        16 columns and the reference column of the converter's schematic.
        The first power-up pair at the top code reads a span of 769, and
        the trim falls to (86, 2), inside the range. The second pair then
-       lowered the trim the wrong way (T5), and the Icarus shim reported
-       four time reversals, so the run is not yet clean (doc/rtl.md).
+       lowered the trim the wrong way (T5). With the T5 rule a 14-frame run
+       ends power-up at (127, 0), and the first pair is seen to run before
+       the bias settles (T6). The Icarus shim reported 21 time reversals,
+       so the run is not yet clean (doc/rtl.md).
    * - T5
      - In the d_cosim run of ``benches/sequencer_run.py`` at ss the first
        power-up pair read VREFL 37 and VREFH 806 and set (86, 2). In the
@@ -401,8 +403,9 @@ d_cosim run at ss, outside CI, and is covered by a behavioural test.
      - ``test_sequencer[powerup_undecided]`` in ``tests/test_rtl.py``, fed
        with the run's counts. It read (82, 23) with calibrated set before
        the fix, and (94, 2) with calibrated low after it, until a decided
-       pair ends power-up. The d_cosim run has not been repeated with the
-       fix.
+       pair ends power-up. The d_cosim run with the fix (14 frames at ss)
+       raises the code through five undecided pairs to the top and ends
+       power-up at (127, 0) (doc/rtl.md).
 
 Review of the release 0.1 cells
 -------------------------------

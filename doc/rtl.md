@@ -209,23 +209,41 @@ table's own process and temperature spread. The same spread stated against the n
 `signoff sim signoff/sequencer.toml sequencer --corner ss --schematic` runs `benches/sequencer_run.py`, outside CI.
 It loads the sequencer, the counter, the reference count and one column latch into ngspice through d_cosim, on the
 converter's schematic with all 16 columns and the reference column on RAMP. The sequencer drives RESET, AZ, SAMPLE
-and the trim, and its refsel drives a bench stand-in for the reference input switch. Column 1 converts 0.55 V.
+and the trim, and its refsel drives a bench stand-in for the reference input switch. Column 1 converts 0.55 V and
+the other columns sit a quarter LSB apart around it.
+
+The run below has the T5 rule (an undecided VREFH pair in power-up raises the code by 1/16) and 14 frames.
 
 | frame | reference input | reference count | column 1 | trim after the frame | offset after the frame | calibrated |
 |---|---|---|---|---|---|---|
 | 1 | VREFL | 37 | 30 | 127, 63 | 0 | 0 |
 | 2 | VREFH | 806 | 576 | 86, 2 | 37 | 0 |
 | 3 | VREFL | 97 | 795 | 86, 2 | 37 | 0 |
-| 4 | VREFH | 1093 (undecided) | 769 | 82, 23 | 97 | 1 |
-| 5 | VREFL | 88 | 689 | 82, 23 | 97 | 1 |
-| 6 | VREFH | 1093 (undecided) | 675 | 82, 23 | 97 | 1 |
+| 4 | VREFH | 1093 (undecided) | 769 | 94, 2 | 97 | 0 |
+| 5 | VREFL | 83 | 640 | 94, 2 | 97 | 0 |
+| 6 | VREFH | 1093 (undecided) | 619 | 102, 23 | 83 | 0 |
+| 7 | VREFL | 68 | 528 | 102, 23 | 83 | 0 |
+| 8 | VREFH | 1093 (undecided) | 560 | 111, 24 | 68 | 0 |
+| 9 | VREFL | 66 | 527 | 111, 24 | 68 | 0 |
+| 10 | VREFH | 1093 (undecided) | 552 | 121, 7 | 66 | 0 |
+| 11 | VREFL | 62 | 507 | 121, 7 | 66 | 0 |
+| 12 | VREFH | 1093 (undecided) | 530 | 127, 63 | 62 | 0 |
+| 13 | VREFL | 44 | 452 | 127, 63 | 62 | 0 |
+| 14 | VREFH | 1059 | 497 | 127, 0 | 44 | 1 |
 
-The first pair at the top code reads a span of 769 and scales the code to (86, 2). In the second pair VREFH does
-not decide, and the frame-end count gives a span of 996, so the code is scaled down to (82, 23). That is the wrong
-direction for a ramp that does not reach VREFH, and tracking must then climb back one fine step per 16 pairs
-(finding T5 in doc/design_review.rst). Column 1's codes follow the trim and offset of each frame and are not yet
-converged. The Icarus shim reported four time reversals when ngspice rejected a time step after the digital side
-had advanced, so `benches/sequencer_run.py` marks the run failed; the frames above are read from its log.
+- The first pair at the top code reads a span of 769 and scales the code to (86, 2). The same code reads a span of
+  1015 in frames 13 and 14, so the first pair ran before the ramp's bias had settled after the trim stepped to the
+  top code (finding T6).
+- Without the T5 rule the second pair scaled the code down to (82, 23) on its clipped span of 996, in an earlier
+  run of six frames. With it, five undecided pairs raise the code back to the top, and power-up ends at (127, 0)
+  with an offset of 44.
+- At ss a span of 1024 needs about (123, 40), where VREFL reads about 66 and VREFH about 1090, only 3 counts inside
+  the frame-end count of 1093. The 1/16 raises step over that code, so tracking must bring the code down by fine
+  steps after power-up. That was not run.
+- Column 1 reads 452 to 576 while the trim and offset move, and no frame of the run is converged.
+- The Icarus shim reported 21 time reversals when ngspice rejected a time step after the digital side had advanced,
+  so `benches/sequencer_run.py` marks the run failed, and the frames above are read from its log. The effect of the
+  reversals on the counts is not known.
 
 ## Not run
 
