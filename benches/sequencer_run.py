@@ -8,7 +8,8 @@ from conversion import (COLUMNS, FRAME_CLOCKS, MID_SCALE, PERIOD, ROOT, VREFH, V
                         simulate)
 
 DIGITAL = ROOT / "build" / "rtl" / "sequencer_digital.vvp"
-FRAMES = 8
+SETTLE_FRAMES = 12   # the sequencer's bias wait
+FRAMES = SETTLE_FRAMES + 8
 
 
 def deck(vdd):

@@ -324,6 +324,8 @@ behavioural sequencer tests in ``tests/test_rtl.py`` and T3 by the
 conversion bench. T4 waits for the d_cosim run of the sequencer, and stays
 listed in ``signoff/pending`` under the adc_column rows. T5 came from that
 d_cosim run at ss, outside CI, and is covered by a behavioural test.
+T6 came from a later d_cosim run with the T5 rule, and is covered the same
+way.
 
 .. list-table::
    :header-rows: 1
@@ -403,6 +405,28 @@ d_cosim run at ss, outside CI, and is covered by a behavioural test.
        the fix, and (94, 2) with calibrated low after it, until a decided
        pair ends power-up. The d_cosim run has not been repeated with the
        fix.
+   * - T6
+     - In a later d_cosim run of ``benches/sequencer_run.py`` at ss, with
+       the T5 rule, the first power-up pair started as rst_n rose, with the
+       trim at the top code (127, 63). It read VREFL 37 and VREFH 806 (span
+       769), while the same code read 44 and 1059 (span 1015) twelve frames
+       later. The reference loop, the cascode bias and the columns' bias
+       from IBN had not settled. The start-up rows allow the reference
+       100 us, and the cascode bias settles over hundreds of microseconds.
+       The first ratio step set (86, 2), far too slow, and power-up took
+       five more pairs of the T5 rule to climb back.
+     - medium
+     - After reset the sequencer runs SETTLE_FRAMES whole frames (12, so
+       300 us) at the top code with the usual phases and uses none of
+       their counts. The first pair then starts on a VREFL frame. The
+       choice is stated in doc/rtl.md.
+     - ``test_first_pair_waits_for_the_bias`` in ``tests/test_rtl.py``
+       feeds the run's early counts to frames that start before 300 us and
+       the settled counts after. It read the first pair at 0 us and
+       (86, 2) before the fix, and at 300.0 us and (127, 0) after it. The
+       wait shifts the ramp model's noise draws, and
+       ``test_offset_half_count`` now reads 5 offset moves against 4, a
+       listed miss. The d_cosim run has not been repeated with the wait.
 
 Review of the release 0.1 cells
 -------------------------------

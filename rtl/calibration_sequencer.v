@@ -3,7 +3,8 @@
 
 module calibration_sequencer #(
     parameter FRAME_CLOCKS = 1240,   // 25 us at 49.6 MHz
-    parameter ZERO_CLOCKS  = 144     // auto-zero, 2.9 us at 49.6 MHz
+    parameter ZERO_CLOCKS  = 144,    // auto-zero, 2.9 us at 49.6 MHz
+    parameter SETTLE_FRAMES = 12     // bias wait before the first power-up pair, 300 us
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -33,6 +34,7 @@ module calibration_sequencer #(
     wire [12:0] trim = {coarse, fine};
 
     reg [10:0] index;
+    reg [15:0] settle_left;   // frames of the bias wait still to run
     reg [10:0] low_count;
     reg        first_pair_done;
     reg [4:0]  pairs;
@@ -151,9 +153,13 @@ module calibration_sequencer #(
 
     // SEQUENCE
     // Each phase output changes only at its own edge, which keeps long testbench runs fast.
+    // After reset the frames of the bias wait run at the top code and their counts are not used,
+    // because the reference loop and the cascode bias are still settling. The first pair always
+    // starts with VREFL.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             index <= 11'd0;
+            settle_left <= SETTLE_FRAMES;
             {reset, az, sample, handover} <= 4'b1110;
             refsel <= 1'b0;
             coarse <= 7'd127;
@@ -169,7 +175,11 @@ module calibration_sequencer #(
         end else if (index == FRAME_CLOCKS - 1) begin
             index <= 11'd0;
             {reset, az, sample, handover} <= 4'b1110;
-            finish_frame;
+            if (settle_left != 0) begin
+                settle_left <= settle_left - 16'd1;
+                refsel <= (settle_left == 16'd1) ? 1'b0 : ~refsel;
+            end else
+                finish_frame;
         end else begin
             index <= index + 11'd1;
             if (index == ZERO_CLOCKS - 1)

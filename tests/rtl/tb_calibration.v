@@ -47,7 +47,7 @@ module tb_calibration;
             chip.ramp.die_scale = die;
         chip.ramp.vin[1] = 0.0524;
         chip.ramp.vin[2] = 1.0476;
-        frame = 0;
+        frame = -chip.sequencer.SETTLE_FRAMES;   // frames counted from the end of the bias wait
         pairs_seen = 0;
         largest_ref = 0;
         folds = 0;

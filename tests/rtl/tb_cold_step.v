@@ -22,7 +22,7 @@ module tb_cold_step;
         chip.ramp.process = 1;
         chip.ramp.temperature = 85.0;
         chip.ramp.vin[1] = 0.5;
-        frame = 0;
+        frame = -chip.sequencer.SETTLE_FRAMES;   // frames counted from the end of the bias wait
         step_frame = -1;
         ups = 0;
         downs = 0;

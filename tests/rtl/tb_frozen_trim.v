@@ -36,7 +36,7 @@ module tb_frozen_trim;
         chip.ramp.vin[2] = 0.55;
         chip.ramp.vin[3] = 0.9;
         chip.ramp.vin[4] = 1.0476;
-        frame = 0;
+        frame = -chip.sequencer.SETTLE_FRAMES;   // frames counted from the end of the bias wait
         misses = 0;
         folds = 0;
         clipped = 0;

@@ -23,7 +23,7 @@ module tb_offset_half;
         chip.ramp.process = 0;
         chip.ramp.temperature = 27.0;
         chip.ramp.vin[1] = 0.5;
-        frame = 0;
+        frame = -chip.sequencer.SETTLE_FRAMES;   // frames counted from the end of the bias wait
         moves = 0;
         low_sum = 0;
         lows = 0;

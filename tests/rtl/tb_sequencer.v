@@ -67,10 +67,12 @@ module tb_sequencer;
         end
     endtask
 
+    // reset, then the frames of the bias wait
     task restart;
         begin
             @(negedge clk) rst_n = 1'b0;
             @(negedge clk) rst_n = 1'b1;
+            wait (sequencer.settle_left == 0);
         end
     endtask
 
@@ -97,6 +99,7 @@ module tb_sequencer;
         low_value = 0;
         high_value = 0;
         #35 rst_n = 1'b1;
+        wait (sequencer.settle_left == 0);
 
         // POWER-UP, SLOW THEN FAST
         // Expected codes by hand: 7161 * 600 / 1024 = 4196 fine steps = (57, 38), and

@@ -36,7 +36,7 @@ module tb_temperature_step;
         chip.ramp.temperature = 85.0;
         chip.ramp.vin[1] = 1.0476;
         chip.ramp.vin[2] = 0.95;
-        frame = 0;
+        frame = -chip.sequencer.SETTLE_FRAMES;   // frames counted from the end of the bias wait
         phase = 0;
         recovered = 0;
         clipped = 0;
