@@ -235,7 +235,8 @@ converter's schematic with all 16 columns and the reference column on RAMP. The 
 and the trim, and its refsel drives a bench stand-in for the reference input switch. Column 1 converts 0.55 V and
 the other columns sit a quarter LSB apart around it.
 
-The run below has the T5 rule (an undecided VREFH pair in power-up raises the code by 1/16) and 14 frames.
+The run below has the T5 rule (an undecided VREFH pair in power-up raises the code by 1/16) and 14 frames. It was
+made before the bias wait of T6, and the run has not been repeated with the wait.
 
 | frame | reference input | reference count | column 1 | trim after the frame | offset after the frame | calibrated |
 |---|---|---|---|---|---|---|
