@@ -429,7 +429,19 @@ way.
        (86, 2) before the fix, and at 300.0 us and (127, 0) after it. The
        wait shifts the ramp model's noise draws, and
        ``test_offset_half_count`` now reads 5 offset moves against 4, a
-       listed miss. The d_cosim run has not been repeated with the wait.
+       listed miss. The d_cosim run with the wait (20 frames at ss, doc/rtl.md)
+       reads the settled span from the first counted pair.
+   * - T7
+     - In the d_cosim run at ss with the wait, VREFL read 62 at (127, 63)
+       in settled frames but 42 in the first pair after the code stepped
+       up from (124, 0), so the ramp's bias moves for more than a frame
+       after a trim step and that pair's span (986) sets (122, 7). At ss
+       a span of 1024 also puts VREFH at about 1090 counts, 3 inside the
+       frame-end count of 1093, so small errors leave VREFH undecided.
+     - medium
+     - Not mended. A power-up pair could skip the frames right after a
+       trim step, and the frame budget is V1's.
+     - ``benches/sequencer_run.py`` at ss, outside CI. No RTL test yet.
 
 Review of the release 0.1 cells
 -------------------------------

@@ -236,7 +236,7 @@ and the trim, and its refsel drives a bench stand-in for the reference input swi
 the other columns sit a quarter LSB apart around it.
 
 The run below has the T5 rule (an undecided VREFH pair in power-up raises the code by 1/16) and 14 frames. It was
-made before the bias wait of T6, and the run has not been repeated with the wait.
+made before the bias wait of T6. A second run with the wait follows the table.
 
 | frame | reference input | reference count | column 1 | trim after the frame | offset after the frame | calibrated |
 |---|---|---|---|---|---|---|
@@ -265,6 +265,12 @@ made before the bias wait of T6, and the run has not been repeated with the wait
   the frame-end count of 1093. The 1/16 raises step over that code, so tracking must bring the code down by fine
   steps after power-up. That was not run.
 - Column 1 reads 452 to 576 while the trim and offset move, and no frame of the run is converged.
+- A second run of 20 frames with the 12-frame wait of T6 reads the span at (127, 63) falling from 769 in the first
+  pair to 1014, 1008, 1004, 1000 and 998 in the following ones, as the bias settles. The first counted pair (62,
+  1059) sets (124, 0). There VREFL reads 66 and VREFH does not decide, so the T5 rule raises the code to the top.
+  In the next pair VREFL reads 42 at (127, 63), against 62 at the same code before, so the bias moves for more
+  than a frame after each trim step (finding T7). That pair sets (122, 7) and ends power-up, and VREFH does not
+  decide at (122, 7) in frame 20. The shim reported 52 time reversals in that run.
 - The Icarus shim reported 21 time reversals when ngspice rejected a time step after the digital side had advanced,
   so `benches/sequencer_run.py` marks the run failed, and the frames above are read from its log. The effect of the
   reversals on the counts is not known.
