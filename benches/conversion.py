@@ -113,49 +113,64 @@ def calibrated(coarse, fine, span_clocks, low_clocks, delay_clocks):
 
 # DECKS
 
-def deck(title, frames, coarse, fine, vdd, control, offset=None):
+TRIM_NETS = [f"trim{k}" for k in range(12, -1, -1)]
+INPUT_NETS = [f"vin{k}" for k in range(1, COLUMNS + 1)]
+OUTPUT_NETS = [f"out{k}" for k in range(1, COLUMNS + 1)]
+
+
+def converter_deck(title, vdd, sources, digital, control, *, parameters=(), spaced=False):
+    """The converter on its supply. Each section is a label and its lines: parameters stand before
+    the supply, sources between the supply and the converter, and digital after the converter.
+    spaced puts a blank line between sections."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    converter = (f"Xconverter vdd 0 reset az sample {' '.join(TRIM_NETS)} vref {' '.join(INPUT_NETS)} "
+                 f"ramp ibn outref {' '.join(OUTPUT_NETS)} converter")
+    sections = [*parameters, ("SUPPLY", ["Vsupply vdd 0 {vdd}"]), *sources, ("CONVERTER", [converter]), *digital]
+
     lines = [title, f".include {header}", f".include {netlist}", "", ".option klu", f".param vdd={vdd}", ""]
-
-    lines.append("* TYPICAL LOAD")
-    lines.append(".param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}")
-    lines.append(f".param c_typical={{{TYPICAL_LOAD}*cap_scale}}")
-    lines.append(".csparam c_typical=c_typical")
-    lines.append(".csparam vdd=vdd")
-
-    lines.append("* SUPPLY")
-    lines.append("Vsupply vdd 0 {vdd}")
-
-    lines.append("* TRIM CODE")
-    bits = [(coarse >> (6 - index)) & 1 for index in range(7)] + [(fine >> (5 - index)) & 1 for index in range(6)]
-    for index, bit in enumerate(bits):
-        lines.append(f"Vtrim{12 - index} trim{12 - index} 0 {vdd * bit}")
-
-    lines.append("* CONTROL")
-    for name, clocks in (("az", AZ_CLOCKS), ("sample", SAMPLE_CLOCKS), ("reset", RESET_CLOCKS)):
-        lines.append(f"V{name} {name} 0 pwl({control_points(len(frames), clocks, vdd, offset is not None)})")
-
-    lines.append("* INPUTS")
-    lines.append(f"Vreference vref 0 pwl({input_points([reference for reference, _ in frames])})")
-    for column in range(1, COLUMNS + 1):
-        lines.append(f"Vin{column} vin{column} 0 pwl({input_points([inputs[column] for _, inputs in frames])})")
-
-    lines.append("* CONVERTER")
-    trims = " ".join(f"trim{k}" for k in range(12, -1, -1))
-    vins = " ".join(f"vin{k}" for k in range(1, COLUMNS + 1))
-    outs = " ".join(f"out{k}" for k in range(1, COLUMNS + 1))
-    lines.append(f"Xconverter vdd 0 reset az sample {trims} vref {vins} ramp ibn outref {outs} converter")
-
-    if offset is not None:
-        lines.append("* COUNTER AND LATCHES")
-        lines.append(f"Abits [reset outref {outs}] [dreset dref {' '.join(f'd{k}' for k in range(1, COLUMNS + 1))}] bits")
-        lines.append(f".model bits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12")
-        lines.append(f"Adigital [dreset dref {' '.join(f'd{k}' for k in range(1, COLUMNS + 1))}] [dcounting] digital")
-        lines.append(f'.model digital d_cosim simulation="ivlng" sim_args=["{DIGITAL}" "+offset={offset}"]')
-
+    for index, (label, body) in enumerate(sections):
+        if spaced and index:
+            lines.append("")
+        lines += [f"* {label}", *body]
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def bits_bridge(vdd, analog, digital):
+    return [f"Abits [{' '.join(analog)}] [{' '.join(digital)}] bits",
+            f".model bits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12"]
+
+
+def transient(clocks, largest_step="20n"):
+    return f"tran {PERIOD:.6e} {clocks * PERIOD:.6e} 0 {largest_step}"
+
+
+def deck(title, frames, coarse, fine, vdd, control, offset=None):
+    typical_load = [".param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}",
+                    f".param c_typical={{{TYPICAL_LOAD}*cap_scale}}",
+                    ".csparam c_typical=c_typical",
+                    ".csparam vdd=vdd"]
+
+    bits = [(coarse >> (6 - index)) & 1 for index in range(7)] + [(fine >> (5 - index)) & 1 for index in range(6)]
+    trim = [f"V{net} {net} 0 {vdd * bit}" for net, bit in zip(TRIM_NETS, bits)]
+    controls = [f"V{name} {name} 0 pwl({control_points(len(frames), clocks, vdd, offset is not None)})"
+                for name, clocks in (("az", AZ_CLOCKS), ("sample", SAMPLE_CLOCKS), ("reset", RESET_CLOCKS))]
+
+    inputs = [f"Vreference vref 0 pwl({input_points([reference for reference, _ in frames])})"]
+    for column in range(1, COLUMNS + 1):
+        inputs.append(f"Vin{column} vin{column} 0 pwl({input_points([levels[column] for _, levels in frames])})")
+
+    digital = []
+    if offset is not None:
+        latched = ["dreset", "dref", *(f"d{k}" for k in range(1, COLUMNS + 1))]
+        digital.append(("COUNTER AND LATCHES", [
+            *bits_bridge(vdd, ["reset", "outref", *OUTPUT_NETS], latched),
+            f"Adigital [{' '.join(latched)}] [dcounting] digital",
+            f'.model digital d_cosim simulation="ivlng" sim_args=["{DIGITAL}" "+offset={offset}"]']))
+
+    return converter_deck(title, vdd, [("TRIM CODE", trim), ("CONTROL", controls), ("INPUTS", inputs)], digital,
+                          control, parameters=[("TYPICAL LOAD", typical_load)])
 
 
 def control_points(frames, clocks, vdd, closed):
@@ -214,7 +229,6 @@ def calibration_control(vdd):
     one ramp at it. The span runs from the reference column's decision at VREFL to the full-scale
     column's at VREFH, as the counts do on the chip, and the offset from the ramp's own
     crossing of VREFL."""
-    run_end = (RESET_CLOCKS + 1.15 * TARGET_SPAN) * PERIOD
     reset_fall = RESET_CLOCKS * PERIOD + EDGE_DELAY
     lines = [f"save {' '.join(TRIMMED)}", "op", f"let trimmed = {' + '.join(TRIMMED)}",
              f"let units = {units_of(*START_CODE)}*{LSB}*{CLOCK_HZ}*c_typical/trimmed",
@@ -231,7 +245,7 @@ def calibration_control(vdd):
              "let operating_coarse = coarse", "let operating_fine = fine",
              "print operating_coarse operating_fine",
              f"save v(ramp) v(outref) v(out{FULL_COLUMN})",
-             f"tran {PERIOD:.6e} {run_end:.6e} 0 20n",
+             transient(RESET_CLOCKS + 1.15 * TARGET_SPAN),
              f"meas tran cross_low when v(ramp)={VREFL} rise=1 td={reset_fall:.6e}",
              f"meas tran decide_low when v(outref)={vdd / 2} rise=1 td={reset_fall:.6e}",
              f"meas tran decide_high when v(out{FULL_COLUMN})={vdd / 2} rise=1 td={reset_fall:.6e}",
@@ -245,9 +259,8 @@ def calibration_control(vdd):
 # CHECK RUN
 
 def check_control(frames, largest_step):
-    run_end = (frames * FRAME_CLOCKS + OVERRUN_CLOCKS + 3) * PERIOD
     vectors = "v(ramp) v(outref) " + " ".join(f"v(out{k})" for k in range(1, COLUMNS + 1))
-    return [f"save {vectors}", f"tran {PERIOD:.6e} {run_end:.6e} 0 {largest_step}",
+    return [f"save {vectors}", transient(frames * FRAME_CLOCKS + OVERRUN_CLOCKS + 3, largest_step),
             "set wr_singlescale", "set wr_vecnames", f"wrdata check.txt {vectors}"]
 
 

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from conversion import (COLUMNS, FRAME_CLOCKS, MID_SCALE, PERIOD, ROOT, VREFH, VREFL, BenchError,  # noqa: E402
-                        simulate)
+from conversion import (COLUMNS, FRAME_CLOCKS, MID_SCALE, ROOT, TRIM_NETS, VREFH, VREFL, BenchError,  # noqa: E402
+                        bits_bridge, converter_deck, simulate, transient)
 
 DIGITAL = ROOT / "build" / "rtl" / "sequencer_digital.vvp"
 SETTLE_FRAMES = 12   # the sequencer's bias wait
@@ -13,37 +13,23 @@ FRAMES = SETTLE_FRAMES + 8
 
 
 def deck(vdd):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    trims = [f"trim{k}" for k in range(12, -1, -1)]
-    vins = " ".join(f"vin{k}" for k in range(1, COLUMNS + 1))
-    outs = " ".join(f"out{k}" for k in range(1, COLUMNS + 1))
-    lines = ["sequencer run: the calibration sequencer in Verilog on the converter",
-             f".include {header}", f".include {netlist}", "", ".option klu", f".param vdd={vdd}", "",
-             "* SUPPLY", "Vsupply vdd 0 {vdd}", "",
-             "* INPUTS",
-             "* Column 1 converts mid-scale, and the others sit around it as in the linearity frame.",
-             "Vin1 vin1 0 0.55"]
+    inputs = ["* Column 1 converts mid-scale, and the others sit around it as in the linearity frame.",
+              "Vin1 vin1 0 0.55"]
     for column, level in zip(range(2, COLUMNS + 1), MID_SCALE):
-        lines.append(f"Vin{column} vin{column} 0 {level:.7g}")
+        inputs.append(f"Vin{column} vin{column} 0 {level:.7g}")
+    reference = ["* A bench stand-in for the reference column's input switch, led by the sequencer's refsel.",
+                 f"Breference vref 0 V = {VREFL} + {VREFH - VREFL}*v(refsel)/{vdd}"]
 
-    lines += ["", "* REFERENCE INPUT",
-              "* A bench stand-in for the reference column's input switch, led by the sequencer's refsel.",
-              f"Breference vref 0 V = {VREFL} + {VREFH - VREFL}*v(refsel)/{vdd}", "",
-              "* CONVERTER",
-              f"Xconverter vdd 0 reset az sample {' '.join(trims)} vref {vins} ramp ibn outref {outs} converter", "",
-              "* SEQUENCER",
-              "Abits [outref out1] [dref d1] bits",
-              f".model bits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-              f"Adigital [dref d1] [dreset daz dsample drefsel {' '.join('d' + name for name in trims)}] digital",
-              f'.model digital d_cosim simulation="ivlng" sim_args=["{DIGITAL}"]',
-              f"Alevels [dreset daz dsample drefsel {' '.join('d' + name for name in trims)}] "
-              f"[reset az sample refsel {' '.join(trims)}] levels",
-              f".model levels dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9", "",
-              ".control",
-              f"tran {PERIOD:.6e} {(FRAMES * FRAME_CLOCKS + 3) * PERIOD:.6e} 0 20n",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    driven = ["dreset", "daz", "dsample", "drefsel", *("d" + net for net in TRIM_NETS)]
+    sequencer = [*bits_bridge(vdd, ["outref", "out1"], ["dref", "d1"]),
+                 f"Adigital [dref d1] [{' '.join(driven)}] digital",
+                 f'.model digital d_cosim simulation="ivlng" sim_args=["{DIGITAL}"]',
+                 f"Alevels [{' '.join(driven)}] [reset az sample refsel {' '.join(TRIM_NETS)}] levels",
+                 f".model levels dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9"]
+
+    return converter_deck("sequencer run: the calibration sequencer in Verilog on the converter", vdd,
+                          [("INPUTS", inputs), ("REFERENCE INPUT", reference)], [("SEQUENCER", sequencer)],
+                          [transient(FRAMES * FRAME_CLOCKS + 3)], spaced=True)
 
 
 def main():
