@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from dinramp import kit, layout, netlist, primitives
-from dinramp.layout import LayoutError
+from dinramp.drawing import LayoutError
 
 
 def main(argv=None):

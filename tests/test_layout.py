@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dinramp import geometry, layout, netlist, primitives
+from dinramp import drawing, geometry, layout, netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 LABELS = {(67, 5), (68, 5), (69, 5), (70, 5), (72, 5)}
@@ -106,9 +106,9 @@ def test_regression_sizes_pass_the_geometry_check(drawn, name):
 
 
 def test_short_multi_finger_unit_is_drawn_as_single_fingers():
-    spec = layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 3)
-    assert spec.drawn() == (layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 1), 3)
-    longer = layout.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.26, 3)
+    spec = drawing.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 3)
+    assert spec.drawn() == (drawing.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.25, 1), 3)
+    longer = drawing.DeviceSpec("sky130_fd_pr__nfet_01v8", 0.42, 0.26, 3)
     assert longer.drawn() == (longer, 1)
 
 
@@ -117,14 +117,14 @@ def test_mag_without_scale_line_is_read_at_lambda(tmp_path):
     plain.write_text("magic\ntech sky130A\n<< metal1 >>\nrect -10 0 30 59\n<< end >>\n")
     scaled = tmp_path / "scaled.mag"
     scaled.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect -20 0 60 118\n<< end >>\n")
-    assert layout.read_mag(plain) == layout.read_mag(scaled) == {"metal1": [(-20, 0, 60, 118)]}
+    assert drawing.read_mag(plain) == drawing.read_mag(scaled) == {"metal1": [(-20, 0, 60, 118)]}
 
 
 def test_mag_off_the_grid_fails(tmp_path):
     odd = tmp_path / "odd.mag"
     odd.write_text("magic\ntech sky130A\nmagscale 1 4\n<< metal1 >>\nrect 0 0 3 4\n<< end >>\n")
-    with pytest.raises(layout.LayoutError, match="off the 5 nm grid"):
-        layout.read_mag(odd)
+    with pytest.raises(drawing.LayoutError, match="off the 5 nm grid"):
+        drawing.read_mag(odd)
 
 
 # ABUTMENT BOX

@@ -1,6 +1,6 @@
 import pytest
 
-from dinramp import kit, layout, netlist, primitives
+from dinramp import drawing, kit, layout, netlist, primitives
 from dinramp.primitives import DUMMY, CapArray, Mirror, Pair, Ring, common_centroid, cross_coupled
 
 
@@ -283,9 +283,9 @@ def test_missing_template_stops_before_magic(tmp_path, monkeypatch):
 def test_failed_magic_leaves_nothing_half_written(tmp_path, monkeypatch):
     def crash(script, folder, timeout=600):
         (folder / "half.gds").write_text("partial")
-        raise layout.LayoutError("magic failed")
+        raise drawing.LayoutError("magic failed")
     monkeypatch.setattr(layout, "run_magic", crash)
-    with pytest.raises(layout.LayoutError):
+    with pytest.raises(drawing.LayoutError):
         layout.write([mirror()], tmp_path / "build")
     assert list((tmp_path / "build").rglob("*")) == []
 

@@ -1,4 +1,4 @@
-from dinramp.layout import Plan
+from dinramp.drawing import Plan
 
 
 def specs(cell):

@@ -1,5 +1,5 @@
-from dinramp import layout
-from dinramp.layout import HALO, MimSpec, Plan
+from dinramp import drawing
+from dinramp.drawing import HALO, MimSpec, Plan
 
 # DRAWING RULES (internal units)
 # A MiM cap keeps 1.34 um from met3 that is not its own plate (capm.11). The generator's
@@ -127,4 +127,4 @@ def plan(cell, footprints, plans):
         plan.ports.append({"name": name, "layer": "metal5", "use": "signal", "rect": None})
 
     drawn = (west_edge, 0, (east_edge + SPINE) if "TOPB" in tracks else corner_high[2], rows * pitch_y - CHANNEL)
-    return layout.finish(plan, drawn, HALO)
+    return drawing.finish(plan, drawn, HALO)

@@ -1,15 +1,15 @@
-from dinramp import layout
-from dinramp.layout import BAND, CLEAR, Plan, Unit
+from dinramp import drawing
+from dinramp.drawing import BAND, CLEAR, Plan, Unit
 
 SOURCES = {"REF": "SREF"}
 
 
 def _spec(cell, length=None):
-    return layout.device_spec(cell, cell.arrangement().fingers, length)
+    return drawing.device_spec(cell, cell.arrangement().fingers, length)
 
 
 def specs(cell):
-    return layout.unique([_spec(cell), _spec(cell, cell.cascode_l)])
+    return drawing.unique([_spec(cell), _spec(cell, cell.cascode_l)])
 
 
 def _tiers(cell):
@@ -39,10 +39,10 @@ def plan(cell, footprints, plans):
     rows = _tiers(cell)
     rail = cell.rail
     plan = Plan()
-    nets = layout.unique(net for row in rows for unit in row
-                         for net in (unit.drain, unit.source, unit.gate) if net != rail)
-    content, tracks, rail_tracks, gaps = layout.route_rows(plan, rows, footprints, rail, layout.spine_width(nets))
-    outer = layout.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
-    layout.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
+    nets = drawing.unique(net for row in rows for unit in row
+                          for net in (unit.drain, unit.source, unit.gate) if net != rail)
+    content, tracks, rail_tracks, gaps = drawing.route_rows(plan, rows, footprints, rail, drawing.spine_width(nets))
+    outer = drawing.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
+    drawing.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
 
-    return layout.enclose(plan, outer, "ptap" if cell.polarity == "n" else "ntap", rail, gaps)
+    return drawing.enclose(plan, outer, "ptap" if cell.polarity == "n" else "ntap", rail, gaps)

@@ -1,15 +1,15 @@
-from dinramp import layout
-from dinramp.layout import BAND, CLEAR, Plan, Unit
+from dinramp import drawing
+from dinramp.drawing import BAND, CLEAR, Plan, Unit
 
 SIDES = {"A": ("DP", "INP"), "B": ("DN", "INN")}
 
 
 def specs(cell):
-    return [layout.device_spec(cell)]
+    return [drawing.device_spec(cell)]
 
 
 def plan(cell, footprints, plans):
-    spec = layout.device_spec(cell)
+    spec = drawing.device_spec(cell)
     body = cell.body
     rows = []
     for row in cell.rows():
@@ -17,9 +17,9 @@ def plan(cell, footprints, plans):
         rows.append([Unit(spec, body, body, body), *units, Unit(spec, body, body, body)])
     plan = Plan()
     nets = ["INP", "INN", "DP", "DN", "S"]
-    content, tracks, rail_tracks, gaps = layout.route_rows(plan, rows, footprints, body, layout.spine_width(nets))
-    outer = layout.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
-    layout.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
+    content, tracks, rail_tracks, gaps = drawing.route_rows(plan, rows, footprints, body, drawing.spine_width(nets))
+    outer = drawing.grow((0, content[1], content[2], content[3]), CLEAR + BAND)
+    drawing.draw_spines(plan, nets, tracks, rail_tracks, outer, cell.ports)
     if cell.ring == "dnw":
-        return layout.isolate(plan, outer, gaps)
-    return layout.enclose(plan, outer, "ptap" if cell.polarity == "n" else "ntap", body, gaps)
+        return drawing.isolate(plan, outer, gaps)
+    return drawing.enclose(plan, outer, "ptap" if cell.polarity == "n" else "ntap", body, gaps)

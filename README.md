@@ -81,6 +81,8 @@ every row has a dummy tied to the body at each end.
 
 Layouts are drawn by `python -m dinramp.build`. Each cell leaves its Tcl script in `build/tcl/`, its GDS in
 `build/gds/` and its netlist in `build/spice/`. Each primitive has its own planner module in `dinramp/planners/`.
+They draw with the rules, device specs, guard rings, device rows and abutment box in `dinramp/drawing.py`,
+and `dinramp/layout.py` runs them and then Magic.
 These inputs are refused before Magic runs, with the cell's name in the message:
 
 - a W or L below the kit minimum (0.42 um and 0.15 um) or above 10 um
