@@ -1478,12 +1478,13 @@ def review_rows(design):
 # In auto-zero the tail is meant to leave saturation, so the sink sets the current; the
 # single-device estimates below take the tail saturated and the pair at half the tail, which
 # overstates the ss stack. The frame bench at ss finds the sink 10 mV above its saturation
-# voltage at the end of auto-zero (N6 in doc/design_review.rst).
+# voltage at the end of auto-zero (N6 in doc/design_review.rst). The same bench confirms the
+# stage-2 miss, with its tail node at 15.5 mV there (F3).
 LISTED_MISSES = {
     "stage-1 load resistor": "the drawn 0.96 MOhm keeps stage 1's gain at ff for the noise row",
     "headroom, stage 1: tail, pfet pair, resistor loads, common-mode sink": "the tail is taken saturated",
-    "headroom, stage 2: pfet diode, nfet pair, nfet tail": "the pfet diode and nfet pair are taken at -40 C "
-                                                          "single-device points",
+    "headroom, stage 2: pfet diode, nfet pair, nfet tail": "the frame bench at ss confirms it, with the tail node "
+                                                          "at 15.5 mV at the end of auto-zero",
 }
 
 

@@ -18,7 +18,9 @@ pairs, MiM arrays, guard rings and the abutment cell) is signed off, the
 sizing code is in place, and the comparator exists at schematic level with
 its benches. The ramp generator and the converter that joins it to 17
 columns exist at schematic level with their benches, and the calibration
-sequencer, counter and latches in behavioural Verilog.
+sequencer, counter and latches in behavioural Verilog. The ramp generator
+drawn today is the current-driven first cut. The integrating generator of
+the fourth review is in the plan only.
 
 First review
 ------------
@@ -649,8 +651,13 @@ comparator's first simulations, N3 to N8 from the comparator's benches.
        rails at the decision, because its differential gain is set by the
        resistor loads and its common mode by the sink.
      - ``benches/kickback.sp``: 0.0021, 0.0018 and 0.0023 LSB a column at
-       tt, ss and ff. Two columns now read 1.76 times one column, a listed
-       miss in ``tests/test_psrr_kickback_delay.py`` at this small size
+       tt, ss and ff. At tt two columns read 0.0035 LSB, 1.66 times one
+       column, a listed miss in ``tests/test_psrr_kickback_delay.py``. A
+       kick of about 2 uV is near the resolution of the bench's straight
+       trend. With the trend window moved to 600 ns to 400 ns, 300 ns to
+       200 ns and 800 ns to 200 ns before the edge, outside CI, one column
+       read 0.0021 LSB each time and two columns 0.0027 to 0.0036 LSB. A
+       known charge of 1 and 2 LSB still reads 1.00 and 1.99 LSB
 
    * - N6
      - By the sizing's single-device points at ss (1.62 V, -40 C) the
@@ -658,15 +665,19 @@ comparator's first simulations, N3 to N8 from the comparator's benches.
        stage-2 stack 1.826 V. The largest load that keeps the sink
        saturated by that estimate is 0.418 MOhm.
      - medium
-     - Not mended. The frame bench at ss holds every row, and at the end of
-       auto-zero finds the sink 10 mV above its saturation voltage, because
-       the tail is meant to leave saturation there and the pair runs at the
-       sink's current. A load at the bound costs the noise row at ff (N4).
-       Listed in ``signoff/pending`` and as listed misses in
-       ``dinramp/sizing.py``.
+     - Not mended. The frame bench at ss holds every row, but both tails
+       leave saturation in auto-zero there. The stage-1 tail does so by
+       design, so the pair runs at the sink's current, and the sink stays
+       10 mV above its saturation voltage. The stage-2 tail node reads
+       15.5 mV at the end of auto-zero against 243 mV at tt, so stage 2 is
+       not fitted at ss either (F3). A load at the bound costs the noise
+       row at ff (N4). Listed in ``signoff/pending`` and as listed misses
+       in ``dinramp/sizing.py``.
      - ``test_fixed_stacks_fit_at_ss``, ``test_drawn_load_lies_inside_its_bound``
        and ``test_no_limit_is_broken`` in ``tests/test_sizing.py`` (strict
-       xfail); ``benches/frame.sp`` at ss
+       xfail); ``benches/frame.sp`` at ss. The stage-2 tail node and the
+       sink's node were read at 2.89 us in a copy of the frame bench,
+       outside CI, and no row holds them yet (F3)
 
    * - N7
      - A first cut of the redesign auto-zeroed stage 2 through pfet
@@ -881,6 +892,187 @@ following cases.
      - Rows code_low, code_high and code_against_hand_count on the conversion
        bench
 
+Fourth review: the built column and the integrating ramp
+--------------------------------------------------------
+
+The column was read once more on its schematic, with runs of its benches,
+and three faults turned up that the tables above do not hold (F1 to F3).
+Because the ramp bows under the columns' load (P2, V2), the plan then
+replaced the current-driven generator with a precharged Miller integrator
+(the plan, section Ramp generator). The integrating generator change was
+reviewed once more, and six failing cases were found in it (U1 to U6). Each
+fix is in the plan. The runs of the review also showed that in normal frames
+at ss no comparator is already high when RESET falls.
+
+None of the tests, rows or runs that the last column names is built or run
+yet. Issue 20 (integrating ramp), issue 21 (comparator fitted at ss) and
+issue 22 (trim range and frame timing) will add them.
+
+Load of the ramp
+~~~~~~~~~~~~~~~~
+
+To find why the ramp bows, the linearity frame was run at tt on the
+schematic with ideal elements placed in copies of the deck only. Every
+variant went through the bench's own calibration. The integrating
+generator's rows will be read against this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Load or driver on RAMP
+     - INL (LSB)
+     - Crosstalk (LSB)
+   * - First cut, trimmed current into the line's own 9.3 pF
+     - 4.57
+     - +11.3
+   * - 25 pF on the line, current scaled with it
+     - 1.67
+     - not reported
+   * - 50 pF on the line, current scaled with it
+     - 0.86
+     - not reported
+   * - 90 pF on the line, current scaled with it
+     - 0.49
+     - +1.16
+   * - Ideal unity-gain driver
+     - 0.005
+     - -0.09
+   * - Ideal unity-gain driver behind 1 kOhm
+     - 0.023
+     - not reported
+   * - Ideal unity-gain driver behind 10 kOhm
+     - 0.25
+     - -0.60
+
+While RAMP is well below a column's input, the column loads it with
+415 fF. The load peaks 17 fF higher when RAMP is 0.1 V to 0.3 V above the
+input and then settles 9 fF above its first value, so it follows RAMP minus
+VIN. Most of the crosstalk comes from full-scale columns. Their input device
+enters triode at the hand-over and takes about 9 fC from RAMP while it
+recovers, so with every input high the ramp reaches 50 mV 22 clocks later
+than with every input low.
+
+Failing cases
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - F1
+     - On the real ramp the reference column reads VREFL at 69 counts at
+       ff. The VREFH target of 69 + 1024 = 1093 counts is then the count
+       that the sequencer gives an undecided frame, so every tracking
+       window sees VREFH undecided and steps the trim up and back down. The
+       span settles at 1022.9 counts, and 1.0476 V reads 1020. With VREFL
+       at 72 and 76 counts the span settles at 1020.0 and 1016.5.
+     - high
+     - The ramp window, from RESET falling to the frame's end, holds the
+       measured VREFL count plus 1024 plus 8 counts at every signed-off
+       corner and every crossing (the plan, section Timing).
+     - Not built or run yet. Issue 22: sequencer cases with the ramp
+       model's start pedestal at 58, 69, 72 and 76 counts, and the
+       conversion bench at every corner
+   * - F2
+     - The conversion bench trims ss to coarse 123, fine 40, which is
+       165.95 of the 170.5 units at the top code, and the sequencer run at
+       ss settles at (127, 0), which is 169 units. A signed-off corner then
+       has 0.9 % of the trim range to spare, before the resistor's
+       temperature coefficient that the combined models leave out (U6).
+     - high
+     - The trim range covers the slope spread of every signed-off corner
+       and every crossing with 25 % to spare at each end, with the older
+       library's resistor coefficient applied to the reference (the plan,
+       section Calibration).
+     - Not built or run yet. Issue 22: the trim_range row
+   * - F3
+     - At ss (1.62 V, -40 C) the stage-2 tail node is at 15.5 mV when
+       auto-zero ends, against 243 mV at tt. The tail is deep in triode,
+       and stage 2 no longer rejects stage 1's common mode, which agrees
+       with the 35.6 dB PSRR at ss.
+     - medium
+     - Every tail and sink stays in saturation through auto-zero at ss
+       (the plan, section Comparator).
+     - Not built or run yet. Issue 21: saturation rows of our own on the
+       frame bench at ss, and psrr at ss. The node levels were read again
+       in a copy of the frame bench outside CI (N6)
+   * - U1
+     - When RESET rises, the reset switch pulls the line down by up to
+       1.1 V in about 10 ns, which drags X about 1.1 V below VX. The
+       capacitor's 9.5 pC, or 21 pC after a top-code frame at ff, must then
+       return through X. A node fed from the reference sources well under
+       1 uA and cannot bring X to within 0.1 mV of VX by RESET falling.
+     - high
+     - A switch across the capacitor discharges it into the held line, the
+       amplifier in unity gain then charges X to VX, and the output switch
+       closes at RESET falling (the plan, section Ramp generator).
+     - Not built or run yet. Issue 20: a row of our own on V(X) at RESET
+       falling after a full-scale frame and after a top-code frame at ss
+   * - U2
+     - The comparator's first stage as planned, a pfet pair over nfet loads
+       degenerated with resistors, needs about 1.68 V at ss by hand (tail
+       0.15 V, pair 0.95 V, degeneration 0.53 V, load 0.05 V), above the
+       1.62 V supply.
+     - high
+     - The sizing code chooses a stage-1 form and degeneration that fit at
+       ss with margin, and redoes the noise budget for it (the plan,
+       section Comparator).
+     - Not built or run yet. Issue 21: the sizing's stack check at ss, and
+       the saturation rows of the frame bench at ss
+   * - U3
+     - The plan drew the integrator's input pair as pfet_01v8_lvt, which
+       the specification does not name. A pfet_01v8 pair of W 20 um,
+       L 0.5 um needs 1.01 V of source-gate voltage at ss, so a VX of 0.4 V
+       leaves it too little headroom.
+     - medium
+     - A pfet_01v8 pair with its n-well on the common source and VX near
+       0.25 V, 1.41 V in all at ss. A low-threshold device is used only
+       where a named device cannot meet a row, and the design notes give
+       the reason (the plan, sections Ramp generator and Comparator).
+     - Not built or run yet. Issue 20: the sizing's stack check
+   * - U4
+     - RAMP follows X, so the amplifier's input noise and the noise of VX
+       reach every decision one for one, about 87 uV rms (0.09 LSB) in the
+       comparator's 1 MHz at 85 C. The plan measured only the noise of the
+       sink current, which is about 0.2 uV.
+     - medium
+     - A row of our own, ramp_noise, takes the .noise at RAMP of the
+       closed-loop generator band-limited by the comparator, at most
+       0.1 LSB rms, and its sum with the comparator's noise is printed (the
+       plan, section Noise budget).
+     - Not built or run yet. Issue 20: ramp_noise at every corner
+   * - U5
+     - The amplifier supplies the capacitor's current as well as the
+       line's, 0.78 uA at the nominal slope and about 2.3 uA at the top trim
+       code on the fastest die at ff. That is more than the 2 uA that the
+       first plan gave the output stage, so the first power-up ramp would
+       slew and its span would not follow the code.
+     - medium
+     - A pfet common-source output stage sources the top-code current
+       without slewing and draws at most 2.5 uA in normal frames (the plan,
+       section Ramp generator).
+     - Not built or run yet. Issue 20: a ramp run at the top trim code at
+       ff
+   * - U6
+     - The plan said that ngspice leaves out the temperature coefficient of
+       res_xhigh_po. It is the combined library that sign-off uses that
+       gives none, while the kit's older ngspice library gives
+       R(-40 C)/R(85 C) = 1.20 (section Risks without a failing case). The
+       simulated spread is therefore narrower than on silicon, the
+       reference moves by about +0.47 % per K, and the slope of S1, cooled
+       from 85 C to 27 C, runs about 23 % slow rather than 16 %.
+     - medium
+     - The trim range and the temperature-step cases are sized with the
+       older library's coefficient, and the design notes state the gap (the
+       plan, section Calibration).
+     - Not built or run yet. Issue 22: the trim_range row
+
 Risks without a failing case
 ----------------------------
 
@@ -904,7 +1096,38 @@ Three risks were raised for which no failing case could be shown at first.
   VREFH frames than in VREFL frames. ``benches/ramp_handover.sp`` now runs
   both frames under 17 columns and found a failing case (P3), which is
   mended.
-- ngspice does not apply the temperature coefficient of res_xhigh_po, so
-  the simulated slope spread is narrower than on silicon. The trim range of
-  0.5 to 2.0 is set for the wider silicon spread. The same gap makes the
-  simulated drift in S1 smaller than the drift on silicon.
+- The first review noted that ngspice does not apply the temperature
+  coefficient of res_xhigh_po. Measured, the gap lies between the kit's two
+  model libraries. One resistor of W 0.35 um, L 130 um with 1 V across it
+  was run at tt from -40 C to 85 C with each library, outside CI, and read
+  the currents below.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 15 15 15 15
+
+     * - Model library
+       - -40 C (uA)
+       - 27 C (uA)
+       - 85 C (uA)
+       - R(-40 C)/R(85 C)
+     * - Combined library that sign-off uses
+         (``libs.tech/combined/sky130.lib.spice``)
+       - 1.043134
+       - 1.043128
+       - 1.043146
+       - 1.00
+     * - The kit's older ngspice library
+         (``libs.tech/ngspice/sky130.lib.spice``)
+       - 0.939020
+       - 1.042855
+       - 1.128846
+       - 1.20
+
+  Sign-off therefore simulates res_xhigh_po with no temperature
+  coefficient, so the simulated slope spread and the drift of S1 are
+  smaller than on silicon. The trim range of 0.5 to 2.0 was set for an
+  estimate of the silicon spread (R1), and it leaves only 0.9 % to spare at
+  ss even without the coefficient (F2). The fourth review made this risk a
+  failing case (U6), whose fix sizes the trim range and the
+  temperature-step cases with the older library's coefficient.

@@ -120,8 +120,8 @@ def test_kickback_reads_a_known_charge(runs):
     assert figures["two_columns_lsb"] == pytest.approx(2.0, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with 0.0013 LSB a column at tt, two deciding columns read "
-                                       "1.76 times one, because the kick is now near the resolution of the ramp's own "
+@pytest.mark.xfail(strict=True, reason="listed miss: with 0.00210 LSB a column at tt, two deciding columns read "
+                                       "1.66 times one, because the kick is near the resolution of the ramp's own "
                                        "trend fit")
 def test_two_columns_kick_twice_as_far(runs):
     figures = runs["kickback"]

@@ -42,6 +42,21 @@ stage-2 tail (6 units, 0.3 uA) and the output stage's sink (2 units, 0.1 uA). Th
 from a replica of one mirror unit over a triode device (two pfets of W 0.42 um, L 10 um in series) with its gate on
 VCAS, fed by one nfet unit from vbn, so the mirror's bottom devices keep the triode device's drop.
 
+The comparator's benches feed IBN from a bench diode of one unit carrying 50 nA, scaled with the corner's MiM
+capacitance. In the converter each column's unit copies an eighth of the trimmed current, which is about 53 nA at the
+nominal slope into 8.8 pF (the ramp generator notes, section Ramp output), so the column's bias currents are about
+6.6 % higher than in the benches. The benches keep 50 nA. The frame bench was run once with the converter's share in a
+copy of the tree, outside CI, with the bench's bias set to `slope*8.8p/8*cap_scale` (53.3 nA at tt) and
+`signoff sim signoff/adc_column.toml comparator --corner CORNER --schematic` at each corner.
+
+| IBN share | tt | ss | ff | limit |
+|---|---|---|---|---|
+| comparator_current at 50 nA, the benches (uA) | 1.20 | 1.16 | 1.29 | 2.0 |
+| comparator_current at 53 nA, the converter (uA) | 1.26 | 1.23 | 1.37 | 2.0 |
+
+With the converter's share the full-scale delay read 175 ns, 233 ns and 180 ns, and the least gate margin was still
+0.21 V at ss.
+
 ## Stage 1 loads and common mode
 
 Each drain has a res_xhigh_po load (W 0.35 um, L 130 um, 0.96 MOhm at tt) to a common node vr, and a common-mode
@@ -54,8 +69,11 @@ tail's small drop and the pair's source-gate voltage. That level keeps every flo
 VDD + 0.2 V at every corner. After auto-zero the sink gate vl is coupled to both drains through 5 um MiM caps, having
 sat on vbn through a switch during auto-zero, so a common-mode move of the drains moves the sink current against it.
 
-At ss (1.62 V, -40 C) the stack is tight. The frame bench finds the sink 10 mV above its saturation voltage at the
+At ss (1.62 V, -40 C) the stacks are tight. The frame bench finds the sink 10 mV above its saturation voltage at the
 end of auto-zero, while the sizing's single-device estimate puts it out of saturation (N6 in `doc/design_review.rst`).
+The stage-2 tail does leave saturation there. Its node reads 15.5 mV at the end of auto-zero at ss against 243 mV at
+tt, so stage 2 no longer rejects stage 1's common mode, which fits the 35.6 dB PSRR at ss (F3 in the
+design review, section Fourth review).
 
 ## Timing
 

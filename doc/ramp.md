@@ -52,7 +52,8 @@ clock after the hand-over at tt (P3 in `doc/design_review.rst`). At L 0.15 um it
 width was raised from 16 um to 28 um to keep the hand-over settled at ss.
 
 Each column's bias device copies I_t / 8, which is 53 nA at the nominal 427 nA, against the 50 nA share that the
-comparator's benches take. The comparator then draws about 7 % more than its benches show.
+comparator's benches take. With that share the frame bench reads 4.5 % to 5.9 % more comparator current, 1.37 uA at
+ff against 1.29 uA (the comparator notes, section Bias).
 
 ## Calibration in the benches
 
