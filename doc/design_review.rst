@@ -559,7 +559,7 @@ repaired at its cause and is kept as a test or a sign-off item.
 Findings of the sizing code
 ---------------------------
 
-Working the plan through ``dinramp/sizing.py`` with the kit's operating
+Working the plan through ``dinramp/sizing/`` with the kit's operating
 points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
 states each change with its reason. N1 and N2 came from the sizing and the
@@ -663,7 +663,7 @@ comparator's first simulations, N3 to N8 from the comparator's benches.
        the tail is meant to leave saturation there and the pair runs at the
        sink's current. A load at the bound costs the noise row at ff (N4).
        Listed in ``signoff/pending`` and as listed misses in
-       ``dinramp/sizing.py``.
+       ``dinramp/sizing/notes.py``.
      - ``test_fixed_stacks_fit_at_ss``, ``test_drawn_load_lies_inside_its_bound``
        and ``test_no_limit_is_broken`` in ``tests/test_sizing.py`` (strict
        xfail); ``benches/frame.sp`` at ss

@@ -8,7 +8,7 @@ import pytest
 from scipy import integrate
 
 from dinramp import sizing
-from dinramp.sizing import FIRST_PLAN, PLAN, NodeRange, SizingError, Stack
+from dinramp.sizing import FIRST_PLAN, PLAN, NodeRange, SizingError, Stack, notes
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "cases" / "sizing"
@@ -706,21 +706,21 @@ def test_delay_fixture_reads_what_the_sizing_reads(tmp_path):
 # LISTED MISSES
 
 def test_an_unlisted_broken_budget_fails_the_run(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing, "ROOT", tmp_path)
-    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
-    monkeypatch.setattr(sizing, "violations", lambda design: ["comparator noise"])
+    monkeypatch.setattr(notes, "ROOT", tmp_path)
+    monkeypatch.setattr(notes, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(notes, "violations", lambda design: ["comparator noise"])
     assert sizing.main([]) == 1
 
 
 def test_listed_broken_budgets_alone_pass_the_run(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing, "ROOT", tmp_path)
-    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
-    monkeypatch.setattr(sizing, "violations", lambda design: list(sizing.LISTED_MISSES))
+    monkeypatch.setattr(notes, "ROOT", tmp_path)
+    monkeypatch.setattr(notes, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(notes, "violations", lambda design: list(sizing.LISTED_MISSES))
     assert sizing.main([]) == 0
 
 
 def test_a_listed_and_an_unlisted_budget_fail_the_run(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing, "ROOT", tmp_path)
-    monkeypatch.setattr(sizing, "REPORT", tmp_path / "sizing.md")
-    monkeypatch.setattr(sizing, "violations", lambda design: [*sizing.LISTED_MISSES, "conversion time"])
+    monkeypatch.setattr(notes, "ROOT", tmp_path)
+    monkeypatch.setattr(notes, "REPORT", tmp_path / "sizing.md")
+    monkeypatch.setattr(notes, "violations", lambda design: [*sizing.LISTED_MISSES, "conversion time"])
     assert sizing.main([]) == 1

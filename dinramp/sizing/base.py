@@ -1,0 +1,298 @@
+import csv
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FIXTURES = ROOT / "tests" / "cases" / "sizing"
+FIXTURE_SCRIPT = "tests/cases/sizing/make_kit_fixtures.py"
+LIMITS = ROOT / "signoff" / "adc_column.limits.toml"
+REPORT = ROOT / "doc" / "sizing.md"
+
+BOLTZMANN = 1.380649e-23          # J/K
+CHARGE = 1.602176634e-19          # C
+ZERO_CELSIUS_K = 273.15
+SATURATION_THERMAL_VOLTAGES = 4   # weak-inversion V_DS for 98 % of the saturated current
+MARGIN_FLAG = 0.10
+END_INPUTS_V = (0.0524, 1.0476)   # 2.5 LSB inside each end, read as 2 and 1021
+
+
+class SizingError(ValueError):
+    pass
+
+
+# PLAN
+PLAN = {
+    "lfp_v": 2e-3,
+    "input_noise_v": 2e-6,
+    "sample_rate_hz": 40e3,
+    "channels": 128,
+    "full_scale_v": 1.0,
+    "input_low_v": 0.05,
+    "input_high_v": 1.05,
+    "ramp_top_v": 1.15,
+    "frame_s": 25e-6,
+    "frame_margin_s": 100e-9,          # kept for the extracted netlist's longer delay
+    "sampling_cap_f": 800e-15,
+    "attenuation": 0.5,
+    "ramp_array_cap_f": 2e-12,
+    "signal_columns": 16,
+    "deciding_columns": 15,
+    "tail_current_a": 0.8e-6,
+    "sink_current_a": 0.7e-6,         # stage-1 common-mode sink, 14 units
+    "stage_two_current_a": 0.3e-6,
+    "output_current_a": 0.1e-6,
+    "bias_share_a": 0.05e-6,
+    "preamp_bandwidth_hz": 1e6,       # conversion phase, at the noise corner
+    "noise_corner": "ff",
+    "pair_fingers": 8,                # pair_p_m, one side
+    "tail_fingers": 8,                # four mirror_p units of two fingers
+    "sink_units": 14,
+    "stage_two_tail_units": 6,
+    "load_width_um": 0.35,            # res_xhigh_po, one a side
+    "load_length_um": 130.0,
+    "ramp_finger_current_a": 200e-9,  # ramp mirror finger at the top trim code
+    "az_switch_width_um": 1.0,
+    "sink_saturation_margin_v": 0.05,
+    "settle_lsb": 0.1,
+    "kickback_lsb": 0.02,
+    "clock_grid_hz": 0.1e6,
+    "phase_clocks": 2,                # sample and hand-over, one clock each
+    "az_grid_s": 0.1e-6,
+    "trim_low": 0.5,
+    "trim_high": 2.0,
+    "coarse_bits": 7,
+    "fine_bits": 6,
+    "fine_span_coarse_steps": 1.5,
+    "trim_half_step_limit": 0.0005,
+    "silicon_spread": (0.51, 1.80),
+    "tracking_frame_pairs": 16,
+    "tracking_band_counts": 0.5,
+    "span_counts": 1024,
+    "reference_counter_bits": 11,
+    "tail_fault_ratio": 0.25,
+    "ci_column_budget_s": 35 * 60,
+    "ci_cores": 2,
+    "first_plan_frames": 400,
+}
+
+# The first plan's numbers that the review cases start from
+FIRST_PLAN = {
+    "trim_bits": 5,
+    "trim_step": 0.02,
+    "frame_stated_s": 23.98e-6,
+    "frame_summed_s": 23.00e-6,      # the review's sum of the first plan's phases
+    "fault_delay_s": (0.24e-6, 0.42e-6),
+    "pair_current_a": 0.2e-6,         # per side, nfet pair under pfet 4/1 diode loads
+    "clock_hz": 50e6,
+    "decision_delay_s": 0.3e-6,
+    "plan_az_s": 2.0e-6,
+}
+
+
+# UNITS
+
+def thermal_voltage_v(temperature_k):
+    return BOLTZMANN * temperature_k / CHARGE
+
+
+def kelvin(celsius):
+    return celsius + ZERO_CELSIUS_K
+
+
+def positive(name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise SizingError(f"{name} = {value!r} is not a number")
+    if value <= 0:
+        raise SizingError(f"{name} must be positive, got {value:g}")
+    return value
+
+
+# SPECIFICATION
+
+def load_limits(path=LIMITS):
+    if not path.exists():
+        raise SizingError(f"{path} is missing; the limits are read from it")
+    data = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in data["spec"]}
+    corners = {corner["name"]: corner for corner in data["corner"]}
+    return {"rows": rows, "corners": corners}
+
+
+# KIT FIXTURES
+
+COLUMNS = {
+    "kit_corners.csv": ["corner", "process", "vdd_v", "temp_c", "res", "cap", "signed_off"],
+    "kit_points.csv": ["corner", "run", "device", "width_um", "length_um", "current_a", "source_body_v",
+                       "gate_source_v", "threshold_v", "saturation_v", "gm_s", "gds_s", "gate_cap_f"],
+    "kit_switch.csv": ["corner", "run", "device", "width_um", "length_um", "source_v", "on_resistance_ohm",
+                       "gate_cap_f"],
+    "kit_passives.csv": ["corner", "run", "width_um", "length_um", "quantity", "value"],
+    "kit_noise.csv": ["corner", "run", "device", "width_um", "length_um", "current_a", "source_body_v", "gm_s",
+                      "drain_gate_cap_f", "frequency_hz", "input_psd_v2_per_hz"],
+    "comparator_delay.csv": ["corner", "decision_s", "netlist"],
+}
+TEXT_COLUMNS = {"corner", "process", "run", "device", "res", "cap", "signed_off", "quantity", "netlist"}
+
+
+def read_fixture(folder, name):
+    path = Path(folder) / name
+    if not path.exists():
+        raise SizingError(f"kit fixture {path} is missing; make it with {FIXTURE_SCRIPT}")
+    lines = path.read_text().split("\n")
+    if not lines[0].startswith("# Generated by"):
+        raise SizingError(f"{path} does not say that it is generated; make it again with {FIXTURE_SCRIPT}")
+    body = [line for line in lines if line and not line.startswith("#")]
+    rows = list(csv.reader(body))
+    if not rows or rows[0] != COLUMNS[name]:
+        raise SizingError(f"{path}: header {rows[0] if rows else 'none'} is not {COLUMNS[name]}")
+    records = []
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(COLUMNS[name]):
+            raise SizingError(f"{path}: data line {number} has {len(row)} fields, not {len(COLUMNS[name])}")
+        record = {}
+        for column, text in zip(COLUMNS[name], row):
+            if column in TEXT_COLUMNS:
+                record[column] = text
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise SizingError(f"{path}: data line {number}, {column} = {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SizingError(f"{path}: data line {number}, {column} = {text!r} is not finite")
+            record[column] = value
+        records.append(record)
+    if not records:
+        raise SizingError(f"{path} holds no data")
+    return records
+
+
+@dataclass
+class Point:
+    gate_source_v: float
+    saturation_v: float
+    gm_s: float
+    gds_s: float
+    gate_cap_f: float
+    current_a: float
+    thermal_v: float
+
+    @property
+    def kappa(self):
+        return self.gm_s * self.thermal_v / self.current_a
+
+    @property
+    def saturation_need_v(self):
+        return max(self.saturation_v, SATURATION_THERMAL_VOLTAGES * self.thermal_v)
+
+
+class Kit:
+    def __init__(self, folder=FIXTURES, limits=None):
+        self.folder = Path(folder)
+        self.corners = {row["corner"]: row for row in read_fixture(folder, "kit_corners.csv")}
+        self.points = read_fixture(folder, "kit_points.csv")
+        self.switches = read_fixture(folder, "kit_switch.csv")
+        self.passives = read_fixture(folder, "kit_passives.csv")
+        self.noise = read_fixture(folder, "kit_noise.csv")
+        self.delays = {row["corner"]: row["decision_s"] for row in read_fixture(folder, "comparator_delay.csv")}
+        self.check_corners(limits or load_limits())
+
+    def check_corners(self, limits):
+        for name, corner in limits["corners"].items():
+            row = self.corners.get(name)
+            if row is None:
+                raise SizingError(f"kit fixtures have no corner {name}; make them again with {FIXTURE_SCRIPT}")
+            expected = (corner["process"], float(corner["vdd"]), float(corner["temp"]),
+                        corner.get("res", "nom"), corner.get("cap", "nom"))
+            found = (row["process"], row["vdd_v"], row["temp_c"], row["res"], row["cap"])
+            if expected != found:
+                raise SizingError(f"kit fixture corner {name} is {found}, the limits say {expected}")
+        self.signed_off = [name for name in limits["corners"]]
+        self.crossings = [name for name, row in self.corners.items() if row["signed_off"] == "no"]
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise SizingError(f"no corner {name} in the kit fixtures")
+        return self.corners[name]
+
+    def temperature_k(self, corner):
+        return kelvin(self.corner(corner)["temp_c"])
+
+    def vdd_v(self, corner):
+        return self.corner(corner)["vdd_v"]
+
+    def point(self, corner, run, current_a, source_body_v=0.0):
+        """One finger of a run at a current and source-body voltage, in weak inversion."""
+        positive(f"{run} current", current_a)
+        rows = [row for row in self.points if row["corner"] == corner and row["run"] == run]
+        if not rows:
+            raise SizingError(f"kit_points.csv has no run {run} at {corner}")
+        nearest = min({row["current_a"] for row in rows}, key=lambda value: abs(math.log(current_a / value)))
+        ratio = current_a / nearest
+        if not 0.4 <= ratio <= 2.5:
+            raise SizingError(f"{run} at {current_a:g} A is too far from its kit point at {nearest:g} A")
+        rows = sorted((row for row in rows if row["current_a"] == nearest), key=lambda row: row["source_body_v"])
+        values = interpolate_rows(rows, "source_body_v", source_body_v,
+                                  ("gate_source_v", "saturation_v", "gm_s", "gds_s", "gate_cap_f"), run)
+        thermal = thermal_voltage_v(self.temperature_k(corner))
+        slope = nearest / values["gm_s"]
+        return Point(gate_source_v=values["gate_source_v"] + slope * math.log(ratio),
+                     saturation_v=values["saturation_v"], gm_s=values["gm_s"] * ratio,
+                     gds_s=values["gds_s"] * ratio, gate_cap_f=values["gate_cap_f"],
+                     current_a=current_a, thermal_v=thermal)
+
+    def switch_resistance_ohm(self, corner, source_v, width_um):
+        positive("switch width", width_um)
+        rows = sorted((row for row in self.switches if row["corner"] == corner), key=lambda row: row["source_v"])
+        if not rows:
+            raise SizingError(f"kit_switch.csv has no rows at {corner}")
+        value = interpolate_rows(rows, "source_v", source_v, ("on_resistance_ohm",), "switch_n")
+        return value["on_resistance_ohm"] * rows[0]["width_um"] / width_um
+
+    def switch_cap_f(self, corner, width_um):
+        row = next(row for row in self.switches if row["corner"] == corner and row["source_v"] == 0.0)
+        return row["gate_cap_f"] * width_um / row["width_um"]
+
+    def passive(self, corner, run):
+        for row in self.passives:
+            if row["corner"] == corner and row["run"] == run:
+                return row["value"]
+        raise SizingError(f"kit_passives.csv has no {run} at {corner}")
+
+    def mim_ratio(self, corner):
+        return self.passive(corner, "cap_mim_m3_1") / self.passive("tt", "cap_mim_m3_1")
+
+    def resistor_ratio(self, corner):
+        return self.passive(corner, "res_xhigh_po") / self.passive("tt", "res_xhigh_po")
+
+    def load_resistor_ohm(self, corner, width_um, length_um):
+        row = next((row for row in self.passives if row["corner"] == corner and row["run"] == "res_xhigh_po_load"),
+                   None)
+        if row is None:
+            raise SizingError(f"kit_passives.csv has no res_xhigh_po_load at {corner}; make it again with "
+                              f"{FIXTURE_SCRIPT}")
+        if abs(row["width_um"] - width_um) > 1e-6 or abs(row["length_um"] - length_um) > 1e-6:
+            raise SizingError(f"kit_passives.csv has res_xhigh_po_load at W {row['width_um']:g} um, L "
+                              f"{row['length_um']:g} um, not the drawn W {width_um:g} um, L {length_um:g} um; make "
+                              f"it again with {FIXTURE_SCRIPT}")
+        return row["value"]
+
+    def spectrum(self, corner):
+        rows = sorted((row for row in self.noise if row["corner"] == corner), key=lambda row: row["frequency_hz"])
+        if len(rows) < 6:
+            raise SizingError(f"kit_noise.csv has {len(rows)} points at {corner}, too few for a fit")
+        return rows
+
+
+def interpolate_rows(rows, key, x, names, run):
+    if len(rows) == 1:
+        if abs(rows[0][key] - x) > 1e-9:
+            raise SizingError(f"{run} has a kit point only at {key} = {rows[0][key]:g}, not {x:g}")
+        return {name: rows[0][name] for name in names}
+    for low, high in zip(rows, rows[1:]):
+        if low[key] - 1e-9 <= x <= high[key] + 1e-9:
+            share = (x - low[key]) / (high[key] - low[key])
+            return {name: low[name] + share * (high[name] - low[name]) for name in names}
+    raise SizingError(f"{run}: {key} = {x:.3f} lies outside its kit points {rows[0][key]:g} to {rows[-1][key]:g}")
