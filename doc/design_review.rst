@@ -561,7 +561,7 @@ repaired at its cause and is kept as a test or a sign-off item.
 Findings of the sizing code
 ---------------------------
 
-Working the plan through ``dinramp/sizing.py`` with the kit's operating
+Working the plan through ``dinramp/sizing/`` with the kit's operating
 points changed several of its numbers (auto-zero 2.9 us, f_clk 49.6 MHz,
 noise 301 uV at ff after the comparator's redesign). ``doc/sizing.md``
 states each change with its reason. N1 and N2 came from the sizing and the
@@ -672,7 +672,7 @@ comparator's first simulations, N3 to N8 from the comparator's benches.
        15.5 mV at the end of auto-zero against 243 mV at tt, so stage 2 is
        not fitted at ss either (F3). A load at the bound costs the noise
        row at ff (N4). Listed in ``signoff/pending`` and as listed misses
-       in ``dinramp/sizing.py``.
+       in ``dinramp/sizing/notes.py``.
      - ``test_fixed_stacks_fit_at_ss``, ``test_drawn_load_lies_inside_its_bound``
        and ``test_no_limit_is_broken`` in ``tests/test_sizing.py`` (strict
        xfail); ``benches/frame.sp`` at ss. The stage-2 tail node and the
