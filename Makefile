@@ -2,6 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml signoff/adc_column.toml
+JOBS ?= $(shell nproc)
+
+# Each stage prints its time, so that CI can be held to its budget.
+STAGE = started=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - started )) s"; exit $$status
 
 .PHONY: all layouts test unit geometry sizing schematics rtl signoff clean
 
@@ -11,14 +15,21 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
-layouts: build/.installed
+LAYOUT_SOURCES := $(shell find dinramp cells -type f -not -path '*__pycache__*') tests/cases/regression_cells.toml
+
+layouts: build/.layouts
+
+# A stamp, so that make test does not draw every cell again after make.
+build/.layouts: build/.installed $(LAYOUT_SOURCES)
 	$(PYTHON) -m dinramp.build
 	$(PYTHON) -m dinramp.build --cells tests/cases/regression_cells.toml
+	touch $@
 
 test: unit geometry signoff
 
-unit: build/.installed
-	$(PYTHON) -m pytest -q
+# Whole files go to one worker each, so that a module's bench fixture runs once.
+unit: build/.installed layouts schematics rtl
+	@$(call STAGE,unit tests,$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile)
 
 XSCHEM ?= xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -53,10 +64,13 @@ sizing: build/.installed
 
 geometry: layouts
 	mkdir -p build/reports
-	$(PYTHON) -m dinramp.geometry --schematics build/spice build/gds/*.gds | tee build/reports/geometry.txt; exit $${PIPESTATUS[0]}
+	@$(call STAGE,geometry,$(PYTHON) -m dinramp.geometry --schematics build/spice build/gds/*.gds | tee build/reports/geometry.txt; test $${PIPESTATUS[0]} -eq 0)
 
 signoff: layouts
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    started=$$(date +%s); $(SIGNOFF) run $$config || status=1; \
+	    echo "stage $$config: $$(( $$(date +%s) - started )) s"; \
+	done; exit $$status
 
 clean:
 	rm -rf build
