@@ -314,8 +314,9 @@ that the rule is met.
        read the whole 200 us window; the deck now sets 1e-4, where the
        default and KLU solvers agree. The
        injection leaks 5, 0.01 and 142 ppm of the reference in operation.
-       ``tests/test_ramp_startup_power.py`` removes the injection devices
-       from a copy, and the forced case then never settles.
+       A copy of the netlist without the injection devices never settled in
+       the forced run at tt. ``tests/test_ramp_startup_power.py`` runs the
+       bench on a stand-in without them, and the bench then fails the run.
 
 Third review: calibration worked through
 ----------------------------------------
