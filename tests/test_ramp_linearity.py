@@ -1,9 +1,8 @@
-import math
 import os
+import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -26,9 +25,24 @@ HANDOVER_FIGURES = ("start_reference_low_lsb", "start_reference_high_lsb", "hand
 # Rows of our own
 INL_LIMIT = 0.5
 DNL_LIMIT = 0.1
+BOW_LIMIT = 0.1
 HANDOVER_LIMIT = 0.1
 
 RETURN_LINE = "Vreturn vss_ramp 0 0"
+
+# STUBS
+# tests/cases/ramp/make_ramp_stubs.py writes the stand-ins for the generator and the comparator.
+# The stub ramp's current is u (42 + coarse + fine / 42) into its own Cramp and the columns'
+# stand-in, and its output conductance bows the ramp by a set figure.
+STUBS = {"ramp": CASES / "ramp_stub.spice", "comparator": CASES / "comparator_stub.spice"}
+STUB_TEXT = STUBS["ramp"].read_text()
+STUB_UNIT = float(re.search(r"^Btrimmed VDD IBN I = (\S+)\*v\(units,VSS\)$", STUB_TEXT, re.M)[1])
+STUB_FARAD = float(re.search(r"^Cramp RAMP VSS (\S+)p$", STUB_TEXT, re.M)[1]) * 1e-12 + 6.7e-12
+STUB_PEDESTAL_LSB = float(re.search(r"^Breset RAMP VSS I = \(v\(RAMP,VSS\) - ([^)\s]+)\)", STUB_TEXT, re.M)[1]) / LSB
+
+
+def stubs(ramp="ramp_stub", **netlists):
+    return STUBS | {"ramp": CASES / f"{ramp}.spice"} | netlists
 
 
 def localised(deck, replace=None, netlists=None):
@@ -58,17 +72,17 @@ def post_on_case(folder, name):
 
 
 def run_bow(folder, replace=None, netlists=None):
-    """benches/ramp_bow.sp at tt: the generator alone on its linear stand-in, after calibration."""
+    """benches/ramp_bow.sp at tt after its calibration, with the netlists given in place of the cells'."""
     folder.mkdir(parents=True, exist_ok=True)
     log = simulate(folder, "ramp_bow.sp", localised("ramp_bow.sp", replace, netlists), timeout=600)
     return read_figures(log, CODE_FIGURES) | post(folder)
 
 
 def run_calibration(folder, replace=None):
-    """The calibration of benches/ramp_bow.sp alone: its codes, and the trim sources' levels at a
-    second operating point."""
+    """The calibration of benches/ramp_bow.sp alone on the stub: its codes, and the trim sources'
+    levels at a second operating point."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = localised("ramp_bow.sp", replace).split("\n")
+    lines = localised("ramp_bow.sp", replace, stubs()).split("\n")
     end = lines.index("print ramp_coarse_code ramp_fine_code") + 1
     levels = [f"let level{bit} = v(trim{bit})" for bit in range(13)]
     lines = lines[:end] + ["save all", "op", *levels, "print " + " ".join(f"level{bit}" for bit in range(13)), ".endc", ".end"]
@@ -77,86 +91,61 @@ def run_calibration(folder, replace=None):
 
 
 def run_handover(folder, replace=None, netlists=None):
-    """benches/ramp_handover.sp at tt with the reference column and one signal column, for the
-    deck's arithmetic. Sign-off runs all 17 columns."""
+    """benches/ramp_handover.sp at tt on the stubs, with all 17 columns."""
     folder.mkdir(parents=True, exist_ok=True)
-    replace = dict(replace or {})
-    replace.update({f"Xcolumn{index} vdd_columns 0 vin_signal ramp az sample ibn out{index} comparator": ""
-                    for index in range(2, 17)})
-    log = simulate(folder, "ramp_handover.sp", localised("ramp_handover.sp", replace, netlists), timeout=900)
+    log = simulate(folder, "ramp_handover.sp", localised("ramp_handover.sp", replace, stubs(**(netlists or {}))),
+                   timeout=60)
     return read_figures(log, HANDOVER_FIGURES)
 
 
-def ground_offset(both_lsb=0.0, high_frame_lsb=0.0, low_frame_lsb=0.0):
-    """The ramp generator's VSS moved against the columns' VSS, in LSB, in both frames or one.
-    The frame is told by the reference column's input, which the deck alters between frames."""
-    both, high, low = (value * LSB for value in (both_lsb, high_frame_lsb, low_frame_lsb))
-    return {RETURN_LINE: f"Breturn vss_ramp 0 V={both:.6g} + (v(vin_reference) > 0.5 ? {high:.6g} : {low:.6g})"}
+def ground_offset(low_frame_lsb, high_frame_lsb):
+    """The ramp generator's VSS moved against the columns' VSS, in LSB, in each frame. The frame
+    is told by the reference column's input, which the deck alters between frames."""
+    low, high = (value * LSB for value in (low_frame_lsb, high_frame_lsb))
+    return {RETURN_LINE: f"Breturn vss_ramp 0 V=(v(vin_reference) > 0.5 ? {high:.6g} : {low:.6g})"}
 
 
-@pytest.fixture(scope="module")
-def benches(tmp_path_factory):
-    """The calibrated bow run and the nominal hand-over frames side by side."""
-    folder = tmp_path_factory.mktemp("ramp_benches")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        bow = pool.submit(run_bow, folder / "bow")
-        nominal = pool.submit(run_handover, folder / "handover_nominal")
-        return {"bow": bow.result(), "handover_nominal": nominal.result()}
-
+# STUB BOW EITHER SIDE OF THE LIMIT
 
 @pytest.fixture(scope="module")
-def bow(benches):
-    return benches["bow"]
+def bow(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ramp_bow")
+    return {case: run_bow(folder / case, netlists=stubs(f"ramp_stub_bow_{case}")) for case in ("past", "inside")}
 
 
-@pytest.fixture(scope="module")
-def handover(tmp_path_factory, benches):
-    """The nominal pair of frames, and two offset pairs placed from it just past each limit."""
-    folder = tmp_path_factory.mktemp("ramp_handover")
-    nominal = benches["handover_nominal"]
-    low, high = nominal["start_reference_low_lsb"], nominal["start_reference_high_lsb"]
-    larger = max(low, high, key=abs)
-    # The low frame is moved to the other side of the high frame, so that the frames swap order
-    side = -1.0 if low > high else 1.0
-    shifts = {"settle_past": math.copysign(0.115, larger) - larger, "difference_past": high + side * 0.105 - low}
-    cases = {
-        # Both frames move, so that the larger level sits near 0.115 LSB. The level follows the
-        # ramp generator's VSS to about 1 % of the shift, which the aim leaves room for.
-        "settle_past": ground_offset(both_lsb=shifts["settle_past"]),
-        # The low frame alone moves, to 0.105 LSB from the high frame on its other side
-        "difference_past": ground_offset(low_frame_lsb=shifts["difference_past"]),
-    }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_handover, folder / name, replace) for name, replace in cases.items()}
-    return {"nominal": nominal, "shifts": shifts} | {name: future.result() for name, future in futures.items()}
+def test_bow_bench_just_past_the_limit(bow):
+    # A bow of 0.105 and of -0.095 LSB. The fit's end points lie about a step inside 0.05 V and
+    # 1.05 V, which takes about 0.2 % off the hand figure.
+    assert bow["past"]["ramp_inl_lsb"] == pytest.approx(0.105, rel=0.01)
+    assert bow["past"]["ramp_inl_lsb"] > BOW_LIMIT
+    assert bow["inside"]["ramp_inl_lsb"] == pytest.approx(0.095, rel=0.01)
+    assert bow["inside"]["ramp_inl_lsb"] < BOW_LIMIT
 
 
-# CALIBRATED SLOPE AT TT
-# Sign-off judges ramp_inl, ramp_dnl and ramp_bow at every corner; here the calibration and the
-# slope are checked against a hand figure.
+# CALIBRATED SLOPE
+# The stub's unit current is known, so the slope follows from the code the deck sets. The slope
+# of the generator itself is checked against a hand figure in tests/test_ramp_trim.py.
 
-def test_slope_against_the_calibrated_current(bow):
-    # u = I_ref / 8, about 4.7 nA at tt; the stand-in 6.7 pF, caparray_l 2.06 pF and about 10 fF
-    # of drains
-    units = 42 + bow["ramp_coarse_code"] + bow["ramp_fine_code"] / 42
-    hand_v_per_us = 4.7e-9 * units / (6.7e-12 + 2.06e-12 + 10e-15) * 1e-6
-    assert bow["ramp_slope_v_per_us"] == pytest.approx(hand_v_per_us, rel=0.05)
+@pytest.mark.parametrize("case", ["past", "inside"])
+def test_slope_against_the_calibrated_current(bow, case):
+    figures = bow[case]
+    units = 42 + figures["ramp_coarse_code"] + figures["ramp_fine_code"] / 42
+    assert figures["ramp_slope_v_per_us"] == pytest.approx(STUB_UNIT * units / STUB_FARAD * 1e-6, rel=1e-3)
 
 
 def test_calibration_brings_the_slope_near_one_lsb_a_clock(bow):
-    assert bow["ramp_slope_v_per_us"] == pytest.approx(LSB * 49.6e6 * 1e-6, rel=0.05)
+    # A fine step is 1/42 of a unit in about 90 units
+    assert bow["past"]["ramp_slope_v_per_us"] == pytest.approx(LSB * 49.6e6 * 1e-6, rel=1e-3)
 
 
 TYPICAL_LINE = ".param c_typical={8.76p*cap_scale}"
 
 
-@pytest.mark.parametrize("scale,coarse,fine", [(3.0, 127, 63), (1 / 3, 0, None)])
+@pytest.mark.parametrize("scale,coarse,fine", [(3.0, 127, 63), (1 / 3, 0, 0)])
 def test_calibration_stops_at_the_ends_of_the_trim_range(tmp_path, scale, coarse, fine):
     figures = run_calibration(tmp_path, {TYPICAL_LINE: f".param c_typical={{{8.76 * scale:.6g}p*cap_scale}}"})
     assert figures["ramp_coarse_code"] == coarse
-    if fine is not None:
-        assert figures["ramp_fine_code"] == fine
-    assert 0 <= figures["ramp_fine_code"] <= 63
+    assert figures["ramp_fine_code"] == fine
 
 
 def test_calibration_sets_each_trim_bit(tmp_path):
@@ -213,40 +202,57 @@ def test_missing_ramp_netlist_fails_the_run(tmp_path):
         run_bow(tmp_path, netlists={"ramp": tmp_path / "absent.spice"})
 
 
-# HAND-OVER ARITHMETIC AT TT
-# Sign-off judges handover_settle and handover_difference with all 17 columns at every corner.
+# HAND-OVER ARITHMETIC ON THE STUBS
+# The stub ramp is held at its pedestal above its own VSS, which each case moves against the
+# columns' VSS to place the start levels (low frame, high frame, in LSB). Sign-off judges
+# handover_settle and handover_difference on the generator at every corner.
 
-def test_settle_just_past_the_limit(handover):
-    figures = handover["settle_past"]
-    assert figures["handover_settle_lsb"] == pytest.approx(0.115, abs=0.01)
-    assert figures["handover_settle_lsb"] > HANDOVER_LIMIT
+HANDOVER_CASES = {
+    "settle_past_low_larger": (0.105, 0.04),
+    "settle_past_high_larger": (-0.04, -0.105),
+    "settle_inside": (0.03, 0.095),
+    "difference_past_rising": (-0.05, 0.055),
+    "difference_past_falling": (0.055, -0.05),
+    "difference_inside": (0.05, -0.045),
+}
 
 
-def test_difference_just_past_the_limit_with_the_frames_swapped(handover):
-    figures, nominal = handover["difference_past"], handover["nominal"]
-    swapped = figures["start_reference_low_lsb"] > figures["start_reference_high_lsb"]
-    assert swapped != (nominal["start_reference_low_lsb"] > nominal["start_reference_high_lsb"])
-    assert figures["handover_difference_lsb"] == pytest.approx(0.105, abs=0.005)
-    assert figures["handover_difference_lsb"] > HANDOVER_LIMIT
+@pytest.fixture(scope="module")
+def handover(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ramp_handover")
+    return {name: run_handover(folder / name, ground_offset(*(level - STUB_PEDESTAL_LSB for level in levels)))
+            for name, levels in HANDOVER_CASES.items()}
+
+
+@pytest.mark.parametrize("name,settle", [
+    ("settle_past_low_larger", 0.105), ("settle_past_high_larger", 0.105), ("settle_inside", 0.095)])
+def test_settle_just_past_the_limit(handover, name, settle):
+    figures = handover[name]
+    assert figures["handover_settle_lsb"] == pytest.approx(settle, abs=1e-4)
+    assert (figures["handover_settle_lsb"] > HANDOVER_LIMIT) is (settle > HANDOVER_LIMIT)
+
+
+@pytest.mark.parametrize("name,difference", [
+    ("difference_past_rising", 0.105), ("difference_past_falling", 0.105), ("difference_inside", 0.095)])
+def test_difference_just_past_the_limit_with_the_frames_swapped(handover, name, difference):
+    figures = handover[name]
+    assert figures["handover_difference_lsb"] == pytest.approx(difference, abs=1e-4)
+    assert (figures["handover_difference_lsb"] > HANDOVER_LIMIT) is (difference > HANDOVER_LIMIT)
 
 
 def test_settle_takes_the_larger_frame_in_both_orders(handover):
-    for name in ("nominal", "difference_past"):
+    orders = set()
+    for name, (low, high) in HANDOVER_CASES.items():
         figures = handover[name]
-        larger = max(abs(figures["start_reference_low_lsb"]), abs(figures["start_reference_high_lsb"]))
-        assert figures["handover_settle_lsb"] == pytest.approx(larger, rel=1e-9)
-    orders = {handover[name]["start_reference_low_lsb"] > handover[name]["start_reference_high_lsb"]
-              for name in ("nominal", "difference_past")}
+        assert figures["handover_settle_lsb"] == pytest.approx(max(abs(low), abs(high)), abs=1e-4), name
+        orders.add(abs(low) > abs(high))
     assert orders == {True, False}
 
 
 def test_start_level_follows_the_ramp_ground(handover):
-    nominal, shifts = handover["nominal"], handover["shifts"]
-    for frame in ("low", "high"):
-        moved = handover["settle_past"][f"start_reference_{frame}_lsb"] - nominal[f"start_reference_{frame}_lsb"]
-        assert moved == pytest.approx(shifts["settle_past"], rel=0.02)
-    moved = handover["difference_past"]["start_reference_low_lsb"] - nominal["start_reference_low_lsb"]
-    assert moved == pytest.approx(shifts["difference_past"], rel=0.02)
+    for name, (low, high) in HANDOVER_CASES.items():
+        assert handover[name]["start_reference_low_lsb"] == pytest.approx(low, abs=1e-4), name
+        assert handover[name]["start_reference_high_lsb"] == pytest.approx(high, abs=1e-4), name
 
 
 def test_missing_comparator_netlist_fails_the_handover(tmp_path):

@@ -16,8 +16,11 @@ CASES = ROOT / "tests" / "cases" / "ramp"
 TABLE = CASES / "trim_table.csv"
 CELLS = ("mirror_ramp_p", "mirror_fine_p", "mirror_p_m", "caparray_l", "ring_dnw_reset", "ramp")
 OVERLAP_FIGURES = ["trim_overlap_fine_steps", "trim_coarse_rise_fine_steps"]
-# Three of the sign-off's 40 seeds keep CI short; seed 25 is the sign-off's least overlap.
-SEEDS = (1, 2, 25)
+# Seed 25 is the sign-off's least overlap and seed 1 a passing sample; sign-off runs all 40.
+SEEDS = (25, 1)
+# KLU reads the same figures as the default solver on these decks, to the printed digits, and
+# takes a third to a half off a run of the generator.
+SOLVER_LINE = ".option klu"
 
 # RAMP CAPACITANCE
 COLUMNS_FARAD = 6.7e-12  # the bench's column stand-in at tt
@@ -25,6 +28,17 @@ COLUMNS_FARAD = 6.7e-12  # the bench's column stand-in at tt
 # switch fingers (W 2 um) at about 0.3 fF/um, rounded up. The netlists give them no junction area.
 DRAIN_FARAD = 10e-15
 AGREEMENT = 0.03
+# u = I_ref / 8, about 4.7 nA at tt, and caparray_l's 2.06 pF
+HAND_UNIT = 4.7e-9
+HAND_FARAD = 2.06e-12 + COLUMNS_FARAD + DRAIN_FARAD
+HAND_AGREEMENT = 0.05
+
+# STUB RAMP
+# tests/cases/ramp/make_ramp_stubs.py writes the generator's stand-ins. The stub's current is
+# u (42 + coarse + fine / 42) into its own Cramp, so a coarse unit is 42 fine steps.
+STUB_TEXT = (CASES / "ramp_stub.spice").read_text()
+STUB_UNIT = float(re.search(r"^Btrimmed VDD IBN I = (\S+)\*v\(units,VSS\)$", STUB_TEXT, re.M)[1])
+STUB_FARAD = float(re.search(r"^Cramp RAMP VSS (\S+)p$", STUB_TEXT, re.M)[1]) * 1e-12 + COLUMNS_FARAD
 
 
 # RUNS
@@ -39,26 +53,31 @@ def write_cells(folder, cells=None):
     return {name: folder / f"{name}.spice" for name in CELLS}
 
 
+def stub(name):
+    return (CASES / f"{name}.spice").read_text()
+
+
+def deck_text(lines):
+    return "\n".join([lines[0], SOLVER_LINE, *lines[1:]])
+
+
 def run_slope(folder, coarse=64, fine=0, cells=None):
     """benches/ramp_trim.sp at tt at one trim code."""
     lines, included = localise(SLOPE_DECK, "tt", write_cells(folder, cells))
     assert sorted(included) == sorted(CELLS), f"the deck includes {sorted(included)}"
-    text = "\n".join(lines)
+    text = deck_text(lines)
     text, count = re.subn(r"^\.param coarse=\S+\n\.param fine=\S+$", f".param coarse={coarse}\n.param fine={fine}", text, flags=re.M)
     assert count == 1, "the deck has no .param coarse= and .param fine= lines"
     log = simulate(folder, "ramp_trim.sp", text, timeout=600)
     return read_figures(log, ["slope_v_per_us", "trimmed_na"])
 
 
-def run_overlap(folder, codes=None, seed=None, cells=None):
+def run_overlap(folder, seed=None, cells=None):
     """benches/ramp_trim_overlap.sp at tt, or one mismatch sample of it where there is a seed."""
     section = "tt" if seed is None else "tt_mm"
     lines, included = localise(OVERLAP_DECK, section, write_cells(folder, cells), seed=seed)
     assert sorted(included) == sorted(CELLS), f"the deck includes {sorted(included)}"
-    text = "\n".join(lines)
-    if codes is not None:
-        text, count = re.subn(r"^set codes = \(.*\)$", "set codes = ( " + " ".join(map(str, codes)) + " )", text, flags=re.M)
-        assert count == 1, "the deck has no set codes line"
+    text = deck_text(lines)
     log = simulate(folder, "ramp_trim_overlap.sp", text, timeout=900)
     return read_figures(log, OVERLAP_FIGURES)
 
@@ -104,48 +123,33 @@ def kit_ramp_farad():
     return array_farad + COLUMNS_FARAD + DRAIN_FARAD
 
 
-def garbled_ramp():
-    return (CASES / "ramp_garbled.spice").read_text()
-
-
-# NOMINAL RUNS
+# SECOND METHOD
+# One run of the generator at the deck's own code. The ramp current is the trimmed current copied
+# 8:8 and 4:4, so the slope is I_t over the whole ramp node capacitance.
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ramp_trim")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        slopes = {code: pool.submit(run_slope, folder / f"slope_{code[0]}_{code[1]}", *code)
-                  for code in [(64, 0), (42, 28)]}
-        nominal = pool.submit(run_overlap, folder / "overlap_nominal").result()
-        boundary = {name: pool.submit(run_overlap, folder / f"overlap_{name}", codes)
-                    for name, codes in boundary_codes(nominal).items()}
-    return {"slope": {code: future.result() for code, future in slopes.items()}, "overlap": nominal,
-            "boundary": {name: future.result() for name, future in boundary.items()}}
+def slope(tmp_path_factory):
+    return run_slope(tmp_path_factory.mktemp("ramp_trim"))
 
 
-def boundary_codes(nominal):
-    """Codes at coarse 63 that put each figure one fine step either side of 0. The nominal
-    overlap gives how many fine steps a coarse step takes at this carry."""
-    carry = 63 - nominal["trim_overlap_fine_steps"]
-    rise = nominal["trim_coarse_rise_fine_steps"]
-    assert 20 < carry < 60 and 20 < rise < 60, f"a coarse step of {carry} or {rise} fine steps"
-    return {
-        "overlap_inside": (63, 0, 63, int(carry) + 1, 64, 0, 64, 63),
-        "overlap_past": (63, 0, 63, int(carry), 64, 0, 64, 63),
-        "rise_inside": (63, int(rise), 63, 63, 64, 0, 64, 63),
-        "rise_past": (63, int(rise) + 1, 63, 63, 64, 0, 64, 63),
-    }
+def test_slope_against_current_over_capacitance(slope):
+    expected = slope["trimmed_na"] * 1e-9 / kit_ramp_farad() / 1e6
+    assert agrees(slope["slope_v_per_us"], expected), f"{slope['slope_v_per_us']} V/us against I/C {expected} V/us"
 
 
-# SECOND METHOD
-# The ramp current is the trimmed current copied 8:8 and 4:4, so the slope is I_t over the
-# whole ramp node capacitance.
+def test_slope_against_the_hand_unit_current(slope):
+    expected = HAND_UNIT * (42 + 64) / HAND_FARAD / 1e6
+    assert agrees(slope["slope_v_per_us"], expected, HAND_AGREEMENT), f"{slope['slope_v_per_us']} V/us against {expected} V/us"
+
+
+# SLOPE ARITHMETIC ON THE STUB
 
 @pytest.mark.parametrize("code", [(64, 0), (42, 28)])
-def test_slope_against_current_over_capacitance(runs, code):
-    figures = runs["slope"][code]
-    expected = figures["trimmed_na"] * 1e-9 / kit_ramp_farad() / 1e6
-    assert agrees(figures["slope_v_per_us"], expected), f"{figures['slope_v_per_us']} V/us against I/C {expected} V/us"
+def test_slope_run_reads_the_stub_slope(tmp_path, code):
+    figures = run_slope(tmp_path, *code, cells={"ramp": stub("ramp_stub")})
+    current = STUB_UNIT * (42 + code[0] + code[1] / 42)
+    assert figures["trimmed_na"] == pytest.approx(current * 1e9, rel=1e-4)
+    assert figures["slope_v_per_us"] == pytest.approx(current / STUB_FARAD / 1e6, rel=1e-4)
 
 
 @pytest.mark.parametrize("ratio,agreed", [(1.029, True), (1.031, False), (0.971, True), (0.969, False)])
@@ -159,23 +163,28 @@ def test_agreement_refuses_a_slope_that_is_not_positive(simulated, expected):
         agrees(simulated, expected)
 
 
-# CARRY FROM COARSE 63 TO 64
+# CARRY FROM COARSE 63 TO 64 ON THE STUB
+# The ideal stub's (63, 63) lies half a coarse unit above (64, 0). The deck carries each current
+# as a string of six digits, about 1 pA, so its figures hold to about 0.01 fine steps.
 
-def test_overlap_rows_hold_at_tt(runs):
-    assert runs["overlap"]["trim_overlap_fine_steps"] >= 0
-    assert runs["overlap"]["trim_coarse_rise_fine_steps"] >= 0
+def test_overlap_rows_hold_at_tt(tmp_path):
+    figures = run_overlap(tmp_path, cells={"ramp": stub("ramp_stub")})
+    assert figures["trim_overlap_fine_steps"] == pytest.approx(21, abs=0.02)
+    assert figures["trim_coarse_rise_fine_steps"] == pytest.approx(42, abs=0.02)
 
 
-# A fine code one step short of the carry must read just below 0, and one step over just above.
-# The fine steps are not exactly equal, so each side is allowed 1.3 steps.
+# A carry half a fine step short of each limit must read just above 0, and half a step past it
+# just below.
 
 @pytest.mark.parametrize("case,figure,side", [
     ("overlap_inside", "trim_overlap_fine_steps", 1), ("overlap_past", "trim_overlap_fine_steps", -1),
     ("rise_inside", "trim_coarse_rise_fine_steps", 1), ("rise_past", "trim_coarse_rise_fine_steps", -1)])
-def test_one_fine_step_either_side_of_the_limit(runs, case, figure, side):
-    value = runs["boundary"][case][figure]
-    assert 0 <= side * value < 1.3 and value != 0, f"{case}: {figure} = {value}"
+def test_half_a_fine_step_either_side_of_the_limit(tmp_path, case, figure, side):
+    value = run_overlap(tmp_path, cells={"ramp": stub(f"ramp_stub_{case}")})[figure]
+    assert value == pytest.approx(side * 0.5, abs=0.02), f"{case}: {figure} = {value}"
 
+
+# CARRY UNDER MISMATCH
 
 @pytest.fixture(scope="module")
 def samples(tmp_path_factory):
@@ -187,9 +196,9 @@ def samples(tmp_path_factory):
 
 @pytest.mark.parametrize("figure", [
     pytest.param("trim_overlap_fine_steps", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the fine range passes the coarse 63 to 64 carry by 24.8 fine steps at tt, but the "
-        "coarse legs' mismatch leaves seed 25 at -15.2 fine steps, and 2 of the sign-off's 40 samples without "
-        "overlap (P1)"))),
+        "listed miss: the coarse legs' mismatch leaves seed 25 at -15.2 fine steps of overlap at the coarse 63 "
+        "to 64 carry, and 2 of the sign-off's 40 samples at tt without overlap (P1); the test runs seed 25 and "
+        "the passing seed 1, and sign-off runs all 40"))),
     "trim_coarse_rise_fine_steps"])
 def test_carry_holds_in_every_mismatch_sample(samples, figure):
     values = [sample[figure] for sample in samples]
@@ -206,13 +215,13 @@ def test_mismatch_samples_differ(samples):
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_broken_ramp_netlist_fails_the_slope_run(tmp_path, damage):
     with pytest.raises(BenchFailed):
-        run_slope(tmp_path, cells={"ramp": None if damage == "missing" else garbled_ramp()})
+        run_slope(tmp_path, cells={"ramp": None if damage == "missing" else stub("ramp_stub_garbled")})
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_broken_ramp_netlist_fails_the_overlap_run(tmp_path, damage):
     with pytest.raises(BenchFailed):
-        run_overlap(tmp_path, cells={"ramp": None if damage == "missing" else garbled_ramp()})
+        run_overlap(tmp_path, cells={"ramp": None if damage == "missing" else stub("ramp_stub_garbled")})
 
 
 # TRIM TABLE

@@ -96,6 +96,8 @@ linearity --schematic` at each corner; the 17-column ramp bench with the inputs 
 
 The overlap bench holds RAMP at 0.55 V with RESET low and reads the output current at the four codes of the carry
 from one parse, so one sample keeps its mismatch at every code; the slopes stand in the ratio of these currents.
+Each current passes through a control variable of six digits, about 1 pA, so the figures resolve about 0.01 fine
+steps.
 
 The ramp under 17 columns bows by several LSB although the generator alone does not (P2), its slope swings for
 2 us after the hand-over at ss (P6), and the fine range does not always overlap the coarse 63 to 64 carry under
@@ -129,3 +131,23 @@ needs at 49.7 MHz.
 | fs, 1.98 V, 85 C, low | 573 | 77.7 | 0.63 |
 
 Every crossing needs a trim inside 0.5 to 2.0.
+
+## Unit tests
+
+`tests/test_ramp_trim.py` and `tests/test_ramp_linearity.py` run the trim, overlap, bow and hand-over benches on
+stand-ins for the generator and the comparator, so that the decks' own measurements and control-block arithmetic
+are tested in well under a second a run. The stand-ins are written by `tests/cases/ramp/make_ramp_stubs.py`.
+
+| stand-in | behaviour |
+|---|---|
+| `ramp_stub.spice` | u (42 + coarse + fine / 42) from the trim bits, with u = 4.737 nA (it calibrates to coarse 47, fine 24 at tt), into eight kit nfet units on IBN and into RAMP with its own 2.06 pF; off while RESET is high, when RAMP is held 0.02 LSB above VSS |
+| `ramp_stub_overlap_*`, `ramp_stub_rise_*` | the coarse 64 leg changed, so that the carry reads half a fine step either side of 0 |
+| `ramp_stub_bow_past`, `ramp_stub_bow_inside` | an output conductance that bows the ramp by 0.105 and -0.095 LSB |
+| `ramp_stub_garbled.spice` | a continuation mark lost |
+| `comparator_stub.spice` | 0.39 pF from RAMP to VSS |
+
+The hand-over cases move the stub's VSS against the columns' VSS in each frame, to start levels just past 0.1 LSB
+in both orders and just inside it. The generator itself runs three times, at tt: the trim bench at coarse 64,
+fine 0, whose slope is compared with I/C from the kit's capacitance and with the hand unit current of 4.7 nA, and
+the overlap bench at mismatch seeds 25 (the least overlap of the sign-off's 40 samples, a listed miss) and 1.
+These runs take KLU, which reads the same figures as the default solver on both decks.
