@@ -224,20 +224,21 @@ def handover(tmp_path_factory):
             for name, levels in HANDOVER_CASES.items()}
 
 
+def assert_row(value, expected):
+    assert value == pytest.approx(expected, abs=1e-4)
+    assert (value > HANDOVER_LIMIT) is (expected > HANDOVER_LIMIT)
+
+
 @pytest.mark.parametrize("name,settle", [
     ("settle_past_low_larger", 0.105), ("settle_past_high_larger", 0.105), ("settle_inside", 0.095)])
 def test_settle_just_past_the_limit(handover, name, settle):
-    figures = handover[name]
-    assert figures["handover_settle_lsb"] == pytest.approx(settle, abs=1e-4)
-    assert (figures["handover_settle_lsb"] > HANDOVER_LIMIT) is (settle > HANDOVER_LIMIT)
+    assert_row(handover[name]["handover_settle_lsb"], settle)
 
 
 @pytest.mark.parametrize("name,difference", [
     ("difference_past_rising", 0.105), ("difference_past_falling", 0.105), ("difference_inside", 0.095)])
 def test_difference_just_past_the_limit_with_the_frames_swapped(handover, name, difference):
-    figures = handover[name]
-    assert figures["handover_difference_lsb"] == pytest.approx(difference, abs=1e-4)
-    assert (figures["handover_difference_lsb"] > HANDOVER_LIMIT) is (difference > HANDOVER_LIMIT)
+    assert_row(handover[name]["handover_difference_lsb"], difference)
 
 
 def test_settle_takes_the_larger_frame_in_both_orders(handover):
