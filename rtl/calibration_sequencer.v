@@ -182,14 +182,18 @@ module calibration_sequencer #(
                 finish_frame;
         end else begin
             index <= index + 11'd1;
-            if (index == ZERO_CLOCKS - 1)
-                az <= 1'b0;
-            else if (index == ZERO_CLOCKS) begin
-                sample <= 1'b0;
-                handover <= 1'b1;
-            end else if (index == ZERO_CLOCKS + 1) begin
-                reset <= 1'b0;
-                handover <= 1'b0;
+
+            // The phase edges all fall while RESET is high, so the ramp's clocks skip their compares.
+            if (reset) begin
+                if (index == ZERO_CLOCKS - 1)
+                    az <= 1'b0;
+                else if (index == ZERO_CLOCKS) begin
+                    sample <= 1'b0;
+                    handover <= 1'b1;
+                end else if (index == ZERO_CLOCKS + 1) begin
+                    reset <= 1'b0;
+                    handover <= 1'b0;
+                end
             end
         end
     end

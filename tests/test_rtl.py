@@ -171,11 +171,11 @@ SLOW_DIE_MISSES = {
     "slow_die_051": (
         "listed miss: 0.51 times the table's slope at ss and 27 C is 0.488 of the nominal slope, below the trim's "
         "0.5; the top code (127, 63) gives 0.978 of nominal, and the model span stays at 1041.8 counts while the "
-        "measured span reads 1031.9"),
+        "measured span reads 1031.8 after 324 frames"),
     "slow_die_061_cold": (
         "listed miss: 0.61 times the table's slope at ss and -40 C is 0.45 of the nominal slope, below the trim's "
         "0.5; at the top code VREFH does not decide, the model span is 1129.4 counts and the measured span reads "
-        "1027.8"),
+        "1027.4 after 324 frames"),
 }
 
 
@@ -183,7 +183,7 @@ SLOW_DIE_MISSES = {
     pytest.param(*case, id=case[0], marks=[pytest.mark.xfail(strict=True, reason=SLOW_DIE_MISSES[case[0]])]
                  if case[0] in SLOW_DIE_MISSES else []) for case in SLOW_DIES])
 def test_slow_die_calibrates(images, name, process, die, temperature, scale):
-    arguments = [f"+case={name}", f"+process={process}", f"+die={die}", f"+temp={temperature}", "+frames=1284"]
+    arguments = [f"+case={name}", f"+process={process}", f"+die={die}", f"+temp={temperature}", "+frames=324"]
     if scale == "nominal":
         arguments.append("+of_nominal")
     passed(simulate(images("tb_calibration"), *arguments), name)

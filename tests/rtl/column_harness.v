@@ -33,7 +33,12 @@ module column_harness #(
         track = 1'b1;
     end
 
-    always #(CLOCK_NS / 2.0) clk = ~clk;
+    // Each edge sets its level rather than inverting clk, which saves a read of clk per edge in
+    // the runs of tens of thousands of frames.
+    always begin
+        #(CLOCK_NS / 2.0) clk = 1'b1;
+        #(CLOCK_NS / 2.0) clk = 1'b0;
+    end
 
     calibration_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .track(track), .ref_count(ref_count),

@@ -155,11 +155,11 @@ spread (0.61 of nominal at ss, 0.51 on silicon).
 neither a RESULT line nor the simulator's `$finish` note fails the test. Every testbench states its pass condition
 and prints `RESULT name PASS|FAIL figure=value ...`.
 
-The results below are from `taskset -c 2,3 python3 -m pytest -q tests/test_rtl.py` on branch settle with Icarus
-Verilog 13.0, which gave 59 passed and 3 expected failures in 168 s. The same file under Icarus Verilog 12.0
-(Debian's package, which CI installs where no iverilog is on PATH) gave 59 passed and 3 expected failures in 165 s.
-The figures are from the RESULT lines of the same testbenches run alone with vvp 13.0. Testbenches that count frames
-start counting at the end of the bias wait.
+The results below are from `taskset -c 3 python3 -m pytest -q -p no:cacheprovider tests/test_rtl.py` on branch
+t-rtl with Icarus Verilog 13.0, which gave 59 passed and 3 expected failures in 89 s on one core. The same file
+under Icarus Verilog 12.0 (Debian's package, which CI installs where no iverilog is on PATH) gave 59 passed and 3
+expected failures in 100 s. The figures are from the RESULT lines of the same testbenches run alone with vvp 13.0,
+after the changes under Run time. Testbenches that count frames start counting at the end of the bias wait.
 
 | case | pass condition | result |
 |---|---|---|
@@ -179,11 +179,11 @@ start counting at the end of the bias wait.
 | track_undecided | VREFL 75 with VREFH 1092 steps down, with VREFH 1093 steps up, and one undecided pair in 16 steps up | pass |
 | phase_order | AZ, SAMPLE, RESET fall one clock apart, AZ high for the fewest clocks that cover 2.9 us, RESET two clocks longer, HANDOVER high one clock, 1240-clock frame | pass, 144 and 146 clocks |
 | powerup_settle | with the run's counts (37, 806) in frames that start before 300 us and (44, 1059) after, the first pair starts at least 300 us after rst_n rises, every frame before it has a ramp, and the pair sets (127, 0) | pass, first pair at 300.0 us after 12 frames |
-| slow_die_061 (ss, 27 C, table × 0.61) | measured 16-pair span and model span within 1 count of 1024 after 1284 frames, reference count under 2047, no fold | pass, 1024.00 and 1023.89, largest count 1086 |
-| slow_die_051 (ss, 27 C, table × 0.51) | as above | listed miss, model span 1041.8, measured 1031.9 |
-| slow_die_061_cold (ss, −40 C, table × 0.61) | as above | listed miss, model span 1129.4, measured 1027.8 |
-| slow_die_061_of_nominal (ss, −40 C, 0.61 of nominal) | as above | pass, 1024.19 and 1023.97, largest count 1086 |
-| slow_die_051_of_nominal (ss, −40 C, 0.51 of nominal) | as above | pass, 1024.31 and 1024.04, code (124, 3) |
+| slow_die_061 (ss, 27 C, table × 0.61) | measured 16-pair span and model span within 1 count of 1024 after 324 frames, reference count under 2047, no fold | pass, 1023.81 and 1024.05, largest count 1086 |
+| slow_die_051 (ss, 27 C, table × 0.51) | as above | listed miss, model span 1041.8, measured 1031.8 |
+| slow_die_061_cold (ss, −40 C, table × 0.61) | as above | listed miss, model span 1129.4, measured 1027.4 |
+| slow_die_061_of_nominal (ss, −40 C, 0.61 of nominal) | as above | pass, 1024.13 and 1024.14, largest count 1086 |
+| slow_die_051_of_nominal (ss, −40 C, 0.51 of nominal) | as above | pass, 1024.25 and 1024.19, code (124, 2) |
 | cold_step_tracking (ss, 85 C to 27 C) | in 40 windows after the step no trim step down and at least 36 up, with VREFH undecided in most frames | pass, 38 up, 0 down, 640 of 640 undecided |
 | temperature_step (tt, die 1.0) | span back within 1 count within the bound, top column at 1023 while the span is over 1030, no fold | pass, 20161 frames against 20384 to 27 C, 20160 against 20384 back to 85 C |
 | frozen_85_read_27 | every code within 2 of the model's count less the frozen offset, top code 1023 every frame, codes rise with input | pass, span 1230.3, 63 of 63 frames clipped |
@@ -210,13 +210,35 @@ Cases were added with each of the sequencer's fixes, and each failed before its 
 - powerup_settle failed against the sequencer without the bias wait. Its first pair started at 0 us, read the
   early counts and set (86, 2), as in the d_cosim run.
 
+## Run time
+
+Almost all of the run time goes into vvp's work on every clock. The ramp model already schedules each column's
+decision once a frame from the slope, and no testbench prints per frame, so neither costs anything noticeable. Each
+clock wakes the sequencer, the conversion counter and the reference count, and every read of a signal in a vvp
+process costs a type lookup of several hundred instructions. Callgrind counted 17.6k instructions per clock for the
+harness before the changes below and 14.8k after them, and a clock driving three bare 11-bit counters takes 8.1k. A
+timescale precision of 1 ps instead of 1 fs made no measurable difference on a bare clock.
+
+- The harness clock sets each level rather than inverting clk, which saves one read per edge.
+- The sequencer compares the clock index with the phase edges only while RESET is high, where all three edges fall,
+  so the 1094 ramp clocks of a frame skip those compares. Its outputs are the same on every clock. With this and the
+  clock change, every RESULT line of every testbench, figures included, read the same as before.
+- The slow-die cases run 324 frames (power-up and 10 tracking windows) instead of 1284. The passing cases have the
+  model span within 1 count from the second window on, and the two misses hold the top code from the first pair, so
+  only the noise of the last 16 pairs moves their figures. The slow-die figures above are from the 324-frame run.
+
+The temperature step runs about 42,000 frames, because the trim moves about 620 fine steps each way at one step per
+32 frames, and it takes 70 s of the 89 s. At the cost of the bare counters it would still take about 40 s, so vvp
+cannot bring it much lower without fewer frames. Verilator 5.046 with `--timing` ran the unchanged testbench in
+58 s and printed a failing result with a settled span of 0, so it was not pursued.
+
 ## Listed misses
 
 - A die at 0.51 times the table's slope at ss and 27 C is 0.488 of the nominal slope, below the trim's 0.5. Its
   top code gives 0.978 of the nominal slope, the model span stays at 1041.8 counts and the measured span reads
-  1031.9, because VREFH is cut at the frame end in some frames.
+  1031.8, because VREFH is cut at the frame end in some frames.
 - A die at 0.61 times the table's slope at ss and −40 C is 0.45 of the nominal slope. At the top code VREFH does
-  not decide inside the frame, the model span is 1129.4 counts and the measured span reads 1027.8.
+  not decide inside the frame, the model span is 1129.4 counts and the measured span reads 1027.4.
 
 Both dies lie outside the spread that the trim is sized for, because the die scale is applied on top of the
 table's own process and temperature spread. The same spread stated against the nominal slope passes
