@@ -79,9 +79,10 @@ def check_frame():
 FRAMES = {"conversion": [check_frame(), mid_frame(VREFH, step=VREFH)], "linearity": [mid_frame(VREFH)]}
 
 # LARGEST STEP
-# The linearity run only reads the ramp, which 50 ns steps follow to 0.001 LSB of INL at tt, while
-# decision times need 20 ns steps (at 50 ns the full-scale decision moved by 27 ns).
-LARGEST_STEP = {"conversion": "20n", "linearity": "50n"}
+# Both runs take 20 ns. At 50 ns the linearity frame moved ramp_dnl at ss by 0.008 LSB, four times a
+# tenth of its margin, and the decisions of the conversion run scatter by about 10 ns at any step
+# (doc/conversion.md, accuracy probes).
+LARGEST_STEP = {"conversion": "20n", "linearity": "20n"}
 
 
 # TRIM CODE

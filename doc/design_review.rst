@@ -709,6 +709,21 @@ comparator's first simulations, N3 to N8 from the comparator's benches.
      - ``benches/ramp_linearity.sp`` at ss (4.3 LSB after the change, P2);
        a transmission-gate sweep at ss outside CI. No comparator bench
        converts a mid-scale input at ss yet
+   * - N9
+     - The transient check of the noise row reads the decision spread about
+       19 % above the .noise figure at tt: 1.19 with a spread of 0.06 in a
+       200-decision run at the test's seed, and 1.194 in the 150-decision
+       run that the unit test made before, against its window of 1.2. That
+       window could not catch a .noise figure a factor of 2 too high in
+       power. A 100-decision run with a 40 mV approach instead of 15 mV read
+       1.10, so the approach may be too short for the comparator to settle
+       onto the ramp (about one sigma of evidence).
+     - low
+     - Not mended. The unit test runs 26 decisions after 2 warm-up climbs
+       and holds the ratio within a factor of 1.3 either way, which a factor
+       of 2 in power (0.71 or 1.41) leaves.
+     - ``test_transient_noise_sized_from_the_noise_analysis_agrees`` in
+       ``tests/test_noise_bench.py``; the 200-decision run outside CI
 
 Findings of the ramp generator
 ------------------------------
@@ -892,6 +907,22 @@ following cases.
      - Not mended. Listed in ``signoff/pending``.
      - Rows code_low, code_high and code_against_hand_count on the conversion
        bench
+   * - V5
+     - The conversion run's decisions do not converge with the time step.
+       At tt the full-scale decision reads 25.0119, 25.0030 and 25.0076 us
+       at largest steps of 20, 10 and 5 ns, and step settling 1.89, 1.09
+       and 1.21 LSB, while a tenth of conversion_time's margin there is
+       1.2 ns. A tighter trtol leaves the 20 ns run unchanged. The
+       calibration ramp's span moves by 1.4 clocks from 20 ns to 50 ns,
+       which moves the trim by about five fine steps.
+     - medium
+     - Not mended. The conversion and calibration runs stay at 20 ns, and
+       the linearity run moves from 50 ns to 20 ns, where its figures are
+       within a tenth of their margins of a 10 ns run. A bench that must
+       time a decision near its row needs a finer timing method, such as
+       breakpoints around the expected decision. Listed in
+       ``signoff/pending``.
+     - The accuracy probes in doc/conversion.md
 
 Fourth review: the built column and the integrating ramp
 --------------------------------------------------------

@@ -91,6 +91,53 @@ The misses are findings V1 to V4 of the design review. In short:
 - One calibration ramp leaves the span and the offset up to 2 counts off, and the end codes one code past their
   rows.
 
+## Accuracy probes
+
+Each probe reran one ngspice deck of a sign-off run (`signoff run signoff/adc_column.toml -j 6` at 75c7017) by
+hand, with only its largest step changed and the calibration's code and offset held, and read it with
+`conversion.analyse`. Times are for one core on a loaded machine.
+
+The calibration ramp at tt, code (47, 27):
+
+| largest step | time | VREFL crossing (clocks) | span (clocks) | delay (clocks) |
+|---|---|---|---|---|
+| 20 ns | 77 s | 61.017 | 1065.42 | 8.977 |
+| 50 ns | 49 s | 61.015 | 1064.04 | 8.937 |
+| 100 ns | 38 s | 61.013 | 1061.64 | 10.037 |
+
+A span 1.4 clocks short moves the calibrated trim by about five fine steps, so the calibration stays at 20 ns.
+
+The linearity frame at ss, code (123, 40), offset 66:
+
+| largest step | time | INL | DNL | ramp INL | ramp DNL | latched against transitions |
+|---|---|---|---|---|---|---|
+| 10 ns | 143 s | 3.041 | 0.1017 | 3.226 | 0.1203 | 1 |
+| 20 ns | 86 s | 3.036 | 0.1014 | 3.221 | 0.1199 | 1 |
+| 50 ns | | 3.000 | 0.0983 | 3.218 | 0.1117 | 1 |
+| 100 ns | 42 s | 2.953 | 0.0835 | 3.261 | 0.1321 | 3 |
+| a tenth of the margin at 20 ns | | 0.20 | 0.040 | 0.27 | 0.0020 | 0 |
+
+At tt the same frame read an INL of 4.5657, 4.5662 and 4.5717 LSB at 20, 50 and 100 ns. The ramp's DNL at ss
+moves by 0.008 LSB from 20 ns to 50 ns, four times a tenth of its distance to the row, while 10 ns moves it by
+0.0004 LSB. The linearity run therefore takes 20 ns, as the conversion run does, and the figures at ss change
+with it (ramp DNL 0.120 against 0.112 LSB, INL 3.04 against 3.00 LSB).
+
+The conversion run at tt, code (51, 11), offset 67:
+
+| largest step | time | conversion time (us) | step settling (LSB) | code of 52.4 mV | code of 1.0476 V | span (counts) |
+|---|---|---|---|---|---|---|
+| 5 ns | 424 s | 25.0076 | 1.21 | 3 | 1023 | 1026 |
+| 10 ns | 285 s | 25.0030 | 1.09 | 3 | 1023 | 1026 |
+| 20 ns | 166 s | 25.0119 | 1.89 | 3 | 1023 | 1025 |
+| 20 ns, trtol 1 | 166 s | 25.0119 | 1.89 | 3 | 1023 | 1025 |
+
+No step reaches a tenth of conversion_time's margin at tt (12 ns, so 1.2 ns). The decisions scatter by about
+10 ns between steps, and step settling by about 0.8 LSB, without converging at 5 ns, and a tighter trtol leaves
+the 20 ns run unchanged, so the largest step binds everywhere. We keep 20 ns, which costs 0.6 and 0.4 of the
+10 ns and 5 ns runs. The scatter is finding V5 in doc/design_review.rst and is listed in `signoff/pending`. It
+means that the step settling of 1.89 LSB at tt is mostly the run's resolution, while the 4.7 LSB at ss (V3) is
+not.
+
 ## Not run
 
 The converter's rows are not run after extraction, because it has no layout. No mismatch samples are run on the
