@@ -57,6 +57,14 @@ def localise(deck, section, includes, seed=None):
     return lines, pointed
 
 
+def without_dummies(text):
+    """A cell's netlist without its dummies (XDUM), which sit on the rails and carry no current."""
+    kept = [line for line in text.split("\n") if not line.startswith("XDUM")]
+    if len(kept) == len(text.split("\n")):
+        raise BenchFailed("the cell has no dummies")
+    return "\n".join(kept)
+
+
 # STIMULI
 
 def charge_pulse(node, charge, name="Ikick"):

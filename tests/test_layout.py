@@ -3,26 +3,35 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dinramp import drawing, geometry, layout, netlist, primitives
+from dinramp import drawing, geometry, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 LABELS = {(67, 5), (68, 5), (69, 5), (70, 5), (72, 5)}
 PORT_METALS = {(69, 20), (70, 20)}
 POLY, DIFF, NWELL, DNWELL, TAP, BOUNDARY = (66, 20), (65, 20), (64, 20), (64, 18), (65, 44), (235, 4)
 LIBRARY = ("mirror_n_s", "mirror_p_s", "mirror_multi_n_m", "mirror_multi_p_m", "ring_dnw_s",
-           "pair_n_m", "pair_p_m", "pair_n_l")
+           "pair_n_m", "pair_p_m", "pair_n_l", "caparray_m")
+CELL_LISTS = (ROOT / "cells" / "primitives.toml", ROOT / "tests" / "cases" / "regression_cells.toml")
+DRAWING_SOURCES = (*CELL_LISTS, *(ROOT / "dinramp" / name for name in ("layout.py", "drawing.py", "kit.py", "primitives.py")),
+                   *(ROOT / "dinramp" / "planners").glob("*.py"), *(ROOT / "dinramp" / "templates" / "magic").glob("*"))
 
+
+# `make layouts` draws every cell below into build/, so the tests read those drawings rather than
+# drawing them again. A drawing older than any source it follows fails, so a stale build/ cannot pass.
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    cells = [cell for cell in primitives.load(ROOT / "cells" / "primitives.toml") if cell.name in LIBRARY]
-    cells += primitives.load(ROOT / "tests" / "cases" / "regression_cells.toml")
-    cells += [primitives.CapArray("caparray_test", 5.0, 5.0, 2, 4, split=True)]
-    paths = layout.write(cells, build)
+def drawn():
+    cells = [cell for cell in primitives.load(CELL_LISTS[0]) if cell.name in LIBRARY]
+    cells += primitives.load(CELL_LISTS[1])
+    assert len(cells) > len(LIBRARY), "the library or the regression list lost a cell"
+    newest = max(DRAWING_SOURCES, key=lambda path: path.stat().st_mtime)
+    paths = {}
     for cell in cells:
-        netlist.write(cell, build / "spice")
-    return {path.stem: path for path in paths}, {cell.name: cell for cell in cells}
+        path = ROOT / "build" / "gds" / f"{cell.name}.gds"
+        assert path.is_file(), f"{path} is missing; run make layouts"
+        assert path.stat().st_mtime > newest.stat().st_mtime, f"{path} is older than {newest}; run make layouts"
+        paths[cell.name] = path
+    return paths, {cell.name: cell for cell in cells}
 
 
 def read(path):
@@ -201,8 +210,8 @@ def test_pair_draws_both_rows_with_end_dummies(drawn):
 
 def test_array_draws_every_unit_and_its_dummy_ring(drawn):
     paths, cells = drawn
-    cell = cells["caparray_test"]
-    capacitors = region(read(paths["caparray_test"]), (89, 44)).merged()
+    cell = cells["caparray_m"]
+    capacitors = region(read(paths["caparray_m"]), (89, 44)).merged()
     assert capacitors.count() == (cell.rows + 2) * (cell.columns + 2)
 
 

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, localise, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate, without_dummies
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
 CASES = ROOT / "tests" / "cases" / "mirror"
+STUBS = {name: (CASES / f"{name}_stub.spice").read_text() for name in ("mirror_n_m", "mirror_p_m")}
 FIGURES = ("n_copy_error_pct", "p_copy_error_pct", "n_copy_error_signed_pct", "p_copy_error_signed_pct")
 
 VDD = 1.8
@@ -25,7 +26,10 @@ MIDDLE = {polarity: sum(ends) / 2 for polarity, ends in SWEEPS.items()}
 # from every hand value below.
 TOLERANCE_PCT = 0.2
 
-SEEDS = range(1, 41)
+# The stubs copy exactly, so their figures are the hand values to the printed digits
+STUB_TOLERANCE_PCT = 1e-4
+
+SAMPLES = 40
 
 
 # NETLISTS
@@ -113,6 +117,12 @@ def run_bench(folder, netlists, stimuli=(), probes=None, section="tt", seed=None
     return read_figures(log, (*FIGURES, *probes))
 
 
+def run_stub(folder, n_gain=1.0, p_gain=1.0, stimuli=(), parameters=None):
+    """Run benches/mirror.sp on the stub mirrors, which copy at the given gains."""
+    gains = [f".param stub_n_gain={n_gain:.9g}", f".param stub_p_gain={p_gain:.9g}"]
+    return run_bench(folder, STUBS, stimuli=[*gains, *stimuli], parameters=parameters)
+
+
 # DECK STIMULUS
 
 def test_deck_sweeps_the_ramp_range_at_the_bench_current():
@@ -133,8 +143,8 @@ def test_deck_sweeps_the_ramp_range_at_the_bench_current():
 
 # NOMINAL CELLS
 
-def test_nominal_mirrors_meet_the_limit(cells, tmp_path):
-    figures = run_bench(tmp_path, cells)
+def test_nominal_mirrors_meet_the_limit(monte_carlo):
+    figures, _ = monte_carlo
     for polarity in SWEEPS:
         worst = figures[f"{polarity}_copy_error_pct"]
         signed = figures[f"{polarity}_copy_error_signed_pct"]
@@ -149,10 +159,24 @@ def test_nominal_mirrors_meet_the_limit(cells, tmp_path):
 WIDENED = [("MOUT1_", 1.02), ("MREF", 1 / 1.02)]
 
 
+@pytest.fixture(scope="module")
+def changed(cells, finger_width, tmp_path_factory):
+    """Real runs of the cells with wider fingers on one side, or a fifth output finger."""
+    folder = tmp_path_factory.mktemp("changed")
+    cases = {
+        "n_MOUT1_": dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MOUT1_", 1.02 * finger_width)),
+        "n_MREF": dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MREF", 1.02 * finger_width)),
+        "p_MOUT1_": dict(cells, mirror_p_m=widen(cells["mirror_p_m"], "MOUT1_", 1.02 * finger_width)),
+        "fifth": {name: add_finger(text, "MOUT1_") for name, text in cells.items()},
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_bench, folder / name, netlists) for name, netlists in cases.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
 @pytest.mark.parametrize("prefix,gain", WIDENED, ids=["output", "reference"])
-def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(cells, finger_width, tmp_path, prefix, gain):
-    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], prefix, 1.02 * finger_width))
-    figures = run_bench(tmp_path, widened)
+def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(changed, prefix, gain):
+    figures = changed[f"n_{prefix}"]
     assert figures["n_copy_error_signed_pct"] == pytest.approx(100 * (gain - 1), abs=TOLERANCE_PCT)
     assert figures["p_copy_error_pct"] < 0.1
 
@@ -163,18 +187,16 @@ def test_widened_nfet_side_moves_the_signed_figure_by_hand_value(cells, finger_w
         "the high end of the sweep adds the cell's own 0.09 %, so the worst point reads 2.21 %")),
     pytest.param(*WIDENED[1], id="reference"),
 ])
-def test_widened_nfet_side_moves_the_worst_figure_by_hand_value(cells, finger_width, tmp_path, prefix, gain):
-    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], prefix, 1.02 * finger_width))
-    figures = run_bench(tmp_path, widened)
+def test_widened_nfet_side_moves_the_worst_figure_by_hand_value(changed, prefix, gain):
+    figures = changed[f"n_{prefix}"]
     assert figures["n_copy_error_pct"] == pytest.approx(abs(100 * (gain - 1)), abs=TOLERANCE_PCT)
 
 
 @pytest.mark.xfail(strict=True, reason="the kit's pfet_01v8 current is far from proportional to W "
                    "(2 % wider output fingers at W=2.5 um give 0.93 % at 0.4 uA and tt), so ratios "
                    "are drawn as repeated units")
-def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width, tmp_path):
-    widened = dict(cells, mirror_p_m=widen(cells["mirror_p_m"], "MOUT1_", 1.02 * finger_width))
-    figures = run_bench(tmp_path, widened)
+def test_widened_pfet_output_moves_the_figure_by_hand_value(changed):
+    figures = changed["p_MOUT1_"]
     assert figures["p_copy_error_signed_pct"] == pytest.approx(2.0, abs=TOLERANCE_PCT)
     assert figures["p_copy_error_pct"] == pytest.approx(2.0, abs=TOLERANCE_PCT)
 
@@ -182,12 +204,21 @@ def test_widened_pfet_output_moves_the_figure_by_hand_value(cells, finger_width,
 # A fifth output finger of the same size copies 5/4 in both cells, whatever the
 # width law of the model.
 
-def test_fifth_output_finger_copies_five_quarters(cells, tmp_path):
-    grown = {name: add_finger(text, "MOUT1_") for name, text in cells.items()}
-    figures = run_bench(tmp_path, grown)
+def test_fifth_output_finger_copies_five_quarters(changed):
+    figures = changed["fifth"]
     for polarity in SWEEPS:
         assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(25.0, rel=0.02)
         assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(25.0, rel=0.02)
+
+
+# STUB GAINS
+
+@pytest.mark.parametrize("n_gain,p_gain", [(1.02, 1 / 1.02), (1 / 1.02, 1.02)], ids=["n_high", "p_high"])
+def test_stub_gain_reads_its_hand_value(tmp_path, n_gain, p_gain):
+    figures = run_stub(tmp_path, n_gain, p_gain)
+    for polarity, gain in (("n", n_gain), ("p", p_gain)):
+        assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(100 * (gain - 1), abs=STUB_TOLERANCE_PCT)
+        assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(100 * abs(gain - 1), abs=STUB_TOLERANCE_PCT)
 
 
 # WORST POINT OF THE SWEEP
@@ -195,33 +226,40 @@ def test_fifth_output_finger_copies_five_quarters(cells, tmp_path):
 @pytest.mark.parametrize("polarity,rail,worst_at", [
     ("n", "0", 1.15), ("n", "vdd", 0.3), ("p", "0", 1.15), ("p", "vdd", 0.0),
 ], ids=["n_high_end", "n_low_end", "p_high_end", "p_low_end"])
-def test_worst_point_is_the_larger_end(cells, tmp_path, polarity, rail, worst_at):
+def test_worst_point_is_the_larger_end(tmp_path, polarity, rail, worst_at):
     stimulus, resistance = leak(polarity, rail, 1.5, worst_at)
     other_end = next(end for end in SWEEPS[polarity] if end != worst_at)
     assert abs(leak_error(polarity, rail, resistance, other_end)) < 1.5 - 4 * TOLERANCE_PCT
 
-    figures = run_bench(tmp_path, cells, stimuli=[stimulus])
+    figures = run_stub(tmp_path, stimuli=[stimulus])
     middle = leak_error(polarity, rail, resistance, MIDDLE[polarity])
-    assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(1.5, abs=TOLERANCE_PCT)
-    assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(middle, abs=TOLERANCE_PCT)
+    assert figures[f"{polarity}_copy_error_pct"] == pytest.approx(1.5, abs=STUB_TOLERANCE_PCT)
+    assert figures[f"{polarity}_copy_error_signed_pct"] == pytest.approx(middle, abs=STUB_TOLERANCE_PCT)
     other = "p" if polarity == "n" else "n"
-    assert figures[f"{other}_copy_error_pct"] < 0.1
+    assert figures[f"{other}_copy_error_pct"] < STUB_TOLERANCE_PCT
 
 
 # LIMIT EDGES
+# One stub run a side of the limit, with the nfet stub's gain off by 1.01 % or 0.99 % and a
+# leak of 1.1 % or 0.9 % at the low end of the pfet sweep.
 
-@pytest.mark.parametrize("gain,outside", [(1.010, True), (1.008, False)], ids=["past", "inside"])
-def test_nfet_error_near_limit_lands_on_its_side(cells, finger_width, tmp_path, gain, outside):
-    widened = dict(cells, mirror_n_m=widen(cells["mirror_n_m"], "MOUT1_", gain * finger_width))
-    figures = run_bench(tmp_path, widened)
-    assert (figures["n_copy_error_pct"] > 1.0) is outside
+@pytest.fixture(scope="module")
+def edges(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("edges")
+    return {
+        "past": run_stub(folder / "past", n_gain=1.0101, stimuli=[leak("p", "vdd", 1.1, 0.0)[0]]),
+        "inside": run_stub(folder / "inside", n_gain=0.9901, stimuli=[leak("p", "vdd", 0.9, 0.0)[0]]),
+    }
 
 
-@pytest.mark.parametrize("percent,outside", [(1.1, True), (0.9, False)], ids=["past", "inside"])
-def test_pfet_error_near_limit_lands_on_its_side(cells, tmp_path, percent, outside):
-    stimulus, _ = leak("p", "vdd", percent, 0.0)
-    figures = run_bench(tmp_path, cells, stimuli=[stimulus])
-    assert (figures["p_copy_error_pct"] > 1.0) is outside
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_nfet_error_near_limit_lands_on_its_side(edges, side):
+    assert (edges[side]["n_copy_error_pct"] > 1.0) is (side == "past")
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_pfet_error_near_limit_lands_on_its_side(edges, side):
+    assert (edges[side]["p_copy_error_pct"] > 1.0) is (side == "past")
 
 
 # BROKEN INPUTS
@@ -241,9 +279,9 @@ def test_broken_netlist_fails_the_run(cells, tmp_path, cell, damage):
         run_bench(tmp_path, dict(cells, **{cell: broken}))
 
 
-def test_zero_input_current_fails_the_run(cells, tmp_path):
+def test_zero_input_current_fails_the_run(tmp_path):
     with pytest.raises(BenchFailed):
-        run_bench(tmp_path, cells, parameters={"input_current": "0"})
+        run_stub(tmp_path, parameters={"input_current": "0"})
 
 
 @pytest.mark.parametrize("log", [
@@ -294,14 +332,49 @@ def gm_over_id(polarity):
     return f"{device}[gm] / abs({device}[id])"
 
 
+def replicated_bench(folder, netlists, copies, seed):
+    """benches/mirror.sp at tt with mismatch on and its two mirrors repeated on the shared cascode
+    bias, so one operating point holds every sample of the signed figures."""
+    cells = {name: folder / f"{name}.spice" for name in netlists}
+    base, pointed = localise(DECK, "tt_mm", cells, seed)
+    assert pointed == set(netlists), f"the deck includes {sorted(pointed)}, not {sorted(netlists)}"
+    control = base.index(".control")
+    mirror_line = re.compile(r"^(Iinput|Vinput|Xmirror|Voutput)_[np]\s")
+    private = re.compile(r"\b(Iinput_[np]|Vinput_[np]|Xmirror_[np]|Voutput_[np]|[np]_feed|[np]_input|[np]_output"
+                         r"|[np]_copy_error_signed_pct)\b", re.I)
+    mirrors = [line for line in base[:control] if mirror_line.match(line)]
+    assert len(mirrors) == 8, f"expected eight mirror lines in the deck, found {len(mirrors)}"
+    signed = [line for line in base[control:] if re.match(r"let [np]_copy_error_signed_pct = ", line)]
+    assert len(signed) == 2, f"expected two signed figures in the deck, found {len(signed)}"
+
+    lines = [line for line in base[:control] if not mirror_line.match(line)]
+    for copy in range(copies):
+        lines += [private.sub(rf"\g<1>_{copy}", line) for line in mirrors]
+    lines += [".control", *(line for line in base[control:] if line.startswith("set ")), "op"]
+    for copy in range(copies):
+        lines += [private.sub(rf"\g<1>_{copy}", line) for line in signed]
+        lines += [f"print {polarity}_copy_error_signed_pct_{copy}" for polarity in SWEEPS]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
 @pytest.fixture(scope="module")
 def monte_carlo(cells, tmp_path_factory):
+    """The real cells at tt with gm/Id probes, and the signed figures of 40 mismatch samples."""
     folder = tmp_path_factory.mktemp("monte_carlo")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        samples = list(pool.map(lambda seed: run_bench(folder / f"seed_{seed}", cells, section="tt_mm", seed=seed),
-                                SEEDS))
     nominal = run_bench(folder / "nominal", cells, probes={f"gm_id_{p}": gm_over_id(p) for p in SWEEPS})
-    return nominal, samples
+
+    # The dummies, on the rails with no current, are left out of the copies to save their setup time
+    samples = folder / "samples"
+    samples.mkdir()
+    active = {name: without_dummies(text) for name, text in cells.items()}
+    for name, text in active.items():
+        (samples / f"{name}.spice").write_text(text)
+    log = simulate(samples, "mirror.sp", replicated_bench(samples, active, SAMPLES, seed=1), timeout=300)
+    names = [f"{polarity}_copy_error_signed_pct_{copy}" for copy in range(SAMPLES) for polarity in SWEEPS]
+    figures = read_figures(log, names)
+    return nominal, {polarity: [figures[f"{polarity}_copy_error_signed_pct_{copy}"] for copy in range(SAMPLES)]
+                     for polarity in SWEEPS}
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -314,8 +387,9 @@ def test_mismatch_sigma_agrees_with_pelgrom_hand_value(monte_carlo, polarity):
     sigma_vth = finger_sigma_vth(f"{polarity}fet_01v8", cell.width, cell.length)
     hand = 100 * nominal[f"gm_id_{polarity}"] * sigma_vth * math.sqrt(1 / reference + 1 / output)
 
-    # Forty fixed seeds read a sigma to about 11 %, so the band is three of those and a
-    # factor of 2 still falls outside. Twenty seeds failed the pfet case at 0.67 once the
-    # netlist's device order changed, an estimate spread rather than a model fault.
-    simulated = statistics.stdev(sample[f"{polarity}_copy_error_signed_pct"] for sample in samples)
+    # Forty samples read a sigma to about 11 %, so the band is three of those and a factor
+    # of 2 still falls outside. Twenty seeds failed the pfet case at 0.67 once the netlist's
+    # device order changed, an estimate spread rather than a model fault.
+    simulated = statistics.stdev(samples[polarity])
+    assert min(samples[polarity]) < 0 < max(samples[polarity])
     assert 1 / 1.35 < simulated / hand < 1.35, f"simulated {simulated:.3f} %, hand {hand:.3f} %"

@@ -11,33 +11,48 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "offset.sp"
 NETLISTS = ROOT / "build" / "spice"
 CASES = ROOT / "tests" / "cases" / "offset"
+STUB = CASES / "comparator_stub.spice"
 CELLS = ("mirror_cmp_p", "pair_p_m", "caparray_m", "comparator")
 LSB = 1.0 / 1024
+CLOCK = 1 / 49.6e6
 
 # The deck's 1 ns step reads a known shift up to 0.02 LSB away from a 0.5 ns step, so 0.03 LSB
 # holds and still tells a shift from its double or its opposite.
 TOLERANCE_LSB = 0.03
 
+# The real runs take 3 ns steps. Against the deck's 1 ns the known shift and the charge read
+# under 0.001 LSB apart and the pair's shift 0.011 LSB apart.
+REAL_STEP = "3n"
+
+# The stub's tanh edge and RC leave its figure within 0.0005 LSB of the hand value
+STUB_TOLERANCE_LSB = 0.002
+
 
 # DECK
 
-def deck_text(folder, vin_shift=None):
-    """benches/offset.sp at tt nominal, with its includes pointing at the folder's netlists."""
+def deck_text(folder, vin_shift=None, step=None, parameters=()):
+    """benches/offset.sp at tt nominal, with its includes pointing at the folder's netlists, and
+    the given parameters and largest time step where they are given."""
     base, included = localise(DECK, "tt", {name: folder / f"{name}.spice" for name in CELLS})
-    lines = []
+    lines, transients = [], 0
     for line in base:
+        transient = re.fullmatch(r"\.tran (\S+) (\S+)( 0 \S+)?\s*", line)
         if vin_shift is not None and re.fullmatch(r"Vin vin 0 \{vin\}\s*", line):
             lines += ["Vin vin_source 0 {vin}", f"Vtest_series vin vin_source {vin_shift}"]
+        elif transient:
+            lines += [*parameters, line if step is None else f".tran {transient[1]} {transient[2]} 0 {step}"]
+            transients += 1
         else:
             lines.append(line)
     assert sorted(included) == sorted(CELLS), f"the deck includes {sorted(included)}"
+    assert transients == 1, f"the deck has {transients} lines .tran STEP STOP"
     text = "\n".join(lines)
     if vin_shift is not None:
         assert "Vtest_series" in text, "the deck has no line Vin vin 0 {vin} to put a source after"
     return text
 
 
-def run(folder, vin_shift=None, cells=None):
+def run(folder, vin_shift=None, cells=None, step=None, parameters=()):
     """One run at tt; cells maps a cell to its text, or to None to leave its netlist out."""
     folder.mkdir(parents=True, exist_ok=True)
     texts = {name: (NETLISTS / f"{name}.spice").read_text() for name in CELLS}
@@ -45,8 +60,14 @@ def run(folder, vin_shift=None, cells=None):
     for name, text in texts.items():
         if text is not None:
             (folder / f"{name}.spice").write_text(text)
-    log = simulate(folder, "offset.sp", deck_text(folder, vin_shift), timeout=300)
+    log = simulate(folder, "offset.sp", deck_text(folder, vin_shift, step, parameters), timeout=300)
     return read_figures(log, ["column_lsb"])["column_lsb"]
+
+
+def stub(offset_lsb=0.0, late=0.0):
+    """The stub comparator's options: its offset in LSB, and its delay past the deck's typical one."""
+    parameters = [f".param stub_offset={offset_lsb * LSB:.9g}", f".param stub_delay={{delay_typical+{late:.9g}}}"]
+    return {"cells": {"comparator": STUB.read_text()}, "parameters": parameters}
 
 
 # TEST COPIES OF THE CELLS
@@ -91,16 +112,23 @@ def kit_cs_farad():
 
 # RUNS
 
+STUB_OFFSETS = {"past": 1.01, "inside": 0.99, "negative_inside": -0.99, "negative_past": -1.01}
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("offset")
     cases = {
-        "nominal": {},
-        "plus_1mv": {"vin_shift": "1m"},
-        "minus_1mv": {"vin_shift": "-1m"},
-        "pair_shifted": {"cells": {"pair_p_m": shifted_pair(1.175)}},
-        "gate_charged": {"cells": {"comparator": charged_comparator()}},
+        "nominal": {"step": REAL_STEP},
+        "plus_1mv": {"vin_shift": "1m", "step": REAL_STEP},
+        "pair_shifted": {"cells": {"pair_p_m": shifted_pair(1.175)}, "step": REAL_STEP},
+        "gate_charged": {"cells": {"comparator": charged_comparator()}, "step": REAL_STEP},
+        "stub": stub(),
+        "stub_plus_1mv": {**stub(), "vin_shift": "1m"},
+        "stub_minus_1mv": {**stub(), "vin_shift": "-1m"},
+        "stub_late": stub(late=CLOCK),
     }
+    cases.update({f"stub_{name}": stub(offset) for name, offset in STUB_OFFSETS.items()})
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run, folder / name, **options) for name, options in cases.items()}
     return {name: future.result() for name, future in futures.items()}
@@ -110,10 +138,15 @@ def runs(tmp_path_factory):
 # A source in series with VIN, positive at the comparator, moves the decision level by its
 # own value, and the deck still subtracts the unshifted VIN.
 
-@pytest.mark.parametrize("case,millivolts", [("plus_1mv", 1.0), ("minus_1mv", -1.0)])
-def test_series_source_moves_the_figure_by_its_value(runs, case, millivolts):
-    moved = runs[case] - runs["nominal"]
-    assert moved == pytest.approx(millivolts * 1e-3 / LSB, abs=TOLERANCE_LSB)
+def test_series_source_moves_the_figure_by_its_value(runs):
+    moved = runs["plus_1mv"] - runs["nominal"]
+    assert moved == pytest.approx(1e-3 / LSB, abs=TOLERANCE_LSB)
+
+
+@pytest.mark.parametrize("case,millivolts", [("stub_plus_1mv", 1.0), ("stub_minus_1mv", -1.0)])
+def test_series_source_moves_the_stub_figure_by_its_value(runs, case, millivolts):
+    moved = runs[case] - runs["stub"]
+    assert moved == pytest.approx(millivolts * 1e-3 / LSB, abs=STUB_TOLERANCE_LSB)
 
 
 # A charge Q put on the signal gate after auto-zero must be taken back through Cs alone,
@@ -133,6 +166,25 @@ def test_charge_on_the_signal_gate_reads_charge_over_cs(runs):
 
 def test_pair_offset_of_one_sigma_is_cancelled_by_auto_zero(runs):
     assert abs(runs["pair_shifted"] - runs["nominal"]) < 0.05
+
+
+# STUB FIGURES
+# The stub's OUT also rises once during auto-zero, which the figure must skip.
+
+def test_stub_at_the_typical_delay_reads_zero(runs):
+    assert runs["stub"] == pytest.approx(0.0, abs=STUB_TOLERANCE_LSB)
+
+
+def test_one_clock_of_extra_delay_reads_one_lsb(runs):
+    # The slope is one LSB a clock
+    assert runs["stub_late"] - runs["stub"] == pytest.approx(1.0, abs=STUB_TOLERANCE_LSB)
+
+
+@pytest.mark.parametrize("name", STUB_OFFSETS)
+def test_offset_near_limit_lands_on_its_side(runs, name):
+    offset = STUB_OFFSETS[name]
+    assert runs[f"stub_{name}"] == pytest.approx(offset, abs=STUB_TOLERANCE_LSB)
+    assert (abs(runs[f"stub_{name}"]) > 1.0) is name.endswith("past")
 
 
 # BROKEN NETLISTS

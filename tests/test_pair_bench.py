@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, localise, read_figures, simulate
+from benchrun import BenchFailed, localise, read_figures, simulate, without_dummies
 from dinramp import netlist, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,9 +14,10 @@ DECK = ROOT / "benches" / "pair.sp"
 CASES = ROOT / "tests" / "cases" / "pair"
 FIGURES = {"pair_n_m": "n_offset_mv", "pair_p_m": "p_offset_mv"}
 CELLS = tuple(FIGURES)
+STUBS = {name: (CASES / f"{name}_stub.spice").read_text() for name in CELLS}
 
-# The sweep step is 20 uV and the crossing is interpolated on a nearly straight
-# current difference, so a known offset off the sweep grid reads within a microvolt.
+# The stubs' current difference is straight, so the crossing is interpolated exactly between
+# the 20 uV steps and a known offset off the sweep grid reads within a microvolt.
 TOLERANCE_MV = 0.001
 
 
@@ -41,22 +42,6 @@ def side_lines(text, gate):
     return lines
 
 
-def shift_gate(text, gate, millivolts):
-    """Put a source in series with every finger on one gate port, positive at the port."""
-    for line in side_lines(text, gate):
-        words = line.split()
-        words[2] = f"{gate}_SHIFTED"
-        text = text.replace(line, " ".join(words))
-    source = f"Vtest_shift {gate} {gate}_SHIFTED {millivolts}m"
-    return re.sub(r"^\.ends", f"{source}\n.ends", text, count=1, flags=re.M)
-
-
-def widen(text, gate, width):
-    for line in side_lines(text, gate):
-        text = text.replace(line, re.sub(r"W=\S+", f"W={width:g}", line))
-    return text
-
-
 # MODELS
 
 def kit_folder():
@@ -65,11 +50,12 @@ def kit_folder():
 
 # BENCH RUN
 
-def bench_text(folder, netlists, section, seed):
+def bench_text(folder, netlists, section, seed, parameters=()):
     """The deck with the section's own includes in place of its .lib, as sign-off runs it."""
     lines, pointed = localise(DECK, section, {name: folder / f"{name}.spice" for name in CELLS}, seed)
     assert pointed == set(netlists), f"the deck includes {sorted(pointed)}, not {sorted(netlists)}"
-    return "\n".join(lines)
+    control = lines.index(".control")
+    return "\n".join([*lines[:control], *parameters, *lines[control:]])
 
 
 def run_deck(folder, text, netlists):
@@ -83,16 +69,24 @@ def run_deck(folder, text, netlists):
     return log
 
 
-def run_bench(folder, netlists):
-    """Run benches/pair.sp at tt on the given cell texts; a cell given as None is left out."""
-    log = run_deck(folder, bench_text(folder, netlists, "tt", None), netlists)
+def run_stub(folder, netlists=None, **options):
+    """Run benches/pair.sp at tt on the stub pairs. An option such as n_inp_shift=1e-3 or
+    p_inn_strength=1.02 sets one side of one stub; a cell given as None is left out."""
+    values = {f"stub_{kind}_{side}_{name}": 0.0 if name == "shift" else 1.0
+              for kind in "np" for side in ("inp", "inn") for name in ("shift", "strength")}
+    for name, value in options.items():
+        assert f"stub_{name}" in values, f"the stub has no option {name}"
+        values[f"stub_{name}"] = value
+    netlists = dict(STUBS, **(netlists or {}))
+    parameters = [f".param {name}={value:.9g}" for name, value in values.items()]
+    log = run_deck(folder, bench_text(folder, netlists, "tt", None, parameters), netlists)
     return read_figures(log, FIGURES.values())
 
 
-# NOMINAL CELLS
+# NOMINAL PAIRS
 
-def test_nominal_pairs_read_no_offset(cells, tmp_path):
-    figures = run_bench(tmp_path, cells)
+def test_nominal_pairs_read_no_offset(tmp_path):
+    figures = run_stub(tmp_path)
     assert abs(figures["n_offset_mv"]) < 0.001
     assert abs(figures["p_offset_mv"]) < 0.001
 
@@ -104,9 +98,9 @@ def test_nominal_pairs_read_no_offset(cells, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("gate,millivolts,expected", [("INP", 1.51, 1.51), ("INN", 1.51, -1.51),
                                                       ("INP", -0.73, -0.73), ("INN", -0.73, 0.73)])
-def test_series_source_reads_its_value(cells, tmp_path, cell, gate, millivolts, expected):
-    shifted = dict(cells, **{cell: shift_gate(cells[cell], gate, millivolts)})
-    figures = run_bench(tmp_path, shifted)
+def test_series_source_reads_its_value(tmp_path, cell, gate, millivolts, expected):
+    kind = cell.split("_")[1]
+    figures = run_stub(tmp_path, **{f"{kind}_{gate.lower()}_shift": millivolts * 1e-3})
     other = next(name for name in CELLS if name != cell)
     assert figures[FIGURES[cell]] == pytest.approx(expected, abs=TOLERANCE_MV)
     assert abs(figures[FIGURES[other]]) < 0.001
@@ -117,29 +111,29 @@ def test_series_source_reads_its_value(cells, tmp_path, cell, gate, millivolts, 
 # 2.0 mV limit on the right side.
 
 @pytest.mark.parametrize("millivolts,outside", [(2.01, True), (1.99, False)], ids=["2.01mV", "1.99mV"])
-def test_offset_near_limit_lands_on_its_side(cells, tmp_path, millivolts, outside):
-    shifted = dict(cells, pair_n_m=shift_gate(cells["pair_n_m"], "INP", millivolts))
-    figures = run_bench(tmp_path, shifted)
+def test_offset_near_limit_lands_on_its_side(tmp_path, millivolts, outside):
+    figures = run_stub(tmp_path, n_inp_shift=millivolts * 1e-3)
     assert (figures["n_offset_mv"] > 2.0) is outside
 
 
 # WIDENED SIDES
-# Wider fingers carry more current at equal gates, so the pair balances with that
-# side's gate lower for the nfet and higher for the pfet.
+# A side 2 % wider, here a stub side 2 % stronger, carries more current at equal gates, so the
+# pair balances with that side's gate lower for the nfet and higher for the pfet. The stub
+# carries 0.4 uA a side at 40 mV of overdrive, so the stronger side balances at 40 mV / 1.02,
+# 0.784 mV from the other.
 
 @pytest.mark.parametrize("cell,gate,sign", [("pair_n_m", "INP", -1), ("pair_n_m", "INN", 1),
                                             ("pair_p_m", "INP", 1), ("pair_p_m", "INN", -1)])
-def test_widened_side_moves_the_offset_its_way(cells, records, tmp_path, cell, gate, sign):
-    widened = dict(cells, **{cell: widen(cells[cell], gate, 1.02 * records[cell].width)})
-    figures = run_bench(tmp_path, widened)
-    assert 0.2 < sign * figures[FIGURES[cell]] < 2.0
+def test_widened_side_moves_the_offset_its_way(tmp_path, cell, gate, sign):
+    figures = run_stub(tmp_path, **{f"{cell.split('_')[1]}_{gate.lower()}_strength": 1.02})
+    assert figures[FIGURES[cell]] == pytest.approx(sign * 40 * (1 - 1 / 1.02), abs=TOLERANCE_MV)
 
 
 # BROKEN NETLISTS
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "garbled", "side_cut"])
-def test_broken_netlist_fails_the_run(cells, tmp_path, damage):
-    text = cells["pair_n_m"]
+def test_broken_netlist_fails_the_run(tmp_path, damage):
+    text = STUBS["pair_n_m"]
     broken = {
         "missing": None,
         "truncated": text[: len(text) // 2],
@@ -147,7 +141,7 @@ def test_broken_netlist_fails_the_run(cells, tmp_path, damage):
         "side_cut": (CASES / "pair_n_m_side_cut.spice").read_text(),
     }[damage]
     with pytest.raises(BenchFailed):
-        run_bench(tmp_path, dict(cells, pair_n_m=broken))
+        run_stub(tmp_path, {"pair_n_m": broken})
 
 
 # PELGROM ESTIMATE
@@ -211,11 +205,10 @@ def replicated_bench(folder, netlists, copies, seed):
     for copy in range(copies):
         lines += [private.sub(rf"\g<1>_{copy}", line) for line in pairs]
 
-    # Step 0.5 mV across the deck's range to keep 80 pairs under 20 s. The crossings
-    # move by less than 1 nV from the deck's own step.
-    sweep = re.search(r"^dc Vdifferential (\S+) (\S+) \S+$", tail, re.M)
-    assert sweep is not None, "the deck has no dc sweep of Vdifferential"
-    lines += [".control", f"dc Vdifferential {sweep[1]} {sweep[2]} 0.5"]
+    # Steps of 2 mV from -8 mV to 8 mV, more than 6 sigma of either pair. The crossings move
+    # by under 0.1 uV from the 20 uV step, and an offset outside the sweep fails its measure.
+    assert re.search(r"^dc Vdifferential \S+ \S+ \S+$", tail, re.M), "the deck has no dc sweep of Vdifferential"
+    lines += [".control", "dc Vdifferential -8 8 2"]
     for copy in range(copies):
         for kind in "np":
             lines.append(f"let {kind}_difference_{copy} = i(vdrain_{kind}p_{copy}) - i(vdrain_{kind}n_{copy})")
@@ -225,12 +218,14 @@ def replicated_bench(folder, netlists, copies, seed):
 
 
 # Forty samples leave the sigma about 11 % uncertain, so the band of 0.7 to 1.3 is
-# wide enough to hold and still catches a factor of sqrt(2).
+# wide enough to hold and still catches a factor of sqrt(2). The dummies, on the body rail
+# with no current, are left out of the copies to save their setup time.
 
 def test_mismatch_sigma_agrees_with_pelgrom(cells, records, tmp_path):
     copies = 40
-    text = replicated_bench(tmp_path, cells, copies, seed=1)
-    log = run_deck(tmp_path, text, cells)
+    active = {name: without_dummies(text) for name, text in cells.items()}
+    text = replicated_bench(tmp_path, active, copies, seed=1)
+    log = run_deck(tmp_path, text, active)
     for kind in "np":
         names = [f"{kind}_offset_mv_{copy}" for copy in range(copies)]
         offsets = list(read_figures(log, names).values())

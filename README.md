@@ -16,6 +16,9 @@ make test     # unit tests, then signoff run on every configuration
 
 `.ci/run` runs the same two commands and prints `signoff/pending` at the end.
 
+The unit tests read the layouts and netlists that `make` leaves in `build/`, so `make` runs first. A drawing
+older than the layout code or cell list it was drawn from fails its tests.
+
 ## Tools
 
 | tool | use |

@@ -72,7 +72,7 @@ DC and has no loop whose gain could bias it. An offset past 20 mV fails the meas
 The kit draws one threshold shift per finger, 3.356 mV um/sqrt(WL) for the nfet times a geometry factor of 1.071 at
 W 4 um, L 1.5 um, and 5.856 mV um/sqrt(WL) for the pfet. With eight fingers a side the offset sigma is
 sqrt(2/8) times that of one finger, 0.734 mV (nfet) and 1.195 mV (pfet). A 40-copy Monte Carlo in
-`tests/test_pair_bench.py` reads 0.805 mV and 1.403 mV and holds them within 0.7 to 1.3 of those values.
+`tests/test_pair_bench.py` reads 0.770 mV and 1.342 mV and holds them within 0.7 to 1.3 of those values.
 
 ## MiM unit array
 
@@ -177,10 +177,11 @@ drain voltage and the nominal runs have no mismatch.
 Both mismatch figures miss 1 %. The kit draws one threshold shift per device, 3.356 mV um/sqrt(WL) for the nfet
 (times a geometry factor of 1.084 at W 2.5 um, L 3 um) and 5.856 mV um/sqrt(WL) for the pfet, and no beta mismatch.
 With four fingers a side and gm/Id of 22.7 /V (nfet) and 16.5 /V (pfet) at 0.4 uA and tt, this gives 2.13 % and
-2.49 % by hand. `tests/test_mirror_bench.py` runs 40 seeds of its own and reads 1.93 % and 1.98 %, and holds them to
-the hand values within a factor of 1.35. Reaching 1 % at the same gm/Id needs about 4.5 times the gate area of the
-nfet mirror and 6 times that of the pfet. The rows are stretch and gate nothing, and signoff refuses a pending row
-for a row that cannot fail, so the misses are recorded here.
+2.49 % by hand. `tests/test_mirror_bench.py` runs 40 copies of both mirrors on one cascode bias in a single
+operating point and reads 2.21 % and 2.62 %, and holds them to the hand values within a factor of 1.35. Reaching
+1 % at the same gm/Id needs about 4.5 times the gate area of the nfet mirror and 6 times that of the pfet. The rows
+are stretch and gate nothing, and signoff refuses a pending row for a row that cannot fail, so the misses are
+recorded here.
 
 From the same sign-off run at commit e7bdf44, the pair rows.
 
