@@ -14,7 +14,20 @@ make          # installs the Python package, draws every layout and netlist and 
 make test     # unit tests, then signoff run on every configuration
 ```
 
-`.ci/run` runs the same two commands and prints `signoff/pending` at the end.
+`.ci/run` runs the same two commands and prints `signoff/pending` at the end. `make test` runs the unit tests on
+every core (pytest-xdist, one test file to a worker), and both it and `.ci/run` print the time of each stage. The
+unit tests run our own checks on stubs and committed cases in `tests/cases/`, and only the second methods (a
+figure against a hand value or a second simulation) simulate a real cell, once each at tt.
+
+CI must end within 60 minutes on two cores. The plan's budget and the last measured run:
+
+| stage | budget on two cores | measured |
+|---|---|---|
+| install, build and unit tests | 5 min | |
+| primitives sign-off | 10 min | |
+| column sign-off, on the schematic | 30 min (40 once laid out) | |
+| of which the two faults that cannot be judged on the schematic | | |
+| total | 45 min | |
 
 The unit tests read the layouts and netlists that `make` leaves in `build/`, so `make` runs first. A drawing
 older than the layout code or cell list it was drawn from fails its tests.
@@ -30,7 +43,7 @@ older than the layout code or cell list it was drawn from fails its tests.
 | netgen | LVS, called by signoff |
 | `signoff` | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`. |
 
-Python needs numpy, scipy, spicelib, jinja2, klayout and pytest, all taken from PyPI by `make`.
+Python needs numpy, scipy, spicelib, jinja2, klayout, pytest and pytest-xdist, all taken from PyPI by `make`.
 
 ## Primitives
 
