@@ -833,8 +833,9 @@ The ramp generator's benches on its schematic found the following cases.
        0.135 LSB at ss in both cases, so the ideal line of the diagnostic is
        not reached by a real copy; that change was not kept. A longer
        hand-over is the next candidate. Listed in ``signoff/pending``.
-     - Row ramp_dnl on the linearity bench's ramp, which reads 0.112 LSB at
-       ss with 15 columns deciding together near mid-scale. The figures
+     - Row ramp_dnl on the linearity bench's ramp, which reads 0.120 LSB at
+       ss with 15 columns deciding together near mid-scale (0.112 LSB before
+       its largest step went from 50 ns to 20 ns, V5). The figures
        above came from ``benches/ramp_linearity.sp``, which that bench
        replaced
 

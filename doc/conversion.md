@@ -59,8 +59,8 @@ or missing inputs.
 ## Results
 
 From `signoff run signoff/adc_column.toml -j 5` on the schematic at the commit that added this note, and for
-the linearity rows from `signoff sim signoff/adc_column.toml linearity --schematic` at each corner after the
-linearity run's largest step became 50 ns. The conversion rows come from the conversion run and the linearity rows
+the linearity rows from the CI run of `.ci/run` at 25dca09 with the linearity run's largest step at 20 ns (see the
+accuracy probes below). The conversion rows come from the conversion run and the linearity rows
 from the linearity run. Every row stands on
 `signoff/pending`, because the converter has no layout yet.
 
@@ -70,10 +70,10 @@ from the linearity run. Every row stands on
 | trim code after calibration (coarse, fine) | 51, 11 | 123, 40 | 13, 36 | |
 | start offset (counts) | 67 | 66 | 69 | |
 | conversion time (us) | 25.012 | 24.959 | 25.030 | 25 |
-| INL (LSB) | 4.57 | 3.00 | 4.97 | 1.0 |
-| DNL (LSB) | 0.024 | 0.098 | 0.022 | 0.5 |
+| INL (LSB) | 4.57 | 3.04 | 4.97 | 1.0 |
+| DNL (LSB) | 0.026 | 0.101 | 0.022 | 0.5 |
 | ramp INL at the clock edges (LSB, row ramp_inl) | 4.58 | 3.22 | 5.00 | 0.5 |
-| ramp DNL at the clock edges (LSB, row ramp_dnl) | 0.024 | 0.112 | 0.019 | 0.1 |
+| ramp DNL at the clock edges (LSB, row ramp_dnl) | 0.024 | 0.120 | 0.019 | 0.1 |
 | missing codes | 0 | 0 | 0 | 0 |
 | latched against transitions (codes) | 1 | 1 | 1 | 1 |
 | code of 52.4 mV | 3 | 0 | 3 | 2, within 1 |

@@ -84,7 +84,7 @@ linearity --schematic` at each corner; the 17-column ramp bench with the inputs 
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
 | ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
 | ramp_inl, under 17 columns (LSB, own) | 4.58 | 3.22 | 5.00 | 0.5 |
-| ramp_dnl, under 17 columns (LSB, own) | 0.024 | 0.112 | 0.019 | 0.1 |
+| ramp_dnl, under 17 columns (LSB, own) | 0.024 | 0.120 | 0.019 | 0.1 |
 | handover_settle (LSB, own) | 0.027 | 0.052 | 0.037 | 0.1 |
 | handover_difference (LSB, own) | 0.0023 | 0.0023 | 0.0029 | 0.1 |
 | ramp slope at coarse 64, fine 0 (V/us, printed) | 0.0582 | 0.0328 | 0.0970 | |
