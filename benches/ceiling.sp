@@ -47,7 +47,7 @@ Sreset ramp 0 reset 0 switch_reset
 Xdut vdd_dut 0 vin ramp az sample ibn out comparator
 
 .control
-tran 2n 26.5u
+tran 32n 25u
 
 * FIGURES
 meas tran ramp_top max v(ramp) from=0 to=25u

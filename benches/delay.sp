@@ -25,7 +25,7 @@ Decision delay of the comparator at the ramp's slope and against step overdrive
 .param underdrive=100
 .param dwell=2u
 .param step_time={release+1u+dwell}
-.param window=5u
+.param window=2.5u
 .csparam step_time=step_time
 .csparam step_stop={step_time+window}
 .csparam half_supply={vdd/2}
@@ -63,7 +63,7 @@ Xdut vdd_dut 0 vin ramp az sample ibn out comparator
 
 .control
 * RAMP AT ITS SLOPE
-tran 2n 16u
+tran 4n 16u
 meas tran decision when v(out)={vdd/2} rise=1
 meas tran crossing when v(ramp)={vin} rise=1
 let td_ns = (decision - crossing)*1e9
@@ -80,7 +80,7 @@ repeat 10
   set middle = "$&middle"
   alterparam height = $middle
   reset
-  tran 2n $&step_stop
+  tran 4n $&step_stop
   meas tran top max v(out) from=$&step_time to=$&step_stop
   if top gt half_supply
     set above = $middle
@@ -101,7 +101,7 @@ if inside
     let level = $above + $overdrive
     alterparam height = $&level
     reset
-    tran 2n $&step_stop
+    tran 4n $&step_stop
     meas tran edge when v(out)={vdd/2} rise=1
     let delay = (edge - step_time - 0.5n)*1e9
     echo $names[$index] = $&delay

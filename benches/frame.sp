@@ -46,7 +46,7 @@ Sreset ramp 0 reset 0 switch_reset
 Xdut vdd_dut 0 vin ramp az sample ibn out comparator
 
 .control
-tran 2n 26.5u
+tran 4n 26.5u
 
 * FIGURES
 meas tran decision when v(out)={vdd/2} rise=1

@@ -5,6 +5,9 @@ Kickback of deciding comparators onto a current-driven ramp, one column and two 
 .include ../build/spice/caparray_m.spice
 .include ../build/spice/comparator.spice
 
+* SOLVER
+.option klu
+
 .param vdd=1.8
 .param vin=0.55
 .param vin_quiet=0.85
@@ -63,7 +66,7 @@ Xpair1 vdd_dut 0 vin ramp_pair az sample ibn_pair out_pair1 comparator
 Xpair2 vdd_dut 0 vin ramp_pair az sample ibn_pair out_pair2 comparator
 
 .control
-tran 2n 16u
+tran 8n 16u
 
 * ONE COLUMN
 * The ramp's excursion is taken against its own trend from 400 ns to 200 ns before the

@@ -23,9 +23,9 @@ column offset after auto-zero, the decision level at mid-scale in a short frame
 .param knee_time={release+knee/(fast*slope)}
 
 * TYPICAL DELAY
-* The decision delay of benches/frame.sp at tt times the slope is removed as a constant,
-* so the figure is the deviation of the decision level from the typical column.
-.param delay_typical=193.6n
+* The nominal column's decision delay in this bench at tt times the slope is removed as a
+* constant, so the figure is the deviation of the decision level from the typical column.
+.param delay_typical=177.2n
 
 * CORNER SCALE
 .param cap_scale={sw_cap_mim_ca/2e-15*((10e-6+sw_cap_mim_dw)/10.15e-6)**2}
@@ -55,9 +55,9 @@ Sreset ramp 0 reset 0 switch_reset
 Xdut vdd_dut 0 vin ramp az sample ibn out comparator
 
 * ANALYSIS
-* A 1 ns step and reltol 1e-4 read a known 1 mV input shift to within 0.02 LSB.
+* A 4 ns step reads every probed sample within 0.02 LSB of a 1 ns step.
 .option reltol=1e-4
-.tran 2n {knee_time+(vin-knee)/slope+0.5u} 0 1n
+.tran 4n {knee_time+(vin-knee)/slope+0.5u} 0 4n
 
 * FIGURES
 .meas tran decision_level find v(ramp) when v(out)={vdd/2} rise=1 td={release}

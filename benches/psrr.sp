@@ -5,6 +5,9 @@ Decision-level shift of the comparator under a 1 kHz supply ripple, full-scale i
 .include ../build/spice/caparray_m.spice
 .include ../build/spice/comparator.spice
 
+* SOLVER
+.option klu
+
 .param vdd=1.8
 .param vin=1.05
 .param ripple=50m

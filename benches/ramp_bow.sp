@@ -21,7 +21,7 @@ linearity of the ramp generator alone on a linear stand-in for the columns, samp
 .param tstart={taz+2*tclk}
 .csparam tclk=tclk
 .csparam tstart=tstart
-.param tstop={tstart+1.3/(lsb*fclk)}
+.param tstop={tstart+1.15/(lsb*fclk)}
 .param lsb={1.0/1024}
 .csparam tstop=tstop
 .csparam lsb=lsb
@@ -117,9 +117,9 @@ print ramp_coarse_code ramp_fine_code
 save v(ramp)
 
 * MEASURED RUN
-* The run ends when a ramp at one LSB a clock would have passed 1.3 V, which leaves room for a
-* slope below the aim under the columns' real load.
-tran $&tclk $&tstop $&tstart 20n
+* The run ends when a ramp at one LSB a clock would have passed 1.15 V, which leaves room for a
+* slope a few percent below the aim.
+tran $&tclk $&tstop $&tstart 40n
 linearize v(ramp)
 set wr_vecnames
 wrdata ramp_samples.txt v(ramp)

@@ -36,7 +36,7 @@ hand-over of 17 comparator columns onto the held ramp, with the reference column
 .param thandover={taz+tclk}
 .param tstart={taz+2*tclk}
 .param tstop={tstart+0.5n}
-.param grid=0.2n
+.param grid=3.2n
 .csparam tstart=tstart
 .csparam tstop=tstop
 .csparam fclk=fclk

@@ -7,6 +7,9 @@ supply power of the ramp generator over one conversion frame, with stand-ins for
 .include ../build/spice/ring_dnw_reset.spice
 .include ../build/spice/ramp.spice
 
+* SOLVER
+.option klu
+
 .param vdd=1.8
 
 * TIMING
@@ -38,7 +41,7 @@ Cramp ramp 0 {6.7p*cap_scale}
 Xcolumns column_drain ibn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=17
 
 .control
-tran 50n 25u
+tran 400n 25u
 
 * FIGURES
 * A reference that never started would draw almost nothing and pass, so the figures are

@@ -55,16 +55,17 @@ Ikick xr.vp 0 pwl(0 0 {t_kick} 0 {t_kick+1n} {1u*steady} {t_kick+10u} {1u*steady
 Ikick_cascode xr.vcas 0 pwl(0 0 {t_kick} 0 {t_kick+1n} {1u*steady} {t_kick+10u} {1u*steady} {t_kick+10u+1n} 0)
 
 * TIME GRID
-* The supply-rise run steps up to 4 us. Edges every 1 us from just before the end of the rise
-* hold the step there to the forced run's.
-Vgrid grid 0 pulse(0 1 {t_rise-10u} 1u 1u 0 2u)
+* The supply-rise run steps up to 16 us. Breakpoints every 2 us from just before the end of the
+* rise hold the step there to the forced run's. A repeated pulse set breakpoints at its first
+* edges alone, so the run after the rise stepped at its largest step.
+Vgrid grid 0 pwl(0 0 2u 0 r=0 td={t_rise-10u})
 
 .control
 save @m.xr.xm1.msky130_fd_pr__nfet_01v8[id] @m.xr.xsinj.msky130_fd_pr__nfet_01v8[id]
 save @m.xr.xscas.msky130_fd_pr__nfet_01v8[id] @m.xr.xsup20.msky130_fd_pr__pfet_01v8[id]
 
 * FORCED ZERO AND KICK
-tran 1u 750u
+tran 2u 750u
 let reference = @m.xr.xm1.msky130_fd_pr__nfet_01v8[id]
 let injection = @m.xr.xsinj.msky130_fd_pr__nfet_01v8[id] + @m.xr.xscas.msky130_fd_pr__nfet_01v8[id]
 let sense = @m.xr.xsup20.msky130_fd_pr__pfet_01v8[id]
@@ -84,7 +85,7 @@ let forced_settled = vecmax(time*outside*forced_phase)
 alterparam steady=0
 reset
 save @m.xr.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 4u 10.2m
+tran 16u 10.2m
 let reference = @m.xr.xm1.msky130_fd_pr__nfet_01v8[id]
 let outside = abs(reference - tran1.on_current) gt 0.01*tran1.on_current
 let rise_settled = vecmax(time*outside)

@@ -7,6 +7,9 @@ ramp generator slope at one trim code, with a stand-in for the columns on RAMP a
 .include ../build/spice/ring_dnw_reset.spice
 .include ../build/spice/ramp.spice
 
+* SOLVER
+.option klu
+
 .param vdd=1.8
 .param coarse=64
 .param fine=0

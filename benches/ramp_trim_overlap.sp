@@ -7,6 +7,9 @@ fine-to-coarse overlap of the ramp trim at the largest carry, coarse 63 to 64, i
 .include ../build/spice/ring_dnw_reset.spice
 .include ../build/spice/ramp.spice
 
+* SOLVER
+.option klu
+
 .param vdd=1.8
 .csparam vdd=vdd
 .param coarse=63

@@ -141,3 +141,191 @@ process, resistor and capacitor corner. The run on rev B at 49.7 MHz, before the
 
 The sf crossing at 1.62 V, -40 C with high passives misses 25 us by 70 ns (N3 in `doc/design_review.rst`) and is
 listed in `signoff/pending`. Every other crossing holds every row.
+
+## Accuracy probes
+
+Every comparator bench runs at the coarsest numerical setting that moves none of its figures by a tenth of their
+margin, at tt and at the corner with the least margin. The margin is a figure's distance to its limit at that
+corner, or to the stretch limit for psrr, and a printed figure without a limit must move by less than 1 % or by
+less than its last printed digit. Measures that only feed a printed figure (edge, crossing, early, late) are not
+judged by themselves. Each setting was run on an edited copy of the deck with `signoff sim
+signoff/adc_column.toml BENCH --corner CORNER --schematic` (the offset bench with `--samples 0` and `--samples 8`).
+The present and the taken decks were then run again at tt, ss and ff one after the other, and those runs give the
+third corner's row in each table. Times are the CPU seconds of one run on one core. On this shared machine the same
+run took up to half as long again from one repeat to the next, so a coarser setting that passes but saves no time
+was not taken.
+
+| bench | present (s) | taken (s) | taken setting |
+|---|---|---|---|
+| offset, 8 samples | 54 | 18 | step and largest step 4 ns |
+| delay | 222 | 100 | step 4 ns, step window 2.5 us |
+| psrr | 113 | 88 | KLU |
+| kickback | 93 | 23 | step 8 ns, KLU |
+| comparator | 30 | 17 | step 4 ns |
+| ceiling | 32 | 5 | step 32 ns, run to 25 us |
+| noise | 3 | 3 | unchanged |
+
+The times are summed over tt, ss and ff, or over samples 1 to 8 at tt. The 40 samples of the offset bench in a whole
+run take five times the eight.
+
+### Offset
+
+The offset row is the sigma of 40 samples at tt, 0.366 LSB against 1.0, so a tenth of its margin is 0.063 LSB, and
+each sample's figure is held to that. An 8 ns step moves sample 6 by 0.081 LSB and fails. At 4 ns the deck's
+reltol of 1e-4 is not needed for accuracy (the default moves no sample by more than 0.026 LSB), but the run is no
+faster without it, so it stays.
+
+The deck's typical delay was 193.6 ns, the frame bench's figure before the comparator's last change, so the nominal
+column read -0.81 LSB. It is now 177.2 ns, this bench's own nominal delay at tt at the 4 ns step, and the nominal
+column reads 0.001 LSB (`signoff sim signoff/adc_column.toml offset --corner tt --schematic --samples 0`). Every
+sample moves by the same amount, so the sigma is unchanged.
+
+| setting | time, 8 samples (s) | nominal column_lsb | largest change of samples 1 to 8 | sigma of samples 1 to 8 | decision_level change (mV) |
+|---|---|---|---|---|---|
+| present: 1 ns | 57.3 | -0.7937 | | 0.3309 | |
+| 2 ns | 29.8 | -0.7958 (-0.0021) | 0.0072 | 0.3284 (-0.0026) | -0.002 |
+| 4 ns (taken) | 17.8 | -0.8121 (-0.0184) | 0.0152 | 0.3218 (-0.0092) | -0.018 |
+| 8 ns | 11.6 | -0.8644 (-0.0707) | 0.0814 | 0.3641 (+0.0331) | -0.069 |
+| 4 ns, default reltol | 16.7 | -0.8078 (-0.0141) | 0.0255 | 0.3186 (-0.0123) | -0.014 |
+| a tenth of the margin | | 0.063 | 0.063 | 0.063 | 5.6 (1 %) |
+
+### Delay
+
+The ramp run and the 18 step runs of the bisection and the overdrive table all take the step. The step window only
+needs to outlast the slowest decision, 0.94 us at 0.5 LSB overdrive at ss, and 2.5 us reads the same figures as
+5 us. A 1 us dwell before the step moves the 0.5 LSB delay by 1.5 % at ss and fails, so the dwell stays at 2 us.
+threshold_lsb comes from a bisection in steps of 0.039 LSB, and at ss the 4 ns step moves it by one such step. The
+overdrive delays are taken against that threshold and move by under 1 %.
+
+| setting | corner | time (s) | td_ns | threshold_lsb | td_overdrive_0p5_ns | td_overdrive_100_ns | largest change of the eight td_overdrive (%) |
+|---|---|---|---|---|---|---|---|
+| present: 2 ns, window 5 us, dwell 2 us | tt | 73 | 178.17 | 0.391 | 637.7 | 107.2 |  |
+| 4 ns | tt | 40 | 178.08 (-0.09) | 0.391 (0) | 633 (-4.7) | 107.7 (+0.48) | 0.74 |
+| window 2.5 us | tt | 60 | 178.17 (0) | 0.391 (0) | 637.7 (0) | 107.2 (0) | 0.00 |
+| dwell 1 us | tt | 81 | 178.17 (0) | 0.391 (0) | 640 (+2.3) | 107.5 (+0.36) | 0.36 |
+| 4 ns, window 2.5 us (taken) | tt | 32 | 178.08 (-0.09) | 0.391 (0) | 633 (-4.7) | 107.7 (+0.48) | 0.74 |
+| 4 ns, window 2.5 us, dwell 1 us | tt | 30 | 178.08 (-0.09) | 0.391 (0) | 635.2 (-2.6) | 107.9 (+0.74) | 0.69 |
+| present: 2 ns, window 5 us, dwell 2 us | ss | 72 | 233.5 | 0.0391 | 940.4 | 164.5 |  |
+| 4 ns | ss | 40 | 233.15 (-0.35) | 0 (-0.039) | 941.6 (+1.2) | 164.5 (-9.0e-03) | 0.15 |
+| window 2.5 us | ss | 61 | 233.5 (0) | 0.0391 (0) | 940.4 (0) | 164.5 (0) | 0.00 |
+| dwell 1 us | ss | 70 | 233.5 (0) | 0.0391 (0) | 954.8 (+14) | 168.5 (+4) | 2.43 |
+| 4 ns, window 2.5 us (taken) | ss | 33 | 233.15 (-0.35) | 0 (-0.039) | 941.6 (+1.2) | 164.5 (-9.0e-03) | 0.15 |
+| 4 ns, window 2.5 us, dwell 1 us | ss | 32 | 233.15 (-0.35) | 0 (-0.039) | 956.1 (+16) | 168.5 (+4) | 2.40 |
+| present | ff | 76 | 185.7 | 0.742 | 596.2 | 101 |  |
+| 4 ns, window 2.5 us (taken) | ff | 35 | 185.63 (-0.07) | 0.742 (0) | 595.9 (-0.32) | 101.1 (+0.067) | 0.11 |
+| a tenth of the margin | tt |  | 1.8 (1 %) | 0.039 (one bisection step) | 6.4 (1 %) | 1.1 (1 %) | 1 |
+| a tenth of the margin | ss |  | 2.3 (1 %) | 0.039 (one bisection step) | 9.4 (1 %) | 1.6 (1 %) | 1 |
+
+### PSRR
+
+No coarser step passes. The shifts are read from measures printed to six digits, so at tt and ff they move in steps
+of 1 uV, and psrr at tt and ff reads 60.18 dB from a shift of exactly 0.049 mV. A 3 ns step moves the shifts at tt by
+4 uV and 2 uV, and a 4 ns step moves psrr at tt by 2.3 dB. A run to 25.5 us reads the same figures but saved no
+time when the present and the shorter run were repeated at every corner. KLU reads the same figures and takes about
+a fifth off, so it is the one change.
+
+| setting | corner | time (s) | input_db_1khz | shift_rising_mv | shift_falling_mv | decision_level_mv |
+|---|---|---|---|---|---|---|
+| present: 2 ns, to 26.5 us | tt | 38 | 60.175 | -0.042 | 0.049 | 8.711 |
+| 3 ns | tt | 27 | 59.828 (-0.35) | -0.038 (+4.0e-03) | 0.051 (+2.0e-03) | 8.716 (+5.0e-03) |
+| 4 ns | tt | 20 | 57.856 (-2.3) | -0.064 (-0.022) | 0.032 (-0.017) | 8.728 (+0.017) |
+| to 25.5 us | tt | 35 | 60.175 (0) | -0.042 (0) | 0.049 (0) | 8.711 (0) |
+| KLU (taken) | tt | 29 | 60.175 (0) | -0.042 (0) | 0.049 (0) | 8.711 (0) |
+| present: 2 ns, to 26.5 us | ss | 38 | 35.64 | -0.622 | 0.826 | 11.322 |
+| 3 ns | ss | 26 | 35.65 (+0.011) | -0.619 (+3.0e-03) | 0.825 (-1.0e-03) | 11.323 (+1.0e-03) |
+| 4 ns | ss | 20 | 35.504 (-0.14) | -0.6 (+0.022) | 0.839 (+0.013) | 11.311 (-0.011) |
+| to 25.5 us | ss | 35 | 35.64 (0) | -0.622 (0) | 0.826 (0) | 11.322 (0) |
+| KLU (taken) | ss | 34 | 35.64 (0) | -0.622 (0) | 0.826 (0) | 11.322 (0) |
+| a tenth of the margin | tt |  | 2.0 | under 0.001 (printed step) | under 0.001 (printed step) | 0.087 (1 %) |
+| a tenth of the margin | ss |  | 0.44 (to the stretch limit) | 0.0062 (1 %) | 0.0083 (1 %) | 0.11 (1 %) |
+
+### Kickback
+
+The present 2 ns step reads the one-column kick to well inside its margin, and the printed figures limit the step.
+A 16 ns step moves settled_lsb_per_column by 3 % at tt and fails. A run that ends at 15 us instead of 16 us reads the
+same figures and saved no time when repeated at every corner. KLU reads the same figures to nine digits and takes
+about a quarter off.
+
+| setting | corner | time (s) | lsb_per_column | settled_lsb_per_column | two_columns_lsb |
+|---|---|---|---|---|---|
+| present: 2 ns, to 16 us | tt | 34 | 0.002101 | 0.0007616 | 0.003485 |
+| 4 ns | tt | 19 | 0.002105 (+4.5e-06) | 0.0007645 (+2.9e-06) | 0.003497 (+1.2e-05) |
+| 8 ns (taken) | tt | 10 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
+| 16 ns | tt | 6.5 | 0.002112 (+1.1e-05) | 0.0007848 (+2.3e-05) | 0.003503 (+1.8e-05) |
+| to 15 us | tt | 33 | 0.002101 (0) | 0.0007616 (0) | 0.003485 (0) |
+| 8 ns, to 15 us | tt | 10 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
+| present: 2 ns, to 16 us | ff | 34 | 0.002336 | 0.001166 | 0.003812 |
+| 4 ns | ff | 20 | 0.00234 (+3.3e-06) | 0.001168 (+2.6e-06) | 0.003801 (-1.1e-05) |
+| 8 ns (taken) | ff | 11 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
+| 16 ns | ff | 6.6 | 0.002329 (-6.9e-06) | 0.001166 (+4.3e-07) | 0.003797 (-1.5e-05) |
+| to 15 us | ff | 35 | 0.002336 (0) | 0.001166 (0) | 0.003812 (0) |
+| 8 ns, to 15 us | ff | 9.7 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
+| present | ss | 39 | 0.001839 | 0.0004955 | 0.00332 |
+| 8 ns (taken) | ss | 9.7 | 0.001841 (+1.5e-06) | 0.0004963 (+7.6e-07) | 0.003339 (+1.9e-05) |
+| a tenth of the margin | tt |  | 0.0018 | 7.6e-06 (1 %) | 3.5e-05 (1 %) |
+| a tenth of the margin | ff |  | 0.0018 | 1.2e-05 (1 %) | 3.8e-05 (1 %) |
+
+### Frame
+
+td_ns is printed for the sizing without a limit, so it limits the step. An 8 ns step moves it by 1.2 % at tt and
+fails. A run that ends at 25.5 us reads the same figures but saves no time.
+
+| setting | corner | time (s) | td_ns | supply_ua | gate_low_margin_v | gate_high_margin_v | time_us |
+|---|---|---|---|---|---|---|---|
+| present: 2 ns, to 26.5 us | tt | 11 | 181.26 | 1.2038 | 0.5242 | 0.5181 | 24.8791 |
+| 4 ns (taken) | tt | 6.0 | 182.52 (+1.3) | 1.2038 (+2.4e-05) | 0.5242 (-7.0e-07) | 0.5181 (-2.0e-06) | 24.8804 (+1.3e-03) |
+| 8 ns | tt | 3.7 | 183.46 (+2.2) | 1.204 (+2.1e-04) | 0.5242 (+1.0e-06) | 0.5181 (-4.0e-06) | 24.8813 (+2.3e-03) |
+| to 25.5 us | tt | 11 | 181.26 (0) | 1.2038 (0) | 0.5242 (0) | 0.5181 (0) | 24.8791 (0) |
+| present: 2 ns, to 26.5 us | ss | 11 | 236.02 | 1.1582 | 0.2102 | 0.4124 | 24.9218 |
+| 4 ns (taken) | ss | 6.1 | 236.1 (+0.08) | 1.1582 (+2.2e-05) | 0.2102 (+2.7e-07) | 0.4124 (-1.5e-05) | 24.9219 (+1.0e-04) |
+| 8 ns | ss | 4.0 | 236.6 (+0.58) | 1.1582 (+7.1e-05) | 0.2102 (+5.7e-07) | 0.4123 (-2.9e-05) | 24.9224 (+5.5e-04) |
+| to 25.5 us | ss | 12 | 236.02 (0) | 1.1582 (0) | 0.2102 (0) | 0.4124 (0) | 24.9218 (0) |
+| present | ff | 10 | 186.79 | 1.2948 | 0.7235 | 0.4909 | 24.8995 |
+| 4 ns (taken) | ff | 5.5 | 187.8 (+1) | 1.295 (+1.6e-04) | 0.7235 (+2.9e-06) | 0.4909 (0) | 24.9006 (+1.1e-03) |
+| a tenth of the margin | tt |  | 1.8 (1 %) | 0.080 | 0.052 | 0.052 | 0.25 (1 %) |
+| a tenth of the margin | ss |  | 2.4 (1 %) | 0.084 | 0.021 | 0.041 | 0.25 (1 %) |
+| a tenth of the margin | ff |  | 1.9 (1 %) | 0.071 | 0.072 | 0.049 | 0.25 (1 %) |
+
+### Ceiling
+
+The gate margins and the ramp's top move by under 0.0003 V up to a 64 ns step. The 32 ns step was taken because the
+64 ns step saved no more time. The run ends at 25 us, the end of every measure.
+
+| setting | corner | time (s) | gate_low_margin_v | gate_high_margin_v | ramp_top_v |
+|---|---|---|---|---|---|
+| present: 2 ns, to 26.5 us | tt | 9.9 | 0.71267 | 0.3774 | 1.78532 |
+| 4 ns | tt | 5.9 | 0.71268 (+5.3e-06) | 0.37741 (+8.0e-06) | 1.78531 (-1.1e-05) |
+| 8 ns | tt | 4.9 | 0.71269 (+1.3e-05) | 0.37741 (+1.0e-05) | 1.78531 (-8.0e-06) |
+| 16 ns | tt | 2.4 | 0.7127 (+2.3e-05) | 0.37743 (+3.6e-05) | 1.78526 (-5.4e-05) |
+| 32 ns | tt | 1.8 | 0.71272 (+4.3e-05) | 0.37745 (+5.0e-05) | 1.78524 (-8.0e-05) |
+| 64 ns | tt | 1.5 | 0.71274 (+6.2e-05) | 0.37761 (+2.1e-04) | 1.7849 (-4.2e-04) |
+| to 25 us | tt | 10 | 0.71267 (0) | 0.3774 (-1.0e-06) | 1.78532 (+3.0e-06) |
+| 8 ns, to 25 us | tt | 3.3 | 0.71269 (+1.3e-05) | 0.3774 (+5.0e-06) | 1.78532 (+3.0e-06) |
+| 32 ns, to 25 us (taken) | tt | 1.6 | 0.71272 (+4.3e-05) | 0.37741 (+1.1e-05) | 1.78532 (+4.0e-06) |
+| present: 2 ns, to 26.5 us | ff | 11 | 0.74122 | 0.2013 | 1.91651 |
+| 4 ns | ff | 8.0 | 0.74122 (+1.0e-07) | 0.20131 (+5.0e-06) | 1.9165 (-1.0e-05) |
+| 8 ns | ff | 3.7 | 0.74122 (+3.0e-07) | 0.20131 (+4.0e-06) | 1.9165 (-5.0e-06) |
+| 16 ns | ff | 2.3 | 0.74123 (+8.0e-07) | 0.20132 (+1.9e-05) | 1.91647 (-4.4e-05) |
+| 32 ns | ff | 2.0 | 0.74123 (+5.0e-07) | 0.20131 (+6.0e-06) | 1.91649 (-2.2e-05) |
+| 64 ns | ff | 2.4 | 0.74123 (+6.0e-07) | 0.20144 (+1.3e-04) | 1.91618 (-3.3e-04) |
+| to 25 us | ff | 11 | 0.74122 (0) | 0.2013 (-1.0e-06) | 1.91651 (+2.0e-06) |
+| 8 ns, to 25 us | ff | 3.4 | 0.74122 (+3.0e-07) | 0.2013 (+1.0e-06) | 1.91651 (+2.0e-06) |
+| 32 ns, to 25 us (taken) | ff | 1.7 | 0.74123 (+5.0e-07) | 0.2013 (-6.0e-06) | 1.91651 (+4.0e-06) |
+| present | ss | 11 | 0.40894 | 0.58165 | 1.61429 |
+| 32 ns, to 25 us (taken) | ss | 1.7 | 0.40893 (-1.4e-05) | 0.58167 (+1.9e-05) | 1.61429 (+1.0e-06) |
+| a tenth of the margin | tt |  | 0.071 | 0.038 | 0.018 (1 %) |
+| a tenth of the margin | ff |  | 0.074 | 0.020 | 0.019 (1 %) |
+
+### Noise
+
+The bench runs .ac and .noise and no transient. Ten points a decade instead of 20 moves every figure by under 1 %
+but saves no time, so the deck keeps 20.
+
+| setting | corner | time (s) | input_lsb | conversion_uv | sampled_uv | bandwidth_mhz |
+|---|---|---|---|---|---|---|
+| present: 20 points a decade | tt | 1.6 | 0.2088 | 163.3 | 122.1 | 1.373 |
+| 10 points a decade | tt | 1.6 | 0.2095 (+6.9e-04) | 163.8 (+0.54) | 122.5 (+0.4) | 1.382 (+9.1e-03) |
+| present: 20 points a decade | ff | 1.6 | 0.2872 | 231.4 | 158.5 | 1.537 |
+| 10 points a decade | ff | 1.5 | 0.2882 (+9.5e-04) | 232.2 (+0.77) | 159 (+0.52) | 1.548 (+0.01) |
+| a tenth of the margin | tt |  | 0.014 | 1.6 (1 %) | 1.2 (1 %) | 0.014 (1 %) |
+| a tenth of the margin | ff |  | 0.0063 | 2.3 (1 %) | 1.6 (1 %) | 0.015 (1 %) |

@@ -151,3 +151,181 @@ in both orders and just inside it. The generator itself runs three times, at tt:
 fine 0, whose slope is compared with I/C from the kit's capacitance and with the hand unit current of 4.7 nA, and
 the overlap bench at mismatch seeds 25 (the least overlap of the sign-off's 40 samples, a listed miss) and 1.
 These runs take KLU, which reads the same figures as the default solver on both decks.
+
+## Accuracy probes
+
+Every ramp bench runs at the coarsest numerical setting that moves none of its figures by a tenth of their margin,
+at tt and at the corner with the least margin. The margin is a figure's distance to its limit at that corner, and a
+printed figure without a limit must move by less than 1 %. Each setting was run on an edited copy of the deck with
+`signoff sim signoff/adc_column.toml BENCH --corner CORNER --schematic` (the overlap bench with `--samples 0` and
+`--samples 4`). The present and the taken decks were then run again at tt, ss and ff one after the other, and those
+runs give the third corner's row in each table. Times are the CPU seconds of one run on one core. On this shared
+machine the same run took up to half as long again from one repeat to the next, so a coarser setting that passes
+but saves no time was not taken.
+
+| bench | present (s) | taken (s) | taken setting |
+|---|---|---|---|
+| startup | 319 | 93 | forced run 2 us, rise 16 us, grid 2 us |
+| ramp_handover | 237 | 115 | breakpoint grid 3.2 ns |
+| ramp_bow | 68 | 43 | largest step 40 ns, run to 1.15 V |
+| power | 33 | 15 | largest step 400 ns, KLU |
+| ramp_trim | 27 | 16 | KLU |
+| ramp_overlap, 8 samples | 89 | 47 | KLU |
+
+The times are summed over tt, ss and ff, or over samples 1 to 8 at tt. The 40 samples of the overlap bench in a
+whole run take five times the eight.
+
+### Start-up
+
+The supply-rise run sets the cost. At ff its 4 us steps took most of a 225 s run, at more than ten Newton
+iterations a step. A 16 us step takes the whole ff run to about 40 s and moves startup_ramp_from_rise_us by 9 us,
+against 1 % of 9.2 ms. A 32 us step moves it by 186 us at tt and fails. The forced run's 2 us step moves
+startup_forced_us by at most 1.2 us, against a tenth of the margin of 3.7 us at ss, and takes a quarter off its Newton
+iterations (ngspice `rusage` at tt and ff). The breakpoint grid at the end of the rise follows the forced run's step
+to 2 us. A 4 us forced step also passes but saved no more time. Ending the forced run 200 us after the kick moves
+startup_forced_us by 8 us at ss, because the reference is still settling then, and fails.
+
+startup_ramp_us reads 0 at every setting, and startup_sense_na moves by under 1e-6 nA, so neither is in the table.
+KLU made the forced run at ff 2.5 times faster, but its rise run at ff with 4 us steps had not ended after 7 minutes,
+against 3.5 minutes with the default solver, and was stopped. The deck keeps the default solver.
+
+| setting | corner | time (s) | startup_forced_us | startup_leak_ppm | startup_ramp_from_rise_us |
+|---|---|---|---|---|---|
+| present: forced 1 us, rise 4 us | tt | 41 | 45.91 | 5.113 | 9315.9 |
+| rise 8 us | tt | 37 | 45.91 (0) | 5.113 (0) | 9319.6 (+3.7) |
+| rise 16 us | tt | 29 | 45.91 (0) | 5.113 (0) | 9314.7 (-1.3) |
+| rise 32 us | tt | 24 | 45.91 (0) | 5.113 (0) | 9502.3 (+186) |
+| forced 2 us, rise 16 us (taken) | tt | 28 | 44.82 (-1.1) | 5.113 (-7.7e-07) | 9314.7 (-1.3) |
+| forced 4 us, rise 16 us | tt | 27 | 43.75 (-2.2) | 5.113 (-1.9e-05) | 9314.7 (-1.3) |
+| forced run to 450 us, rise 16 us | tt | 29 | 46.91 (+1) | 5.109 (-4.5e-03) | 9218.7 (-97) |
+| present: forced 1 us, rise 4 us | ss | 53 | 63.3 | 0.01452 | 9375.5 |
+| rise 8 us | ss | 31 | 63.3 (0) | 0.01452 (0) | 9378.2 (+2.7) |
+| rise 16 us | ss | 31 | 63.3 (0) | 0.01452 (0) | 9369.5 (-6) |
+| rise 32 us | ss | 27 | 63.3 (0) | 0.01452 (0) | 9352.7 (-23) |
+| forced 2 us, rise 16 us (taken) | ss | 25 | 62.06 (-1.2) | 0.01452 (+3.9e-08) | 9369.5 (-6) |
+| forced 4 us, rise 16 us | ss | 27 | 61.6 (-1.7) | 0.01452 (+4.6e-07) | 9369.5 (-6) |
+| forced run to 450 us, rise 16 us | ss | 24 | 71.3 (+8) | 0.01454 (+2.1e-05) | 9129.5 (-246) |
+| present: forced 1 us, rise 4 us | ff | 225 | 33.31 | 141.7 | 9231.1 |
+| rise 8 us | ff | 56 | 33.31 (0) | 141.7 (0) | 9228 (-3.1) |
+| rise 16 us | ff | 34 | 33.31 (0) | 141.7 (0) | 9221.9 (-9.2) |
+| rise 32 us | ff | 49 | 33.31 (0) | 141.7 (0) | 9277.7 (+47) |
+| forced 2 us, rise 16 us (taken) | ff | 40 | 33.04 (-0.27) | 141.8 (+0.062) | 9221.9 (-9.2) |
+| forced 4 us, rise 16 us | ff | 41 | 31.79 (-1.5) | 141.8 (+0.046) | 9221.9 (-9.2) |
+| forced run to 450 us, rise 16 us | ff | 34 | 33.31 (0) | 141.6 (-0.091) | 9189.9 (-41) |
+| a tenth of the margin | tt |  | 5.4 | 99 | 93 (1 %) |
+| a tenth of the margin | ss |  | 3.7 | 100 | 94 (1 %) |
+| a tenth of the margin | ff |  | 6.7 | 86 | 92 (1 %) |
+
+### Hand-over
+
+Besides the operating points, the breakpoints every GRID from just before the hand-over set the cost. A 6.4 ns grid moves start_reference_low_lsb by 1.5 % at tt and fails. The
+calibrated codes are the same at every setting.
+
+| setting | corner | time (s) | handover_settle_lsb | handover_difference_lsb | start_reference_low_lsb | start_reference_high_lsb |
+|---|---|---|---|---|---|---|
+| present: 0.2 ns | tt | 73 | 0.02661 | 0.002298 | -0.02432 | -0.02661 |
+| 0.4 ns | tt | 50 | 0.02662 (+2.6e-06) | 0.0023 (+1.1e-06) | -0.02432 (-1.4e-06) | -0.02662 (-2.6e-06) |
+| 0.8 ns | tt | 42 | 0.02662 (+4.3e-06) | 0.002299 (+9.2e-07) | -0.02432 (-3.4e-06) | -0.02662 (-4.3e-06) |
+| 1.6 ns | tt | 31 | 0.02664 (+2.6e-05) | 0.002302 (+3.2e-06) | -0.02434 (-2.3e-05) | -0.02664 (-2.6e-05) |
+| 3.2 ns (taken) | tt | 33 | 0.02676 (+1.4e-04) | 0.002301 (+2.0e-06) | -0.02446 (-1.4e-04) | -0.02676 (-1.4e-04) |
+| 6.4 ns | tt | 34 | 0.02699 (+3.8e-04) | 0.002317 (+1.8e-05) | -0.02468 (-3.6e-04) | -0.02699 (-3.8e-04) |
+| present: 0.2 ns | ss | 89 | 0.05209 | 0.002307 | 0.04978 | 0.05209 |
+| 0.4 ns | ss | 62 | 0.05207 (-1.4e-05) | 0.002304 (-3.0e-06) | 0.04977 (-1.1e-05) | 0.05207 (-1.4e-05) |
+| 0.8 ns | ss | 51 | 0.05209 (+7.4e-06) | 0.002305 (-2.8e-06) | 0.04979 (+1.0e-05) | 0.05209 (+7.4e-06) |
+| 1.6 ns | ss | 43 | 0.05217 (+8.9e-05) | 0.002332 (+2.5e-05) | 0.04984 (+6.4e-05) | 0.05217 (+8.9e-05) |
+| 3.2 ns (taken) | ss | 45 | 0.05202 (-6.4e-05) | 0.002301 (-6.1e-06) | 0.04972 (-5.8e-05) | 0.05202 (-6.4e-05) |
+| 6.4 ns | ss | 42 | 0.05189 (-1.9e-04) | 0.002292 (-1.5e-05) | 0.0496 (-1.8e-04) | 0.05189 (-1.9e-04) |
+| present | ff | 75 | 0.03659 | 0.002875 | -0.03371 | -0.03659 |
+| 3.2 ns (taken) | ff | 37 | 0.03674 (+1.5e-04) | 0.00288 (+4.7e-06) | -0.03386 (-1.5e-04) | -0.03674 (-1.5e-04) |
+| a tenth of the margin | tt |  | 0.0073 | 0.0098 | 0.00024 (1 %) | 0.00027 (1 %) |
+| a tenth of the margin | ss |  | 0.0048 | 0.0098 | 0.00050 (1 %) | 0.00052 (1 %) |
+
+### Bow
+
+The deck linearizes the ramp onto the counter's clock, so the largest step only sets how finely the ramp between
+two edges is followed. An 80 ns step moves the printed ramp_dnl_lsb by 2 % at tt and fails. KLU moves ramp_inl_lsb
+by 0.00095 LSB and ramp_dnl_lsb by 8 % at tt, so the bow bench keeps the default solver. The run to 1.15 V reads the
+same samples as the run to 1.3 V, because the fit stops at 1.05 V and the calibrated slope on the linear stand-in is
+within 2 % of its aim at every corner.
+
+| setting | corner | time (s) | ramp_inl_lsb | ramp_dnl_lsb | ramp_slope_v_per_us |
+|---|---|---|---|---|---|
+| present: 20 ns, to 1.3 V | tt | 34 | 0.006748 | 6.695e-05 | 0.0493581 |
+| 40 ns | tt | 18 | 0.006808 (+6.0e-05) | 6.73e-05 (+3.6e-07) | 0.0493581 (0) |
+| 80 ns | tt | 12 | 0.00686 (+1.1e-04) | 6.834e-05 (+1.4e-06) | 0.049358 (-1.0e-07) |
+| KLU | tt | 20 | 0.005795 (-9.5e-04) | 6.143e-05 (-5.5e-06) | 0.0493582 (+1.0e-07) |
+| to 1.15 V | tt | 24 | 0.006748 (0) | 6.695e-05 (0) | 0.0493581 (0) |
+| 40 ns, to 1.15 V (taken) | tt | 16 | 0.006808 (+6.0e-05) | 6.73e-05 (+3.6e-07) | 0.0493581 (0) |
+| present: 20 ns, to 1.3 V | ff | 29 | 0.03534 | 0.0001863 | 0.0507648 |
+| 40 ns | ff | 19 | 0.03528 (-6.7e-05) | 0.0001859 (-3.8e-07) | 0.0507648 (0) |
+| 80 ns | ff | 17 | 0.0351 (-2.5e-04) | 0.0001857 (-6.0e-07) | 0.0507648 (0) |
+| KLU | ff | 18 | 0.03534 (-2.7e-06) | 0.0001862 (-9.8e-08) | 0.0507648 (0) |
+| to 1.15 V | ff | 28 | 0.03534 (0) | 0.0001863 (0) | 0.0507648 (0) |
+| 40 ns, to 1.15 V (taken) | ff | 16 | 0.03528 (-6.7e-05) | 0.0001859 (-3.8e-07) | 0.0507648 (0) |
+| present | ss | 21 | 0.007928 | 7.426e-05 | 0.0475196 |
+| taken | ss | 15 | 0.007884 (-4.4e-05) | 7.414e-05 (-1.2e-07) | 0.0475195 (-1.0e-07) |
+| a tenth of the margin | tt |  | 0.0093 | 6.7e-07 (1 %) | 0.00049 (1 %) |
+| a tenth of the margin | ff |  | 0.0065 | 1.9e-06 (1 %) | 0.00051 (1 %) |
+
+### Power
+
+Above 400 ns the step control sets the step, and 800 ns and 1600 ns read the same figures as each other in the same
+time.
+
+| setting | corner | time (s) | ramp_uw | ibn_columns_ua |
+|---|---|---|---|---|
+| present: 50 ns | tt | 14 | 2.50689 | 0.946427 |
+| 100 ns | tt | 9.1 | 2.50689 (0) | 0.946427 (+1.0e-07) |
+| 200 ns | tt | 7.7 | 2.50689 (0) | 0.946428 (+2.0e-07) |
+| 400 ns | tt | 6.7 | 2.50689 (+1.8e-06) | 0.946428 (+4.0e-07) |
+| KLU | tt | 7.6 | 2.50689 (+7.2e-06) | 0.946432 (+4.9e-06) |
+| 200 ns, KLU | tt | 5.7 | 2.5069 (+1.6e-05) | 0.946432 (+4.5e-06) |
+| 400 ns, KLU (taken) | tt | 5.1 | 2.5069 (+1.6e-05) | 0.946432 (+5.0e-06) |
+| 800 ns, KLU | tt | 4.8 | 2.50691 (+2.0e-05) | 0.946432 (+5.0e-06) |
+| 1600 ns, KLU | tt | 5.1 | 2.50691 (+2.0e-05) | 0.946432 (+5.0e-06) |
+| present: 50 ns | ff | 13 | 4.0002 | 1.34986 |
+| 100 ns | ff | 10 | 4.00021 (+1.4e-05) | 1.34986 (-1.0e-06) |
+| 200 ns | ff | 9.6 | 4.00023 (+3.6e-05) | 1.34986 (-1.0e-06) |
+| 400 ns | ff | 6.9 | 4.00025 (+5.0e-05) | 1.34986 (0) |
+| KLU | ff | 8.6 | 4.00021 (+1.2e-05) | 1.34987 (+7.0e-06) |
+| 200 ns, KLU | ff | 5.9 | 4.00026 (+6.5e-05) | 1.34987 (+7.0e-06) |
+| 400 ns, KLU (taken) | ff | 4.8 | 4.00027 (+7.3e-05) | 1.34987 (+8.0e-06) |
+| 800 ns, KLU | ff | 5.1 | 4.00024 (+4.8e-05) | 1.34987 (+8.0e-06) |
+| 1600 ns, KLU | ff | 5.2 | 4.00024 (+4.8e-05) | 1.34987 (+8.0e-06) |
+| a tenth of the margin | tt |  | 1.25 | 0.0095 (1 %) |
+| a tenth of the margin | ff |  | 1.10 | 0.013 (1 %) |
+
+### Trim slope
+
+The slope transient's step and length cost almost nothing, because the operating point and the setup of the
+generator's transistors take most of the run. A 4 us step and a run to 40 us save no time and are not taken. KLU
+takes about a third off.
+
+| setting | corner | time (s) | slope_v_per_us | trimmed_na |
+|---|---|---|---|---|
+| present: 2 us, to 100 us, Sparse | tt | 11 | 0.0582382 | 501.803 |
+| 4 us | tt | 11 | 0.0582382 (0) | 501.803 (0) |
+| to 40 us | tt | 10 | 0.0582393 (+1.1e-06) | 501.803 (0) |
+| KLU (taken) | tt | 7.5 | 0.0582382 (0) | 501.803 (+3.0e-07) |
+| present: 2 us, to 100 us, Sparse | ss | 11 | 0.0327695 | 331.455 |
+| 4 us | ss | 12 | 0.0327695 (0) | 331.455 (0) |
+| to 40 us | ss | 11 | 0.0327699 (+3.4e-07) | 331.455 (0) |
+| KLU (taken) | ss | 8.9 | 0.0327695 (0) | 331.455 (+1.9e-05) |
+| a tenth of the margin | tt |  | 0.00058 (1 %) | 5.0 (1 %) |
+| a tenth of the margin | ss |  | 0.00033 (1 %) | 3.3 (1 %) |
+
+### Trim overlap
+
+A sample is four operating points of the generator. With the default solver they took 6.8 s of an 11 s run of
+sample 1, against 1.9 s with KLU (ngspice `rusage` on the deck of that run). The setup of about 1,400 kit
+transistors takes the rest. KLU reads both figures to every printed digit in the nominal run and in samples 1 to 8.
+
+| setting | run | time (s) | trim_overlap_fine_steps | trim_coarse_rise_fine_steps |
+|---|---|---|---|---|
+| present: default solver | nominal | 15.9 | 24.785568587 | 38.214431413 |
+| KLU (taken) | nominal | 8.8 | 24.785568587 (0) | 38.214431413 (0) |
+| present: default solver | samples 1 to 4 | 56.2 | 35.75, 31.31, 23.72, 31.64 | 27.25, 31.70, 39.29, 31.37 |
+| KLU (taken) | samples 1 to 4 | 28.6 | each 0 | each 0 |
+| present: default solver | samples 1 to 8 | 88.9 | | |
+| KLU (taken) | samples 1 to 8 | 46.6 | each 0 | each 0 |
+| a tenth of the margin | samples 1 to 8 | | 1.66 or more | 1.89 or more |
