@@ -19,16 +19,16 @@ every core (pytest-xdist, one test file to a worker), and both it and `.ci/run` 
 unit tests run our own checks on stubs and committed cases in `tests/cases/`, and only the second methods (a
 figure against a hand value or a second simulation) simulate a real cell, once each at tt.
 
-CI must end within 60 minutes on two cores. The plan's budget and the run of `.ci/run` at 25dca09 on a clean clone
-with an empty HOME, pinned to two cores, before the accuracy probes of the comparator and ramp benches were taken:
+CI must end within 60 minutes on two cores. The plan's budget and the run of `.ci/run` at 8b48c80 on a clean clone
+with an empty HOME, pinned to two cores:
 
 | stage | budget on two cores | measured |
 |---|---|---|
-| install, build and unit tests | 5 min | 2.9 min (unit tests 139 s) |
-| primitives sign-off | 10 min | 2.9 min |
-| column sign-off, on the schematic | 30 min (40 once laid out) | 34.1 min (spec 1576 s, faults 469 s) |
+| install, build and unit tests | 5 min | 2.5 min (unit tests 118 s) |
+| primitives sign-off | 10 min | 2.8 min |
+| column sign-off, on the schematic | 30 min (40 once laid out) | 26.2 min (spec 1060 s, faults 511 s) |
 | of which the two faults that cannot be judged on the schematic | | about 7 min (conversion and linearity benches at three corners) |
-| total | 45 min | 39.9 min |
+| total | 45 min | 31.5 min |
 
 The unit tests read the layouts and netlists that `make` leaves in `build/`, so `make` runs first. A drawing
 older than the layout code or cell list it was drawn from fails its tests.

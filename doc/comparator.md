@@ -87,7 +87,8 @@ measures sets the clock through the sizing code (`doc/sizing.md`, Timing).
 
 From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree
 of the commit that adds this table. Rows held on the schematic fail as rows until the comparator is laid out and
-stand on `signoff/pending` with these figures.
+stand on `signoff/pending` with these figures. The decision delay at the frame bench's 4 ns step comes from the CI run of `.ci/run`
+at 8b48c80 (see the accuracy probes).
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -101,7 +102,7 @@ stand on `signoff/pending` with these figures.
 | ceiling_gate_high_margin (V, own) | 0.38 | 0.58 | 0.20 | above 0 |
 | kickback (LSB a column, own) | 0.0021 | 0.0018 | 0.0023 | 0.02 |
 | psrr (dB, stretch) | 60.2 | 35.6 | 60.2 | 40 |
-| decision_delay, full scale (ns, own, printed) | 181 | 236 | 187 | |
+| decision_delay, full scale (ns, own, printed, 4 ns step) | 183 | 236 | 188 | |
 | decision_delay_mid_scale (ns, own, printed) | 178 | 234 | 186 | |
 
 The PSRR stretch row misses at ss. It gates nothing and is printed by every run.

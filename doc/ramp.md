@@ -74,13 +74,14 @@ after the start-up deck took reltol 1e-4: at the default 1e-3 the forced run at 
 window with the default solver. The ramp_inl and ramp_dnl rows now come from the ramp of the converter's linearity
 frame (doc/conversion.md), with 15 columns deciding together near mid-scale, from `signoff sim signoff/adc_column.toml
 linearity --schematic` at each corner; the 17-column ramp bench with the inputs spread over the range, which read
-3.16, 2.53 and 3.67 LSB and 0.011, 0.147 and 0.013 LSB, was replaced by it.
+3.16, 2.53 and 3.67 LSB and 0.011, 0.147 and 0.013 LSB, was replaced by it. The start-up rows and the other figures that the accuracy probes moved come from
+the CI run of `.ci/run` at 8b48c80.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ramp_power (uW, stretch) | 2.51 | 1.45 | 4.00 | 15 |
 | startup_ramp (us after VDD settles, own) | 0 | 0 | 0 | 100 |
-| startup_forced (us, own) | 45.9 | 63.3 | 33.3 | 100 |
+| startup_forced (us, own, forced run at 2 us) | 44.8 | 62.1 | 33.0 | 100 |
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
 | ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
 | ramp_inl, under 17 columns (LSB, own) | 4.58 | 3.22 | 5.00 | 0.5 |

@@ -87,7 +87,7 @@ pair. The phases run as usual and REFSEL alternates, so the columns and the ramp
 their counts are not used. The first pair always starts with a VREFL frame.
 
 The default of 12 frames is 300 us. The ramp generator's start-up rows allow 100 us for the reference to reach its
-nominal current, which is 4 frames, and the forced start-up measured 33.3 us to 63.3 us (doc/ramp.md). That limit
+nominal current, which is 4 frames, and the forced start-up measured 33.0 us to 62.1 us (doc/ramp.md). That limit
 covers the reference loop only. The cascode bias and the columns' bias from IBN settle over a few hundred
 microseconds, and no row bounds them. In the d_cosim run of `benches/sequencer_run.py` at ss with the rule for an
 undecided VREFH pair (T5), the first pair at the top code read VREFL 37 and VREFH 806 (span 769). The pair at the
