@@ -56,8 +56,8 @@ Ikick_cascode xr.vcas 0 pwl(0 0 {t_kick} 0 {t_kick+1n} {1u*steady} {t_kick+10u} 
 
 * TIME GRID
 * The supply-rise run steps up to 16 us. Breakpoints every 2 us from just before the end of the
-* rise hold the step there to the forced run's. A repeated pulse set breakpoints at its first
-* edges alone, so the run after the rise stepped at its largest step.
+* rise hold the step there to the forced run's. A repeated pulse gives breakpoints at its first
+* edges only, so the grid is a repeated pwl.
 Vgrid grid 0 pwl(0 0 2u 0 r=0 td={t_rise-10u})
 
 .control

@@ -87,8 +87,7 @@ measures sets the clock through the sizing code (`doc/sizing.md`, Timing).
 
 From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree
 of the commit that adds this table. Rows held on the schematic fail as rows until the comparator is laid out and
-stand on `signoff/pending` with these figures. The decision delay at the frame bench's 4 ns step comes from the CI run of `.ci/run`
-at 8b48c80 (see the accuracy probes).
+stand on `signoff/pending` with these figures. The delay rows were read again at the probed steps (Accuracy probes).
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -102,8 +101,8 @@ at 8b48c80 (see the accuracy probes).
 | ceiling_gate_high_margin (V, own) | 0.38 | 0.58 | 0.20 | above 0 |
 | kickback (LSB a column, own) | 0.0021 | 0.0018 | 0.0023 | 0.02 |
 | psrr (dB, stretch) | 60.2 | 35.6 | 60.2 | 40 |
-| decision_delay, full scale (ns, own, printed, 4 ns step) | 183 | 236 | 188 | |
-| decision_delay_mid_scale (ns, own, printed) | 178 | 234 | 186 | |
+| decision_delay, full scale (ns, own, printed) | 183 | 236 | 188 | |
+| decision_delay_mid_scale (ns, own, printed) | 178 | 233 | 186 | |
 
 The PSRR stretch row misses at ss. It gates nothing and is printed by every run.
 
@@ -115,13 +114,13 @@ leaves a fraction of an LSB off VIN.
 
 ### Delay against overdrive
 
-From `benches/delay.sp` in the same run, the input stepping from 100 LSB below the threshold to the overdrive above
-it.
+From `benches/delay.sp` at its probed 4 ns step (Accuracy probes), the input stepping from 100 LSB below the
+threshold to the overdrive above it.
 
 | overdrive (LSB) | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 | 100 |
 |---|---|---|---|---|---|---|---|---|
-| tt (ns) | 638 | 531 | 436 | 328 | 259 | 200 | 139 | 107 |
-| ss (ns) | 940 | 769 | 620 | 458 | 360 | 280 | 203 | 165 |
+| tt (ns) | 633 | 529 | 435 | 327 | 259 | 201 | 140 | 108 |
+| ss (ns) | 942 | 769 | 620 | 458 | 360 | 280 | 202 | 165 |
 | ff (ns) | 596 | 489 | 396 | 293 | 231 | 180 | 128 | 101 |
 
 ## Corner crossings
@@ -148,8 +147,8 @@ listed in `signoff/pending`. Every other crossing holds every row.
 Every comparator bench runs at the coarsest numerical setting that moves none of its figures by a tenth of their
 margin, at tt and at the corner with the least margin. The margin is a figure's distance to its limit at that
 corner, or to the stretch limit for psrr, and a printed figure without a limit must move by less than 1 % or by
-less than its last printed digit. Measures that only feed a printed figure (edge, crossing, early, late) are not
-judged by themselves. Each setting was run on an edited copy of the deck with `signoff sim
+less than its last printed digit. Measures that only feed a printed figure (such as edge, early and level_steady)
+are not judged by themselves. Each setting was run on an edited copy of the deck with `signoff sim
 signoff/adc_column.toml BENCH --corner CORNER --schematic` (the offset bench with `--samples 0` and `--samples 8`).
 The present and the taken decks were then run again at tt, ss and ff one after the other, and those runs give the
 third corner's row in each table. Times are the CPU seconds of one run on one core. On this shared machine the same
@@ -160,7 +159,7 @@ was not taken.
 |---|---|---|---|
 | offset, 8 samples | 54 | 18 | step and largest step 4 ns |
 | delay | 222 | 100 | step 4 ns, step window 2.5 us |
-| psrr | 113 | 88 | KLU |
+| psrr | 112 | 88 | KLU |
 | kickback | 93 | 23 | step 8 ns, KLU |
 | comparator | 30 | 17 | step 4 ns |
 | ceiling | 32 | 5 | step 32 ns, run to 25 us |
@@ -219,11 +218,11 @@ overdrive delays are taken against that threshold and move by under 1 %.
 
 ### PSRR
 
-No coarser step passes. The shifts are read from measures printed to six digits, so at tt and ff they move in steps
-of 1 uV, and psrr at tt and ff reads 60.18 dB from a shift of exactly 0.049 mV. A 3 ns step moves the shifts at tt by
-4 uV and 2 uV, and a 4 ns step moves psrr at tt by 2.3 dB. A run to 25.5 us reads the same figures but saved no
-time when the present and the shorter run were repeated at every corner. KLU reads the same figures and takes about
-a fifth off, so it is the one change.
+No coarser step passes. The shifts are differences of measures that ngspice keeps to seven significant digits, so at
+tt and ff they move in steps of 1 uV, and psrr at tt and ff reads 60.18 dB from a shift of exactly 0.049 mV. A 3 ns
+step moves the shifts at tt by 4 uV and 2 uV, and a 4 ns step moves psrr at tt by 2.3 dB. A run to 25.5 us reads the
+same figures but saved no time when the present and the shorter run were repeated at every corner. KLU reads the
+same figures and takes about a fifth off, so it is the one change.
 
 | setting | corner | time (s) | input_db_1khz | shift_rising_mv | shift_falling_mv | decision_level_mv |
 |---|---|---|---|---|---|---|
@@ -237,6 +236,8 @@ a fifth off, so it is the one change.
 | 4 ns | ss | 20 | 35.504 (-0.14) | -0.6 (+0.022) | 0.839 (+0.013) | 11.311 (-0.011) |
 | to 25.5 us | ss | 35 | 35.64 (0) | -0.622 (0) | 0.826 (0) | 11.322 (0) |
 | KLU (taken) | ss | 34 | 35.64 (0) | -0.622 (0) | 0.826 (0) | 11.322 (0) |
+| present | ff | 39 | 60.175 | -0.042 | 0.049 | 9.006 |
+| KLU (taken) | ff | 29 | 60.175 (0) | -0.042 (0) | 0.049 (0) | 9.006 (0) |
 | a tenth of the margin | tt |  | 2.0 | under 0.001 (printed step) | under 0.001 (printed step) | 0.087 (1 %) |
 | a tenth of the margin | ss |  | 0.44 (to the stretch limit) | 0.0062 (1 %) | 0.0083 (1 %) | 0.11 (1 %) |
 
@@ -244,25 +245,27 @@ a fifth off, so it is the one change.
 
 The present 2 ns step reads the one-column kick to well inside its margin, and the printed figures limit the step.
 A 16 ns step moves settled_lsb_per_column by 3 % at tt and fails. A run that ends at 15 us instead of 16 us reads the
-same figures and saved no time when repeated at every corner. KLU reads the same figures to nine digits and takes
-about a quarter off.
+same figures and saved no time when repeated at every corner. On the 8 ns deck KLU reads the same figures to nine
+digits and takes about a quarter off.
 
 | setting | corner | time (s) | lsb_per_column | settled_lsb_per_column | two_columns_lsb |
 |---|---|---|---|---|---|
 | present: 2 ns, to 16 us | tt | 34 | 0.002101 | 0.0007616 | 0.003485 |
 | 4 ns | tt | 19 | 0.002105 (+4.5e-06) | 0.0007645 (+2.9e-06) | 0.003497 (+1.2e-05) |
-| 8 ns (taken) | tt | 10 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
+| 8 ns | tt | 10 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
 | 16 ns | tt | 6.5 | 0.002112 (+1.1e-05) | 0.0007848 (+2.3e-05) | 0.003503 (+1.8e-05) |
 | to 15 us | tt | 33 | 0.002101 (0) | 0.0007616 (0) | 0.003485 (0) |
 | 8 ns, to 15 us | tt | 10 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
+| 8 ns, KLU (taken) | tt | 8.4 | 0.002102 (+1.7e-06) | 0.0007622 (+6.3e-07) | 0.003489 (+3.9e-06) |
 | present: 2 ns, to 16 us | ff | 34 | 0.002336 | 0.001166 | 0.003812 |
 | 4 ns | ff | 20 | 0.00234 (+3.3e-06) | 0.001168 (+2.6e-06) | 0.003801 (-1.1e-05) |
-| 8 ns (taken) | ff | 11 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
+| 8 ns | ff | 11 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
 | 16 ns | ff | 6.6 | 0.002329 (-6.9e-06) | 0.001166 (+4.3e-07) | 0.003797 (-1.5e-05) |
 | to 15 us | ff | 35 | 0.002336 (0) | 0.001166 (0) | 0.003812 (0) |
 | 8 ns, to 15 us | ff | 9.7 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
-| present | ss | 39 | 0.001839 | 0.0004955 | 0.00332 |
-| 8 ns (taken) | ss | 9.7 | 0.001841 (+1.5e-06) | 0.0004963 (+7.6e-07) | 0.003339 (+1.9e-05) |
+| 8 ns, KLU (taken) | ff | 7.9 | 0.002336 (-1.8e-08) | 0.001156 (-9.8e-06) | 0.003805 (-7.3e-06) |
+| present | ss | 32 | 0.001839 | 0.0004955 | 0.00332 |
+| 8 ns, KLU (taken) | ss | 7.7 | 0.001841 (+1.5e-06) | 0.0004963 (+7.6e-07) | 0.003339 (+1.9e-05) |
 | a tenth of the margin | tt |  | 0.0018 | 7.6e-06 (1 %) | 3.5e-05 (1 %) |
 | a tenth of the margin | ff |  | 0.0018 | 1.2e-05 (1 %) | 3.8e-05 (1 %) |
 

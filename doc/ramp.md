@@ -66,22 +66,21 @@ are altered in place, so the circuit keeps its one parse. The codes were coarse 
 
 ## Results
 
-From `signoff run signoff/adc_column.toml -j 8` on the schematic, with the primitives' extracted netlists, at
-commit "Ramp benches calibrated per corner" on the ramp-generator branch. Rows held on the schematic fail as rows
-until the ramp generator is laid out and stand on `signoff/pending`.
-The start-up rows were run again with `signoff sim signoff/adc_column.toml startup --schematic` at each corner,
-after the start-up deck took reltol 1e-4: at the default 1e-3 the forced run at ff drifted 2 % and read its whole
-window with the default solver. The ramp_inl and ramp_dnl rows now come from the ramp of the converter's linearity
-frame (doc/conversion.md), with 15 columns deciding together near mid-scale, from `signoff sim signoff/adc_column.toml
-linearity --schematic` at each corner; the 17-column ramp bench with the inputs spread over the range, which read
-3.16, 2.53 and 3.67 LSB and 0.011, 0.147 and 0.013 LSB, was replaced by it. The start-up rows and the other figures that the accuracy probes moved come from
-the CI run of `.ci/run` at 8b48c80.
+From `signoff run signoff/adc_column.toml -j 8` on the schematic, with the primitives' extracted netlists, at commit
+"Ramp benches calibrated per corner" on the ramp-generator branch. Rows held on the schematic fail as rows until the
+ramp generator is laid out and stand on `signoff/pending`. The start-up rows were run again with `signoff sim
+signoff/adc_column.toml startup --schematic` at each corner, after the start-up deck took reltol 1e-4: at the
+default 1e-3 the forced run at ff drifted 2 % and read its whole window with the default solver. startup_forced is
+from the probed deck (Accuracy probes). The ramp_inl and ramp_dnl rows now come from the ramp of the converter's
+linearity frame (doc/conversion.md), with 15 columns deciding together near mid-scale, from `signoff sim
+signoff/adc_column.toml linearity --schematic` at each corner; the 17-column ramp bench with the inputs spread over
+the range, which read 3.16, 2.53 and 3.67 LSB and 0.011, 0.147 and 0.013 LSB, was replaced by it.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ramp_power (uW, stretch) | 2.51 | 1.45 | 4.00 | 15 |
 | startup_ramp (us after VDD settles, own) | 0 | 0 | 0 | 100 |
-| startup_forced (us, own, forced run at 2 us) | 44.8 | 62.1 | 33.0 | 100 |
+| startup_forced (us, own) | 44.8 | 62.1 | 33.0 | 100 |
 | startup_leak (ppm, own) | 5.1 | 0.01 | 142 | 1000 |
 | ramp_bow, generator alone (LSB, own) | 0.006 | 0.008 | 0.035 | 0.1 |
 | ramp_inl, under 17 columns (LSB, own) | 4.58 | 3.22 | 5.00 | 0.5 |
@@ -166,7 +165,7 @@ but saves no time was not taken.
 
 | bench | present (s) | taken (s) | taken setting |
 |---|---|---|---|
-| startup | 319 | 93 | forced run 2 us, rise 16 us, grid 2 us |
+| startup | 319 | 85 | forced run 2 us, rise 16 us, breakpoints every 2 us after the rise |
 | ramp_handover | 237 | 115 | breakpoint grid 3.2 ns |
 | ramp_bow | 68 | 43 | largest step 40 ns, run to 1.15 V |
 | power | 33 | 15 | largest step 400 ns, KLU |
@@ -179,16 +178,36 @@ whole run take five times the eight.
 ### Start-up
 
 The supply-rise run sets the cost. At ff its 4 us steps took most of a 225 s run, at more than ten Newton
-iterations a step. A 16 us step takes the whole ff run to about 40 s and moves startup_ramp_from_rise_us by 9 us,
-against 1 % of 9.2 ms. A 32 us step moves it by 186 us at tt and fails. The forced run's 2 us step moves
-startup_forced_us by at most 1.2 us, against a tenth of the margin of 3.7 us at ss, and takes a quarter off its Newton
-iterations (ngspice `rusage` at tt and ff). The breakpoint grid at the end of the rise follows the forced run's step
-to 2 us. A 4 us forced step also passes but saved no more time. Ending the forced run 200 us after the kick moves
-startup_forced_us by 8 us at ss, because the reference is still settling then, and fails.
+iterations a step, and most of those steps lie in the first 3 ms of the rise, where the supply is low. A 16 us
+step moves startup_ramp_from_rise_us by 9 us at ff, against 1 % of 9.2 ms. A 32 us step moves it by 186 us at tt and
+fails. The forced run's 2 us step moves startup_forced_us by at most 1.2 us, against a tenth of the margin of 3.7 us
+at ss, and takes a quarter off its Newton iterations (ngspice `rusage` at tt and ff). A 4 us forced step also passes
+but saved no more time. Ending the forced run 200 us after the kick moves startup_forced_us by 8 us at ss, because
+the reference is still settling then, and fails.
 
-startup_ramp_us reads 0 at every setting, and startup_sense_na moves by under 1e-6 nA, so neither is in the table.
-KLU made the forced run at ff 2.5 times faster, but its rise run at ff with 4 us steps had not ended after 7 minutes,
-against 3.5 minutes with the default solver, and was stopped. The deck keeps the default solver.
+The deck's grid of edges every 1 us after the end of the rise was a repeated pulse, and ngspice set breakpoints at
+its first edges alone, so the run after the rise stepped at its largest step (4 us at ff, read from the run's time
+points). The nominal figures do not see this, because the reference settles before the rise ends, but the
+start-up tests that hold the loop off past the end of the rise do. With a 16 us step and the pulse grid, the late
+case read 94.4 us where it must read above 100 us. The grid is now a repeated pwl, as in the hand-over bench, which
+sets a breakpoint every 2 us from 10 us before the end of the rise. The deferred cases then read within 1.3 us of a
+run that steps 2 us over the whole rise, closer than the present deck.
+
+| rise run | late case (us) | early case (us) |
+|---|---|---|
+| present: 4 us, pulse grid | 106.7 | 89.9 |
+| 2 us, pulse grid | 107.8 | 93.2 |
+| 8 us, pulse grid | 100.4 | |
+| 16 us, pulse grid | 94.4 | 81.4 |
+| 16 us, breakpoints every 2 us (taken) | 109.1 | 93.1 |
+| 32 us, breakpoints every 2 us | 108.9 | 93.1 |
+
+These are the decks of `test_rise_startup_near_limit_lands_on_its_side` at tt, run with `ngspice -b`. The late
+case must read above 100 us and the early case below it.
+
+startup_ramp_us reads 0 at every setting, and startup_sense_na moves by under 1e-6 nA, so neither is in the next
+table. KLU made the forced run at ff 2.5 times faster, but its rise run at ff with 4 us steps had not ended after 7
+minutes, against 3.5 minutes with the default solver, and was stopped. The deck keeps the default solver.
 
 | setting | corner | time (s) | startup_forced_us | startup_leak_ppm | startup_ramp_from_rise_us |
 |---|---|---|---|---|---|
@@ -196,21 +215,21 @@ against 3.5 minutes with the default solver, and was stopped. The deck keeps the
 | rise 8 us | tt | 37 | 45.91 (0) | 5.113 (0) | 9319.6 (+3.7) |
 | rise 16 us | tt | 29 | 45.91 (0) | 5.113 (0) | 9314.7 (-1.3) |
 | rise 32 us | tt | 24 | 45.91 (0) | 5.113 (0) | 9502.3 (+186) |
-| forced 2 us, rise 16 us (taken) | tt | 28 | 44.82 (-1.1) | 5.113 (-7.7e-07) | 9314.7 (-1.3) |
+| forced 2 us, rise 16 us, 2 us breakpoints (taken) | tt | 27 | 44.82 (-1.1) | 5.113 (-7.7e-07) | 9314.7 (-1.3) |
 | forced 4 us, rise 16 us | tt | 27 | 43.75 (-2.2) | 5.113 (-1.9e-05) | 9314.7 (-1.3) |
 | forced run to 450 us, rise 16 us | tt | 29 | 46.91 (+1) | 5.109 (-4.5e-03) | 9218.7 (-97) |
 | present: forced 1 us, rise 4 us | ss | 53 | 63.3 | 0.01452 | 9375.5 |
 | rise 8 us | ss | 31 | 63.3 (0) | 0.01452 (0) | 9378.2 (+2.7) |
 | rise 16 us | ss | 31 | 63.3 (0) | 0.01452 (0) | 9369.5 (-6) |
 | rise 32 us | ss | 27 | 63.3 (0) | 0.01452 (0) | 9352.7 (-23) |
-| forced 2 us, rise 16 us (taken) | ss | 25 | 62.06 (-1.2) | 0.01452 (+3.9e-08) | 9369.5 (-6) |
+| forced 2 us, rise 16 us, 2 us breakpoints (taken) | ss | 24 | 62.06 (-1.2) | 0.01452 (+3.9e-08) | 9369.5 (-6) |
 | forced 4 us, rise 16 us | ss | 27 | 61.6 (-1.7) | 0.01452 (+4.6e-07) | 9369.5 (-6) |
 | forced run to 450 us, rise 16 us | ss | 24 | 71.3 (+8) | 0.01454 (+2.1e-05) | 9129.5 (-246) |
 | present: forced 1 us, rise 4 us | ff | 225 | 33.31 | 141.7 | 9231.1 |
 | rise 8 us | ff | 56 | 33.31 (0) | 141.7 (0) | 9228 (-3.1) |
 | rise 16 us | ff | 34 | 33.31 (0) | 141.7 (0) | 9221.9 (-9.2) |
 | rise 32 us | ff | 49 | 33.31 (0) | 141.7 (0) | 9277.7 (+47) |
-| forced 2 us, rise 16 us (taken) | ff | 40 | 33.04 (-0.27) | 141.8 (+0.062) | 9221.9 (-9.2) |
+| forced 2 us, rise 16 us, 2 us breakpoints (taken) | ff | 34 | 33.04 (-0.27) | 141.8 (+0.062) | 9221.9 (-9.2) |
 | forced 4 us, rise 16 us | ff | 41 | 31.79 (-1.5) | 141.8 (+0.046) | 9221.9 (-9.2) |
 | forced run to 450 us, rise 16 us | ff | 34 | 33.31 (0) | 141.6 (-0.091) | 9189.9 (-41) |
 | a tenth of the margin | tt |  | 5.4 | 99 | 93 (1 %) |
@@ -219,8 +238,8 @@ against 3.5 minutes with the default solver, and was stopped. The deck keeps the
 
 ### Hand-over
 
-Besides the operating points, the breakpoints every GRID from just before the hand-over set the cost. A 6.4 ns grid moves start_reference_low_lsb by 1.5 % at tt and fails. The
-calibrated codes are the same at every setting.
+Besides the operating points, the breakpoints every grid step from just before the hand-over set the cost. A 6.4 ns
+grid moves start_reference_low_lsb by 1.5 % at tt and fails. The calibrated codes are the same at every setting.
 
 | setting | corner | time (s) | handover_settle_lsb | handover_difference_lsb | start_reference_low_lsb | start_reference_high_lsb |
 |---|---|---|---|---|---|---|
