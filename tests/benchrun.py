@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -12,6 +13,16 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavio
 
 class BenchFailed(Exception):
     pass
+
+
+# SCRIPTS
+
+def load_script(path):
+    """A generator script beside its cases, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # MODELS

@@ -1,11 +1,10 @@
-import importlib.util
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from benchrun import BenchFailed, charge_pulse, localise, read_figures, simulate
+from benchrun import BenchFailed, charge_pulse, load_script, localise, read_figures, simulate
 from dinramp import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,14 +25,7 @@ DECISIONS = 26
 WARMUP = 2
 
 
-def load_stubs():
-    spec = importlib.util.spec_from_file_location("make_stubs", CASES / "make_stubs.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stubs = load_stubs()
+stubs = load_script(CASES / "make_stubs.py")
 STUB = CASES / "comparator_stub.spice"
 LIMIT = next(spec["max"] for spec in tomllib.loads((ROOT / "signoff" / "adc_column.limits.toml").read_text())["spec"]
              if spec["name"] == "comparator_noise")

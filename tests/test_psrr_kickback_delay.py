@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from dinramp import sizing
-from benchrun import BenchFailed, localise, read_figures, simulate
+from benchrun import BenchFailed, load_script, localise, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -26,14 +25,7 @@ OVERDRIVES = {"0p5": 0.5, "1": 1, "2": 2, "5": 5, "10": 10, "20": 20, "50": 50, 
 DELAY_FIGURES = ("td_ns", "threshold_lsb", *(f"td_overdrive_{name}_ns" for name in OVERDRIVES))
 
 
-def load_stubs():
-    spec = importlib.util.spec_from_file_location("make_comparator_stubs", CASES / "make_comparator_stubs.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stubs = load_stubs()
+stubs = load_script(CASES / "make_comparator_stubs.py")
 STUBS = {f"{stub.folder}/{stub.name}": stub for stub in stubs.STUBS}
 
 
