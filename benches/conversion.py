@@ -9,6 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ramp_linearity  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DIGITAL = ROOT / "build" / "rtl" / "conversion_digital.vvp"
@@ -207,8 +208,12 @@ def simulate(folder, name, text):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text()
-    if done.returncode != 0 or re.search(r"^\s*(Error|error)\b", output, re.M):
-        raise BenchError(f"ngspice failed on {path}; see {log}")
+    errors = re.findall(r"^\s*(?:Error|error)\b.*$", output, re.M)
+    if done.returncode != 0 or errors:
+        # Exit and first error
+        ended = f"killed by signal {-done.returncode}" if done.returncode < 0 else f"exit {done.returncode}"
+        first = f", first error: {errors[0].strip()[:200]}" if errors else ""
+        raise BenchError(f"ngspice failed on {path} ({ended}{first}); see {log}")
     return output
 
 
@@ -425,6 +430,30 @@ def analyse(mode, output, waves, offset, vdd):
     return figures
 
 
+# CALIBRATED CHECK
+
+def calibrated_check(mode, folder, vdd):
+    """One calibration ramp at the start code, then the check run at the code and start offset
+    that it gives."""
+    # Calibration run
+    calibration = simulate(folder, "calibration",
+                           deck("conversion bench: calibration ramp", [mid_frame(VREFL)], *START_CODE, vdd,
+                                calibration_control(vdd)))
+    coarse, fine = int(printed(calibration, "operating_coarse")), int(printed(calibration, "operating_fine"))
+    span, low, delay = (printed(calibration, name) for name in ("span_clocks", "low_clocks", "delay_clocks"))
+    coarse, fine, offset = calibrated(coarse, fine, span, low, delay)
+    print(f"calibration_span_clocks = {span:.6g}")
+    print(f"trim_coarse = {coarse}")
+    print(f"trim_fine = {fine}")
+    print(f"start_offset = {offset}")
+
+    # Check run
+    frames = FRAMES[mode]
+    output = simulate(folder, "check", deck(f"conversion bench: {mode} check", frames, coarse, fine, vdd,
+                                             check_control(len(frames), LARGEST_STEP[mode]), offset=offset))
+    return analyse(mode, output, read_waves(folder / "check.txt"), offset, vdd)
+
+
 # MAIN
 
 def main(arguments):
@@ -437,25 +466,9 @@ def main(arguments):
         vdd = float(os.environ["SIGNOFF_VDD"])
         if not DIGITAL.is_file():
             raise BenchError(f"{DIGITAL} is not built (make rtl)")
-
-        # Calibration run
-        calibration = simulate(folder, "calibration",
-                               deck("conversion bench: calibration ramp", [mid_frame(VREFL)], *START_CODE, vdd,
-                                    calibration_control(vdd)))
-        coarse, fine = int(printed(calibration, "operating_coarse")), int(printed(calibration, "operating_fine"))
-        span, low, delay = (printed(calibration, name) for name in ("span_clocks", "low_clocks", "delay_clocks"))
-        coarse, fine, offset = calibrated(coarse, fine, span, low, delay)
-        print(f"calibration_span_clocks = {span:.6g}")
-        print(f"trim_coarse = {coarse}")
-        print(f"trim_fine = {fine}")
-        print(f"start_offset = {offset}")
-
-        # Check run
-        frames = FRAMES[mode]
-        output = simulate(folder, "check", deck(f"conversion bench: {mode} check", frames, coarse, fine, vdd,
-                                                 check_control(len(frames), LARGEST_STEP[mode]), offset=offset))
-        figures = analyse(mode, output, read_waves(folder / "check.txt"), offset, vdd)
-    except (BenchError, KeyError, ValueError) as error:
+        with slots.converter_slot():
+            figures = calibrated_check(mode, folder, vdd)
+    except (BenchError, KeyError, ValueError, slots.SlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conversion import (COLUMNS, FRAME_CLOCKS, MID_SCALE, ROOT, TRIM_NETS, VREFH, VREFL, BenchError,  # noqa: E402
                         bits_bridge, converter_deck, simulate, transient)
+import slots  # noqa: E402
 
 DIGITAL = ROOT / "build" / "rtl" / "sequencer_digital.vvp"
 SETTLE_FRAMES = 12   # the sequencer's bias wait
@@ -38,8 +39,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         if not DIGITAL.is_file():
             raise BenchError(f"{DIGITAL} is not built (make rtl)")
-        output = simulate(folder, "sequencer", deck(vdd))
-    except (BenchError, KeyError, ValueError) as error:
+        with slots.converter_slot():
+            output = simulate(folder, "sequencer", deck(vdd))
+    except (BenchError, KeyError, ValueError, slots.SlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     frames = re.findall(r"^frame (\d+) refsel (\d) reference (\d+) column (\d+) trim (\d+) (\d+) offset (\d+) "

@@ -171,6 +171,21 @@ def test_missing_environment_fails(monkeypatch):
     assert bench.main(["linearity"]) == 1
 
 
+def test_killed_ngspice_names_the_signal(tmp_path, monkeypatch):
+    def killed(command, cwd, stdout, stderr):
+        stdout.write("Circuit: conversion bench\n")
+        return bench.subprocess.CompletedProcess(command, -9)
+    monkeypatch.setattr(bench.subprocess, "run", killed)
+    with pytest.raises(bench.BenchError, match="killed by signal 9"):
+        bench.simulate(tmp_path, "check", "* deck\n.end\n")
+
+
+def test_ngspice_error_line_is_named(tmp_path):
+    deck = "error deck\nV1 a 0 1\nM1 a a 0 0 nosuch\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError, match=r"\(exit 1, first error: Error on line 3"):
+        bench.simulate(tmp_path, "check", deck)
+
+
 def test_hand_count_of_a_straight_ramp():
     # 48.4 mV/us from RESET falling, with 170 ns of delay: VREFL decides 59.67 clocks after the
     # edge, so the offset is 59, and 52.4 mV decides 62.1 clocks after it, which reads 3.
