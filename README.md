@@ -30,6 +30,12 @@ with an empty HOME, pinned to two cores:
 | of which the two faults that cannot be judged on the schematic | | about 7 min (conversion and linearity benches at three corners) |
 | total | 45 min | 31.5 min |
 
+sign-off starts as many benches as there are cores, and one run of a converter deck peaks at 3.4 GB, so on a
+machine with many cores the spec stage's six conversion and linearity runs would ask for about 20 GB at once. Each
+converter run therefore waits for one of the slots that `benches/slots.py` allows, a slot for every 4 GB of half
+the memory (three on a 24 GiB machine). On eight cores with 24 GiB the clean-clone run at 27448d2 peaked at
+18.6 GB in all and took 1077 s (column sign-off 833 s).
+
 The unit tests read the layouts and netlists that `make` leaves in `build/`, so `make` runs first. A drawing
 older than the layout code or cell list it was drawn from fails its tests.
 
