@@ -20,7 +20,8 @@ its benches. The ramp generator and the converter that joins it to 17
 columns exist at schematic level with their benches, and the calibration
 sequencer, counter and latches in behavioural Verilog. The ramp generator
 drawn today is the current-driven first cut. The integrating generator of
-the fourth review is in the plan only.
+the fourth review is in the plan and in a study script outside CI (section
+Integrator study).
 
 First review
 ------------
@@ -1105,6 +1106,65 @@ Failing cases
        older library's coefficient, and the design notes state the gap (the
        plan, section Calibration).
      - Not built or run yet. Issue 22: the trim_range row
+
+Integrator study
+----------------
+
+Building the integrator for issue 20 found four failing cases in the plan's
+generator. They come from ``benches/integrator_study.py``, outside CI, on a
+linear stand-in for the columns (doc/ramp.md, Integrator study). None is
+mended in the cell yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U7
+     - With the Miller capacitor on the ramping line, stage 1 must carry Cc
+       times the slope all through the ramp. For a pair in weak inversion
+       the share of its tail is slope/(2 n U_T GBW) whatever the tail, about
+       0.6 at a GBW of 1.1 Mrad/s at the nominal slope and 1.5 at the top
+       code, so the top-code ramp slews (U5 again).
+     - high
+     - Explored: a trimmed-current copy sinks Cc times the slope from stage
+       1's output in ramp frames, a ratio of MiM capacitors and nfet units.
+       Open.
+     - integrator_study at tt: 7.89 LSB without the copy against 3.89 with
+       one (Cc 0.65 pF)
+   * - U8
+     - After the plan's unity-gain step OUT sits at VX, and it falls to VSS
+       when the output switch closes, which kicks stage 1's output through
+       a Miller capacitor on OUT. In the plan's first step the amplifier has
+       no feedback and saturates, and it recovers at the tail current over
+       Cc.
+     - high
+     - Explored: Cc on RAMP with its plate grounded during RESET, Cc2 on
+       OUT during RESET only, the input on OUT in the first two steps, and
+       a dummy line load on OUT during RESET so that the output current
+       does not step at RESET falling. Open.
+     - integrator_study, the committed cell: 0.742, 5.41 and 0.730 LSB at
+       tt, ss and ff
+   * - U9
+     - A transmission gate of W 10/20 um at L 0.15 um reads 80.6 kOhm at
+       0.9 V at ss, 1.62 V and -40 C. Inside the loop it kinks the ss ramp
+       by +5.4 and -4.4 LSB between 0.8 V and 0.96 V.
+     - high
+     - Open. Gates of W 16/32 um and 8/16 um cut ss to 2.40 LSB but raise tt
+       to 3.27 and ff to 4.60 through their charge at RESET falling.
+     - integrator_study at ss; a DC sweep of one gate alone
+   * - U10
+     - In every variant the INL is set by the loop's settling after RESET
+       falls, in the first 0.1 V to 0.2 V of the ramp, while VREFL decides
+       about 1.1 us after the edge. The start is not settled by 0.05 V.
+     - high
+     - Open: the start must settle before 0.05 V at every corner.
+     - integrator_study: 0.742 against 3.89 LSB at tt for Cc of 1.06 and
+       0.65 pF; 1.45 to 17.2 LSB for the replica start
 
 Risks without a failing case
 ----------------------------

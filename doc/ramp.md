@@ -349,3 +349,56 @@ transistors takes the rest. KLU reads both figures to every printed digit in the
 | present: default solver | samples 1 to 8 | 88.9 | | |
 | KLU (taken) | samples 1 to 8 | 46.6 | each 0 | each 0 |
 | a tenth of the margin | samples 1 to 8 | | 1.66 or more | 1.89 or more |
+
+## Integrator study
+
+Issue 20 replaces the ramp output above with the plan's precharged Miller integrator. The cell in `xschem/ramp.sch`
+is still the first cut: the integrator exists only in a study script outside CI, `benches/integrator_study.py`,
+which keeps the reference, start-up, cascode bias and trim legs of `build/spice/ramp.spice` and puts the integrator
+in place of the ramp output. One run is one frame on a linear 7.2 pF stand-in for the 17 columns, and prints the
+ramp's INL and DNL at the clock edges from 0.05 V to 1.05 V and its slope:
+
+    python3 benches/integrator_study.py tt 27 1.8 50 4 '{"CC": 23}'
+
+The codes below give about 1 LSB a clock at each corner (48.3 to 48.6 mV/us). They were picked by hand from one run
+at another code, not by the calibration, and no other load, column or mismatch was run.
+
+### The study cell
+
+| part | devices |
+|---|---|
+| sink from X | eight nfet units on IBN (W 1 um, L 4 um), the trimmed current |
+| VX | a reference copy (pfet W 2 um, L 1 um from the bias line) through an nfet diode into two res_xhigh_po of L 181 um, filtered by a pfet gate in accumulation (W 16 um, L 16 um); 0.251 V at tt |
+| stage 1 | folded cascode: pfet_01v8 pair W 20 um, L 0.5 um with its n-well on the common source, four tail units (0.37 uA), four sink units a side, nfet cascodes on a diode lifted by a resistor, pfet mirror load |
+| stage 2 | four pfet_01v8 units (W 2 um, L 1 um), a common-source stage, into OUT |
+| output switch | transmission gate from OUT to RAMP, open during RESET |
+| Cc | MiM between RAMP and stage 1's output, through a gate that grounds its plate during RESET |
+| Cc2 | MiM between OUT and stage 1's output during RESET only |
+| Miller-current cancel | one trimmed-current copy that sinks Cc times the slope from stage 1's output in ramp frames |
+| dummy line load | seven trimmed-current copies on OUT during RESET, so that the output current does not step at RESET falling |
+| reset steps | a reference copy charges a gate capacitor after RESET rises (D, about 0.5 us); step 1 (RESET and not D) shorts the capacitor into the held line and puts the amplifier's input on OUT; step 2 joins X to OUT in unity gain; RESET falling opens the unity gain and closes the output switch |
+| integrating capacitor | one MiM device of 65.8 um, 8.66 pF, between X and RAMP |
+
+### Results
+
+| variant | tt, (50, 4) | ss, (81, 0) | ff, (32, 29) |
+|---|---|---|---|
+| study cell as committed (Cc 1.06 pF, one cancel unit) | 0.742 LSB (DNL 0.031) | 5.41 LSB (DNL 0.165) | 0.730 LSB (DNL 0.026) |
+| Cc 0.65 pF, one cancel unit | 3.89 | | |
+| Cc 0.65 pF, no cancel unit | 7.89 | | |
+| Cc 2.05 pF, two cancel units | 5.38 | | |
+| Cc 4.23 pF, four cancel units | 11.6 | | |
+| output gate 16/32 um, Cc gate 8/16 um | 3.27 | 2.40 | 4.60 |
+| an earlier cell: X precharged by an nfet follower and stage 1's output clamped to a replica, no unity gain | 1.45 to 17.2 over one-unit changes of the replica and follower | | |
+
+The first row was run with the committed script. The other rows were run before it was written, from a generator
+that writes the same cell with the sizes named, on the same deck run for two frames and read in the first. The last
+row's cell is not kept in the script. In every run the INL is set in the first 0.1 V to 0.2 V, where the
+loop is still settling from RESET falling: for the committed cell at tt it reads 0.32 LSB at code 85 and falls
+evenly to zero at the top. At ss the ramp also kinks by +5.4 and -4.4 LSB between 0.8 V and 0.96 V, where both
+transmission gates pass through the supply's dead zone. A gate of nfet W 10 um and pfet W 20 um at L 0.15 um reads
+74 ohm at 0 V, 1.09 kOhm at 0.7 V, 80.6 kOhm at 0.9 V and 1.21 kOhm at 1.15 V at ss, 1.62 V and -40 C (a DC sweep of
+one gate alone). Wider gates move the kink but add charge at RESET falling, which the tt and ff runs show.
+
+What the study found is in doc/design_review.rst as U7 to U10. None of the generator's rows of issue 20 (crosstalk,
+the line's impedance and phase margin, supply sensitivity, the reset row, ramp_noise) has a bench yet.
