@@ -19,7 +19,7 @@ RELEASE = 2.94e-6
 # Counts are of unit devices, so that ratios do not lean on the kit's narrow-width effect;
 # capacitor entries are the side of one square MiM device in um.
 SIZES = dict(TAIL=4, SINK=4, OUT=4, OUT_L=1, CC=23, CC2=40, CINT=65.8, CASCODE_BIAS_L=300, VX_L=181,
-             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=2)
+             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=0, CC_ZERO_L=0, CINT_UNITS=0)
 
 
 class StudyError(Exception):
@@ -69,13 +69,22 @@ def integrator(s):
     # Stage 2 and its switches
     lines += [pfet(f"o{k + 1}", "out", "a", "VDD", 2, s["OUT_L"]) for k in range(s["OUT"])]
     lines += gate("sout", "out", "RAMP", "rstb", "RESET", s["OUT_SWITCH"])
-    lines += [mim("cc", "ccb", "a", s["CC"])] + gate("scc", "ccb", "RAMP", "rstb", "RESET", s["CC_SWITCH"])
-    lines.append(nfet("sccg", "ccb", "RESET", "VSS", 1, 0.15))
+    if s["CC_SWITCH"]:
+        lines += [mim("cc", "ccb", "a", s["CC"])] + gate("scc", "ccb", "RAMP", "rstb", "RESET", s["CC_SWITCH"])
+        lines.append(nfet("sccg", "ccb", "RESET", "VSS", 1, 0.15))
+    elif s["CC_ZERO_L"]:
+        lines += [mim("cc", "RAMP", "ccz", s["CC"]),
+                  f"Xrz ccz a VSS sky130_fd_pr__res_xhigh_po W=0.35 L={s['CC_ZERO_L']}"]
+    else:
+        lines.append(mim("cc", "RAMP", "a", s["CC"]))
     lines += [mim("cc2", "cc2b", "a", s["CC2"]), nfet("scc2", "cc2b", "RESET", "out", 1, 0.15)]
     # Dummy line load in unity gain
     lines += [nfet(f"dum{k + 1}", "dums", "IBN", "VSS", 1, 4) for k in range(s["DUMMY"])]
     lines.append(nfet("dumsw", "out", "RESET", "dums", 1, 0.15))
-    lines.append(mim("cint", "x", "RAMP", s["CINT"]))
+    if s["CINT_UNITS"]:
+        lines += [mim(f"cint{k + 1}", "x", "RAMP", s["CC"]) for k in range(s["CINT_UNITS"])]
+    else:
+        lines.append(mim("cint", "x", "RAMP", s["CINT"]))
     # Reset steps: D is RESET delayed by a reference copy into a gate capacitor
     lines += [pfet("rstbp", "rstb", "RESET", "VDD", 0.42, 0.15), nfet("rstbn", "rstb", "RESET", "VSS", 0.42, 0.15),
               pfet("pdl", "dlc", "vbp", "VDD", 2, 1), pfet("dlsw", "dl", "rstb", "dlc", 0.42, 0.15),

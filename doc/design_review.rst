@@ -1147,24 +1147,32 @@ mended in the cell yet.
        OUT during RESET only, the input on OUT in the first two steps, and
        a dummy line load on OUT during RESET so that the output current
        does not step at RESET falling. Open.
-     - integrator_study, the committed cell: 0.742, 5.41 and 0.730 LSB at
-       tt, ss and ff
+     - integrator_study with Cc straight on RAMP: 0.403, 0.546 and
+       0.296 LSB at tt, ss and ff on the linear stand-in
    * - U9
      - A transmission gate of W 10/20 um at L 0.15 um reads 80.6 kOhm at
        0.9 V at ss, 1.62 V and -40 C. Inside the loop it kinks the ss ramp
        by +5.4 and -4.4 LSB between 0.8 V and 0.96 V.
      - high
-     - Open. Gates of W 16/32 um and 8/16 um cut ss to 2.40 LSB but raise tt
-       to 3.27 and ff to 4.60 through their charge at RESET falling.
-     - integrator_study at ss; a DC sweep of one gate alone
+     - Explored: Cc straight from RAMP to stage 1's output with no gate,
+       grounded through the held line during RESET. Gates of W 16/32 um and
+       8/16 um had cut ss only to 2.40 LSB, and raised tt to 3.27 and ff to
+       4.60 through their charge at RESET falling. Open until the cell
+       carries it.
+     - integrator_study at ss: 5.41 LSB with the gate, 0.546 without; a DC
+       sweep of one gate alone
    * - U10
      - In every variant the INL is set by the loop's settling after RESET
        falls, in the first 0.1 V to 0.2 V of the ramp, while VREFL decides
        about 1.1 us after the edge. The start is not settled by 0.05 V.
      - high
-     - Open: the start must settle before 0.05 V at every corner.
-     - integrator_study: 0.742 against 3.89 LSB at tt for Cc of 1.06 and
-       0.65 pF; 1.45 to 17.2 LSB for the replica start
+     - Open: the start must settle before 0.05 V at every corner, with the
+       17 real columns on the line.
+     - integrator_study at tt: 0.403 LSB at Cc 1.06 pF against 2.31 at
+       0.81 pF and 1.36 at 1.35 pF; the replica start 1.45 to 17.2 LSB. The
+       cell on the branch integrator through the linearity bench: 2.26,
+       8.69 and 5.26 LSB at tt, ss and ff against 4.57, 3.04 and 4.97 for
+       the first cut, with a ring of about 2.6 us at ff
 
 Risks without a failing case
 ----------------------------

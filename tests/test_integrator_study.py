@@ -38,8 +38,23 @@ def test_cell_keeps_the_reference_and_replaces_the_output(spice):
 def test_sizes_reach_the_cell(spice):
     (spice / "ramp.spice").write_text(FIRST_CUT)
     text = study.cell(dict(study.SIZES, CC=18, CANCEL=3))
-    assert "Xcc ccb a sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1" in text
+    assert "Xcc RAMP a sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1" in text
     assert sum(line.startswith("Xcan") and "IBN" in line for line in text.splitlines()) == 3
+
+
+def test_gated_and_zeroed_miller_capacitor(spice):
+    (spice / "ramp.spice").write_text(FIRST_CUT)
+    gated = study.cell(dict(study.SIZES, CC_SWITCH=2))
+    assert "Xcc ccb a " in gated and "Xsccn ccb rstb RAMP" in gated and "Xsccg ccb RESET VSS" in gated
+    zeroed = study.cell(dict(study.SIZES, CC_ZERO_L=10))
+    assert "Xcc RAMP ccz " in zeroed and "Xrz ccz a VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10" in zeroed
+
+
+def test_integrating_capacitor_in_units(spice):
+    (spice / "ramp.spice").write_text(FIRST_CUT)
+    text = study.cell(dict(study.SIZES, CINT_UNITS=8))
+    assert sum(line.startswith("Xcint") and " x RAMP " in line for line in text.splitlines()) == 8
+    assert "W=65.8" not in text
 
 
 def test_netlist_without_a_ramp_output_fails(spice):

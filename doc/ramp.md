@@ -372,33 +372,65 @@ at another code, not by the calibration, and no other load, column or mismatch w
 | stage 1 | folded cascode: pfet_01v8 pair W 20 um, L 0.5 um with its n-well on the common source, four tail units (0.37 uA), four sink units a side, nfet cascodes on a diode lifted by a resistor, pfet mirror load |
 | stage 2 | four pfet_01v8 units (W 2 um, L 1 um), a common-source stage, into OUT |
 | output switch | transmission gate from OUT to RAMP, open during RESET |
-| Cc | MiM between RAMP and stage 1's output, through a gate that grounds its plate during RESET |
+| Cc | one MiM device of 23 um (1.06 pF) straight from RAMP to stage 1's output; `CC_SWITCH` puts it behind a gate that grounds its plate during RESET |
 | Cc2 | MiM between OUT and stage 1's output during RESET only |
 | Miller-current cancel | one trimmed-current copy that sinks Cc times the slope from stage 1's output in ramp frames |
 | dummy line load | seven trimmed-current copies on OUT during RESET, so that the output current does not step at RESET falling |
 | reset steps | a reference copy charges a gate capacitor after RESET rises (D, about 0.5 us); step 1 (RESET and not D) shorts the capacitor into the held line and puts the amplifier's input on OUT; step 2 joins X to OUT in unity gain; RESET falling opens the unity gain and closes the output switch |
 | integrating capacitor | one MiM device of 65.8 um, 8.66 pF, between X and RAMP |
 
-### Results
+### Results on the linear stand-in
+
+INL in LSB at the codes above, DNL in brackets for the committed cell.
 
 | variant | tt, (50, 4) | ss, (81, 0) | ff, (32, 29) |
 |---|---|---|---|
-| study cell as committed (Cc 1.06 pF, one cancel unit) | 0.742 LSB (DNL 0.031) | 5.41 LSB (DNL 0.165) | 0.730 LSB (DNL 0.026) |
-| Cc 0.65 pF, one cancel unit | 3.89 | | |
-| Cc 0.65 pF, no cancel unit | 7.89 | | |
-| Cc 2.05 pF, two cancel units | 5.38 | | |
-| Cc 4.23 pF, four cancel units | 11.6 | | |
-| output gate 16/32 um, Cc gate 8/16 um | 3.27 | 2.40 | 4.60 |
+| committed: Cc 1.06 pF (side 23 um) straight from RAMP to stage 1's output, one cancel unit | 0.403 (0.027) | 0.546 (0.033) | 0.296 (0.021) |
+| Cc 0.81 pF (20 um) | 2.31 | 1.50 | 2.67 |
+| Cc 1.35 pF (26 um) | 1.36 | | |
+| Cc 1.80 pF (30 um) | 2.09 | | |
+| a res_xhigh_po of L 10 um, or of L 20 um, in series with Cc | 0.877, 1.93 | | |
+| the integrating capacitor as eight MiM devices of Cc's side | 0.541 | 0.651 | 0.522 |
+| the same with devices of 23.3 um | 0.270 | | |
+| Cc through a transmission gate of 2/4 um, its plate grounded during RESET | 0.742 | 5.41 | 0.730 |
+| gated Cc of 0.65 pF with one cancel unit, and with none | 3.89, 7.89 | | |
+| gated Cc of 2.05 pF with two cancel units | 5.38 | | |
+| gated Cc of 4.23 pF with four cancel units | 11.6 | | |
+| gated Cc, output gate 16/32 um and Cc gate 8/16 um | 3.27 | 2.40 | 4.60 |
 | an earlier cell: X precharged by an nfet follower and stage 1's output clamped to a replica, no unity gain | 1.45 to 17.2 over one-unit changes of the replica and follower | | |
 
-The first row was run with the committed script. The other rows were run before it was written, from a generator
-that writes the same cell with the sizes named, on the same deck run for two frames and read in the first. The last
-row's cell is not kept in the script. In every run the INL is set in the first 0.1 V to 0.2 V, where the
-loop is still settling from RESET falling: for the committed cell at tt it reads 0.32 LSB at code 85 and falls
-evenly to zero at the top. At ss the ramp also kinks by +5.4 and -4.4 LSB between 0.8 V and 0.96 V, where both
-transmission gates pass through the supply's dead zone. A gate of nfet W 10 um and pfet W 20 um at L 0.15 um reads
-74 ohm at 0 V, 1.09 kOhm at 0.7 V, 80.6 kOhm at 0.9 V and 1.21 kOhm at 1.15 V at ss, 1.62 V and -40 C (a DC sweep of
-one gate alone). Wider gates move the kink but add charge at RESET falling, which the tt and ff runs show.
+The first seven rows and the first gated row were run with the committed script (`CC`, `CC_ZERO_L`, `CINT_UNITS`
+and `CC_SWITCH` in its sizes). The other gated rows were run before the script was written, from a generator that
+writes the same cell with the sizes named, on the same deck run for two frames and read in the first. The last
+row's cell is not kept in the script.
+
+In every run the INL is set in the first 0.1 V to 0.2 V, where the loop is still settling from RESET falling. For the
+committed cell at tt it peaks at 0.40 LSB at code 29 (0.079 V), falls to -0.09 at code 90 and rises to 0.09 at code
+180, a ring of about 2.4 us that has died out by 0.3 V. The figure moves by a factor of several for a few percent in
+Cc, in the capacitor's unit, or in the cancel current against Cc times the slope, so it is not yet a design that
+holds over corners and mismatch. With Cc behind a gate, the ss ramp also kinks by +5.4 and -4.4 LSB between 0.8 V
+and 0.96 V, where the gate passes through the supply's dead zone. A gate of nfet W 10 um and pfet W 20 um at
+L 0.15 um reads 74 ohm at 0 V, 1.09 kOhm at 0.7 V, 80.6 kOhm at 0.9 V and 1.21 kOhm at 1.15 V at ss, 1.62 V and
+-40 C (a DC sweep of one gate alone). Wider gates move the kink but add charge at RESET falling.
+
+### Results in the column benches
+
+The committed study cell, drawn into `xschem/ramp.sch` in place of the ramp output and the line's own array, with
+the second cascode bias removed, is on the branch `integrator`, not on main. There it ran through the column's
+benches with `signoff sim signoff/adc_column.toml BENCH --corner CORNER --schematic`:
+
+| figure | tt | ss | ff | first cut (tt, ss, ff) |
+|---|---|---|---|---|
+| ramp_bow (at most 0.1 LSB) | 0.680 | 0.324 | 1.240 | 0.006, 0.008, 0.035 |
+| linearity: inl | 2.26 | 8.69 | 5.26 | 4.57, 3.04, 4.97 |
+| linearity: ramp_inl | 2.19 | 7.70 | 5.36 | 4.58, 3.22, 5.00 |
+| linearity: dnl | 0.138 | 0.270 | 0.206 | 0.058 at tt, worst 0.101 at ss |
+
+The calibration set (49, 37), (116, 31) and (14, 11). The conversion bench at tt stopped with "the ramp does not run
+from below 0.05 V to above 1.05 V", and was not run at ss or ff. With the 17 real columns the ramp rings after RESET
+falls: at ff the INL reads -5.2 LSB at code 64, -1.8 at 128 and -3.6 at 192, a period near 2.6 us that the linear
+stand-in does not show. Either the loop is underdamped with the columns' load, or the columns' recovery after
+hand-over drives it; the line bench with its phase margin, which would tell, is not built.
 
 What the study found is in doc/design_review.rst as U7 to U10. None of the generator's rows of issue 20 (crosstalk,
 the line's impedance and phase margin, supply sensitivity, the reset row, ramp_noise) has a bench yet.
