@@ -19,7 +19,7 @@ RELEASE = 2.94e-6
 # Counts are of unit devices, so that ratios do not lean on the kit's narrow-width effect;
 # capacitor entries are the side of one square MiM device in um.
 SIZES = dict(TAIL=4, SINK=4, OUT=4, OUT_L=1, CC=23, CC2=40, CINT=65.8, CASCODE_BIAS_L=300, VX_L=181,
-             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=0, CC_ZERO_L=0, CINT_UNITS=0)
+             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=0, CC_ZERO_L=0, CINT_UNITS=0, CC_UNITS=1)
 
 
 class StudyError(Exception):
@@ -76,7 +76,7 @@ def integrator(s):
         lines += [mim("cc", "RAMP", "ccz", s["CC"]),
                   f"Xrz ccz a VSS sky130_fd_pr__res_xhigh_po W=0.35 L={s['CC_ZERO_L']}"]
     else:
-        lines.append(mim("cc", "RAMP", "a", s["CC"]))
+        lines += [mim(f"ccu{k}" if k else "cc", "RAMP", "a", s["CC"]) for k in range(s["CC_UNITS"])]
     lines += [mim("cc2", "cc2b", "a", s["CC2"]), nfet("scc2", "cc2b", "RESET", "out", 1, 0.15)]
     # Dummy line load in unity gain
     lines += [nfet(f"dum{k + 1}", "dums", "IBN", "VSS", 1, 4) for k in range(s["DUMMY"])]

@@ -429,8 +429,19 @@ benches with `signoff sim signoff/adc_column.toml BENCH --corner CORNER --schema
 The calibration set (49, 37), (116, 31) and (14, 11). The conversion bench at tt stopped with "the ramp does not run
 from below 0.05 V to above 1.05 V", and was not run at ss or ff. With the 17 real columns the ramp rings after RESET
 falls: at ff the INL reads -5.2 LSB at code 64, -1.8 at 128 and -3.6 at 192, a period near 2.6 us that the linear
-stand-in does not show. Either the loop is underdamped with the columns' load, or the columns' recovery after
-hand-over drives it; the line bench with its phase margin, which would tell, is not built.
+stand-in does not show. A copy of the ff check deck that also saved X, stage 1's output and OUT for the first 10 us
+shows X 7.3 mV below its later level just after RESET falls, then +3.4, -2.0, +1.1 and -0.7 mV, a period near 2.4 us,
+while VX holds to 0.1 mV. A loop that rings for several periods has little phase margin with the real columns, whose
+load is not the linear 7.2 pF of the study; the line bench with its phase margin, which would measure it, is not
+built.
+
+Two more sets of runs on the linear stand-in, with the committed script, bear on the fix. A larger Cc with the
+cancel current kept equal to Cc times the slope (integrating capacitor as eight MiM devices of 23.3 um, Cc as two or
+three of them, two or three cancel units) read 4.55 and 8.11 LSB at tt, against 0.270 with one: a slower loop
+leaves more of the start in the ramp. With the dummy line load at 6, 7 and 8 units against a line current of seven
+(integrating capacitor of eight 22.7 um devices), tt read 2.57, 0.802 and 1.05 LSB. The start therefore needs both
+a faster loop with more phase margin, which means more current in the output stage than the line and the capacitor
+draw, and an output current at release that matches the ramp's to a few percent.
 
 What the study found is in doc/design_review.rst as U7 to U10. None of the generator's rows of issue 20 (crosstalk,
 the line's impedance and phase margin, supply sensitivity, the reset row, ramp_noise) has a bench yet.
