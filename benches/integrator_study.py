@@ -19,7 +19,7 @@ RELEASE = 2.94e-6
 # Counts are of unit devices, so that ratios do not lean on the kit's narrow-width effect;
 # capacitor entries are the side of one square MiM device in um.
 SIZES = dict(TAIL=4, SINK=4, OUT=4, OUT_L=1, CC=23, CC2=40, CINT=65.8, CASCODE_BIAS_L=300, VX_L=181,
-             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=0, CC_ZERO_L=0, CINT_UNITS=0, CC_UNITS=1)
+             DUMMY=7, CANCEL=1, DELAY_W=2, DELAY_L=4, OUT_SWITCH=4, CC_SWITCH=0, CC_ZERO_L=0, CINT_UNITS=0, CC_UNITS=1, OUT_CASCODE=0, LOAD=0)
 
 
 class StudyError(Exception):
@@ -68,7 +68,12 @@ def integrator(s):
     lines.append(nfet("cansw", "cans", "rstb", "VSS", 1, 0.15))
     # Stage 2 and its switches
     lines += [pfet(f"o{k + 1}", "out", "a", "VDD", 2, s["OUT_L"]) for k in range(s["OUT"])]
-    lines += gate("sout", "out", "RAMP", "rstb", "RESET", s["OUT_SWITCH"])
+    if s["OUT_CASCODE"]:
+        # A pfet in common gate, off during RESET: OUT stays a threshold above RAMP, so a sink on OUT saturates
+        lines.append(pfet("sout", "RAMP", "RESET", "out", 2 * s["OUT_SWITCH"], 0.15))
+    else:
+        lines += gate("sout", "out", "RAMP", "rstb", "RESET", s["OUT_SWITCH"])
+    lines += [nfet(f"ol{k + 1}", "out", "vbn", "VSS", 2, 0.5) for k in range(s["LOAD"])]
     if s["CC_SWITCH"]:
         lines += [mim("cc", "ccb", "a", s["CC"])] + gate("scc", "ccb", "RAMP", "rstb", "RESET", s["CC_SWITCH"])
         lines.append(nfet("sccg", "ccb", "RESET", "VSS", 1, 0.15))

@@ -57,6 +57,20 @@ def test_integrating_capacitor_in_units(spice):
     assert "W=65.8" not in text
 
 
+def test_miller_capacitor_in_units(spice):
+    (spice / "ramp.spice").write_text(FIRST_CUT)
+    text = study.cell(dict(study.SIZES, CC_UNITS=3))
+    assert sum(line.startswith(("Xcc ", "Xccu")) and " RAMP a " in line for line in text.splitlines()) == 3
+
+
+def test_output_cascode_and_load(spice):
+    (spice / "ramp.spice").write_text(FIRST_CUT)
+    text = study.cell(dict(study.SIZES, OUT_CASCODE=1, LOAD=4))
+    assert "Xsout RAMP RESET out VDD sky130_fd_pr__pfet_01v8" in text and "Xsoutn" not in text
+    assert sum(line.startswith("Xol") and " out vbn VSS " in line for line in text.splitlines()) == 4
+    assert "Xol" not in study.cell(study.SIZES)
+
+
 def test_netlist_without_a_ramp_output_fails(spice):
     (spice / "ramp.spice").write_text(FIRST_CUT.replace("Xro1", "Xsomething"))
     with pytest.raises(study.StudyError):

@@ -397,10 +397,14 @@ INL in LSB at the codes above, DNL in brackets for the committed cell.
 | gated Cc of 2.05 pF with two cancel units | 5.38 | | |
 | gated Cc of 4.23 pF with four cancel units | 11.6 | | |
 | gated Cc, output gate 16/32 um and Cc gate 8/16 um | 3.27 | 2.40 | 4.60 |
+| output switch as a pfet in common gate (W 8 um), OUT a threshold above RAMP | 0.704 | | |
+| the same with four sink units on OUT (about 0.38 uA more in the output stage) | 0.698 | 0.749 | 1.12 |
+| the same with eight sink units | 1.03 | | |
+| eight sink units and Cc 0.81 pF | 2.86 | | |
 | an earlier cell: X precharged by an nfet follower and stage 1's output clamped to a replica, no unity gain | 1.45 to 17.2 over one-unit changes of the replica and follower | | |
 
-The first seven rows and the first gated row were run with the committed script (`CC`, `CC_ZERO_L`, `CINT_UNITS`
-and `CC_SWITCH` in its sizes). The other gated rows were run before the script was written, from a generator that
+The first seven rows, the first gated row and the common-gate rows were run with the committed script (`CC`, `CC_ZERO_L`, `CINT_UNITS`,
+`CC_SWITCH`, `OUT_CASCODE` and `LOAD` in its sizes). The other gated rows were run before the script was written, from a generator that
 writes the same cell with the sizes named, on the same deck run for two frames and read in the first. The last
 row's cell is not kept in the script.
 
@@ -425,6 +429,8 @@ benches with `signoff sim signoff/adc_column.toml BENCH --corner CORNER --schema
 | linearity: inl | 2.26 | 8.69 | 5.26 | 4.57, 3.04, 4.97 |
 | linearity: ramp_inl | 2.19 | 7.70 | 5.36 | 4.58, 3.22, 5.00 |
 | linearity: dnl | 0.138 | 0.270 | 0.206 | 0.058 at tt, worst 0.101 at ss |
+| linearity: inl, common-gate output switch and four sink units on OUT | 1.84 | 7.12 | 4.22 | |
+| linearity: ramp_inl, the same | 1.78 | 6.39 | 4.25 | |
 
 The calibration set (49, 37), (116, 31) and (14, 11). The conversion bench at tt stopped with "the ramp does not run
 from below 0.05 V to above 1.05 V", and was not run at ss or ff. With the 17 real columns the ramp rings after RESET
@@ -434,6 +440,10 @@ shows X 7.3 mV below its later level just after RESET falls, then +3.4, -2.0, +1
 while VX holds to 0.1 mV. A loop that rings for several periods has little phase margin with the real columns, whose
 load is not the linear 7.2 pF of the study; the line bench with its phase margin, which would measure it, is not
 built.
+
+With the common-gate output switch and four sink units on OUT, drawn into the same sheet, the ss ramp in the
+linearity frame runs about 25 % fast for its first 30 codes after 0.05 V (1.23 mV a clock from 0.0512 V to 0.0709 V),
+and the INL reaches +6.4 LSB at code 48 before it falls back; that start, not a ring, sets the ss figure.
 
 Two more sets of runs on the linear stand-in, with the committed script, bear on the fix. A larger Cc with the
 cancel current kept equal to Cc times the slope (integrating capacitor as eight MiM devices of 23.3 um, Cc as two or
