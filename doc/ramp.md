@@ -443,7 +443,12 @@ built.
 
 With the common-gate output switch and four sink units on OUT, drawn into the same sheet, the ss ramp in the
 linearity frame runs about 25 % fast for its first 30 codes after 0.05 V (1.23 mV a clock from 0.0512 V to 0.0709 V),
-and the INL reaches +6.4 LSB at code 48 before it falls back; that start, not a ring, sets the ss figure.
+and the INL reaches +6.4 LSB at code 48 before it falls back; that start, not a ring, sets the ss figure. A copy of
+that deck that saved the loop's nodes for the first 6 us shows the sequence: at hand-over the columns lift RAMP to
+0.107 V before the reset switch pulls it back within 10 ns, and X and stage 1's output follow through the capacitors
+and recover with it. From RESET falling at 2.944 us the ramp starts, then nearly stalls near 0.015 V to 0.02 V from
+3.2 us to 3.6 us while X falls 13 mV, and then runs fast while X returns, so the loop at ss is too slow for the step
+in output current at RESET falling.
 
 Two more sets of runs on the linear stand-in, with the committed script, bear on the fix. A larger Cc with the
 cancel current kept equal to Cc times the slope (integrating capacitor as eight MiM devices of 23.3 um, Cc as two or
