@@ -431,6 +431,8 @@ benches with `signoff sim signoff/adc_column.toml BENCH --corner CORNER --schema
 | linearity: dnl | 0.138 | 0.270 | 0.206 | 0.058 at tt, worst 0.101 at ss |
 | linearity: inl, common-gate output switch and four sink units on OUT | 1.84 | 7.12 | 4.22 | |
 | linearity: ramp_inl, the same | 1.78 | 6.39 | 4.25 | |
+| linearity: inl, the same with twice the tail, sinks and sink units on OUT | 2.34 | 5.12 | 3.76 | |
+| linearity: ramp_inl, the same | 2.42 | 3.94 | 3.75 | |
 
 The calibration set (49, 37), (116, 31) and (14, 11). The conversion bench at tt stopped with "the ramp does not run
 from below 0.05 V to above 1.05 V", and was not run at ss or ff. With the 17 real columns the ramp rings after RESET
@@ -448,7 +450,9 @@ that deck that saved the loop's nodes for the first 6 us shows the sequence: at 
 0.107 V before the reset switch pulls it back within 10 ns, and X and stage 1's output follow through the capacitors
 and recover with it. From RESET falling at 2.944 us the ramp starts, then nearly stalls near 0.015 V to 0.02 V from
 3.2 us to 3.6 us while X falls 13 mV, and then runs fast while X returns, so the loop at ss is too slow for the step
-in output current at RESET falling.
+in output current at RESET falling. Doubling the amplifier's currents (eight tail units, eight sink units a side and
+eight on OUT) cut ss to 5.12 LSB and ff to 3.76, and raised the generator's power at ff to 10.6 uW against the 8 uW
+of its own row (power bench, ff), so speed alone does not mend the start.
 
 Two more sets of runs on the linear stand-in, with the committed script, bear on the fix. A larger Cc with the
 cancel current kept equal to Cc times the slope (integrating capacitor as eight MiM devices of 23.3 um, Cc as two or
