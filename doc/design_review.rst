@@ -1172,7 +1172,9 @@ mended in the cell yet.
        0.81 pF and 1.36 at 1.35 pF; the replica start 1.45 to 17.2 LSB. The
        cell on the branch integrator through the linearity bench: 2.26,
        8.69 and 5.26 LSB at tt, ss and ff against 4.57, 3.04 and 4.97 for
-       the first cut, with a ring of about 2.6 us at ff
+       the first cut, with a ring of about 2.6 us at ff; 1.84, 7.12 and
+       4.22 with a common-gate output switch and a sink on OUT; 2.34, 5.12
+       and 3.76 with twice the amplifier's currents, at 10.6 uW at ff
 
 Risks without a failing case
 ----------------------------
