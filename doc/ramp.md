@@ -457,7 +457,7 @@ of its own row (power bench, ff), so speed alone does not mend the start.
 Two suspects were then ruled out. A copy of the study deck that puts 6.9 pC onto RAMP over 3 ns, 20 ns before RESET
 falls (the 17 columns' hand-over charge, which lifts the converter's line to 0.107 V), read 0.526, 0.629 and 0.435 LSB
 at tt, ss and ff against 0.403, 0.546 and 0.296 without, far from the converter's figures. In the converter IBN dips
-5 mV at RESET falling and recovers within about 0.25 us, which fits the cancel unit's gate charge when its source
+5 mV at RESET falling and recovers within about 0.3 us, which fits the cancel unit's gate charge when its source
 switch closes; with that switch moved to the unit's drain, the cell with twice the currents read 2.16, 5.17 and
 4.37 LSB against 2.34, 5.12 and 3.76, so the dip does not set the INL either. What the real columns add that the
 linear stand-in lacks is therefore still open.
