@@ -1,18 +1,19 @@
 import fcntl
+import os
 import re
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-FOLDER = ROOT / "build" / "slots"
 
 # MEMORY
 # A converter deck holds about 5,000 kit devices of the combined models, and one ngspice run of it
 # peaks at 3.4 GB, nearly all of it the parse (/usr/bin/time on the two-frame check run at tt).
 # On an eight-core machine sign-off started the spec stage's six converter runs at once, 20 GB
 # between them. Converter runs take a slot each, and the slots leave half the memory to the
-# benches that sign-off runs beside them.
+# benches that sign-off runs beside them. sign-off runs each fault in its own copy of the project,
+# so the slots live in one folder for the whole machine, not in a checkout's build folder.
+FOLDER = Path("/tmp") / f"dinramp-slots-{os.getuid()}"
 CONVERTER_GB = 4.0
 SHARE = 0.5
 

@@ -55,6 +55,13 @@ def test_count_refuses_nonsense(memory, need):
 
 # Holding
 
+def test_slots_are_shared_by_every_copy_of_the_project():
+    # sign-off runs each fault in a copy elsewhere, so the folder must not follow the checkout.
+    root = Path(slots.__file__).resolve().parents[1]
+    assert not slots.FOLDER.is_relative_to(root)
+    assert slots.FOLDER.is_absolute()
+
+
 def test_two_holders_take_two_slots_and_free_them(tmp_path):
     with slots.held("converter", 2, tmp_path) as first:
         assert free_slots(tmp_path, 2) == "[1]"

@@ -33,7 +33,8 @@ with an empty HOME, pinned to two cores:
 sign-off starts as many benches as there are cores, and one run of a converter deck peaks at 3.4 GB, so on a
 machine with many cores the spec stage's six conversion and linearity runs would ask for about 20 GB at once. Each
 converter run therefore waits for one of the slots that `benches/slots.py` allows, a slot for every 4 GB of half
-the memory (three on a 24 GiB machine). On eight cores with 24 GiB the clean-clone run at 27448d2 peaked at
+the memory (three on a 24 GiB machine), held in one folder under /tmp for the whole machine because sign-off
+runs each fault in its own copy of the project. On eight cores with 24 GiB the clean-clone run at 27448d2 peaked at
 18.6 GB in all and took 1077 s (column sign-off 833 s).
 
 The unit tests read the layouts and netlists that `make` leaves in `build/`, so `make` runs first. A drawing
