@@ -1,7 +1,6 @@
 import hashlib
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ramp_linearity  # noqa: E402
+from conversion import BenchError, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "build" / "spice"
@@ -118,7 +118,7 @@ def deck(corner, temp, vdd, coarse, fine):
     ports = " ".join(f"trim{k}" for k in range(12, -1, -1))
     includes = [f".include {SPICE / name}.spice" for name in ("mirror_ramp_p", "mirror_fine_p", "ring_dnw_reset")]
     return "\n".join(["integrator study", f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}", *includes, ".include cell.spice",
-                      f".temp {temp}", f"Vsupply vdd 0 {vdd}", "Vcolumns vdd_columns 0 {vdd}".replace("{vdd}", str(vdd)),
+                      f".temp {temp}", f"Vsupply vdd 0 {vdd}", f"Vcolumns vdd_columns 0 {vdd}",
                       *trims,
                       f"Vreset reset 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 1e-9} 0)",
                       "* The 17 columns' share of the line as a linear stand-in, and their bias nfets on IBN",
@@ -131,12 +131,8 @@ def deck(corner, temp, vdd, coarse, fine):
 def run(folder, corner, temp, vdd, coarse, fine, sizes):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(cell(sizes))
-    (folder / "study.sp").write_text(deck(corner, temp, vdd, coarse, fine) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    with open(folder / "study.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise StudyError(f"ngspice failed; see {folder / 'study.log'}")
+    simulate(folder, "study", deck(corner, temp, vdd, coarse, fine) + "\n")
     data = numpy.loadtxt(folder / "ramp.txt")
     times, volts = data[:, 0], data[:, 1]
     edges = numpy.arange(RELEASE, 24.9e-6, PERIOD)
@@ -154,7 +150,7 @@ def main(arguments):
         digest = hashlib.sha1(json.dumps(sizes, sort_keys=True).encode()).hexdigest()[:8]
         folder = ROOT / "build" / "integrator_study" / f"{corner}_{coarse}_{fine}_{digest}"
         inl, dnl, slope = run(folder, corner, temp, vdd, coarse, fine, sizes)
-    except (StudyError, ramp_linearity.BadSamples, OSError, ValueError, KeyError) as error:
+    except (StudyError, BenchError, ramp_linearity.BadSamples, OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"inl_lsb = {inl:.4g}\ndnl_lsb = {dnl:.4g}\nslope_v_per_us = {slope:.5g}")
