@@ -925,6 +925,13 @@ following cases.
        breakpoints around the expected decision. Listed in
        ``signoff/pending``.
      - The accuracy probes in doc/conversion.md
+   * - V6
+     - DNL, missing codes and conversion time fail at ss with the
+       primitives' extracted netlists; DNL and missing codes fail at ff
+       after the sequencer's power-up trim step (T7).
+     - high
+     - Not mended. Listed in ``signoff/pending``.
+     - Runs outside CI; no bench
 
 Fourth review: the built column and the integrating ramp
 --------------------------------------------------------

@@ -44,18 +44,19 @@ VCAS, fed by one nfet unit from vbn, so the mirror's bottom devices keep the tri
 
 The comparator's benches feed IBN from a bench diode of one unit carrying 50 nA, scaled with the corner's MiM
 capacitance. In the converter each column's unit copies an eighth of the trimmed current, which is about 53 nA at the
-nominal slope into 8.8 pF (the ramp generator notes, section Ramp output), so the column's bias currents are about
-6.6 % higher than in the benches. The benches keep 50 nA. The frame bench was run once with the converter's share in a
-copy of the tree, outside CI, with the bench's bias set to `slope*8.8p/8*cap_scale` (53.3 nA at tt) and
-`signoff sim signoff/adc_column.toml comparator --corner CORNER --schematic` at each corner.
+nominal slope into 8.8 pF (the ramp generator notes, section Ramp output), about 6.6 % above the benches' share. The
+benches keep 50 nA. The frame bench was run once with a share of 53 nA in a copy of the tree, outside CI, with the
+bench's bias set to `slope*8.8p/8*cap_scale` (53.3 nA at tt) and `signoff sim signoff/adc_column.toml comparator
+--corner CORNER --schematic` at each corner.
 
 | IBN share | tt | ss | ff | limit |
 |---|---|---|---|---|
 | comparator_current at 50 nA, the benches (uA) | 1.20 | 1.16 | 1.29 | 2.0 |
-| comparator_current at 53 nA, the converter (uA) | 1.26 | 1.23 | 1.37 | 2.0 |
+| comparator_current at 53 nA, the share at the nominal slope into 8.8 pF (uA) | 1.26 | 1.23 | 1.37 | 2.0 |
 
-With the converter's share the full-scale delay read 175 ns, 233 ns and 180 ns, and the least gate margin was still
-0.21 V at ss.
+The converter's calibrated share is larger, because its RAMP node is larger than 8.8 pF, so its columns draw more
+than the 53 nA row. With a share of 53 nA the full-scale delay read 175 ns, 233 ns and 180 ns, and the least gate
+margin was still 0.21 V at ss.
 
 ## Stage 1 loads and common mode
 
@@ -85,7 +86,7 @@ measures sets the clock through the sizing code (`doc/sizing.md`, Timing).
 
 ## Results
 
-From `signoff run signoff/adc_column.toml` on the schematic, with the primitives' extracted netlists, on the tree
+From `signoff run signoff/adc_column.toml` on the schematic netlists, primitives included, on the tree
 of the commit that adds this table. Rows held on the schematic fail as rows until the comparator is laid out and
 stand on `signoff/pending` with these figures. The delay rows were read again at the probed steps (Accuracy probes).
 

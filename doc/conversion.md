@@ -61,8 +61,9 @@ or missing inputs.
 From `signoff run signoff/adc_column.toml -j 5` on the schematic at the commit that added this note, and for
 the linearity rows from the CI run of `.ci/run` at 25dca09 with the linearity run's largest step at 20 ns (see the
 accuracy probes below). The conversion rows come from the conversion run and the linearity rows
-from the linearity run. Every row stands on
-`signoff/pending`, because the converter has no layout yet.
+from the linearity run. The figures are on the schematic netlists of every cell, primitives included, with the
+bench's one-ramp calibration rather than the sequencer's power-up. Every row stands on `signoff/pending`, because
+the converter has no layout yet.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -82,7 +83,7 @@ from the linearity run. Every row stands on
 | step settling (LSB) | 1.89 | 4.73 | 0.94 | 0.1 |
 | reference span (counts) | 1025 | 1023 | 1025 | printed |
 
-The misses are findings V1 to V4 of the design review. In short:
+The misses are findings V1 to V4 and V6 of the design review. In short:
 
 - Full scale decides at the frame's last clock, because the reference column reads VREFL at 66 to 69 counts with
   the real ramp, against about 60 on the sizing's stand-in ramp.
@@ -90,6 +91,10 @@ The misses are findings V1 to V4 of the design review. In short:
 - Auto-zero leaves a full-scale step 4.5 LSB unsettled at ss, on the converter and on two comparators alone.
 - One calibration ramp leaves the span and the offset up to 2 counts off, and the end codes one code past their
   rows.
+- DNL and missing codes fail at ss with the primitives' extracted netlists, where the top trim code does not reach
+  the calibrated slope.
+- DNL and missing codes fail at ff with the sequencer's own power-up, which reads its second pair before the ramp
+  settles after the trim step (T7).
 
 ## Accuracy probes
 
@@ -140,5 +145,6 @@ not.
 
 ## Not run
 
-The converter's rows are not run after extraction, because it has no layout. No mismatch samples are run on the
+No extracted converter is run, because the converter has no layout. With the primitives' extracted netlists in
+place of their schematics, DNL, missing codes and conversion time fail at ss. No mismatch samples are run on the
 converter. The frozen-trim and temperature-step cases are run on the ramp model in Verilog only (doc/rtl.md).

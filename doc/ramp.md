@@ -43,13 +43,14 @@ so each column's bias device (W 1 um, L 4 um) copies I_t / 8.
 
 ## Ramp output
 
-Eight nfet units on IBN copy I_t out of the reference of mirror_p_m, whose cascoded output drives RAMP into
-caparray_l (2.1 pF) and the columns' input networks (about 8.8 pF in all). Its cascodes take their own VCAS from a
-replica of one of its units. The reset switch is the nfet of ring_dnw_reset (eight fingers of W 3.5 um, L 0.18 um) in
-an isolated p-well inside deep n-well, ringed by n-well and substrate taps. At 4 um it left the ramp 0.81 LSB up one
-clock after the hand-over at tt (P3 in `doc/design_review.rst`). At L 0.15 um its leakage at ff and 85 C rose by
-0.35 nA over the ramp and bowed it 0.124 LSB (P5); the kit's bin at L 0.18 um leaks a fifth as much per um, and the
-width was raised from 16 um to 28 um to keep the hand-over settled at ss.
+Eight nfet units on IBN copy I_t out of the reference of mirror_p_m, whose cascoded output drives RAMP into caparray_l
+(2.1 pF) and the columns' input networks, the sizing's load of about 8.8 pF in all; the converter's RAMP node is
+larger. Its cascodes take their own VCAS from a replica of one of its units. The reset switch is the nfet of
+ring_dnw_reset (eight fingers of W 3.5 um, L 0.18 um) in an isolated p-well inside deep n-well, ringed by n-well and
+substrate taps. At 4 um it left the ramp 0.81 LSB up one clock after the hand-over at tt (P3 in
+`doc/design_review.rst`). At L 0.15 um its leakage at ff and 85 C rose by 0.35 nA over the ramp and bowed it 0.124 LSB
+(P5); the kit's bin at L 0.18 um leaks a fifth as much per um, and the width was raised from 16 um to 28 um to keep
+the hand-over settled at ss.
 
 Each column's bias device copies I_t / 8, which is 53 nA at the nominal 427 nA, against the 50 nA share that the
 comparator's benches take. With that share the frame bench reads 4.5 % to 5.9 % more comparator current, 1.37 uA at
@@ -66,7 +67,7 @@ are altered in place, so the circuit keeps its one parse. The codes were coarse 
 
 ## Results
 
-From `signoff run signoff/adc_column.toml -j 8` on the schematic, with the primitives' extracted netlists, at commit
+From `signoff run signoff/adc_column.toml -j 8` on the schematic netlists, primitives included, at commit
 "Ramp benches calibrated per corner" on the ramp-generator branch. Rows held on the schematic fail as rows until the
 ramp generator is laid out and stand on `signoff/pending`. The start-up rows were run again with `signoff sim
 signoff/adc_column.toml startup --schematic` at each corner, after the start-up deck took reltol 1e-4: at the
@@ -130,7 +131,8 @@ needs at 49.7 MHz.
 | sf, 1.62 V, -40 C, high | 265 | 26.4 | 1.84 |
 | fs, 1.98 V, 85 C, low | 573 | 77.7 | 0.63 |
 
-Every crossing needs a trim inside 0.5 to 2.0.
+On the trim bench's typical load every crossing needs a trim inside 0.5 to 2.0. With the primitives' extracted
+netlists the converter's RAMP node at ss needs more than the top code.
 
 ## Unit tests
 
